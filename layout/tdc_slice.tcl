@@ -1,0 +1,461 @@
+# tdc_slice layout
+
+# Every device sits in one row along x, PMOS above a horizontal channel of metal3
+# tracks and NMOS and resistors below it, so no two metal2 stubs share an x. Each
+# terminal drops a metal2 stub into the channel onto its own net's track. The
+# capacitors sit above the PMOS row and reach the channel on metal4.
+
+snap internal
+set out [expr {[info exists ::env(LAYOUT_OUT)] ? $::env(LAYOUT_OUT) : "build/layout/tdc_slice.gds"}]
+
+set gap 1.4
+set pitch 0.7
+set tracks 50
+set cursor 0.0
+set channel_top -0.6
+set nrow_top [expr {$channel_top - ($tracks + 1) * $pitch}]
+set stubs {}
+set track_index [dict create]
+set next_track 0
+set instance_count 0
+set row_height 0
+
+# Geometry helpers
+
+proc um {value} { return [format %.3fum [expr {round($value * 200.0) / 200.0}]] }
+
+proc rect {layer x1 y1 x2 y2} {
+    box [um [expr {min($x1, $x2)}]] [um [expr {min($y1, $y2)}]] \
+        [um [expr {max($x1, $x2)}]] [um [expr {max($y1, $y2)}]]
+    paint $layer
+}
+
+proc via1 {x y} {
+    rect m1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+    rect m2 [expr {$x - 0.14}] [expr {$y - 0.16}] [expr {$x + 0.14}] [expr {$y + 0.16}]
+    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+}
+
+proc via2 {x y} {
+    rect m2 [expr {$x - 0.14}] [expr {$y - 0.2}] [expr {$x + 0.14}] [expr {$y + 0.2}]
+    rect m3 [expr {$x - 0.2}] [expr {$y - 0.17}] [expr {$x + 0.2}] [expr {$y + 0.17}]
+    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+}
+
+proc via3 {x y} {
+    rect m3 [expr {$x - 0.25}] [expr {$y - 0.17}] [expr {$x + 0.25}] [expr {$y + 0.17}]
+    rect m4 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
+    rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+}
+
+# Channel tracks
+
+proc track {net} {
+    global track_index next_track tracks
+    if {![dict exists $track_index $net]} {
+        if {$next_track >= $tracks} { error "channel is full at net $net" }
+        dict set track_index $net $next_track
+        incr next_track
+    }
+    return [dict get $track_index $net]
+}
+
+proc track_y {net} {
+    global channel_top pitch
+    return [expr {$channel_top - [track $net] * $pitch}]
+}
+
+# Give nets their tracks now, so that they keep them beyond the scope that uses them first
+proc declare {nets} { foreach net $nets { track $net } }
+
+proc scope {body} {
+    global next_track
+    set saved $next_track
+    uplevel 1 $body
+    set next_track $saved
+}
+
+proc stub {net layer x y} {
+    global stubs
+    track $net
+    lappend stubs [list $net $layer $x $y]
+}
+
+# Device placement
+
+proc place {cell_type params row} {
+    global cursor gap channel_top nrow_top instance_count row_height
+    set name d[incr instance_count]
+    box 0 0 0 0
+    magic::gencell sky130::$cell_type $name {*}$params
+    select cell $name
+    set width [magic::i2u [expr {[lindex [box values] 2] - [lindex [box values] 0]}]]
+    set height [magic::i2u [expr {[lindex [box values] 3] - [lindex [box values] 1]}]]
+    if {$row eq "p"} {
+        move to [um $cursor] [um $channel_top]
+    } else {
+        move to [um $cursor] [um [expr {$nrow_top - $height}]]
+    }
+    select cell $name
+    set values [box values]
+    set cursor [expr {$cursor + $width + $gap}]
+    if {$row eq "p"} { set row_height [expr {max($row_height, $height)}] }
+    select clear
+    return [list [expr {[magic::i2u [expr {[lindex $values 0] + [lindex $values 2]}]] / 2.0}] \
+                 [expr {[magic::i2u [expr {[lindex $values 1] + [lindex $values 3]}]] / 2.0}]]
+}
+
+# Draw one transistor and drop its gate, even strips, odd strips and body into the channel
+proc mos {row type w l nf gate even odd body} {
+    set params [list w $w l $l nf $nf m 1 viagl 100]
+    if {$row eq "p"} {
+        lappend params topc 1 botc 0
+        set dir -1
+        set edge 0.74
+        set pad 0.78
+        set ring 0.29
+    } else {
+        lappend params topc 0 botc 1
+        set dir 1
+        set edge 0.685
+        set pad 0.72
+        set ring 0.235
+    }
+    lassign [place sky130_fd_pr__$type $params $row] cx cy
+
+    # Take the size from the generator's rules, because implant layers widen some bounding boxes
+    set step [expr {$l + 0.29}]
+    set hw [expr {$nf * $step / 2.0 + ($row eq "p" ? 0.835 : 0.78)}]
+    set hh [expr {$w / 2.0 + ($row eq "p" ? 0.92 : 0.84)}]
+    set side [expr {$cy + $dir * $hh}]
+    set diff_near [expr {$side - $dir * $edge}]
+    set diff_far [expr {$diff_near - $dir * $w}]
+    set middle [expr {($diff_near + $diff_far) / 2.0}]
+
+    # Join the even strips with a bar on the channel side
+    set bar [expr {$diff_near + $dir * 0.31}]
+    for {set i 0} {$i <= $nf} {incr i 2} {
+        set x [expr {$cx + ($i - $nf / 2.0) * $step}]
+        rect m1 [expr {$x - 0.115}] $diff_near [expr {$x + 0.115}] [expr {$bar + $dir * 0.14}]
+    }
+    set first [expr {$cx - $nf / 2.0 * $step}]
+    set last [expr {$cx + (2 * ($nf / 2) - $nf / 2.0) * $step}]
+    rect m1 [expr {$first - 0.115}] [expr {$bar - 0.14}] [expr {$last + 0.115}] [expr {$bar + 0.14}]
+    via1 $first $bar
+    stub $even m2 $first $bar
+
+    # Join the odd strips on metal2
+    set x_odd {}
+    for {set i 1} {$i <= $nf} {incr i 2} {
+        set x [expr {$cx + ($i - $nf / 2.0) * $step}]
+        via1 $x $middle
+        lappend x_odd $x
+    }
+    rect m2 [expr {[lindex $x_odd 0] - 0.14}] [expr {$middle - 0.16}] [expr {[lindex $x_odd end] + 0.14}] [expr {$middle + 0.16}]
+    stub $odd m2 [lindex $x_odd 0] $middle
+
+    # Join the gate contacts and bring them down beside the device
+    set gate_y [expr {$cy - $dir * ($hh - $pad)}]
+    set column [expr {$cx + $hw + 0.25}]
+    set gate_first [expr {$cx + (0.5 - $nf / 2.0) * $step}]
+    rect m1 [expr {$gate_first - 0.145}] [expr {$gate_y - 0.115}] [expr {$column + 0.14}] [expr {$gate_y + 0.115}]
+    set gate_end [expr {$side + $dir * 0.3}]
+    rect m1 [expr {$column - 0.14}] $gate_y [expr {$column + 0.14}] [expr {$gate_end + $dir * 0.16}]
+    via1 $column $gate_end
+    stub $gate m2 $column $gate_end
+
+    # Tap the guard ring on its left side
+    set ring_x [expr {$cx - $hw + ($row eq "p" ? 0.265 : 0.21)}]
+    set ring_y [expr {$side - $dir * ($ring + 0.16)}]
+    via1 $ring_x $ring_y
+    stub $body m2 $ring_x $ring_y
+}
+
+# Draw one res_high_po below the channel, first terminal at the channel side
+proc res {w l near far body} {
+    lassign [place sky130_fd_pr__res_high_po_0p35 [list w $w l $l viagl 100] n] cx cy
+    set hw 0.95
+    set hh [expr {$l / 2.0 + 2.805}]
+    set near_y [expr {$cy + $hh - 1.0}]
+    set far_y [expr {$cy - $hh + 1.0}]
+    set column [expr {$cx + $hw + 0.25}]
+    via1 $cx $near_y
+    stub $near m2 $cx $near_y
+    rect m1 [expr {$cx - 0.125}] [expr {$far_y - 0.14}] [expr {$column + 0.14}] [expr {$far_y + 0.14}]
+    set top [expr {$cy + $hh + 0.3}]
+    rect m1 [expr {$column - 0.14}] [expr {$far_y - 0.14}] [expr {$column + 0.14}] [expr {$top + 0.16}]
+    via1 $column $top
+    stub $far m2 $column $top
+    set ring_x [expr {$cx - $hw + 0.21}]
+    set ring_y [expr {$cy + $hh - 0.395}]
+    via1 $ring_x $ring_y
+    stub $body m2 $ring_x $ring_y
+}
+
+# Draw one MIM capacitor with its lower left corner at x y, both plates reached on metal4
+proc cap {w l x y top bottom} {
+    global instance_count
+    set name c[incr instance_count]
+    box 0 0 0 0
+    if {$w > 30 || $l > 30} {
+        # The generator caps a MIM at 30 um a side, so larger ones are drawn by its own draw procedure
+        set params [dict merge [sky130::sky130_fd_pr__cap_mim_m3_1_defaults] [list w $w l $l]]
+        set child sky130_fd_pr__cap_mim_m3_1_large
+        load $child -quiet
+        box 0 0 0 0
+        sky130::sky130_fd_pr__cap_mim_m3_1_draw $params
+        load tdc_slice
+        box 0 0 0 0
+        getcell $child
+        identify $name
+    } else {
+        magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name w $w l $l
+    }
+    select cell $name
+    move to [um $x] [um $y]
+    select cell $name
+    set values [box values]
+    select clear
+    set llx [magic::i2u [lindex $values 0]]
+    set lly [magic::i2u [lindex $values 1]]
+    set urx [magic::i2u [lindex $values 2]]
+    set plate_x [expr {$llx + 0.2 + $w / 2.0}]
+    rect m4 [expr {$plate_x - 0.5}] [expr {$lly + 1.0}] [expr {$plate_x + 0.5}] [expr {$lly - 1.0}]
+    stub $top m4 $plate_x [expr {$lly - 0.5}]
+    set strip_x [expr {$urx - 0.26}]
+    stub $bottom m4 $strip_x [expr {$lly + 1.0}]
+}
+
+# Draw every stub down or up to its track, then the tracks themselves
+proc route {} {
+    global stubs
+    set extent [dict create]
+    foreach item $stubs {
+        lassign $item net layer x y
+        set ty [track_y $net]
+        if {$layer eq "m2"} {
+            set reach [expr {$y > $ty ? -0.2 : 0.2}]
+            rect m2 [expr {$x - 0.14}] $y [expr {$x + 0.14}] [expr {$ty + $reach}]
+            via2 $x $ty
+        } else {
+            rect m4 [expr {$x - 0.3}] $y [expr {$x + 0.3}] [expr {$ty - 0.3}]
+            via3 $x $ty
+        }
+        if {[dict exists $extent $net]} {
+            lassign [dict get $extent $net] low high
+            dict set extent $net [list [expr {min($low, $x)}] [expr {max($high, $x)}]]
+        } else {
+            dict set extent $net [list $x $x]
+        }
+    }
+    dict for {net span} $extent {
+        lassign $span low high
+        set ty [track_y $net]
+
+        # Keep a one-stub track above the metal3 minimum area
+        if {$high - $low < 0.4} { set high [expr {$low + 0.4}] }
+        rect m3 [expr {$low - 0.3}] [expr {$ty - 0.17}] [expr {$high + 0.3}] [expr {$ty + 0.17}]
+    }
+    return $extent
+}
+
+# Preamp, input pair in a common-centroid row between dummies
+proc preamp {prefix inp inn outp outn pair_w pair_l en_n} {
+    set tail_w 4
+    set tail_l 0.5
+    set tail_units 16
+    set switch_w 16
+    set switch_l 0.15
+    set load_w 0.35
+    set load_l 14
+    set finger_w [expr {$pair_w / 2.0}]
+
+    scope {
+        set tsw $prefix.tsw
+        set tail $prefix.tail
+        mos p pfet_01v8 $tail_w $tail_l $tail_units vbc vdd $tsw vdd
+        mos p pfet_01v8 $switch_w $switch_l 1 $en_n $tsw $tail vdd
+        foreach gate [list $tail $inp $inn $inn $inp $tail] drain [list $tail $outn $outp $outp $outn $tail] {
+            mos p pfet_01v8_lvt $finger_w $pair_l 1 $gate $tail $drain $tail
+        }
+        res $load_w $load_l $outn vss vss
+        res $load_w $load_l $outp vss vss
+    }
+}
+
+# Comparator, preamp chain and output logic; the first preamp lies nearest the core
+proc comparator {prefix in ref en_n out first_side} {
+    set first_w 8
+    set first_l 0.5
+    set later_w 4
+    set later_l 0.35
+    set inverter_p {0.5 0.35}
+    set inverter_n {3 0.15}
+    set logic_p 1
+    set logic_n 0.5
+    set output_pull {2 0.15}
+    set output_p 3
+    set output_n 1
+
+    scope {
+        foreach net {p1 n1 p2 n2 p3 n3 p4 n4 crossed set set_p armed armed_p armed_n armed_q out_n out_s} {
+            set $net $prefix.$net
+        }
+        declare [list $p1 $n1 $p2 $n2 $p3 $n3 $p4 $n4 $crossed $set $set_p $armed $armed_p $armed_n $armed_q $out_n $out_s]
+        set chain [list \
+            [list $prefix.x1 $in $ref $p1 $n1 $first_w $first_l] \
+            [list $prefix.x2 $p1 $n1 $p2 $n2 $later_w $later_l] \
+            [list $prefix.x3 $p2 $n2 $p3 $n3 $later_w $later_l] \
+            [list $prefix.x4 $p3 $n3 $p4 $n4 $later_w $later_l]]
+
+        set logic [list \
+            [list p pfet_01v8_lvt {*}$inverter_p $n4 $crossed vdd vdd] \
+            [list n nfet_01v8_lvt {*}$inverter_n $n4 $crossed vss vss] \
+            [list p pfet_01v8 $logic_p 0.15 $crossed $set_p vdd vdd] \
+            [list p pfet_01v8 $logic_p 0.15 $en_n $set $set_p vdd] \
+            [list n nfet_01v8 $logic_n 0.15 $crossed $set vss vss] \
+            [list n nfet_01v8 $logic_n 0.15 $en_n $set vss vss] \
+            [list p pfet_01v8 $logic_p 0.15 $en_n $armed_p vdd vdd] \
+            [list p pfet_01v8 $logic_p 0.15 $armed_n $armed $armed_p vdd] \
+            [list n nfet_01v8 $logic_n 0.15 $en_n $armed vss vss] \
+            [list n nfet_01v8 $logic_n 0.15 $armed_n $armed vss vss] \
+            [list p pfet_01v8 $logic_p 0.15 $set $armed_q vdd vdd] \
+            [list p pfet_01v8 $logic_p 0.15 $armed $armed_n $armed_q vdd] \
+            [list n nfet_01v8 $logic_n 0.15 $set $armed_n vss vss] \
+            [list n nfet_01v8 $logic_n 0.15 $armed $armed_n vss vss] \
+            [list p pfet_01v8 $logic_p 0.15 $crossed $out_n vdd vdd] \
+            [list p pfet_01v8 $logic_p 0.15 $armed $out_n vdd vdd] \
+            [list n nfet_01v8 {*}$output_pull $crossed $out_n $out_s vss] \
+            [list n nfet_01v8 {*}$output_pull $armed $out_s vss vss] \
+            [list p pfet_01v8 $output_p 0.15 $out_n $out vdd vdd] \
+            [list n nfet_01v8 $output_n 0.15 $out_n $out vss vss]]
+
+        if {$first_side eq "left"} {
+            foreach stage $chain { preamp {*}$stage $en_n }
+            foreach device $logic { logic_device $device }
+        } else {
+            foreach device [lreverse $logic] { logic_device $device }
+            foreach stage [lreverse $chain] { preamp {*}$stage $en_n }
+        }
+    }
+}
+
+proc logic_device {device} {
+    lassign $device row type w l gate even odd body
+    mos $row $type $w $l 1 $gate $even $odd $body
+}
+
+# Charge source and cascode, source fingers between dummies
+proc charge_path {} {
+    set source_w 10
+    set source_l 1
+    set source_units 8
+    set cascode_w 10
+    set cascode_l 0.5
+    set cascode_units 4
+
+    mos p pfet_01v8 $source_w $source_l 1 vdd vdd vdd vdd
+    mos p pfet_01v8 $source_w $source_l $source_units vbp vdd src vdd
+    mos p pfet_01v8 $source_w $source_l 1 vdd vdd vdd vdd
+    mos p pfet_01v8 $cascode_w $cascode_l $cascode_units vbpc src steer vdd
+}
+
+# Steering, dump and reset switches for one side or the dump node
+proc steering {side} {
+    set steer_w 4
+    set dump_w 2
+    set reset_w 2
+    set switch_l 0.15
+    set dump_res {0.35 4.1}
+
+    switch $side {
+        a {
+            mos n nfet_01v8 $reset_w $switch_l 1 reset_a capa vss vss
+            mos n nfet_01v8 $steer_w $switch_l 1 steer_a capa steer vss
+        }
+        dump {
+            mos n nfet_01v8 $dump_w $switch_l 1 dump_on dump steer vss
+            res {*}$dump_res dump vss vss
+        }
+        b {
+            mos n nfet_01v8 $steer_w $switch_l 1 steer_b capb steer vss
+            mos n nfet_01v8 $reset_w $switch_l 1 reset_b capb vss vss
+        }
+    }
+}
+
+# Threshold filter resistor
+proc filter {} {
+    set filter_res {0.35 18}
+    res {*}$filter_res vth vthf vss
+}
+
+# Switch gates and comparator sleep inverters
+proc gate_logic {} {
+    set logic_p 2
+    set logic_n 1
+    set logic_l 0.15
+
+    foreach {input output} {run dump_on sela reset_a selb reset_b wakea sleep_a wakeb sleep_b} {
+        mos p pfet_01v8 $logic_p $logic_l 1 $input $output vdd vdd
+        mos n nfet_01v8 $logic_n $logic_l 1 $input $output vss vss
+    }
+    foreach side {a b} {
+        mos p pfet_01v8 $logic_p $logic_l 1 dump_on steer_${side}_p vdd vdd
+        mos p pfet_01v8 $logic_p $logic_l 1 reset_$side steer_$side steer_${side}_p vdd
+        mos n nfet_01v8 $logic_n $logic_l 1 dump_on steer_$side vss vss
+        mos n nfet_01v8 $logic_n $logic_l 1 reset_$side steer_$side vss vss
+    }
+}
+
+# Ramp capacitors side by side, and the threshold reservoir well apart from them
+proc capacitors {center base} {
+    set ramp_c {22 22}
+    set reservoir_c {32 32}
+    set spacing 3
+    set reservoir_offset 40
+    set border 1.86
+
+    lassign $ramp_c w l
+    cap $w $l [expr {$center - $spacing / 2.0 - $w - $border}] $base capa vss
+    cap $w $l [expr {$center + $spacing / 2.0}] $base capb vss
+    set ramp_left [expr {$center - $spacing / 2.0 - $w - $border}]
+    lassign $reservoir_c w l
+    cap $w $l [expr {$ramp_left - $reservoir_offset - $w - $border}] $base vthf vss
+}
+
+# Build the slice
+
+set ports {vdd vss vbp vbpc vbc vth run sela selb wakea wakeb capa capb outa outb}
+load tdc_slice -force
+declare $ports
+declare {vthf src steer dump dump_on reset_a reset_b steer_a steer_b steer_a_p steer_b_p sleep_a sleep_b}
+
+comparator cmpa capa vthf sleep_a outa right
+steering a
+filter
+set core_left $cursor
+charge_path
+steering dump
+gate_logic
+set core_right $cursor
+steering b
+comparator cmpb capb vthf sleep_b outb left
+
+capacitors [expr {($core_left + $core_right) / 2.0}] [expr {$channel_top + $row_height + 3.0}]
+set extent [route]
+
+# Label the ports on their tracks
+foreach net $ports {
+    set ty [track_y $net]
+    set x [expr {[lindex [dict get $extent $net] 0] - 0.1}]
+    box [um [expr {$x - 0.1}]] [um [expr {$ty - 0.1}]] [um [expr {$x + 0.1}]] [um [expr {$ty + 0.1}]]
+    label $net c m3
+    port make
+}
+
+puts "tdc_slice: [llength $stubs] stubs on $next_track tracks, writing $out"
+file mkdir [file dirname $out]
+select top cell
+gds write $out
+quit -noprompt
