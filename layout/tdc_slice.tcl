@@ -9,11 +9,13 @@ snap internal
 set out [expr {[info exists ::env(LAYOUT_OUT)] ? $::env(LAYOUT_OUT) : "build/layout/tdc_slice.gds"}]
 
 set gap 1.4
-set pitch 0.7
-set tracks 50
+set pitch 0.64
+set tracks 27
 set cursor 0.0
-set channel_top -0.6
-set nrow_top [expr {$channel_top - ($tracks + 1) * $pitch}]
+set channel_top 0.0
+set nrow_top [expr {$channel_top - 0.6 - $tracks * $pitch}]
+set shared {capa capb vthf sleep_a sleep_b vbc vss vdd}
+set deepest 0
 set stubs {}
 set track_index [dict create]
 set next_track 0
@@ -50,22 +52,27 @@ proc via3 {x y} {
 
 # Channel tracks
 
+# A scope's own nets take tracks from the top of the channel, nearest the PMOS row, and
+# the scope hands them back when it ends. Nets shared between scopes hold the bottom tracks.
 proc track {net} {
-    global track_index next_track tracks
+    global track_index next_track tracks shared deepest
+    set index [lsearch -exact $shared $net]
+    if {$index >= 0} { return [expr {$tracks - [llength $shared] + $index}] }
     if {![dict exists $track_index $net]} {
-        if {$next_track >= $tracks} { error "channel is full at net $net" }
+        if {$next_track >= $tracks - [llength $shared]} { error "channel is full at net $net" }
         dict set track_index $net $next_track
         incr next_track
+        set deepest [expr {max($deepest, $next_track)}]
     }
     return [dict get $track_index $net]
 }
 
 proc track_y {net} {
     global channel_top pitch
-    return [expr {$channel_top - [track $net] * $pitch}]
+    return [expr {$channel_top - 0.6 - [track $net] * $pitch}]
 }
 
-# Give nets their tracks now, so that they keep them beyond the scope that uses them first
+# Give nets their tracks in this order, ahead of the devices that use them
 proc declare {nets} { foreach net $nets { track $net } }
 
 proc scope {body} {
@@ -171,23 +178,28 @@ proc mos {row type w l nf gate even odd body} {
     stub $body m2 $ring_x $ring_y
 }
 
-# Draw one res_high_po below the channel, first terminal at the channel side
-proc res {w l near far body} {
-    lassign [place sky130_fd_pr__res_high_po_0p35 [list w $w l $l viagl 100] n] cx cy
+# Draw one res_high_po, near terminal on the channel side
+proc res {row w l near far body} {
+    lassign [place sky130_fd_pr__res_high_po_0p35 [list w $w l $l viagl 100] $row] cx cy
+    set dir [expr {$row eq "p" ? -1 : 1}]
     set hw 0.95
     set hh [expr {$l / 2.0 + 2.805}]
-    set near_y [expr {$cy + $hh - 1.0}]
-    set far_y [expr {$cy - $hh + 1.0}]
-    set column [expr {$cx + $hw + 0.25}]
+    set side [expr {$cy + $dir * $hh}]
+    set near_y [expr {$side - $dir * 1.0}]
+    set far_y [expr {$cy - $dir * ($hh - 1.0)}]
     via1 $cx $near_y
     stub $near m2 $cx $near_y
+
+    # Bring the far terminal round the right side
+    set column [expr {$cx + $hw + 0.25}]
+    set far_end [expr {$side + $dir * 0.3}]
     rect m1 [expr {$cx - 0.125}] [expr {$far_y - 0.14}] [expr {$column + 0.14}] [expr {$far_y + 0.14}]
-    set top [expr {$cy + $hh + 0.3}]
-    rect m1 [expr {$column - 0.14}] [expr {$far_y - 0.14}] [expr {$column + 0.14}] [expr {$top + 0.16}]
-    via1 $column $top
-    stub $far m2 $column $top
+    rect m1 [expr {$column - 0.14}] $far_y [expr {$column + 0.14}] [expr {$far_end + $dir * 0.16}]
+    via1 $column $far_end
+    stub $far m2 $column $far_end
+
     set ring_x [expr {$cx - $hw + 0.21}]
-    set ring_y [expr {$cy + $hh - 0.395}]
+    set ring_y [expr {$side - $dir * 0.395}]
     via1 $ring_x $ring_y
     stub $body m2 $ring_x $ring_y
 }
@@ -259,8 +271,8 @@ proc route {} {
     return $extent
 }
 
-# Preamp, input pair in a common-centroid row between dummies
-proc preamp {prefix inp inn outp outn pair_w pair_l en_n} {
+# Preamp, input pair in a common-centroid row between dummies, loads beside it
+proc preamp {prefix inp inn outp outn pair_w pair_l en_n mirror} {
     set tail_w 4
     set tail_l 0.5
     set tail_units 16
@@ -273,13 +285,16 @@ proc preamp {prefix inp inn outp outn pair_w pair_l en_n} {
     scope {
         set tsw $prefix.tsw
         set tail $prefix.tail
-        mos p pfet_01v8 $tail_w $tail_l $tail_units vbc vdd $tsw vdd
-        mos p pfet_01v8 $switch_w $switch_l 1 $en_n $tsw $tail vdd
+        declare [list $tail $tsw]
+        set devices [list \
+            [list mos p pfet_01v8 $tail_w $tail_l $tail_units vbc vdd $tsw vdd] \
+            [list mos p pfet_01v8 $switch_w $switch_l 1 $en_n $tsw $tail vdd]]
         foreach gate [list $tail $inp $inn $inn $inp $tail] drain [list $tail $outn $outp $outp $outn $tail] {
-            mos p pfet_01v8_lvt $finger_w $pair_l 1 $gate $tail $drain $tail
+            lappend devices [list mos p pfet_01v8_lvt $finger_w $pair_l 1 $gate $tail $drain $tail]
         }
-        res $load_w $load_l $outn vss vss
-        res $load_w $load_l $outp vss vss
+        lappend devices [list res p $load_w $load_l $outn vss vss] [list res p $load_w $load_l $outp vss vss]
+        if {$mirror} { set devices [lreverse $devices] }
+        foreach device $devices { {*}$device }
     }
 }
 
@@ -301,7 +316,9 @@ proc comparator {prefix in ref en_n out first_side} {
         foreach net {p1 n1 p2 n2 p3 n3 p4 n4 crossed set set_p armed armed_p armed_n armed_q out_n out_s} {
             set $net $prefix.$net
         }
-        declare [list $p1 $n1 $p2 $n2 $p3 $n3 $p4 $n4 $crossed $set $set_p $armed $armed_p $armed_n $armed_q $out_n $out_s]
+
+        # Keep the two outputs of a stage on tracks apart, because their coupling acts twice
+        declare [list $p1 $p3 $n1 $n3 $p2 $p4 $n2 $n4]
         set chain [list \
             [list $prefix.x1 $in $ref $p1 $n1 $first_w $first_l] \
             [list $prefix.x2 $p1 $n1 $p2 $n2 $later_w $later_l] \
@@ -330,12 +347,19 @@ proc comparator {prefix in ref en_n out first_side} {
             [list p pfet_01v8 $output_p 0.15 $out_n $out vdd vdd] \
             [list n nfet_01v8 $output_n 0.15 $out_n $out vss vss]]
 
+        # Mirror every other preamp, so that each stage's loads face the next stage's pair
+        set mirror 0
+        if {$first_side eq "right"} {
+            set chain [lreverse $chain]
+            set logic [lreverse $logic]
+            scope { foreach device $logic { logic_device $device } }
+        }
+        foreach stage $chain {
+            preamp {*}$stage $en_n $mirror
+            set mirror [expr {1 - $mirror}]
+        }
         if {$first_side eq "left"} {
-            foreach stage $chain { preamp {*}$stage $en_n }
-            foreach device $logic { logic_device $device }
-        } else {
-            foreach device [lreverse $logic] { logic_device $device }
-            foreach stage [lreverse $chain] { preamp {*}$stage $en_n }
+            scope { foreach device $logic { logic_device $device } }
         }
     }
 }
@@ -375,7 +399,7 @@ proc steering {side} {
         }
         dump {
             mos n nfet_01v8 $dump_w $switch_l 1 dump_on dump steer vss
-            res {*}$dump_res dump vss vss
+            res n {*}$dump_res dump vss vss
         }
         b {
             mos n nfet_01v8 $steer_w $switch_l 1 steer_b capb steer vss
@@ -387,7 +411,7 @@ proc steering {side} {
 # Threshold filter resistor
 proc filter {} {
     set filter_res {0.35 18}
-    res {*}$filter_res vth vthf vss
+    res n {*}$filter_res vth vthf vss
 }
 
 # Switch gates and comparator sleep inverters
@@ -428,18 +452,19 @@ proc capacitors {center base} {
 
 set ports {vdd vss vbp vbpc vbc vth run sela selb wakea wakeb capa capb outa outb}
 load tdc_slice -force
-declare $ports
-declare {vthf src steer dump dump_on reset_a reset_b steer_a steer_b steer_a_p steer_b_p sleep_a sleep_b}
 
 comparator cmpa capa vthf sleep_a outa right
-steering a
-filter
-set core_left $cursor
-charge_path
-steering dump
-gate_logic
-set core_right $cursor
-steering b
+scope {
+    declare {steer src dump dump_on reset_a reset_b steer_a steer_b steer_a_p steer_b_p}
+    steering a
+    filter
+    set core_left $cursor
+    charge_path
+    steering dump
+    gate_logic
+    set core_right $cursor
+    steering b
+}
 comparator cmpb capb vthf sleep_b outb left
 
 capacitors [expr {($core_left + $core_right) / 2.0}] [expr {$channel_top + $row_height + 3.0}]
@@ -454,7 +479,7 @@ foreach net $ports {
     port make
 }
 
-puts "tdc_slice: [llength $stubs] stubs on $next_track tracks, writing $out"
+puts "tdc_slice: [llength $stubs] stubs, [expr {$deepest + [llength $shared]}] of $tracks tracks, writing $out"
 file mkdir [file dirname $out]
 select top cell
 gds write $out
