@@ -4,7 +4,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 DEMO_WIDTHS ?= 20n,75n,130n
 
-.PHONY: setup demo check test rtl signoff pending clean
+.PHONY: setup demo check test rtl signoff pending clean layout layout-plot
 
 # Install the Python packages the scripts and tests import
 setup: build/.setup
@@ -34,6 +34,15 @@ signoff: setup
 	  echo "signoff: $$config"; \
 	  $(SIGNOFF) run $$config || status=1; \
 	done; exit $$status
+
+# Draw the slice's layout from the kit's device generators
+layout:
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/tdc_slice.tcl </dev/null
+
+# Draw a small picture of the slice's layout
+layout-plot: layout
+	$(PYTHON) layout/plot.py build/layout/tdc_slice.gds doc/tdc_slice_layout.png
 
 pending:
 	@cat signoff/pending
