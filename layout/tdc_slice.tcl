@@ -8,13 +8,15 @@
 snap internal
 set out [expr {[info exists ::env(LAYOUT_OUT)] ? $::env(LAYOUT_OUT) : "build/layout/tdc_slice.gds"}]
 
-set gap 1.4
+set well_gap 1.4
+set gap 0.6
+set last_well 0
 set pitch 0.64
-set tracks 27
+set tracks 21
 set cursor 0.0
 set channel_top 0.0
 set nrow_top [expr {$channel_top - 0.6 - $tracks * $pitch}]
-set shared {capa capb vthf sleep_a sleep_b vbc vss vdd}
+set shared {{capa capb} vthf {sleep_a sleep_b} vbc vss vdd}
 set deepest 0
 set stubs {}
 set track_index [dict create]
@@ -53,11 +55,15 @@ proc via3 {x y} {
 # Channel tracks
 
 # A scope's own nets take tracks from the top of the channel, nearest the PMOS row, and
-# the scope hands them back when it ends. Nets shared between scopes hold the bottom tracks.
+# the scope hands them back when it ends. Nets shared between scopes hold the bottom
+# tracks, and nets that never meet in x, such as capa and capb, share one.
 proc track {net} {
     global track_index next_track tracks shared deepest
-    set index [lsearch -exact $shared $net]
-    if {$index >= 0} { return [expr {$tracks - [llength $shared] + $index}] }
+    set index 0
+    foreach names $shared {
+        if {$net in $names} { return [expr {$tracks - [llength $shared] + $index}] }
+        incr index
+    }
     if {![dict exists $track_index $net]} {
         if {$next_track >= $tracks - [llength $shared]} { error "channel is full at net $net" }
         dict set track_index $net $next_track
@@ -91,8 +97,14 @@ proc stub {net layer x y} {
 # Device placement
 
 proc place {cell_type params row} {
-    global cursor gap channel_top nrow_top instance_count row_height
+    global cursor gap well_gap last_well channel_top nrow_top instance_count row_height
     set name d[incr instance_count]
+
+    # Keep neighbouring n-wells apart
+    set well [string match *pfet* $cell_type]
+    if {$well && $last_well} { set cursor [expr {$cursor + $well_gap - $gap}] }
+    set last_well $well
+
     box 0 0 0 0
     magic::gencell sky130::$cell_type $name {*}$params
     select cell $name
@@ -271,30 +283,43 @@ proc route {} {
     return $extent
 }
 
-# Preamp, input pair in a common-centroid row between dummies, loads beside it
-proc preamp {prefix inp inn outp outn pair_w pair_l en_n mirror} {
+# Preamp input pair and loads. A first stage splits its pair into a common-centroid
+# row between dummies.
+proc preamp_signal {prefix inp inn outp outn pair_w pair_l first reverse} {
+    set load_w 0.35
+    set load_l 14
+
+    set tail $prefix.tail
+    if {$first} {
+        set finger_w [expr {$pair_w / 2.0}]
+        set gates [list $tail $inp $inn $inn $inp $tail]
+        set drains [list $tail $outn $outp $outp $outn $tail]
+    } else {
+        set finger_w $pair_w
+        set gates [list $inp $inn]
+        set drains [list $outn $outp]
+    }
+    set devices {}
+    foreach gate $gates drain $drains {
+        lappend devices [list mos p pfet_01v8_lvt $finger_w $pair_l 1 $gate $tail $drain $tail]
+    }
+    lappend devices [list res p $load_w $load_l $outn vss vss] [list res p $load_w $load_l $outp vss vss]
+    if {$reverse} { set devices [lreverse $devices] }
+    foreach device $devices { {*}$device }
+}
+
+# Preamp tail and power-down switch
+proc preamp_bias {prefix en_n} {
     set tail_w 4
     set tail_l 0.5
     set tail_units 16
     set switch_w 16
     set switch_l 0.15
-    set load_w 0.35
-    set load_l 14
-    set finger_w [expr {$pair_w / 2.0}]
 
     scope {
         set tsw $prefix.tsw
-        set tail $prefix.tail
-        declare [list $tail $tsw]
-        set devices [list \
-            [list mos p pfet_01v8 $tail_w $tail_l $tail_units vbc vdd $tsw vdd] \
-            [list mos p pfet_01v8 $switch_w $switch_l 1 $en_n $tsw $tail vdd]]
-        foreach gate [list $tail $inp $inn $inn $inp $tail] drain [list $tail $outn $outp $outp $outn $tail] {
-            lappend devices [list mos p pfet_01v8_lvt $finger_w $pair_l 1 $gate $tail $drain $tail]
-        }
-        lappend devices [list res p $load_w $load_l $outn vss vss] [list res p $load_w $load_l $outp vss vss]
-        if {$mirror} { set devices [lreverse $devices] }
-        foreach device $devices { {*}$device }
+        mos p pfet_01v8 $switch_w $switch_l 1 $en_n $tsw $prefix.tail vdd
+        mos p pfet_01v8 $tail_w $tail_l $tail_units vbc vdd $tsw vdd
     }
 }
 
@@ -316,61 +341,68 @@ proc comparator {prefix in ref en_n out first_side} {
         foreach net {p1 n1 p2 n2 p3 n3 p4 n4 crossed set set_p armed armed_p armed_n armed_q out_n out_s} {
             set $net $prefix.$net
         }
-
-        # Keep the two outputs of a stage on tracks apart, because their coupling acts twice
-        declare [list $p1 $p3 $n1 $n3 $p2 $p4 $n2 $n4]
         set chain [list \
-            [list $prefix.x1 $in $ref $p1 $n1 $first_w $first_l] \
-            [list $prefix.x2 $p1 $n1 $p2 $n2 $later_w $later_l] \
-            [list $prefix.x3 $p2 $n2 $p3 $n3 $later_w $later_l] \
-            [list $prefix.x4 $p3 $n3 $p4 $n4 $later_w $later_l]]
+            [list $prefix.x1 $in $ref $p1 $n1 $first_w $first_l 1] \
+            [list $prefix.x2 $p1 $n1 $p2 $n2 $later_w $later_l 0] \
+            [list $prefix.x3 $p2 $n2 $p3 $n3 $later_w $later_l 0] \
+            [list $prefix.x4 $p3 $n3 $p4 $n4 $later_w $later_l 0]]
 
+        # Order the logic along the crossing path, inverter first
         set logic [list \
-            [list p pfet_01v8_lvt {*}$inverter_p $n4 $crossed vdd vdd] \
             [list n nfet_01v8_lvt {*}$inverter_n $n4 $crossed vss vss] \
-            [list p pfet_01v8 $logic_p 0.15 $crossed $set_p vdd vdd] \
-            [list p pfet_01v8 $logic_p 0.15 $en_n $set $set_p vdd] \
+            [list p pfet_01v8_lvt {*}$inverter_p $n4 $crossed vdd vdd] \
+            [list n nfet_01v8 {*}$output_pull $crossed $out_n $out_s vss] \
+            [list p pfet_01v8 $logic_p 0.15 $crossed $out_n vdd vdd] \
             [list n nfet_01v8 $logic_n 0.15 $crossed $set vss vss] \
+            [list p pfet_01v8 $logic_p 0.15 $crossed $set_p vdd vdd] \
+            [list n nfet_01v8 {*}$output_pull $armed $out_s vss vss] \
+            [list p pfet_01v8 $logic_p 0.15 $armed $out_n vdd vdd] \
+            [list n nfet_01v8 $output_n 0.15 $out_n $out vss vss] \
+            [list p pfet_01v8 $output_p 0.15 $out_n $out vdd vdd] \
+            [list p pfet_01v8 $logic_p 0.15 $en_n $set $set_p vdd] \
             [list n nfet_01v8 $logic_n 0.15 $en_n $set vss vss] \
-            [list p pfet_01v8 $logic_p 0.15 $en_n $armed_p vdd vdd] \
-            [list p pfet_01v8 $logic_p 0.15 $armed_n $armed $armed_p vdd] \
-            [list n nfet_01v8 $logic_n 0.15 $en_n $armed vss vss] \
-            [list n nfet_01v8 $logic_n 0.15 $armed_n $armed vss vss] \
+            [list n nfet_01v8 $logic_n 0.15 $set $armed_n vss vss] \
             [list p pfet_01v8 $logic_p 0.15 $set $armed_q vdd vdd] \
             [list p pfet_01v8 $logic_p 0.15 $armed $armed_n $armed_q vdd] \
-            [list n nfet_01v8 $logic_n 0.15 $set $armed_n vss vss] \
             [list n nfet_01v8 $logic_n 0.15 $armed $armed_n vss vss] \
-            [list p pfet_01v8 $logic_p 0.15 $crossed $out_n vdd vdd] \
-            [list p pfet_01v8 $logic_p 0.15 $armed $out_n vdd vdd] \
-            [list n nfet_01v8 {*}$output_pull $crossed $out_n $out_s vss] \
-            [list n nfet_01v8 {*}$output_pull $armed $out_s vss vss] \
-            [list p pfet_01v8 $output_p 0.15 $out_n $out vdd vdd] \
-            [list n nfet_01v8 $output_n 0.15 $out_n $out vss vss]]
+            [list n nfet_01v8 $logic_n 0.15 $armed_n $armed vss vss] \
+            [list p pfet_01v8 $logic_p 0.15 $armed_n $armed $armed_p vdd] \
+            [list p pfet_01v8 $logic_p 0.15 $en_n $armed_p vdd vdd] \
+            [list n nfet_01v8 $logic_n 0.15 $en_n $armed vss vss]]
 
-        # Mirror every other preamp, so that each stage's loads face the next stage's pair
-        set mirror 0
-        if {$first_side eq "right"} {
-            set chain [lreverse $chain]
-            set logic [lreverse $logic]
-            scope { foreach device $logic { logic_device $device } }
-        }
-        foreach stage $chain {
-            preamp {*}$stage $en_n $mirror
-            set mirror [expr {1 - $mirror}]
-        }
-        if {$first_side eq "left"} {
-            scope { foreach device $logic { logic_device $device } }
+        # Run the signal path from the core outwards, pairs and loads first, then the
+        # logic, then the preamp tails, which carry no signal and can take the long wires.
+        # Only n4 and the tails pass between these groups; the rest reuse their tracks.
+        declare [list $n4 $prefix.x1.tail $prefix.x2.tail $prefix.x3.tail $prefix.x4.tail]
+        set reverse [expr {$first_side eq "right"}]
+        set blocks [list [list signal_chain $prefix $chain $reverse] [list logic_row $logic $reverse]]
+        foreach stage [lreverse $chain] { lappend blocks [list preamp_bias [lindex $stage 0] $en_n] }
+        if {$reverse} { set blocks [lreverse $blocks] }
+        foreach block $blocks { {*}$block }
+    }
+}
+
+# Keep the two outputs of a stage on tracks apart, because their coupling acts twice
+proc signal_chain {prefix chain reverse} {
+    scope {
+        declare [list $prefix.p1 $prefix.p3 $prefix.n1 $prefix.n3 $prefix.p2 $prefix.p4 $prefix.n2]
+        if {$reverse} { set chain [lreverse $chain] }
+        foreach stage $chain { preamp_signal {*}$stage $reverse }
+    }
+}
+
+proc logic_row {devices reverse} {
+    if {$reverse} { set devices [lreverse $devices] }
+    scope {
+        foreach device $devices {
+            lassign $device row type w l gate even odd body
+            mos $row $type $w $l 1 $gate $even $odd $body
         }
     }
 }
 
-proc logic_device {device} {
-    lassign $device row type w l gate even odd body
-    mos $row $type $w $l 1 $gate $even $odd $body
-}
-
 # Charge source and cascode, source fingers between dummies
-proc charge_path {} {
+proc charge_path {} { scope {
     set source_w 10
     set source_l 1
     set source_units 8
@@ -382,7 +414,7 @@ proc charge_path {} {
     mos p pfet_01v8 $source_w $source_l $source_units vbp vdd src vdd
     mos p pfet_01v8 $source_w $source_l 1 vdd vdd vdd vdd
     mos p pfet_01v8 $cascode_w $cascode_l $cascode_units vbpc src steer vdd
-}
+}}
 
 # Steering, dump and reset switches for one side or the dump node
 proc steering {side} {
@@ -415,7 +447,7 @@ proc filter {} {
 }
 
 # Switch gates and comparator sleep inverters
-proc gate_logic {} {
+proc gate_logic {} { scope {
     set logic_p 2
     set logic_n 1
     set logic_l 0.15
@@ -430,7 +462,7 @@ proc gate_logic {} {
         mos n nfet_01v8 $logic_n $logic_l 1 dump_on steer_$side vss vss
         mos n nfet_01v8 $logic_n $logic_l 1 reset_$side steer_$side vss vss
     }
-}
+}}
 
 # Ramp capacitors side by side, and the threshold reservoir well apart from them
 proc capacitors {center base} {
@@ -455,7 +487,7 @@ load tdc_slice -force
 
 comparator cmpa capa vthf sleep_a outa right
 scope {
-    declare {steer src dump dump_on reset_a reset_b steer_a steer_b steer_a_p steer_b_p}
+    declare {steer dump_on reset_a reset_b steer_a steer_b}
     steering a
     filter
     set core_left $cursor
