@@ -18,6 +18,7 @@ set channel_top 0.0
 set nrow_top [expr {$channel_top - 0.6 - $tracks * $pitch}]
 set shared {{capa capb} vthf {sleep_a sleep_b} vbc vss vdd}
 set deepest 0
+set reserved {}
 set stubs {}
 set track_index [dict create]
 set next_track 0
@@ -58,13 +59,14 @@ proc via3 {x y} {
 # the scope hands them back when it ends. Nets shared between scopes hold the bottom
 # tracks, and nets that never meet in x, such as capa and capb, share one.
 proc track {net} {
-    global track_index next_track tracks shared deepest
+    global track_index next_track tracks shared deepest reserved
     set index 0
     foreach names $shared {
         if {$net in $names} { return [expr {$tracks - [llength $shared] + $index}] }
         incr index
     }
     if {![dict exists $track_index $net]} {
+        while {$next_track in $reserved} { incr next_track }
         if {$next_track >= $tracks - [llength $shared]} { error "channel is full at net $net" }
         dict set track_index $net $next_track
         incr next_track
@@ -81,11 +83,22 @@ proc track_y {net} {
 # Give nets their tracks in this order, ahead of the devices that use them
 proc declare {nets} { foreach net $nets { track $net } }
 
+# Give nets the lowest local tracks, which the scope's inner scopes then step over
+proc declare_low {nets} {
+    global track_index tracks shared reserved
+    set index [expr {$tracks - [llength $shared] - [llength $nets]}]
+    foreach net $nets {
+        dict set track_index $net $index
+        lappend reserved $index
+        incr index
+    }
+}
+
 proc scope {body} {
-    global next_track
-    set saved $next_track
+    global next_track reserved
+    set saved [list $next_track $reserved]
     uplevel 1 $body
-    set next_track $saved
+    lassign $saved next_track reserved
 }
 
 proc stub {net layer x y} {
@@ -258,8 +271,9 @@ proc route {} {
         lassign $item net layer x y
         set ty [track_y $net]
         if {$layer eq "m2"} {
+            # Draw stubs at minimum width, because neighbouring stubs run side by side
             set reach [expr {$y > $ty ? -0.2 : 0.2}]
-            rect m2 [expr {$x - 0.14}] $y [expr {$x + 0.14}] [expr {$ty + $reach}]
+            rect m2 [expr {$x - 0.07}] $y [expr {$x + 0.07}] [expr {$ty + $reach}]
             via2 $x $ty
         } else {
             rect m4 [expr {$x - 0.3}] $y [expr {$x + 0.3}] [expr {$ty - 0.3}]
@@ -373,7 +387,8 @@ proc comparator {prefix in ref en_n out first_side} {
         # Run the signal path from the core outwards, pairs and loads first, then the
         # logic, then the preamp tails, which carry no signal and can take the long wires.
         # Only n4 and the tails pass between these groups; the rest reuse their tracks.
-        declare [list $n4 $prefix.x1.tail $prefix.x2.tail $prefix.x3.tail $prefix.x4.tail]
+        declare [list $n4]
+        declare_low [list $prefix.x1.tail $prefix.x2.tail $prefix.x3.tail $prefix.x4.tail]
         set reverse [expr {$first_side eq "right"}]
         set blocks [list [list signal_chain $prefix $chain $reverse] [list logic_row $logic $reverse]]
         foreach stage [lreverse $chain] { lappend blocks [list preamp_bias [lindex $stage 0] $en_n] }
