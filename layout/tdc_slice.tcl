@@ -1,9 +1,8 @@
 # tdc_slice layout
 
-# Every device sits in one row along x, PMOS above a horizontal channel of metal3
-# tracks and NMOS and resistors below it, so no two metal2 stubs share an x. Each
+# Every device sits in one row above a horizontal channel of metal3 tracks, and each
 # terminal drops a metal2 stub into the channel onto its own net's track. The
-# capacitors sit above the PMOS row and reach the channel on metal4.
+# capacitors sit above the row and reach the channel on metal4.
 
 snap internal
 set out [expr {[info exists ::env(LAYOUT_OUT)] ? $::env(LAYOUT_OUT) : "build/layout/tdc_slice.gds"}]
@@ -15,7 +14,6 @@ set pitch 0.64
 set tracks 21
 set cursor 0.0
 set channel_top 0.0
-set nrow_top [expr {$channel_top - 0.6 - $tracks * $pitch}]
 set shared {{capa capb} vthf {sleep_a sleep_b} vbc vss vdd}
 set deepest 0
 set reserved {}
@@ -101,7 +99,7 @@ proc scope {body} {
     lassign $saved next_track reserved
 }
 
-proc stub {net layer x y} {
+proc stub {net x y {layer m2}} {
     global stubs
     track $net
     lappend stubs [list $net $layer $x $y]
@@ -109,8 +107,8 @@ proc stub {net layer x y} {
 
 # Device placement
 
-proc place {cell_type params row} {
-    global cursor gap well_gap last_well channel_top nrow_top instance_count row_height
+proc place {cell_type params} {
+    global cursor gap well_gap last_well channel_top instance_count row_height
     set name d[incr instance_count]
 
     # Keep neighbouring n-wells apart
@@ -123,58 +121,45 @@ proc place {cell_type params row} {
     select cell $name
     set width [magic::i2u [expr {[lindex [box values] 2] - [lindex [box values] 0]}]]
     set height [magic::i2u [expr {[lindex [box values] 3] - [lindex [box values] 1]}]]
-    if {$row eq "p"} {
-        move to [um $cursor] [um $channel_top]
-    } else {
-        move to [um $cursor] [um [expr {$nrow_top - $height}]]
-    }
+    move to [um $cursor] [um $channel_top]
     select cell $name
     set values [box values]
     set cursor [expr {$cursor + $width + $gap}]
-    if {$row eq "p"} { set row_height [expr {max($row_height, $height)}] }
+    set row_height [expr {max($row_height, $height)}]
     select clear
     return [list [expr {[magic::i2u [expr {[lindex $values 0] + [lindex $values 2]}]] / 2.0}] \
                  [expr {[magic::i2u [expr {[lindex $values 1] + [lindex $values 3]}]] / 2.0}]]
 }
 
-# Draw one transistor and drop its gate, even strips, odd strips and body into the channel
-proc mos {row type w l nf gate even odd body} {
-    set params [list w $w l $l nf $nf m 1 viagl 100]
-    if {$row eq "p"} {
-        lappend params topc 1 botc 0
-        set dir -1
-        set edge 0.74
-        set pad 0.78
-        set ring 0.29
-    } else {
-        lappend params topc 0 botc 1
-        set dir 1
-        set edge 0.685
-        set pad 0.72
-        set ring 0.235
-    }
-    lassign [place sky130_fd_pr__$type $params $row] cx cy
+# Draw one transistor, gate contacts on top, and drop its gate, even strips, odd
+# strips and guard ring into the channel below
+proc mos {type w l nf gate even odd body} {
+    lassign [place sky130_fd_pr__$type [list w $w l $l nf $nf m 1 topc 1 botc 0 viagl 100]] cx cy
 
     # Take the size from the generator's rules, because implant layers widen some bounding boxes
     set step [expr {$l + 0.29}]
-    set hw [expr {$nf * $step / 2.0 + ($row eq "p" ? 0.835 : 0.78)}]
-    set hh [expr {$w / 2.0 + ($row eq "p" ? 0.92 : 0.84)}]
-    set side [expr {$cy + $dir * $hh}]
-    set diff_near [expr {$side - $dir * $edge}]
-    set diff_far [expr {$diff_near - $dir * $w}]
-    set middle [expr {($diff_near + $diff_far) / 2.0}]
+    if {[string match pfet* $type]} {
+        lassign {0.835 0.92 0.74 0.78 0.29 0.265} margin_x margin_y edge pad ring ring_x
+    } else {
+        lassign {0.78 0.84 0.685 0.72 0.235 0.21} margin_x margin_y edge pad ring ring_x
+    }
+    set hw [expr {$nf * $step / 2.0 + $margin_x}]
+    set hh [expr {$w / 2.0 + $margin_y}]
+    set bottom [expr {$cy - $hh}]
+    set diff_bottom [expr {$bottom + $edge}]
+    set middle [expr {$diff_bottom + $w / 2.0}]
 
-    # Join the even strips with a bar on the channel side
-    set bar [expr {$diff_near + $dir * 0.31}]
+    # Join the even strips with a bar below the diffusion
+    set bar [expr {$diff_bottom - 0.31}]
     for {set i 0} {$i <= $nf} {incr i 2} {
         set x [expr {$cx + ($i - $nf / 2.0) * $step}]
-        rect m1 [expr {$x - 0.115}] $diff_near [expr {$x + 0.115}] [expr {$bar + $dir * 0.14}]
+        rect m1 [expr {$x - 0.115}] $diff_bottom [expr {$x + 0.115}] [expr {$bar - 0.14}]
     }
     set first [expr {$cx - $nf / 2.0 * $step}]
     set last [expr {$cx + (2 * ($nf / 2) - $nf / 2.0) * $step}]
     rect m1 [expr {$first - 0.115}] [expr {$bar - 0.14}] [expr {$last + 0.115}] [expr {$bar + 0.14}]
     via1 $first $bar
-    stub $even m2 $first $bar
+    stub $even $first $bar
 
     # Join the odd strips on metal2
     set x_odd {}
@@ -184,49 +169,46 @@ proc mos {row type w l nf gate even odd body} {
         lappend x_odd $x
     }
     rect m2 [expr {[lindex $x_odd 0] - 0.14}] [expr {$middle - 0.16}] [expr {[lindex $x_odd end] + 0.14}] [expr {$middle + 0.16}]
-    stub $odd m2 [lindex $x_odd 0] $middle
+    stub $odd [lindex $x_odd 0] $middle
 
     # Join the gate contacts and bring them down beside the device
-    set gate_y [expr {$cy - $dir * ($hh - $pad)}]
+    set gate_y [expr {$cy + $hh - $pad}]
     set column [expr {$cx + $hw + 0.25}]
     set gate_first [expr {$cx + (0.5 - $nf / 2.0) * $step}]
     rect m1 [expr {$gate_first - 0.145}] [expr {$gate_y - 0.115}] [expr {$column + 0.14}] [expr {$gate_y + 0.115}]
-    set gate_end [expr {$side + $dir * 0.3}]
-    rect m1 [expr {$column - 0.14}] $gate_y [expr {$column + 0.14}] [expr {$gate_end + $dir * 0.16}]
+    set gate_end [expr {$bottom - 0.3}]
+    rect m1 [expr {$column - 0.14}] $gate_y [expr {$column + 0.14}] [expr {$gate_end - 0.16}]
     via1 $column $gate_end
-    stub $gate m2 $column $gate_end
+    stub $gate $column $gate_end
 
     # Tap the guard ring on its left side
-    set ring_x [expr {$cx - $hw + ($row eq "p" ? 0.265 : 0.21)}]
-    set ring_y [expr {$side - $dir * ($ring + 0.16)}]
-    via1 $ring_x $ring_y
-    stub $body m2 $ring_x $ring_y
+    set ring_y [expr {$bottom + $ring + 0.16}]
+    via1 [expr {$cx - $hw + $ring_x}] $ring_y
+    stub $body [expr {$cx - $hw + $ring_x}] $ring_y
 }
 
-# Draw one res_high_po, near terminal on the channel side
-proc res {row w l near far body} {
-    lassign [place sky130_fd_pr__res_high_po_0p35 [list w $w l $l viagl 100] $row] cx cy
-    set dir [expr {$row eq "p" ? -1 : 1}]
+# Draw one res_high_po, near terminal at the bottom
+proc res {w l near far body} {
+    lassign [place sky130_fd_pr__res_high_po_0p35 [list w $w l $l viagl 100]] cx cy
     set hw 0.95
     set hh [expr {$l / 2.0 + 2.805}]
-    set side [expr {$cy + $dir * $hh}]
-    set near_y [expr {$side - $dir * 1.0}]
-    set far_y [expr {$cy - $dir * ($hh - 1.0)}]
+    set bottom [expr {$cy - $hh}]
+    set near_y [expr {$bottom + 1.0}]
+    set far_y [expr {$cy + $hh - 1.0}]
     via1 $cx $near_y
-    stub $near m2 $cx $near_y
+    stub $near $cx $near_y
 
     # Bring the far terminal round the right side
     set column [expr {$cx + $hw + 0.25}]
-    set far_end [expr {$side + $dir * 0.3}]
+    set far_end [expr {$bottom - 0.3}]
     rect m1 [expr {$cx - 0.125}] [expr {$far_y - 0.14}] [expr {$column + 0.14}] [expr {$far_y + 0.14}]
-    rect m1 [expr {$column - 0.14}] $far_y [expr {$column + 0.14}] [expr {$far_end + $dir * 0.16}]
+    rect m1 [expr {$column - 0.14}] $far_y [expr {$column + 0.14}] [expr {$far_end - 0.16}]
     via1 $column $far_end
-    stub $far m2 $column $far_end
+    stub $far $column $far_end
 
-    set ring_x [expr {$cx - $hw + 0.21}]
-    set ring_y [expr {$side - $dir * 0.395}]
-    via1 $ring_x $ring_y
-    stub $body m2 $ring_x $ring_y
+    set ring_y [expr {$bottom + 0.395}]
+    via1 [expr {$cx - $hw + 0.21}] $ring_y
+    stub $body [expr {$cx - $hw + 0.21}] $ring_y
 }
 
 # Draw one MIM capacitor with its lower left corner at x y, both plates reached on metal4
@@ -258,9 +240,9 @@ proc cap {w l x y top bottom} {
     set urx [magic::i2u [lindex $values 2]]
     set plate_x [expr {$llx + 0.2 + $w / 2.0}]
     rect m4 [expr {$plate_x - 0.5}] [expr {$lly + 1.0}] [expr {$plate_x + 0.5}] [expr {$lly - 1.0}]
-    stub $top m4 $plate_x [expr {$lly - 0.5}]
+    stub $top $plate_x [expr {$lly - 0.5}] m4
     set strip_x [expr {$urx - 0.26}]
-    stub $bottom m4 $strip_x [expr {$lly + 1.0}]
+    stub $bottom $strip_x [expr {$lly + 1.0}] m4
 }
 
 # Draw every stub down or up to its track, then the tracks themselves
@@ -315,9 +297,9 @@ proc preamp_signal {prefix inp inn outp outn pair_w pair_l first reverse} {
     }
     set devices {}
     foreach gate $gates drain $drains {
-        lappend devices [list mos p pfet_01v8_lvt $finger_w $pair_l 1 $gate $tail $drain $tail]
+        lappend devices [list mos pfet_01v8_lvt $finger_w $pair_l 1 $gate $tail $drain $tail]
     }
-    lappend devices [list res p $load_w $load_l $outn vss vss] [list res p $load_w $load_l $outp vss vss]
+    lappend devices [list res $load_w $load_l $outn vss vss] [list res $load_w $load_l $outp vss vss]
     if {$reverse} { set devices [lreverse $devices] }
     foreach device $devices { {*}$device }
 }
@@ -332,8 +314,8 @@ proc preamp_bias {prefix en_n} {
 
     scope {
         set tsw $prefix.tsw
-        mos p pfet_01v8 $switch_w $switch_l 1 $en_n $tsw $prefix.tail vdd
-        mos p pfet_01v8 $tail_w $tail_l $tail_units vbc vdd $tsw vdd
+        mos pfet_01v8 $switch_w $switch_l 1 $en_n $tsw $prefix.tail vdd
+        mos pfet_01v8 $tail_w $tail_l $tail_units vbc vdd $tsw vdd
     }
 }
 
@@ -363,26 +345,26 @@ proc comparator {prefix in ref en_n out first_side} {
 
         # Order the logic along the crossing path, inverter first
         set logic [list \
-            [list n nfet_01v8_lvt {*}$inverter_n $n4 $crossed vss vss] \
-            [list p pfet_01v8_lvt {*}$inverter_p $n4 $crossed vdd vdd] \
-            [list n nfet_01v8 {*}$output_pull $crossed $out_n $out_s vss] \
-            [list p pfet_01v8 $logic_p 0.15 $crossed $out_n vdd vdd] \
-            [list n nfet_01v8 $logic_n 0.15 $crossed $set vss vss] \
-            [list p pfet_01v8 $logic_p 0.15 $crossed $set_p vdd vdd] \
-            [list n nfet_01v8 {*}$output_pull $armed $out_s vss vss] \
-            [list p pfet_01v8 $logic_p 0.15 $armed $out_n vdd vdd] \
-            [list n nfet_01v8 $output_n 0.15 $out_n $out vss vss] \
-            [list p pfet_01v8 $output_p 0.15 $out_n $out vdd vdd] \
-            [list p pfet_01v8 $logic_p 0.15 $en_n $set $set_p vdd] \
-            [list n nfet_01v8 $logic_n 0.15 $en_n $set vss vss] \
-            [list n nfet_01v8 $logic_n 0.15 $set $armed_n vss vss] \
-            [list p pfet_01v8 $logic_p 0.15 $set $armed_q vdd vdd] \
-            [list p pfet_01v8 $logic_p 0.15 $armed $armed_n $armed_q vdd] \
-            [list n nfet_01v8 $logic_n 0.15 $armed $armed_n vss vss] \
-            [list n nfet_01v8 $logic_n 0.15 $armed_n $armed vss vss] \
-            [list p pfet_01v8 $logic_p 0.15 $armed_n $armed $armed_p vdd] \
-            [list p pfet_01v8 $logic_p 0.15 $en_n $armed_p vdd vdd] \
-            [list n nfet_01v8 $logic_n 0.15 $en_n $armed vss vss]]
+            [list nfet_01v8_lvt {*}$inverter_n $n4 $crossed vss vss] \
+            [list pfet_01v8_lvt {*}$inverter_p $n4 $crossed vdd vdd] \
+            [list nfet_01v8 $logic_n 0.15 $crossed $set vss vss] \
+            [list pfet_01v8 $logic_p 0.15 $crossed $set_p vdd vdd] \
+            [list pfet_01v8 $logic_p 0.15 $crossed $out_n vdd vdd] \
+            [list nfet_01v8 {*}$output_pull $crossed $out_n $out_s vss] \
+            [list nfet_01v8 {*}$output_pull $armed $out_s vss vss] \
+            [list pfet_01v8 $logic_p 0.15 $armed $out_n vdd vdd] \
+            [list nfet_01v8 $output_n 0.15 $out_n $out vss vss] \
+            [list pfet_01v8 $output_p 0.15 $out_n $out vdd vdd] \
+            [list pfet_01v8 $logic_p 0.15 $en_n $set $set_p vdd] \
+            [list nfet_01v8 $logic_n 0.15 $en_n $set vss vss] \
+            [list nfet_01v8 $logic_n 0.15 $set $armed_n vss vss] \
+            [list pfet_01v8 $logic_p 0.15 $set $armed_q vdd vdd] \
+            [list pfet_01v8 $logic_p 0.15 $armed $armed_n $armed_q vdd] \
+            [list nfet_01v8 $logic_n 0.15 $armed $armed_n vss vss] \
+            [list nfet_01v8 $logic_n 0.15 $armed_n $armed vss vss] \
+            [list pfet_01v8 $logic_p 0.15 $armed_n $armed $armed_p vdd] \
+            [list pfet_01v8 $logic_p 0.15 $en_n $armed_p vdd vdd] \
+            [list nfet_01v8 $logic_n 0.15 $en_n $armed vss vss]]
 
         # Run the signal path from the core outwards, pairs and loads first, then the
         # logic, then the preamp tails, which carry no signal and can take the long wires.
@@ -410,8 +392,8 @@ proc logic_row {devices reverse} {
     if {$reverse} { set devices [lreverse $devices] }
     scope {
         foreach device $devices {
-            lassign $device row type w l gate even odd body
-            mos $row $type $w $l 1 $gate $even $odd $body
+            lassign $device type w l gate even odd body
+            mos $type $w $l 1 $gate $even $odd $body
         }
     }
 }
@@ -425,10 +407,10 @@ proc charge_path {} { scope {
     set cascode_l 0.5
     set cascode_units 4
 
-    mos p pfet_01v8 $source_w $source_l 1 vdd vdd vdd vdd
-    mos p pfet_01v8 $source_w $source_l $source_units vbp vdd src vdd
-    mos p pfet_01v8 $source_w $source_l 1 vdd vdd vdd vdd
-    mos p pfet_01v8 $cascode_w $cascode_l $cascode_units vbpc src steer vdd
+    mos pfet_01v8 $source_w $source_l 1 vdd vdd vdd vdd
+    mos pfet_01v8 $source_w $source_l $source_units vbp vdd src vdd
+    mos pfet_01v8 $source_w $source_l 1 vdd vdd vdd vdd
+    mos pfet_01v8 $cascode_w $cascode_l $cascode_units vbpc src steer vdd
 }}
 
 # Steering, dump and reset switches for one side or the dump node
@@ -441,16 +423,16 @@ proc steering {side} {
 
     switch $side {
         a {
-            mos n nfet_01v8 $reset_w $switch_l 1 reset_a capa vss vss
-            mos n nfet_01v8 $steer_w $switch_l 1 steer_a capa steer vss
+            mos nfet_01v8 $reset_w $switch_l 1 reset_a capa vss vss
+            mos nfet_01v8 $steer_w $switch_l 1 steer_a capa steer vss
         }
         dump {
-            mos n nfet_01v8 $dump_w $switch_l 1 dump_on dump steer vss
-            res n {*}$dump_res dump vss vss
+            mos nfet_01v8 $dump_w $switch_l 1 dump_on dump steer vss
+            res {*}$dump_res dump vss vss
         }
         b {
-            mos n nfet_01v8 $steer_w $switch_l 1 steer_b capb steer vss
-            mos n nfet_01v8 $reset_w $switch_l 1 reset_b capb vss vss
+            mos nfet_01v8 $steer_w $switch_l 1 steer_b capb steer vss
+            mos nfet_01v8 $reset_w $switch_l 1 reset_b capb vss vss
         }
     }
 }
@@ -458,7 +440,7 @@ proc steering {side} {
 # Threshold filter resistor
 proc filter {} {
     set filter_res {0.35 18}
-    res n {*}$filter_res vth vthf vss
+    res {*}$filter_res vth vthf vss
 }
 
 # Switch gates and comparator sleep inverters
@@ -468,14 +450,14 @@ proc gate_logic {} { scope {
     set logic_l 0.15
 
     foreach {input output} {run dump_on sela reset_a selb reset_b wakea sleep_a wakeb sleep_b} {
-        mos p pfet_01v8 $logic_p $logic_l 1 $input $output vdd vdd
-        mos n nfet_01v8 $logic_n $logic_l 1 $input $output vss vss
+        mos pfet_01v8 $logic_p $logic_l 1 $input $output vdd vdd
+        mos nfet_01v8 $logic_n $logic_l 1 $input $output vss vss
     }
     foreach side {a b} {
-        mos p pfet_01v8 $logic_p $logic_l 1 dump_on steer_${side}_p vdd vdd
-        mos p pfet_01v8 $logic_p $logic_l 1 reset_$side steer_$side steer_${side}_p vdd
-        mos n nfet_01v8 $logic_n $logic_l 1 dump_on steer_$side vss vss
-        mos n nfet_01v8 $logic_n $logic_l 1 reset_$side steer_$side vss vss
+        mos pfet_01v8 $logic_p $logic_l 1 dump_on steer_${side}_p vdd vdd
+        mos pfet_01v8 $logic_p $logic_l 1 reset_$side steer_$side steer_${side}_p vdd
+        mos nfet_01v8 $logic_n $logic_l 1 dump_on steer_$side vss vss
+        mos nfet_01v8 $logic_n $logic_l 1 reset_$side steer_$side vss vss
     }
 }}
 
