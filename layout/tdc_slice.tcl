@@ -1,11 +1,7 @@
 # tdc_slice layout
 
-# Every device sits in one row above a horizontal channel of metal3 tracks, and each
-# terminal drops a metal2 stub into the channel onto its own net's track. The
-# capacitors sit above the row and reach the channel on metal4.
-
 snap internal
-set out [expr {[info exists ::env(LAYOUT_OUT)] ? $::env(LAYOUT_OUT) : "build/layout/tdc_slice.gds"}]
+set out build/layout/tdc_slice.gds
 
 set well_gap 1.4
 set gap 0.6
@@ -15,7 +11,6 @@ set tracks 21
 set cursor 0.0
 set channel_top 0.0
 set shared {{capa capb} vthf {sleep_a sleep_b} vbc vss vdd}
-set deepest 0
 set reserved {}
 set stubs {}
 set track_index [dict create]
@@ -53,11 +48,13 @@ proc via3 {x y} {
 
 # Channel tracks
 
-# A scope's own nets take tracks from the top of the channel, nearest the PMOS row, and
-# the scope hands them back when it ends. Nets shared between scopes hold the bottom
-# tracks, and nets that never meet in x, such as capa and capb, share one.
+# Every device sits in one row above a channel of metal3 tracks, and each terminal drops
+# a metal2 stub onto its own net's track. A scope's own nets take tracks from the top of
+# the channel, nearest the devices, and the scope hands them back when it ends. Nets
+# shared between scopes hold the bottom tracks, and nets that never meet in x, such as
+# capa and capb, share one.
 proc track {net} {
-    global track_index next_track tracks shared deepest reserved
+    global track_index next_track tracks shared reserved
     set index 0
     foreach names $shared {
         if {$net in $names} { return [expr {$tracks - [llength $shared] + $index}] }
@@ -68,7 +65,6 @@ proc track {net} {
         if {$next_track >= $tracks - [llength $shared]} { error "channel is full at net $net" }
         dict set track_index $net $next_track
         incr next_track
-        set deepest [expr {max($deepest, $next_track)}]
     }
     return [dict get $track_index $net]
 }
@@ -245,7 +241,7 @@ proc cap {w l x y top bottom} {
     stub $bottom $strip_x [expr {$lly + 1.0}] m4
 }
 
-# Draw every stub down or up to its track, then the tracks themselves
+# Draw every stub down to its track, then the tracks themselves
 proc route {} {
     global stubs
     set extent [dict create]
@@ -254,8 +250,7 @@ proc route {} {
         set ty [track_y $net]
         if {$layer eq "m2"} {
             # Draw stubs at minimum width, because neighbouring stubs run side by side
-            set reach [expr {$y > $ty ? -0.2 : 0.2}]
-            rect m2 [expr {$x - 0.07}] $y [expr {$x + 0.07}] [expr {$ty + $reach}]
+            rect m2 [expr {$x - 0.07}] $y [expr {$x + 0.07}] [expr {$ty - 0.2}]
             via2 $x $ty
         } else {
             rect m4 [expr {$x - 0.3}] $y [expr {$x + 0.3}] [expr {$ty - 0.3}]
@@ -319,7 +314,7 @@ proc preamp_bias {prefix en_n} {
     }
 }
 
-# Comparator, preamp chain and output logic; the first preamp lies nearest the core
+# Comparator, first preamp nearest the core
 proc comparator {prefix in ref en_n out first_side} {
     set first_w 8
     set first_l 0.5
@@ -379,15 +374,17 @@ proc comparator {prefix in ref en_n out first_side} {
     }
 }
 
-# Keep the two outputs of a stage on tracks apart, because their coupling acts twice
+# Preamp pairs and loads in signal order
 proc signal_chain {prefix chain reverse} {
     scope {
+        # Keep the two outputs of a stage on tracks apart, because their coupling acts twice
         declare [list $prefix.p1 $prefix.p3 $prefix.n1 $prefix.n3 $prefix.p2 $prefix.p4 $prefix.n2]
         if {$reverse} { set chain [lreverse $chain] }
         foreach stage $chain { preamp_signal {*}$stage $reverse }
     }
 }
 
+# Comparator output logic
 proc logic_row {devices reverse} {
     if {$reverse} { set devices [lreverse $devices] }
     scope {
@@ -399,7 +396,7 @@ proc logic_row {devices reverse} {
 }
 
 # Charge source and cascode, source fingers between dummies
-proc charge_path {} { scope {
+proc charge_path {} {
     set source_w 10
     set source_l 1
     set source_units 8
@@ -407,11 +404,13 @@ proc charge_path {} { scope {
     set cascode_l 0.5
     set cascode_units 4
 
-    mos pfet_01v8 $source_w $source_l 1 vdd vdd vdd vdd
-    mos pfet_01v8 $source_w $source_l $source_units vbp vdd src vdd
-    mos pfet_01v8 $source_w $source_l 1 vdd vdd vdd vdd
-    mos pfet_01v8 $cascode_w $cascode_l $cascode_units vbpc src steer vdd
-}}
+    scope {
+        mos pfet_01v8 $source_w $source_l 1 vdd vdd vdd vdd
+        mos pfet_01v8 $source_w $source_l $source_units vbp vdd src vdd
+        mos pfet_01v8 $source_w $source_l 1 vdd vdd vdd vdd
+        mos pfet_01v8 $cascode_w $cascode_l $cascode_units vbpc src steer vdd
+    }
+}
 
 # Steering, dump and reset switches for one side or the dump node
 proc steering {side} {
@@ -444,22 +443,24 @@ proc filter {} {
 }
 
 # Switch gates and comparator sleep inverters
-proc gate_logic {} { scope {
+proc gate_logic {} {
     set logic_p 2
     set logic_n 1
     set logic_l 0.15
 
-    foreach {input output} {run dump_on sela reset_a selb reset_b wakea sleep_a wakeb sleep_b} {
-        mos pfet_01v8 $logic_p $logic_l 1 $input $output vdd vdd
-        mos nfet_01v8 $logic_n $logic_l 1 $input $output vss vss
+    scope {
+        foreach {input output} {run dump_on sela reset_a selb reset_b wakea sleep_a wakeb sleep_b} {
+            mos pfet_01v8 $logic_p $logic_l 1 $input $output vdd vdd
+            mos nfet_01v8 $logic_n $logic_l 1 $input $output vss vss
+        }
+        foreach side {a b} {
+            mos pfet_01v8 $logic_p $logic_l 1 dump_on steer_${side}_p vdd vdd
+            mos pfet_01v8 $logic_p $logic_l 1 reset_$side steer_$side steer_${side}_p vdd
+            mos nfet_01v8 $logic_n $logic_l 1 dump_on steer_$side vss vss
+            mos nfet_01v8 $logic_n $logic_l 1 reset_$side steer_$side vss vss
+        }
     }
-    foreach side {a b} {
-        mos pfet_01v8 $logic_p $logic_l 1 dump_on steer_${side}_p vdd vdd
-        mos pfet_01v8 $logic_p $logic_l 1 reset_$side steer_$side steer_${side}_p vdd
-        mos nfet_01v8 $logic_n $logic_l 1 dump_on steer_$side vss vss
-        mos nfet_01v8 $logic_n $logic_l 1 reset_$side steer_$side vss vss
-    }
-}}
+}
 
 # Ramp capacitors side by side, and the threshold reservoir well apart from them
 proc capacitors {center base} {
@@ -508,7 +509,7 @@ foreach net $ports {
     port make
 }
 
-puts "tdc_slice: [llength $stubs] stubs, [expr {$deepest + [llength $shared]}] of $tracks tracks, writing $out"
+puts "tdc_slice: [llength $stubs] stubs on $tracks tracks, writing $out"
 file mkdir [file dirname $out]
 select top cell
 gds write $out
