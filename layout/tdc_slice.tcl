@@ -127,55 +127,71 @@ proc place {cell_type params} {
                  [expr {[magic::i2u [expr {[lindex $values 1] + [lindex $values 3]}]] / 2.0}]]
 }
 
-# Draw one transistor, gate contacts on top, and drop its gate, even strips, odd
-# strips and guard ring into the channel below
+# Draw one transistor and drop its gate, even strips, odd strips and guard ring into the
+# channel below. A single finger takes its gate contact at the bottom, nearest the
+# channel; several fingers take theirs on top and join their even strips below.
 proc mos {type w l nf gate even odd body} {
-    lassign [place sky130_fd_pr__$type [list w $w l $l nf $nf m 1 topc 1 botc 0 viagl 100]] cx cy
+    set single [expr {$nf == 1}]
+    set contacts [expr {$single ? "topc 0 botc 1" : "topc 1 botc 0"}]
+    lassign [place sky130_fd_pr__$type [list w $w l $l nf $nf m 1 viagl 100 {*}$contacts]] cx cy
 
     # Take the size from the generator's rules, because implant layers widen some bounding boxes
     set step [expr {$l + 0.29}]
     if {[string match pfet* $type]} {
-        lassign {0.835 0.92 0.74 0.78 0.29 0.265} margin_x margin_y edge pad ring ring_x
+        lassign {0.835 0.92 0.74 1.1 0.78 0.29 0.265} margin_x margin_y edge far_edge pad ring ring_x
     } else {
-        lassign {0.78 0.84 0.685 0.72 0.235 0.21} margin_x margin_y edge pad ring ring_x
+        lassign {0.78 0.84 0.685 0.995 0.72 0.235 0.21} margin_x margin_y edge far_edge pad ring ring_x
     }
     set hw [expr {$nf * $step / 2.0 + $margin_x}]
     set hh [expr {$w / 2.0 + $margin_y}]
     set bottom [expr {$cy - $hh}]
-    set diff_bottom [expr {$bottom + $edge}]
+    set diff_bottom [expr {$bottom + ($single ? $far_edge : $edge)}]
     set middle [expr {$diff_bottom + $w / 2.0}]
-
-    # Join the even strips with a bar below the diffusion
-    set bar [expr {$diff_bottom - 0.31}]
-    for {set i 0} {$i <= $nf} {incr i 2} {
-        set x [expr {$cx + ($i - $nf / 2.0) * $step}]
-        rect m1 [expr {$x - 0.115}] $diff_bottom [expr {$x + 0.115}] [expr {$bar - 0.14}]
-    }
-    set first [expr {$cx - $nf / 2.0 * $step}]
-    set last [expr {$cx + (2 * ($nf / 2) - $nf / 2.0) * $step}]
-    rect m1 [expr {$first - 0.115}] [expr {$bar - 0.14}] [expr {$last + 0.115}] [expr {$bar + 0.14}]
-    via1 $first $bar
-    stub $even $first $bar
-
-    # Join the odd strips on metal2
-    set x_odd {}
-    for {set i 1} {$i <= $nf} {incr i 2} {
-        set x [expr {$cx + ($i - $nf / 2.0) * $step}]
-        via1 $x $middle
-        lappend x_odd $x
-    }
-    rect m2 [expr {[lindex $x_odd 0] - 0.14}] [expr {$middle - 0.16}] [expr {[lindex $x_odd end] + 0.14}] [expr {$middle + 0.16}]
-    stub $odd [lindex $x_odd 0] $middle
-
-    # Join the gate contacts and bring them down beside the device
-    set gate_y [expr {$cy + $hh - $pad}]
     set column [expr {$cx + $hw + 0.25}]
-    set gate_first [expr {$cx + (0.5 - $nf / 2.0) * $step}]
-    rect m1 [expr {$gate_first - 0.145}] [expr {$gate_y - 0.115}] [expr {$column + 0.14}] [expr {$gate_y + 0.115}]
-    set gate_end [expr {$bottom - 0.3}]
-    rect m1 [expr {$column - 0.14}] $gate_y [expr {$column + 0.14}] [expr {$gate_end - 0.16}]
-    via1 $column $gate_end
-    stub $gate $column $gate_end
+    set first [expr {$cx - $nf / 2.0 * $step}]
+
+    if {$single} {
+        # Take both strips down from their middles, the gate along the bottom
+        set second [expr {$first + $step}]
+        via1 $first $middle
+        stub $even $first $middle
+        via1 $second $middle
+        stub $odd $second $middle
+        set gate_y [expr {$bottom + $pad}]
+        rect m1 [expr {$cx - 0.145}] [expr {$gate_y - 0.115}] [expr {$column + 0.14}] [expr {$gate_y + 0.115}]
+        via1 $column $gate_y
+        stub $gate $column $gate_y
+    } else {
+        # Join the even strips with a bar below the diffusion
+        set bar [expr {$diff_bottom - 0.31}]
+        for {set i 0} {$i <= $nf} {incr i 2} {
+            set x [expr {$cx + ($i - $nf / 2.0) * $step}]
+            rect m1 [expr {$x - 0.115}] $diff_bottom [expr {$x + 0.115}] [expr {$bar - 0.14}]
+        }
+        set last [expr {$cx + (2 * ($nf / 2) - $nf / 2.0) * $step}]
+        rect m1 [expr {$first - 0.115}] [expr {$bar - 0.14}] [expr {$last + 0.115}] [expr {$bar + 0.14}]
+        via1 $first $bar
+        stub $even $first $bar
+
+        # Join the odd strips on metal2
+        set x_odd {}
+        for {set i 1} {$i <= $nf} {incr i 2} {
+            set x [expr {$cx + ($i - $nf / 2.0) * $step}]
+            via1 $x $middle
+            lappend x_odd $x
+        }
+        rect m2 [expr {[lindex $x_odd 0] - 0.14}] [expr {$middle - 0.16}] [expr {[lindex $x_odd end] + 0.14}] [expr {$middle + 0.16}]
+        stub $odd [lindex $x_odd 0] $middle
+
+        # Join the gate contacts and bring them down beside the device
+        set gate_y [expr {$cy + $hh - $pad}]
+        set gate_first [expr {$cx + (0.5 - $nf / 2.0) * $step}]
+        rect m1 [expr {$gate_first - 0.145}] [expr {$gate_y - 0.115}] [expr {$column + 0.14}] [expr {$gate_y + 0.115}]
+        set gate_end [expr {$bottom - 0.3}]
+        rect m1 [expr {$column - 0.14}] $gate_y [expr {$column + 0.14}] [expr {$gate_end - 0.16}]
+        via1 $column $gate_end
+        stub $gate $column $gate_end
+    }
 
     # Tap the guard ring on its left side
     set ring_y [expr {$bottom + $ring + 0.16}]
