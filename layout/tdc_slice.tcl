@@ -146,17 +146,19 @@ proc mos {type w l nf gate even odd body} {
     set hh [expr {$w / 2.0 + $margin_y}]
     set bottom [expr {$cy - $hh}]
     set diff_bottom [expr {$bottom + ($single ? $far_edge : $edge)}]
-    set middle [expr {$diff_bottom + $w / 2.0}]
+
+    # Tap the strips at their lower ends, to keep neighbouring stubs short
+    set strip_y [expr {$diff_bottom + 0.17}]
     set column [expr {$cx + $hw + 0.25}]
     set first [expr {$cx - $nf / 2.0 * $step}]
 
     if {$single} {
-        # Take both strips down from their middles, the gate along the bottom
+        # Take both strips straight down, the gate along the bottom
         set second [expr {$first + $step}]
-        via1 $first $middle
-        stub $even $first $middle
-        via1 $second $middle
-        stub $odd $second $middle
+        via1 $first $strip_y
+        stub $even $first $strip_y
+        via1 $second $strip_y
+        stub $odd $second $strip_y
         set gate_y [expr {$bottom + $pad}]
         rect m1 [expr {$cx - 0.145}] [expr {$gate_y - 0.115}] [expr {$column + 0.14}] [expr {$gate_y + 0.115}]
         via1 $column $gate_y
@@ -177,11 +179,11 @@ proc mos {type w l nf gate even odd body} {
         set x_odd {}
         for {set i 1} {$i <= $nf} {incr i 2} {
             set x [expr {$cx + ($i - $nf / 2.0) * $step}]
-            via1 $x $middle
+            via1 $x $strip_y
             lappend x_odd $x
         }
-        rect m2 [expr {[lindex $x_odd 0] - 0.14}] [expr {$middle - 0.16}] [expr {[lindex $x_odd end] + 0.14}] [expr {$middle + 0.16}]
-        stub $odd [lindex $x_odd 0] $middle
+        rect m2 [expr {[lindex $x_odd 0] - 0.14}] [expr {$strip_y - 0.16}] [expr {[lindex $x_odd end] + 0.14}] [expr {$strip_y + 0.16}]
+        stub $odd [lindex $x_odd 0] $strip_y
 
         # Join the gate contacts and bring them down beside the device
         set gate_y [expr {$cy + $hh - $pad}]
