@@ -385,7 +385,8 @@ proc comparator {prefix in ref en_n out first_side} {
         declare [list $n4]
         declare_low [list $prefix.x1.tail $prefix.x2.tail $prefix.x3.tail $prefix.x4.tail]
         set reverse [expr {$first_side eq "right"}]
-        set blocks [list [list signal_chain $prefix $chain $reverse] [list logic_row $logic $reverse]]
+        set critical [list $crossed $out_n $out_s $out]
+        set blocks [list [list signal_chain $prefix $chain $reverse] [list logic_row $logic $critical $reverse]]
         foreach stage [lreverse $chain] { lappend blocks [list preamp_bias [lindex $stage 0] $en_n] }
         if {$reverse} { set blocks [lreverse $blocks] }
         foreach block $blocks { {*}$block }
@@ -402,10 +403,11 @@ proc signal_chain {prefix chain reverse} {
     }
 }
 
-# Comparator output logic
-proc logic_row {devices reverse} {
+# Comparator output logic, critical nets on the upper tracks whichever way the row runs
+proc logic_row {devices critical reverse} {
     if {$reverse} { set devices [lreverse $devices] }
     scope {
+        declare $critical
         foreach device $devices {
             lassign $device type w l gate even odd body
             mos $type $w $l 1 $gate $even $odd $body
