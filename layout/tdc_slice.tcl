@@ -342,6 +342,7 @@ proc comparator {prefix in ref en_n out first_side} {
     set inverter_n {3 0.15}
     set logic_p 1
     set logic_n 0.5
+    set logic_l 0.15
     set output_pull {2 0.15}
     set output_p 3
     set output_n 1
@@ -360,24 +361,24 @@ proc comparator {prefix in ref en_n out first_side} {
         set logic [list \
             [list nfet_01v8_lvt {*}$inverter_n $n4 $crossed vss vss] \
             [list pfet_01v8_lvt {*}$inverter_p $n4 $crossed vdd vdd] \
-            [list nfet_01v8 $logic_n 0.15 $crossed $set vss vss] \
-            [list pfet_01v8 $logic_p 0.15 $crossed $set_p vdd vdd] \
-            [list pfet_01v8 $logic_p 0.15 $crossed $out_n vdd vdd] \
+            [list nfet_01v8 $logic_n $logic_l $crossed $set vss vss] \
+            [list pfet_01v8 $logic_p $logic_l $crossed $set_p vdd vdd] \
+            [list pfet_01v8 $logic_p $logic_l $crossed $out_n vdd vdd] \
             [list nfet_01v8 {*}$output_pull $crossed $out_n $out_s vss] \
             [list nfet_01v8 {*}$output_pull $armed $out_s vss vss] \
-            [list pfet_01v8 $logic_p 0.15 $armed $out_n vdd vdd] \
-            [list nfet_01v8 $output_n 0.15 $out_n $out vss vss] \
-            [list pfet_01v8 $output_p 0.15 $out_n $out vdd vdd] \
-            [list pfet_01v8 $logic_p 0.15 $en_n $set $set_p vdd] \
-            [list nfet_01v8 $logic_n 0.15 $en_n $set vss vss] \
-            [list nfet_01v8 $logic_n 0.15 $set $armed_n vss vss] \
-            [list pfet_01v8 $logic_p 0.15 $set $armed_q vdd vdd] \
-            [list pfet_01v8 $logic_p 0.15 $armed $armed_n $armed_q vdd] \
-            [list nfet_01v8 $logic_n 0.15 $armed $armed_n vss vss] \
-            [list nfet_01v8 $logic_n 0.15 $armed_n $armed vss vss] \
-            [list pfet_01v8 $logic_p 0.15 $armed_n $armed $armed_p vdd] \
-            [list pfet_01v8 $logic_p 0.15 $en_n $armed_p vdd vdd] \
-            [list nfet_01v8 $logic_n 0.15 $en_n $armed vss vss]]
+            [list pfet_01v8 $logic_p $logic_l $armed $out_n vdd vdd] \
+            [list nfet_01v8 $output_n $logic_l $out_n $out vss vss] \
+            [list pfet_01v8 $output_p $logic_l $out_n $out vdd vdd] \
+            [list pfet_01v8 $logic_p $logic_l $en_n $set $set_p vdd] \
+            [list nfet_01v8 $logic_n $logic_l $en_n $set vss vss] \
+            [list nfet_01v8 $logic_n $logic_l $set $armed_n vss vss] \
+            [list pfet_01v8 $logic_p $logic_l $set $armed_q vdd vdd] \
+            [list pfet_01v8 $logic_p $logic_l $armed $armed_n $armed_q vdd] \
+            [list nfet_01v8 $logic_n $logic_l $armed $armed_n vss vss] \
+            [list nfet_01v8 $logic_n $logic_l $armed_n $armed vss vss] \
+            [list pfet_01v8 $logic_p $logic_l $armed_n $armed $armed_p vdd] \
+            [list pfet_01v8 $logic_p $logic_l $en_n $armed_p vdd vdd] \
+            [list nfet_01v8 $logic_n $logic_l $en_n $armed vss vss]]
 
         # Run the signal path from the core outwards, pairs and loads first, then the
         # logic, then the preamp tails, which carry no signal and can take the long wires.
