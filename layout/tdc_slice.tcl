@@ -10,7 +10,7 @@ set pitch 0.64
 set tracks 21
 set cursor 0.0
 set channel_top 0.0
-set shared {{capa capb} vthf {sleep_a sleep_b} vbc vss vdd}
+set shared {{capa capb} vss vthf {sleep_a sleep_b} vbc vdd}
 set reserved {}
 set stubs {}
 set track_index [dict create]
