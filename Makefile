@@ -38,7 +38,9 @@ signoff: setup
 # Draw the slice's layout from the kit's device generators
 layout:
 	@mkdir -p build/layout
+	rm -f build/layout/tdc_slice.gds
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/tdc_slice.tcl </dev/null
+	@test -s build/layout/tdc_slice.gds
 
 # Draw a small picture of the slice's layout
 layout-plot: layout

@@ -3,20 +3,18 @@
 snap internal
 set out build/layout/tdc_slice.gds
 
-set well_gap 1.4
-set gap 0.6
-set last_well 0
 set pitch 0.64
-set tracks 21
-set cursor 0.0
-set channel_top 0.0
-set shared {{capa capb} vss vthf {sleep_a sleep_b} vbc vdd}
-set reserved {}
-set stubs {}
-set track_index [dict create]
-set next_track 0
+set gap 0.6
+set well_gap 1.4
 set instance_count 0
-set row_height 0
+set stubs {}
+set channels [dict create]
+set current {}
+set cursor 0.0
+set base 0.0
+set align bottom
+set last_well 0
+set place_at {}
 
 # Geometry helpers
 
@@ -46,65 +44,152 @@ proc via3 {x y} {
     rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
 }
 
-# Channel tracks
+# Wiring channels
 
-# Every device sits in one row above a channel of metal3 tracks, and each terminal drops
-# a metal2 stub onto its own net's track. A scope's own nets take tracks from the top of
-# the channel, nearest the devices, and the scope hands them back when it ends. Nets
-# shared between scopes hold the bottom tracks, and nets that never meet in x, such as
-# capa and capb, share one.
-proc track {net} {
-    global track_index next_track tracks shared reserved
+# A channel is a set of metal3 tracks below (or above) a row of devices. Its list names
+# the nets of each track from the top down, and nets that never meet in x share a track.
+# Each terminal drops a metal2 stub onto its net's track.
+proc channel {name top tracks} {
+    global channels
+    dict set channels $name [dict create top $top tracks $tracks]
+}
+
+proc use {name} {
+    global current
+    set current $name
+}
+
+proc track_y {name net} {
+    global channels pitch
     set index 0
-    foreach names $shared {
-        if {$net in $names} { return [expr {$tracks - [llength $shared] + $index}] }
+    foreach nets [dict get $channels $name tracks] {
+        if {$net in $nets} { return [expr {[dict get $channels $name top] - 0.6 - $index * $pitch}] }
         incr index
     }
-    if {![dict exists $track_index $net]} {
-        while {$next_track in $reserved} { incr next_track }
-        if {$next_track >= $tracks - [llength $shared]} { error "channel is full at net $net" }
-        dict set track_index $net $next_track
-        incr next_track
-    }
-    return [dict get $track_index $net]
+    error "net $net has no track in channel $name"
 }
 
-proc track_y {net} {
-    global channel_top pitch
-    return [expr {$channel_top - 0.6 - [track $net] * $pitch}]
+proc channel_bottom {name} {
+    global channels pitch
+    set count [llength [dict get $channels $name tracks]]
+    return [expr {[dict get $channels $name top] - 0.9 - ($count - 1) * $pitch}]
 }
 
-# Give nets their tracks in this order, ahead of the devices that use them
-proc declare {nets} { foreach net $nets { track $net } }
-
-# Give nets the lowest local tracks, which the scope's inner scopes then step over
-proc declare_low {nets} {
-    global track_index tracks shared reserved
-    set index [expr {$tracks - [llength $shared] - [llength $nets]}]
-    foreach net $nets {
-        dict set track_index $net $index
-        lappend reserved $index
-        incr index
-    }
+proc stub {net x y {layer m2} {name ""}} {
+    global stubs current
+    if {$name eq ""} { set name $current }
+    track_y $name $net
+    lappend stubs [list $name $net $layer $x $y]
 }
 
-proc scope {body} {
-    global next_track reserved
-    set saved [list $next_track $reserved]
-    uplevel 1 $body
-    lassign $saved next_track reserved
+# Stretch a track to x without a stub, for a port or a joint with another cell
+proc reach {net x {name ""}} {
+    global current
+    if {$name eq ""} { set name $current }
+    stub $net $x 0 none $name
 }
 
-proc stub {net x y {layer m2}} {
+# Join a net's tracks in two channels with a metal4 riser at x
+proc riser {net x from to} {
+    set y1 [track_y $from $net]
+    set y2 [track_y $to $net]
+    rect m4 [expr {$x - 0.3}] $y1 [expr {$x + 0.3}] $y2
+    via3 $x $y1
+    via3 $x $y2
+    reach $net $x $from
+    reach $net $x $to
+}
+
+# Join a track at x to a point of the same net at y on metal3 and metal4
+proc strap {net x y end_x {name ""}} {
+    global current
+    if {$name eq ""} { set name $current }
+    set ty [track_y $name $net]
+    rect m4 [expr {$x - 0.3}] $ty [expr {$x + 0.3}] $y
+    via3 $x $ty
+    via3 $x $y
+    rect m3 $x [expr {$y - 0.17}] $end_x [expr {$y + 0.17}]
+    reach $net $x $name
+}
+
+# Draw every stub onto its track, then the tracks, and stop on a clash
+proc route {} {
     global stubs
-    track $net
-    lappend stubs [list $net $layer $x $y]
+    set extent [dict create]
+    set columns {}
+    foreach item $stubs {
+        lassign $item name net layer x y
+        set ty [track_y $name $net]
+        if {$layer eq "m2"} {
+            # Draw stubs at minimum width, because neighbouring stubs run side by side
+            rect m2 [expr {$x - 0.07}] $y [expr {$x + 0.07}] $ty
+            via2 $x $ty
+            lappend columns [list $net $x [expr {min($y, $ty)}] [expr {max($y, $ty)}]]
+        } elseif {$layer eq "m4"} {
+            rect m4 [expr {$x - 0.3}] $y [expr {$x + 0.3}] $ty
+            via3 $x $ty
+        }
+        set key [list $name $net]
+        if {[dict exists $extent $key]} {
+            lassign [dict get $extent $key] low high
+            dict set extent $key [list [expr {min($low, $x)}] [expr {max($high, $x)}]]
+        } else {
+            dict set extent $key [list $x $x]
+        }
+    }
+
+    # Check that stubs of different nets keep their spacing
+    set count [llength $columns]
+    for {set i 0} {$i < $count} {incr i} {
+        lassign [lindex $columns $i] net x low high
+        for {set j [expr {$i + 1}]} {$j < $count} {incr j} {
+            lassign [lindex $columns $j] other x2 low2 high2
+            if {$net eq $other} continue
+            if {abs($x - $x2) < 0.42 && $low < $high2 + 0.54 && $low2 < $high + 0.54} {
+                error "stubs of $net and $other clash near x $x"
+            }
+        }
+    }
+
+    # Check that nets sharing a track keep apart
+    set spans [dict create]
+    dict for {key span} $extent {
+        lassign $key name net
+        lassign $span low high
+        if {$high - $low < 0.4} { set high [expr {$low + 0.4}] }
+        set ty [track_y $name $net]
+        if {[dict exists $spans $ty]} {
+            foreach {other other_low other_high} [dict get $spans $ty] {
+                if {$low < $other_high + 0.9 && $other_low < $high + 0.9} {
+                    error "nets $net and $other overlap on their track at y $ty"
+                }
+            }
+        }
+        dict lappend spans $ty $net $low $high
+        rect m3 [expr {$low - 0.3}] [expr {$ty - 0.17}] [expr {$high + 0.3}] [expr {$ty + 0.17}]
+    }
+    set stubs {}
+    return $extent
 }
 
 # Device placement
 
+# Start a row at x, its devices standing on y, or hanging from y when aligned to the top
+proc row {x y {side bottom}} {
+    global cursor base align last_well
+    set cursor $x
+    set base $y
+    set align $side
+    set last_well 0
+}
+
+proc skip {distance} {
+    global cursor
+    set cursor [expr {$cursor + $distance}]
+}
+
 proc place {cell_type params} {
-    global cursor gap well_gap last_well channel_top instance_count row_height
+    global cursor gap well_gap last_well base align instance_count place_at
     set name d[incr instance_count]
 
     # Keep neighbouring n-wells apart
@@ -117,22 +202,32 @@ proc place {cell_type params} {
     select cell $name
     set width [magic::i2u [expr {[lindex [box values] 2] - [lindex [box values] 0]}]]
     set height [magic::i2u [expr {[lindex [box values] 3] - [lindex [box values] 1]}]]
-    move to [um $cursor] [um $channel_top]
+    set y [expr {$align eq "top" ? $base - $height : $base}]
+    if {$place_at ne ""} {
+        set cursor [expr {$place_at - $width / 2.0}]
+        set place_at {}
+    }
+    move to [um $cursor] [um $y]
     select cell $name
     set values [box values]
     set cursor [expr {$cursor + $width + $gap}]
-    set row_height [expr {max($row_height, $height)}]
     select clear
     return [list [expr {[magic::i2u [expr {[lindex $values 0] + [lindex $values 2]}]] / 2.0}] \
                  [expr {[magic::i2u [expr {[lindex $values 1] + [lindex $values 3]}]] / 2.0}]]
 }
 
-# Draw one transistor and drop its gate, even strips, odd strips and guard ring into the
-# channel below. A single finger takes its gate contact at the bottom, nearest the
-# channel; several fingers take theirs on top and join their even strips below.
-proc mos {type w l nf gate even odd body} {
+# Draw one transistor and drop its gate, even strips, odd strips and guard ring onto the
+# channel below, or onto the channel above for a single finger that faces up. A single
+# finger takes its gate contact on the channel side; several fingers take theirs on top
+# and join their even strips below.
+proc mos {type w l nf gate even odd body {face down}} {
     set single [expr {$nf == 1}]
-    set contacts [expr {$single ? "topc 0 botc 1" : "topc 1 botc 0"}]
+    set up [expr {$face eq "up"}]
+    if {$single} {
+        set contacts [expr {$up ? "topc 1 botc 0" : "topc 0 botc 1"}]
+    } else {
+        set contacts "topc 1 botc 0"
+    }
     lassign [place sky130_fd_pr__$type [list w $w l $l nf $nf m 1 viagl 100 {*}$contacts]] cx cy
 
     # Take the size from the generator's rules, because implant layers widen some bounding boxes
@@ -144,22 +239,22 @@ proc mos {type w l nf gate even odd body} {
     }
     set hw [expr {$nf * $step / 2.0 + $margin_x}]
     set hh [expr {$w / 2.0 + $margin_y}]
-    set bottom [expr {$cy - $hh}]
-    set diff_bottom [expr {$bottom + ($single ? $far_edge : $edge)}]
-
-    # Tap the strips at their lower ends, to keep neighbouring stubs short
-    set strip_y [expr {$diff_bottom + 0.17}]
     set column [expr {$cx + $hw + 0.25}]
     set first [expr {$cx - $nf / 2.0 * $step}]
 
+    # Mirror the vertical offsets about the centre for a device that faces up
+    set sign [expr {$up ? -1 : 1}]
+    set bottom [expr {$cy - $sign * $hh}]
+    set diff_bottom [expr {$bottom + $sign * ($single ? $far_edge : $edge)}]
+    set strip_y [expr {$diff_bottom + $sign * 0.17}]
+
     if {$single} {
-        # Take both strips straight down, the gate along the bottom
         set second [expr {$first + $step}]
         via1 $first $strip_y
         stub $even $first $strip_y
         via1 $second $strip_y
         stub $odd $second $strip_y
-        set gate_y [expr {$bottom + $pad}]
+        set gate_y [expr {$bottom + $sign * $pad}]
         rect m1 [expr {$cx - 0.145}] [expr {$gate_y - 0.115}] [expr {$column + 0.14}] [expr {$gate_y + 0.115}]
         via1 $column $gate_y
         stub $gate $column $gate_y
@@ -196,12 +291,13 @@ proc mos {type w l nf gate even odd body} {
     }
 
     # Tap the guard ring on its left side
-    set ring_y [expr {$bottom + $ring + 0.16}]
+    set ring_y [expr {$bottom + $sign * ($ring + 0.16)}]
     via1 [expr {$cx - $hw + $ring_x}] $ring_y
     stub $body [expr {$cx - $hw + $ring_x}] $ring_y
+    return [list $cx $cy]
 }
 
-# Draw one res_high_po, near terminal at the bottom
+# Draw one res_high_po, near terminal at the bottom, both ends onto the channel below
 proc res {w l near far body} {
     lassign [place sky130_fd_pr__res_high_po_0p35 [list w $w l $l viagl 100]] cx cy
     set hw 0.95
@@ -223,21 +319,41 @@ proc res {w l near far body} {
     set ring_y [expr {$bottom + 0.395}]
     via1 [expr {$cx - $hw + 0.21}] $ring_y
     stub $body [expr {$cx - $hw + 0.21}] $ring_y
+    return [list $cx $cy]
 }
 
-# Draw one MIM capacitor with its lower left corner at x y, both plates reached on metal4
-proc cap {w l x y top bottom} {
+# Draw one load resistor hanging from the channel above, its far end straight up into it
+# and its near end and ring down onto the channel below
+proc load_res {w l near far body above below} {
+    lassign [place sky130_fd_pr__res_high_po_0p35 [list w $w l $l viagl 100]] cx cy
+    set hw 0.95
+    set hh [expr {$l / 2.0 + 2.805}]
+    set bottom [expr {$cy - $hh}]
+    via1 $cx [expr {$bottom + 1.0}]
+    stub $near $cx [expr {$bottom + 1.0}] m2 $below
+    via1 $cx [expr {$cy + $hh - 1.0}]
+    stub $far $cx [expr {$cy + $hh - 1.0}] m2 $above
+    set ring_y [expr {$bottom + 0.395}]
+    via1 [expr {$cx - $hw + 0.21}] $ring_y
+    stub $body [expr {$cx - $hw + 0.21}] $ring_y m2 $below
+    return [list $cx $cy]
+}
+
+# Draw one MIM capacitor with its lower left corner at x y, both plates reached on metal4.
+# The top plate is taken down at top_x, measured from the capacitor's left edge.
+proc cap {w l x y top bottom top_x} {
     global instance_count
     set name c[incr instance_count]
     box 0 0 0 0
     if {$w > 30 || $l > 30} {
         # The generator caps a MIM at 30 um a side, so larger ones are drawn by its own draw procedure
         set params [dict merge [sky130::sky130_fd_pr__cap_mim_m3_1_defaults] [list w $w l $l]]
+        set parent [cellname list self]
         set child sky130_fd_pr__cap_mim_m3_1_large
         load $child -quiet
         box 0 0 0 0
         sky130::sky130_fd_pr__cap_mim_m3_1_draw $params
-        load tdc_slice
+        load $parent
         box 0 0 0 0
         getcell $child
         identify $name
@@ -252,172 +368,205 @@ proc cap {w l x y top bottom} {
     set llx [magic::i2u [lindex $values 0]]
     set lly [magic::i2u [lindex $values 1]]
     set urx [magic::i2u [lindex $values 2]]
-    set plate_x [expr {$llx + 0.2 + $w / 2.0}]
+    set plate_x [expr {$llx + $top_x}]
     rect m4 [expr {$plate_x - 0.5}] [expr {$lly + 1.0}] [expr {$plate_x + 0.5}] [expr {$lly - 1.0}]
     stub $top $plate_x [expr {$lly - 0.5}] m4
     set strip_x [expr {$urx - 0.26}]
     stub $bottom $strip_x [expr {$lly + 1.0}] m4
+    return [list $llx $lly $urx]
 }
 
-# Draw every stub down to its track, then the tracks themselves
-proc route {} {
-    global stubs
-    set extent [dict create]
-    foreach item $stubs {
-        lassign $item net layer x y
-        set ty [track_y $net]
-        if {$layer eq "m2"} {
-            # Draw stubs at minimum width, because neighbouring stubs run side by side
-            rect m2 [expr {$x - 0.07}] $y [expr {$x + 0.07}] [expr {$ty - 0.2}]
-            via2 $x $ty
-        } else {
-            rect m4 [expr {$x - 0.3}] $y [expr {$x + 0.3}] [expr {$ty - 0.3}]
-            via3 $x $ty
-        }
-        if {[dict exists $extent $net]} {
-            lassign [dict get $extent $net] low high
-            dict set extent $net [list [expr {min($low, $x)}] [expr {max($high, $x)}]]
-        } else {
-            dict set extent $net [list $x $x]
-        }
-    }
-    dict for {net span} $extent {
-        lassign $span low high
-        set ty [track_y $net]
-
-        # Keep a one-stub track above the metal3 minimum area
-        if {$high - $low < 0.4} { set high [expr {$low + 0.4}] }
-        rect m3 [expr {$low - 0.3}] [expr {$ty - 0.17}] [expr {$high + 0.3}] [expr {$ty + 0.17}]
-    }
-    return $extent
+proc label_at {net x y} {
+    box [um [expr {$x - 0.1}]] [um [expr {$y - 0.1}]] [um [expr {$x + 0.1}]] [um [expr {$y + 0.1}]]
+    label $net c m3
 }
 
-# Preamp input pair and loads. A first stage splits its pair into a common-centroid
-# row between dummies.
-proc preamp_signal {prefix inp inn outp outn pair_w pair_l first reverse} {
-    set load_w 0.35
-    set load_l 14
+# Comparator
 
-    set tail $prefix.tail
-    if {$first} {
-        set finger_w [expr {$pair_w / 2.0}]
-        set gates [list $tail $inp $inn $inn $inp $tail]
-        set drains [list $tail $outn $outp $outp $outn $tail]
-    } else {
-        set finger_w $pair_w
-        set gates [list $inp $inn]
-        set drains [list $outn $outp]
-    }
-    set devices {}
-    foreach gate $gates drain $drains {
-        lappend devices [list mos pfet_01v8_lvt $finger_w $pair_l 1 $gate $tail $drain $tail]
-    }
-    lappend devices [list res $load_w $load_l $outn vss vss] [list res $load_w $load_l $outp vss vss]
-    if {$reverse} { set devices [lreverse $devices] }
-    foreach device $devices { {*}$device }
-}
-
-# Preamp tail and power-down switch
-proc preamp_bias {prefix en_n} {
-    set tail_w 4
-    set tail_l 0.5
-    set tail_units 16
-    set switch_w 16
-    set switch_l 0.15
-
-    scope {
-        set tsw $prefix.tsw
-        mos pfet_01v8 $switch_w $switch_l 1 $en_n $tsw $prefix.tail vdd
-        mos pfet_01v8 $tail_w $tail_l $tail_units vbc vdd $tsw vdd
-    }
-}
-
-# Comparator, first preamp nearest the core
-proc comparator {prefix in ref en_n out first_side} {
+# Drawn once as its own cell, input at x = 0 and the main channel's top at y = 0. The
+# preamps stand in columns, pair over loads, with their tails in two rows above. The
+# threshold inverter and the arming and output logic follow the fourth preamp, PMOS over
+# the main channel and NMOS under it.
+proc comparator_cell {} {
+    global comparator cursor well_gap place_at
     set first_w 8
     set first_l 0.5
-    set later_w 4
-    set later_l 0.35
+    set later_w {4 4 4}
+    set later_l {0.35 0.35 0.35}
+    set units {16 16 16 16}
+    set load_l {14 14 14 14}
+    set load_w 0.35
+    set tail_w 4
+    set tail_l 0.5
+    set switch_l 0.15
+    set switch_parts 2
     set inverter_p {0.5 0.35}
     set inverter_n {3 0.15}
     set logic_p 1
     set logic_n 0.5
     set logic_l 0.15
-    set output_pull {2 0.15}
+    set output_pull 2
     set output_p 3
     set output_n 1
 
-    scope {
-        foreach net {p1 n1 p2 n2 p3 n3 p4 n4 crossed set set_p armed armed_p armed_n armed_q out_n out_s} {
-            set $net $prefix.$net
-        }
-        set chain [list \
-            [list $prefix.x1 $in $ref $p1 $n1 $first_w $first_l 1] \
-            [list $prefix.x2 $p1 $n1 $p2 $n2 $later_w $later_l 0] \
-            [list $prefix.x3 $p2 $n2 $p3 $n3 $later_w $later_l 0] \
-            [list $prefix.x4 $p3 $n3 $p4 $n4 $later_w $later_l 0]]
+    load tdc_comparator -force
 
-        # Order the logic along the crossing path, inverter first
-        set logic [list \
-            [list nfet_01v8_lvt {*}$inverter_n $n4 $crossed vss vss] \
-            [list pfet_01v8_lvt {*}$inverter_p $n4 $crossed vdd vdd] \
-            [list nfet_01v8 $logic_n $logic_l $crossed $set vss vss] \
-            [list pfet_01v8 $logic_p $logic_l $crossed $set_p vdd vdd] \
-            [list pfet_01v8 $logic_p $logic_l $crossed $out_n vdd vdd] \
-            [list nfet_01v8 {*}$output_pull $crossed $out_n $out_s vss] \
-            [list nfet_01v8 {*}$output_pull $armed $out_s vss vss] \
-            [list pfet_01v8 $logic_p $logic_l $armed $out_n vdd vdd] \
-            [list nfet_01v8 $output_n $logic_l $out_n $out vss vss] \
-            [list pfet_01v8 $output_p $logic_l $out_n $out vdd vdd] \
-            [list pfet_01v8 $logic_p $logic_l $en_n $set $set_p vdd] \
-            [list nfet_01v8 $logic_n $logic_l $en_n $set vss vss] \
-            [list nfet_01v8 $logic_n $logic_l $set $armed_n vss vss] \
-            [list pfet_01v8 $logic_p $logic_l $set $armed_q vdd vdd] \
-            [list pfet_01v8 $logic_p $logic_l $armed $armed_n $armed_q vdd] \
-            [list nfet_01v8 $logic_n $logic_l $armed $armed_n vss vss] \
-            [list nfet_01v8 $logic_n $logic_l $armed_n $armed vss vss] \
-            [list pfet_01v8 $logic_p $logic_l $armed_n $armed $armed_p vdd] \
-            [list pfet_01v8 $logic_p $logic_l $en_n $armed_p vdd vdd] \
-            [list nfet_01v8 $logic_n $logic_l $en_n $armed vss vss]]
-
-        # Run the signal path from the core outwards, pairs and loads first, then the
-        # logic, then the preamp tails, which carry no signal and can take the long wires.
-        # Only n4 and the tails pass between these groups; the rest reuse their tracks.
-        declare [list $n4]
-        declare_low [list $prefix.x1.tail $prefix.x2.tail $prefix.x3.tail $prefix.x4.tail]
-        set reverse [expr {$first_side eq "right"}]
-        set critical [list $crossed $out_n $out_s $out]
-        set blocks [list [list signal_chain $prefix $chain $reverse] [list logic_row $logic $critical $reverse]]
-        foreach stage [lreverse $chain] { lappend blocks [list preamp_bias [lindex $stage 0] $en_n] }
-        if {$reverse} { set blocks [lreverse $blocks] }
-        foreach block $blocks { {*}$block }
+    # Main channel. A stage's outputs take other tracks than its inputs, and in the logic
+    # every NMOS net lies below the PMOS net it faces, so that stubs from above and below
+    # never overlap.
+    channel main 0 {
+        {x1.tail x2.tail x3.tail x4.tail vdd}
+        {ref n2 n4}
+        {in p2 p4 crossed}
+        {n1 n3 out_n}
+        {p1 p3 out_s}
+        set_p set armed_p armed armed_q armed_n out en_n vss
     }
+
+    # First pair in a common-centroid row
+    use main
+    row 1.0 0
+    set columns {}
+    foreach {gate drain} {in n1 ref p1 ref p1 in n1} {
+        lassign [mos pfet_01v8_lvt [expr {$first_w / 2.0}] $first_l 1 $gate x1.tail $drain x1.tail] cx
+        lappend columns $cx
+    }
+    set pair_x [list [expr {([lindex $columns 0] + [lindex $columns 3]) / 2.0}]]
+    set half_step [expr {($first_l + 0.29) / 2.0}]
+    set drains [list n1 [expr {[lindex $columns 0] + $half_step}] p1 [expr {[lindex $columns 1] + $half_step}]]
+
+    # Later pairs
+    foreach stage {{p1 n1 p2 n2} {p2 n2 p3 n3} {p3 n3 p4 n4}} w $later_w l $later_l index {2 3 4} {
+        lassign $stage inp inn outp outn
+        lassign [mos pfet_01v8_lvt $w $l 1 $inp x$index.tail $outn x$index.tail] left
+        lassign [mos pfet_01v8_lvt $w $l 1 $inn x$index.tail $outp x$index.tail] right
+        lappend pair_x [expr {($left + $right) / 2.0}]
+        set half_step [expr {($l + 0.29) / 2.0}]
+        lappend drains $outn [expr {$left + $half_step}] $outp [expr {$right + $half_step}]
+    }
+    set logic_left [expr {$cursor + $well_gap}]
+
+    # Loads hanging below the pairs' tracks, each under its own drain, their ground on a
+    # channel below
+    set load_top [expr {[track_y main p1] - 0.6}]
+    set load_bottom [expr {$load_top - 5.9 - [tcl::mathfunc::max {*}$load_l]}]
+    set nmos_top [expr {[channel_bottom main] - 0.3}]
+    channel bottom [expr {min($load_bottom, $nmos_top - 4.0) - 0.3}] {vss}
+    row 0 $load_top top
+    foreach {net x} $drains {
+        set length [lindex $load_l [expr {[string index $net 1] - 1}]]
+        set place_at $x
+        load_res $load_w $length vss $net vss main bottom
+    }
+
+    # Threshold inverter and logic in columns, each PMOS over the NMOS that shares its gate
+    set columns [list \
+        [list pfet_01v8_lvt {*}$inverter_p n4 crossed vdd vdd nfet_01v8_lvt {*}$inverter_n crossed vss] \
+        [list pfet_01v8 $logic_p $logic_l crossed set_p vdd vdd nfet_01v8 $logic_n $logic_l set vss] \
+        [list pfet_01v8 $logic_p $logic_l crossed out_n vdd vdd nfet_01v8 $output_pull $logic_l out_n out_s] \
+        [list pfet_01v8 $output_p $logic_l out_n out vdd vdd nfet_01v8 $output_n $logic_l out vss] \
+        [list pfet_01v8 $logic_p $logic_l armed out_n vdd vdd nfet_01v8 $output_pull $logic_l out_s vss] \
+        [list pfet_01v8 $logic_p $logic_l en_n set set_p vdd nfet_01v8 $logic_n $logic_l set vss] \
+        [list pfet_01v8 $logic_p $logic_l set armed_q vdd vdd nfet_01v8 $logic_n $logic_l armed_n vss] \
+        [list pfet_01v8 $logic_p $logic_l armed armed_n armed_q vdd nfet_01v8 $logic_n $logic_l armed_n vss] \
+        [list pfet_01v8 $logic_p $logic_l armed_n armed armed_p vdd nfet_01v8 $logic_n $logic_l armed vss] \
+        [list pfet_01v8 $logic_p $logic_l en_n armed_p vdd vdd nfet_01v8 $logic_n $logic_l armed vss]]
+    set logic_pitch 3.6
+    set x $logic_left
+    foreach column $columns {
+        lassign $column ptype pw pl gate podd peven pbody ntype nw nl neven nodd
+        row $x 0
+        lassign [mos $ptype $pw $pl 1 $gate $podd $peven $pbody] cx
+
+        # Line the gate columns up, because the gate is the net both devices share
+        set place_at [expr {$cx + [half_width $ptype $pl] - [half_width $ntype $nl]}]
+        row 0 $nmos_top top
+        mos $ntype $nw $nl 1 $gate $neven $nodd vss up
+        set x [expr {$x + $logic_pitch}]
+    }
+    set logic_right $x
+
+    # Tail rows, two preamps a row, each tail's units beside its power-down switch. The
+    # switch is drawn as single fingers, because the generator staggers the gate contacts
+    # of several short fingers.
+    set top 5.84
+    set rows {}
+    foreach name {upper_a upper_b} stages {{1 2} {3 4}} {
+        set channel_top [expr {$top + 0.3 + 0.6 + 5 * 0.64 + 0.6}]
+        lassign $stages a b
+        channel $name $channel_top [list vdd vbc en_n [list x$a.tsw x$b.tsw] x$a.tail x$b.tail]
+        use $name
+        row 1.0 $channel_top
+        set height 5.84
+        foreach index $stages {
+            set count [lindex $units [expr {$index - 1}]]
+            set switch_w [expr {$count / double($switch_parts)}]
+            mos pfet_01v8 $tail_w $tail_l $count vbc vdd x$index.tsw vdd
+            for {set part 0} {$part < $switch_parts} {incr part} {
+                mos pfet_01v8 $switch_w $switch_l 1 en_n x$index.tsw x$index.tail vdd
+            }
+            set height [expr {max($height, $switch_w + 1.84)}]
+        }
+        set top [expr {$channel_top + $height}]
+        lappend rows $name
+    }
+
+    # Risers from the tail rows to the pairs' sources
+    foreach index {1 2 3 4} center $pair_x {
+        set name [lindex $rows [expr {($index - 1) / 2}]]
+        riser x$index.tail [expr {$center - 0.05}] $name main
+    }
+
+    # Join the supplies and the power-down line between rows
+    riser vdd 0.4 upper_b upper_a
+    riser vbc 1.3 upper_b upper_a
+    riser en_n 2.2 upper_b upper_a
+    riser en_n [expr {$logic_right + 0.5}] upper_a main
+    riser vdd [expr {$logic_right + 1.4}] upper_a main
+    riser vss [expr {$logic_right + 2.3}] main bottom
+
+    # Ports at the input edge and the output at the far end
+    foreach {net name} {in main ref main vdd upper_a vbc upper_a en_n upper_a vss bottom} {
+        reach $net 0 $name
+    }
+    set right [expr {$logic_right + 3.0}]
+    reach out $right main
+    route
+
+    select top cell
+    set values [box values]
+    dict set comparator bbox [lmap value $values {magic::i2u $value}]
+    dict set comparator right $right
+    foreach {net name} {in main ref main vdd upper_a vbc upper_a en_n upper_a vss bottom out main} {
+        dict set comparator $net [track_y $name $net]
+    }
+    load tdc_slice
 }
 
-# Preamp pairs and loads in signal order
-proc signal_chain {prefix chain reverse} {
-    scope {
-        # Keep the two outputs of a stage on tracks apart, because their coupling acts twice
-        declare [list $prefix.p1 $prefix.p3 $prefix.n1 $prefix.n3 $prefix.p2 $prefix.p4 $prefix.n2]
-        if {$reverse} { set chain [lreverse $chain] }
-        foreach stage $chain { preamp_signal {*}$stage $reverse }
-    }
+proc half_width {type l} {
+    set margin [expr {[string match pfet* $type] ? 0.835 : 0.78}]
+    return [expr {($l + 0.29) / 2.0 + $margin}]
 }
 
-# Comparator output logic, critical nets on the upper tracks whichever way the row runs
-proc logic_row {devices critical reverse} {
-    if {$reverse} { set devices [lreverse $devices] }
-    scope {
-        declare $critical
-        foreach device $devices {
-            lassign $device type w l gate even odd body
-            mos $type $w $l 1 $gate $even $odd $body
-        }
+# Place a comparator with its input edge at x, mirrored for one that faces left
+proc comparator {name x face} {
+    global comparator
+    lassign [dict get $comparator bbox] cell_llx cell_lly cell_urx
+    box 0 0 0 0
+    getcell tdc_comparator
+    identify $name
+    select cell $name
+    if {$face eq "left"} {
+        sideways
+        move to [um [expr {$x - $cell_urx}]] [um $cell_lly]
+    } else {
+        move to [um [expr {$x + $cell_llx}]] [um $cell_lly]
     }
+    select clear
 }
 
 # Charge source and cascode, source fingers between dummies
-proc charge_path {} {
+proc charge_path {x y} {
     set source_w 10
     set source_l 1
     set source_units 8
@@ -425,112 +574,145 @@ proc charge_path {} {
     set cascode_l 0.5
     set cascode_units 4
 
-    scope {
-        mos pfet_01v8 $source_w $source_l 1 vdd vdd vdd vdd
-        mos pfet_01v8 $source_w $source_l $source_units vbp vdd src vdd
-        mos pfet_01v8 $source_w $source_l 1 vdd vdd vdd vdd
-        mos pfet_01v8 $cascode_w $cascode_l $cascode_units vbpc src steer vdd
-    }
+    use charge
+    row $x $y
+    mos pfet_01v8 $source_w $source_l 1 vdd vdd vdd vdd
+    mos pfet_01v8 $source_w $source_l $source_units vbp vdd src vdd
+    mos pfet_01v8 $source_w $source_l 1 vdd vdd vdd vdd
+    mos pfet_01v8 $cascode_w $cascode_l $cascode_units vbpc src steer vdd
 }
 
-# Steering, dump and reset switches for one side or the dump node
-proc steering {side} {
+# Steering, dump and reset switches
+proc switches {x y} {
     set steer_w 4
     set dump_w 2
     set reset_w 2
     set switch_l 0.15
-    set dump_res {0.35 4.1}
 
-    switch $side {
-        a {
-            mos nfet_01v8 $reset_w $switch_l 1 reset_a capa vss vss
-            mos nfet_01v8 $steer_w $switch_l 1 steer_a capa steer vss
-        }
-        dump {
-            mos nfet_01v8 $dump_w $switch_l 1 dump_on dump steer vss
-            res {*}$dump_res dump vss vss
-        }
-        b {
-            mos nfet_01v8 $steer_w $switch_l 1 steer_b capb steer vss
-            mos nfet_01v8 $reset_w $switch_l 1 reset_b capb vss vss
-        }
-    }
+    use core
+    row $x $y
+    mos nfet_01v8 $reset_w $switch_l 1 reset_a capa vss vss
+    mos nfet_01v8 $steer_w $switch_l 1 steer_a capa steer vss
+    mos nfet_01v8 $dump_w $switch_l 1 dump_on dump steer vss
+    mos nfet_01v8 $steer_w $switch_l 1 steer_b capb steer vss
+    mos nfet_01v8 $reset_w $switch_l 1 reset_b capb vss vss
 }
 
-# Threshold filter resistor
-proc filter {} {
-    set filter_res {0.35 18}
-    res {*}$filter_res vth vthf vss
-}
-
-# Switch gates and comparator sleep inverters
-proc gate_logic {} {
+# Switch gates, comparator sleep inverters, the dump resistor and the threshold filter resistor
+proc gate_logic {x y} {
     set logic_p 2
     set logic_n 1
     set logic_l 0.15
+    set dump_res {0.35 4.1}
+    set filter_res {0.35 18}
 
-    scope {
-        foreach {input output} {run dump_on sela reset_a selb reset_b wakea sleep_a wakeb sleep_b} {
-            mos pfet_01v8 $logic_p $logic_l 1 $input $output vdd vdd
-            mos nfet_01v8 $logic_n $logic_l 1 $input $output vss vss
-        }
-        foreach side {a b} {
-            mos pfet_01v8 $logic_p $logic_l 1 dump_on steer_${side}_p vdd vdd
-            mos pfet_01v8 $logic_p $logic_l 1 reset_$side steer_$side steer_${side}_p vdd
-            mos nfet_01v8 $logic_n $logic_l 1 dump_on steer_$side vss vss
-            mos nfet_01v8 $logic_n $logic_l 1 reset_$side steer_$side vss vss
-        }
+    use logic
+    row $x $y
+    res {*}$dump_res dump vss vss
+    foreach {input output} {wakea sleep_a sela reset_a run dump_on} {
+        mos pfet_01v8 $logic_p $logic_l 1 $input $output vdd vdd
+        mos nfet_01v8 $logic_n $logic_l 1 $input $output vss vss
     }
-}
-
-# Ramp capacitors side by side, and the threshold reservoir well apart from them
-proc capacitors {center base} {
-    set ramp_c {22 22}
-    set reservoir_c {32 32}
-    set spacing 3
-    set reservoir_offset 40
-    set border 1.86
-
-    lassign $ramp_c w l
-    cap $w $l [expr {$center - $spacing / 2.0 - $w - $border}] $base capa vss
-    cap $w $l [expr {$center + $spacing / 2.0}] $base capb vss
-    set ramp_left [expr {$center - $spacing / 2.0 - $w - $border}]
-    lassign $reservoir_c w l
-    cap $w $l [expr {$ramp_left - $reservoir_offset - $w - $border}] $base vthf vss
+    foreach side {a b} {
+        mos pfet_01v8 $logic_p $logic_l 1 dump_on steer_${side}_p vdd vdd
+        mos pfet_01v8 $logic_p $logic_l 1 reset_$side steer_$side steer_${side}_p vdd
+        mos nfet_01v8 $logic_n $logic_l 1 dump_on steer_$side vss vss
+        mos nfet_01v8 $logic_n $logic_l 1 reset_$side steer_$side vss vss
+    }
+    foreach {input output} {selb reset_b wakeb sleep_b} {
+        mos pfet_01v8 $logic_p $logic_l 1 $input $output vdd vdd
+        mos nfet_01v8 $logic_n $logic_l 1 $input $output vss vss
+    }
+    res {*}$filter_res vth vthf vss
 }
 
 # Build the slice
 
 set ports {vdd vss vbp vbpc vbc vth run sela selb wakea wakeb capa capb outa outb}
 load tdc_slice -force
+comparator_cell
 
-comparator cmpa capa vthf sleep_a outa right
-scope {
-    declare {steer dump_on reset_a reset_b steer_a steer_b}
-    steering a
-    filter
-    set core_left $cursor
-    charge_path
-    steering dump
-    gate_logic
-    set core_right $cursor
-    steering b
+# Switches over the core channel, its threshold and ramp tracks level with the comparators' inputs
+channel core 0 {steer vthf {capa capb} dump vss dump_on steer_a steer_b reset_a reset_b}
+switches -6.8 0
+
+# Charge path above the switches
+set charge_top 11.0
+channel charge $charge_top {src vbp vbpc vdd steer}
+charge_path -13.0 $charge_top
+
+# Gate logic under the core channel, on a channel of its own
+set logic_top [expr {[channel_bottom core] - 5.0}]
+set logic_nets {
+    vdd vss vbc run sela selb wakea wakeb dump_on reset_a reset_b steer_a steer_b
+    steer_a_p steer_b_p {sleep_a sleep_b} dump vth vthf
 }
-comparator cmpb capb vthf sleep_b outb left
+channel logic $logic_top $logic_nets
+gate_logic -24.0 $logic_top
+set logic_right $cursor
 
-capacitors [expr {($core_left + $core_right) / 2.0}] [expr {$channel_top + $row_height + 3.0}]
+# Join the three channels
+riser steer 0.0 charge core
+riser vdd -14.0 charge logic
+set x -11.0
+foreach net {vss dump_on steer_a steer_b reset_a reset_b dump vthf} {
+    riser $net $x core logic
+    set x [expr {$x + 3.0}]
+}
+
+# Comparators either side of the core
+set half [expr {max(24.0, $logic_right) + 6.0}]
+comparator xcmpa [expr {-$half}] left
+comparator xcmpb $half right
+
+# Ramp capacitors side by side above the core, the reservoir below it
+set ramp_c {22 22}
+set reservoir_c {32 32}
+set border 1.86
+lassign $ramp_c w l
+set ramp_base [expr {$charge_top + 14.0}]
+use core
+cap $w $l [expr {-1.5 - $w - $border}] $ramp_base capa vss 1.5
+cap $w $l 1.5 $ramp_base capb vss [expr {$w - 2.0}]
+lassign $reservoir_c w l
+use logic
+cap $w $l [expr {-($w + $border) / 2.0}] [expr {[channel_bottom logic] - 3.0 - $l - $border}] vthf vss [expr {$w / 2.0}]
+
+# Join the core to each comparator's input edge
+use core
+reach capa [expr {-$half}]
+reach capb $half
+reach vthf [expr {-$half}]
+reach vthf $half
+use logic
+foreach {edge sleep side} [list [expr {-$half}] sleep_a -1 $half sleep_b 1] {
+    set x [expr {$edge - $side * 1.0}]
+    strap vdd $x [dict get $comparator vdd] $edge
+    strap vbc [expr {$x - $side * 0.9}] [dict get $comparator vbc] $edge
+    strap $sleep [expr {$x - $side * 1.8}] [dict get $comparator en_n] $edge
+    strap vss [expr {$x - $side * 2.7}] [dict get $comparator vss] $edge
+}
 set extent [route]
 
-# Label the ports on their tracks
+# Label the ports on their tracks, and the comparator outputs at their far ends
 foreach net $ports {
-    set ty [track_y $net]
-    set x [expr {[lindex [dict get $extent $net] 0] - 0.1}]
-    box [um [expr {$x - 0.1}]] [um [expr {$ty - 0.1}]] [um [expr {$x + 0.1}]] [um [expr {$ty + 0.1}]]
-    label $net c m3
+    if {$net in {outa outb}} {
+        set right [dict get $comparator right]
+        set x [expr {$net eq "outa" ? -$half - $right + 0.2 : $half + $right - 0.2}]
+        set y [dict get $comparator out]
+        rect m3 [expr {$x - 0.2}] [expr {$y - 0.17}] [expr {$x + 0.2}] [expr {$y + 0.17}]
+    } else {
+        foreach name {core charge logic} {
+            if {[dict exists $extent [list $name $net]]} break
+        }
+        set x [expr {[lindex [dict get $extent [list $name $net]] 0] - 0.1}]
+        set y [track_y $name $net]
+    }
+    label_at $net $x $y
     port make
 }
 
-puts "tdc_slice: [llength $stubs] stubs on $tracks tracks, writing $out"
+puts "tdc_slice: writing $out"
 file mkdir [file dirname $out]
 select top cell
 gds write $out
