@@ -411,16 +411,16 @@ proc comparator_cell {} {
 
     load tdc_comparator -force
 
-    # Main channel. A stage's outputs take other tracks than its inputs, and in the logic
-    # every NMOS net lies below the PMOS net it faces, so that stubs from above and below
-    # never overlap.
+    # Main channel. The p and n sides keep to either side of the tails, so that each track
+    # runs beside nets in phase with its own. In the logic every NMOS net lies below the
+    # PMOS net it faces, so that stubs from above and below never overlap.
     channel main 0 {
-        {x1.tail x2.tail x3.tail x4.tail vdd}
+        {p1 p3 vdd}
+        {in p2 p4 set_p armed_p}
+        {x1.tail x2.tail x3.tail x4.tail armed_q}
         {ref n2 n4}
-        {in p2 p4 crossed}
         {n1 n3 out_n}
-        {p1 p3 out_s}
-        set_p set armed_p armed armed_q armed_n out en_n vss
+        out_s crossed {out armed} set armed_n en_n vss
     }
 
     # First pair in a common-centroid row
@@ -525,18 +525,16 @@ proc comparator_cell {} {
     riser vdd [expr {$logic_right + 1.4}] upper_a main
     riser vss [expr {$logic_right + 2.3}] main bottom
 
-    # Ports at the input edge and the output at the far end
+    # Ports at the input edge
     foreach {net name} {in main ref main vdd upper_a vbc upper_a en_n upper_a vss bottom} {
         reach $net 0 $name
     }
-    set right [expr {$logic_right + 3.0}]
-    reach out $right main
-    route
+    set extent [route]
 
     select top cell
     set values [box values]
     dict set comparator bbox [lmap value $values {magic::i2u $value}]
-    dict set comparator right $right
+    dict set comparator out_x [lindex [dict get $extent {main out}] 0]
     foreach {net name} {in main ref main vdd upper_a vbc upper_a en_n upper_a vss bottom out main} {
         dict set comparator $net [track_y $name $net]
     }
@@ -632,8 +630,8 @@ set ports {vdd vss vbp vbpc vbc vth run sela selb wakea wakeb capa capb outa out
 load tdc_slice -force
 comparator_cell
 
-# Switches over the core channel, its threshold and ramp tracks level with the comparators' inputs
-channel core 0 {steer vthf {capa capb} dump vss dump_on steer_a steer_b reset_a reset_b}
+# Switches over the core channel, its ramp and threshold tracks level with the comparators' inputs
+channel core 0 {steer {capa capb} dump vthf vss dump_on steer_a steer_b reset_a reset_b}
 switches -6.8 0
 
 # Charge path above the switches
@@ -687,18 +685,18 @@ reach vthf $half
 use logic
 foreach {edge sleep side} [list [expr {-$half}] sleep_a -1 $half sleep_b 1] {
     set x [expr {$edge - $side * 1.0}]
-    strap vdd $x [dict get $comparator vdd] $edge
-    strap vbc [expr {$x - $side * 0.9}] [dict get $comparator vbc] $edge
-    strap $sleep [expr {$x - $side * 1.8}] [dict get $comparator en_n] $edge
-    strap vss [expr {$x - $side * 2.7}] [dict get $comparator vss] $edge
+    strap vss $x [dict get $comparator vss] $edge
+    strap vdd [expr {$x - $side * 0.9}] [dict get $comparator vdd] $edge
+    strap vbc [expr {$x - $side * 1.8}] [dict get $comparator vbc] $edge
+    strap $sleep [expr {$x - $side * 2.7}] [dict get $comparator en_n] $edge
 }
 set extent [route]
 
 # Label the ports on their tracks, and the comparator outputs at their far ends
 foreach net $ports {
     if {$net in {outa outb}} {
-        set right [dict get $comparator right]
-        set x [expr {$net eq "outa" ? -$half - $right + 0.2 : $half + $right - 0.2}]
+        set x [dict get $comparator out_x]
+        set x [expr {$net eq "outa" ? -$half - $x : $half + $x}]
         set y [dict get $comparator out]
         rect m3 [expr {$x - 0.2}] [expr {$y - 0.17}] [expr {$x + 0.2}] [expr {$y + 0.17}]
     } else {
