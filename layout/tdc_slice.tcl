@@ -3,7 +3,6 @@
 snap internal
 set out build/layout/tdc_slice.gds
 
-set pitch 0.64
 set gap 0.6
 set well_gap 1.4
 set instance_count 0
@@ -15,6 +14,7 @@ set base 0.0
 set align bottom
 set last_well 0
 set place_at {}
+set far [dict create]
 
 # Geometry helpers
 
@@ -49,9 +49,9 @@ proc via3 {x y} {
 # A channel is a set of metal3 tracks below (or above) a row of devices. Its list names
 # the nets of each track from the top down, and nets that never meet in x share a track.
 # Each terminal drops a metal2 stub onto its net's track.
-proc channel {name top tracks} {
+proc channel {name top tracks {spacing 0.64}} {
     global channels
-    dict set channels $name [dict create top $top tracks $tracks]
+    dict set channels $name [dict create top $top tracks $tracks pitch $spacing]
 }
 
 proc use {name} {
@@ -60,8 +60,9 @@ proc use {name} {
 }
 
 proc track_y {name net} {
-    global channels pitch
+    global channels
     set index 0
+    set pitch [dict get $channels $name pitch]
     foreach nets [dict get $channels $name tracks] {
         if {$net in $nets} { return [expr {[dict get $channels $name top] - 0.6 - $index * $pitch}] }
         incr index
@@ -70,8 +71,9 @@ proc track_y {name net} {
 }
 
 proc channel_bottom {name} {
-    global channels pitch
+    global channels
     set count [llength [dict get $channels $name tracks]]
+    set pitch [dict get $channels $name pitch]
     return [expr {[dict get $channels $name top] - 0.9 - ($count - 1) * $pitch}]
 }
 
@@ -249,11 +251,11 @@ proc mos {type w l nf gate even odd body {face down}} {
     set strip_y [expr {$diff_bottom + $sign * 0.17}]
 
     if {$single} {
-        set second [expr {$first + $step}]
-        via1 $first $strip_y
-        stub $even $first $strip_y
-        via1 $second $strip_y
-        stub $odd $second $strip_y
+        set x $first
+        foreach net [list $even $odd] {
+            tap $net $x $strip_y [expr {$diff_bottom + $sign * ($w - 0.17)}]
+            set x [expr {$x + $step}]
+        }
         set gate_y [expr {$bottom + $sign * $pad}]
         rect m1 [expr {$cx - 0.145}] [expr {$gate_y - 0.115}] [expr {$column + 0.14}] [expr {$gate_y + 0.115}]
         via1 $column $gate_y
@@ -291,10 +293,22 @@ proc mos {type w l nf gate even odd body {face down}} {
     }
 
     # Tap the guard ring on its left side
-    set ring_y [expr {$bottom + $sign * ($ring + 0.16)}]
-    via1 [expr {$cx - $hw + $ring_x}] $ring_y
-    stub $body [expr {$cx - $hw + $ring_x}] $ring_y
+    set far_ring_y [expr {$bottom + $sign * (2 * $hh - $ring - 0.16)}]
+    tap $body [expr {$cx - $hw + $ring_x}] [expr {$bottom + $sign * ($ring + 0.16)}] $far_ring_y
     return [list $cx $cy]
+}
+
+# Tap a strip or ring at its near end, or at its far end for a net that has a channel on
+# the far side of the row
+proc tap {net x near_y far_y} {
+    global far
+    if {[dict exists $far $net]} {
+        via1 $x $far_y
+        stub $net $x $far_y m2 [dict get $far $net]
+    } else {
+        via1 $x $near_y
+        stub $net $x $near_y
+    }
 }
 
 # Draw one res_high_po, near terminal at the bottom, both ends onto the channel below
@@ -388,7 +402,7 @@ proc label_at {net x y} {
 # threshold inverter and the arming and output logic follow the fourth preamp, PMOS over
 # the main channel and NMOS under it.
 proc comparator_cell {} {
-    global comparator cursor well_gap place_at
+    global comparator cursor well_gap place_at far
     set first_w 8
     set first_l 0.5
     set later_w {4 4 4}
@@ -412,16 +426,8 @@ proc comparator_cell {} {
     load tdc_comparator -force
 
     # Main channel. The p and n sides keep to either side of the tails, so that each track
-    # runs beside nets in phase with its own. In the logic every NMOS net lies below the
-    # PMOS net it faces, so that stubs from above and below never overlap.
-    channel main 0 {
-        {p1 p3 vdd}
-        {in p2 p4 set_p armed_p}
-        {x1.tail x2.tail x3.tail x4.tail armed_q}
-        {ref n2 n4}
-        {n1 n3 out_n}
-        out_s crossed {out armed} set armed_n en_n vss
-    }
+    # runs beside nets in phase with its own.
+    channel main 0 {{p1 p3} {in p2 p4} {x1.tail x2.tail x3.tail x4.tail} {ref n2 n4} {n1 n3}}
 
     # First pair in a common-centroid row
     use main
@@ -448,10 +454,9 @@ proc comparator_cell {} {
 
     # Loads hanging below the pairs' tracks, each under its own drain, their ground on a
     # channel below
-    set load_top [expr {[track_y main p1] - 0.6}]
+    set load_top [expr {[channel_bottom main] - 0.3}]
     set load_bottom [expr {$load_top - 5.9 - [tcl::mathfunc::max {*}$load_l]}]
-    set nmos_top [expr {[channel_bottom main] - 0.3}]
-    channel bottom [expr {min($load_bottom, $nmos_top - 4.0) - 0.3}] {vss}
+    channel bottom [expr {$load_bottom - 0.3}] {vss}
     row 0 $load_top top
     foreach {net x} $drains {
         set length [lindex $load_l [expr {[string index $net 1] - 1}]]
@@ -459,7 +464,15 @@ proc comparator_cell {} {
         load_res $load_w $length vss $net vss main bottom
     }
 
-    # Threshold inverter and logic in columns, each PMOS over the NMOS that shares its gate
+    # Logic channel, its n4 track level with the main channel's. The critical nets lie in
+    # the middle, and every NMOS net lies below the PMOS net it faces, so that stubs from
+    # above and below never overlap.
+    set logic_top [expr {[track_y main n4] + 0.6 + 2 * 0.64}]
+    channel logic $logic_top {{set_p armed_p} armed_q n4 out_n out_s crossed {out armed} set armed_n en_n}
+    channel supply 6.04 {vdd}
+
+    # Threshold inverter and logic in columns, each PMOS over the NMOS that shares its gate.
+    # Supplies are taken from the far ends, vdd to a rail above and vss to the bottom channel.
     set columns [list \
         [list pfet_01v8_lvt {*}$inverter_p n4 crossed vdd vdd nfet_01v8_lvt {*}$inverter_n crossed vss] \
         [list pfet_01v8 $logic_p $logic_l crossed set_p vdd vdd nfet_01v8 $logic_n $logic_l set vss] \
@@ -472,11 +485,16 @@ proc comparator_cell {} {
         [list pfet_01v8 $logic_p $logic_l armed_n armed armed_p vdd nfet_01v8 $logic_n $logic_l armed vss] \
         [list pfet_01v8 $logic_p $logic_l en_n armed_p vdd vdd nfet_01v8 $logic_n $logic_l armed vss]]
     set logic_pitch 3.6
+    set nmos_top [expr {[channel_bottom logic] - 0.3}]
+    set far [dict create vdd supply vss bottom]
+    use logic
     set x $logic_left
     foreach column $columns {
         lassign $column ptype pw pl gate podd peven pbody ntype nw nl neven nodd
         row $x 0
         lassign [mos $ptype $pw $pl 1 $gate $podd $peven $pbody] cx
+        set gate_x [expr {$cx + [half_width $ptype $pl] + 0.25}]
+        if {$gate eq "n4"} { reach n4 $gate_x main }
 
         # Line the gate columns up, because the gate is the net both devices share
         set place_at [expr {$cx + [half_width $ptype $pl] - [half_width $ntype $nl]}]
@@ -484,6 +502,7 @@ proc comparator_cell {} {
         mos $ntype $nw $nl 1 $gate $neven $nodd vss up
         set x [expr {$x + $logic_pitch}]
     }
+    set far [dict create]
     set logic_right $x
 
     # Tail rows, two preamps a row, each tail's units beside its power-down switch. The
@@ -521,9 +540,8 @@ proc comparator_cell {} {
     riser vdd 0.4 upper_b upper_a
     riser vbc 1.3 upper_b upper_a
     riser en_n 2.2 upper_b upper_a
-    riser en_n [expr {$logic_right + 0.5}] upper_a main
-    riser vdd [expr {$logic_right + 1.4}] upper_a main
-    riser vss [expr {$logic_right + 2.3}] main bottom
+    riser en_n [expr {$logic_right + 0.5}] upper_a logic
+    riser vdd [expr {$logic_right + 1.4}] upper_a supply
 
     # Ports at the input edge
     foreach {net name} {in main ref main vdd upper_a vbc upper_a en_n upper_a vss bottom} {
@@ -534,8 +552,8 @@ proc comparator_cell {} {
     select top cell
     set values [box values]
     dict set comparator bbox [lmap value $values {magic::i2u $value}]
-    dict set comparator out_x [lindex [dict get $extent {main out}] 0]
-    foreach {net name} {in main ref main vdd upper_a vbc upper_a en_n upper_a vss bottom out main} {
+    dict set comparator out_x [lindex [dict get $extent {logic out}] 0]
+    foreach {net name} {in main ref main vdd upper_a vbc upper_a en_n upper_a vss bottom out logic} {
         dict set comparator $net [track_y $name $net]
     }
     load tdc_slice
