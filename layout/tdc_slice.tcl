@@ -5,6 +5,10 @@ set out build/layout/tdc_slice.gds
 
 set gap 0.6
 set well_gap 1.4
+set bridge_gap 0.45
+set body_net {}
+set last_body {}
+set last_well_box {}
 set instance_count 0
 set stubs {}
 set channels [dict create]
@@ -153,16 +157,16 @@ proc route {} {
         }
     }
 
-    # Check that nets sharing a track keep apart
+    # Check that nets sharing a track keep apart, in this channel or another at its height
     set spans [dict create]
     dict for {key span} $extent {
         lassign $key name net
         lassign $span low high
-        if {$high - $low < 0.4} { set high [expr {$low + 0.4}] }
+        if {$high - $low < 0.4} { set low [expr {$high - 0.4}] }
         set ty [track_y $name $net]
         if {[dict exists $spans $ty]} {
             foreach {other other_low other_high} [dict get $spans $ty] {
-                if {$low < $other_high + 0.9 && $other_low < $high + 0.9} {
+                if {$other ne $net && $low < $other_high + 0.9 && $other_low < $high + 0.9} {
                     error "nets $net and $other overlap on their track at y $ty"
                 }
             }
@@ -191,13 +195,20 @@ proc skip {distance} {
 }
 
 proc place {cell_type params} {
-    global cursor gap well_gap last_well base align instance_count place_at
+    global cursor gap well_gap bridge_gap last_well base align instance_count place_at
+    global body_net last_body last_well_box
     set name d[incr instance_count]
 
-    # Keep neighbouring n-wells apart
+    # Keep neighbouring n-wells apart, or close up and join those on one net
     set well [string match *pfet* $cell_type]
-    if {$well && $last_well} { set cursor [expr {$cursor + $well_gap - $gap}] }
+    set bridge [expr {$well && $last_well && $body_net eq $last_body}]
+    if {$bridge} {
+        set cursor [expr {$cursor + $bridge_gap - $gap}]
+    } elseif {$well && $last_well} {
+        set cursor [expr {$cursor + $well_gap - $gap}]
+    }
     set last_well $well
+    set last_body $body_net
 
     box 0 0 0 0
     magic::gencell sky130::$cell_type $name {*}$params
@@ -214,6 +225,13 @@ proc place {cell_type params} {
     set values [box values]
     set cursor [expr {$cursor + $width + $gap}]
     select clear
+    set well_box [lmap value $values {magic::i2u $value}]
+    if {$bridge} {
+        lassign $last_well_box left_x1 left_y1 left_x2 left_y2
+        lassign $well_box right_x1 right_y1 right_x2 right_y2
+        rect nwell $left_x2 [expr {min($left_y1, $right_y1)}] $right_x1 [expr {max($left_y2, $right_y2)}]
+    }
+    set last_well_box $well_box
     return [list [expr {[magic::i2u [expr {[lindex $values 0] + [lindex $values 2]}]] / 2.0}] \
                  [expr {[magic::i2u [expr {[lindex $values 1] + [lindex $values 3]}]] / 2.0}]]
 }
@@ -223,6 +241,8 @@ proc place {cell_type params} {
 # finger takes its gate contact on the channel side; several fingers take theirs on top
 # and join their even strips below.
 proc mos {type w l nf gate even odd body {face down}} {
+    global body_net
+    set body_net $body
     set single [expr {$nf == 1}]
     set up [expr {$face eq "up"}]
     if {$single} {
@@ -313,6 +333,8 @@ proc tap {net x near_y far_y} {
 
 # Draw one res_high_po, near terminal at the bottom, both ends onto the channel below
 proc res {w l near far body} {
+    global body_net
+    set body_net {}
     lassign [place sky130_fd_pr__res_high_po_0p35 [list w $w l $l viagl 100]] cx cy
     set hw 0.95
     set hh [expr {$l / 2.0 + 2.805}]
@@ -339,6 +361,8 @@ proc res {w l near far body} {
 # Draw one load resistor hanging from the channel above, its far end straight up into it
 # and its near end and ring down onto the channel below
 proc load_res {w l near far body above below} {
+    global body_net
+    set body_net {}
     lassign [place sky130_fd_pr__res_high_po_0p35 [list w $w l $l viagl 100]] cx cy
     set hw 0.95
     set hh [expr {$l / 2.0 + 2.805}]
@@ -464,46 +488,54 @@ proc comparator_cell {} {
         load_res $load_w $length vss $net vss main bottom
     }
 
-    # Logic channel, its n4 track level with the main channel's. The critical nets lie in
-    # the middle, and every NMOS net lies below the PMOS net it faces, so that stubs from
-    # above and below never overlap.
-    set logic_top [expr {[track_y main n4] + 0.6 + 2 * 0.64}]
-    channel logic $logic_top {{set_p armed_p} armed_q n4 out_n out_s crossed {out armed} set armed_n en_n}
-    channel supply 6.04 {vdd}
+    # Logic channel, its n4 track level with the main channel's. Every NMOS net lies below
+    # the PMOS net it faces, so that stubs from above and below never overlap. The
+    # crossing path takes the upper four tracks, so its NMOS hang higher than the arming
+    # logic's.
+    set logic_top [expr {[track_y main n4] + 0.6}]
+    channel logic $logic_top {{n4 out_n set_p armed_p} {crossed armed_q} {out armed} {out_s set} armed_n en_n}
+    set crossing_top [expr {$logic_top - 0.9 - 3 * 0.64 - 0.3}]
+    set arming_top [expr {[channel_bottom logic] - 0.3}]
+    channel supply [expr {$logic_top + 6.04}] {vdd}
 
-    # Threshold inverter and logic in columns, each PMOS over the NMOS that shares its gate.
-    # Supplies are taken from the far ends, vdd to a rail above and vss to the bottom channel.
+    # Threshold inverter, output gate and arming logic in columns, each PMOS over the NMOS
+    # that shares its gate. Supplies are taken from the far ends, vdd to a rail above and
+    # vss to the bottom channel.
     set columns [list \
-        [list pfet_01v8_lvt {*}$inverter_p n4 crossed vdd vdd nfet_01v8_lvt {*}$inverter_n crossed vss] \
-        [list pfet_01v8 $logic_p $logic_l crossed set_p vdd vdd nfet_01v8 $logic_n $logic_l set vss] \
-        [list pfet_01v8 $logic_p $logic_l crossed out_n vdd vdd nfet_01v8 $output_pull $logic_l out_n out_s] \
-        [list pfet_01v8 $output_p $logic_l out_n out vdd vdd nfet_01v8 $output_n $logic_l out vss] \
-        [list pfet_01v8 $logic_p $logic_l armed out_n vdd vdd nfet_01v8 $output_pull $logic_l out_s vss] \
-        [list pfet_01v8 $logic_p $logic_l en_n set set_p vdd nfet_01v8 $logic_n $logic_l set vss] \
-        [list pfet_01v8 $logic_p $logic_l set armed_q vdd vdd nfet_01v8 $logic_n $logic_l armed_n vss] \
-        [list pfet_01v8 $logic_p $logic_l armed armed_n armed_q vdd nfet_01v8 $logic_n $logic_l armed_n vss] \
-        [list pfet_01v8 $logic_p $logic_l armed_n armed armed_p vdd nfet_01v8 $logic_n $logic_l armed vss] \
-        [list pfet_01v8 $logic_p $logic_l en_n armed_p vdd vdd nfet_01v8 $logic_n $logic_l armed vss]]
-    set logic_pitch 3.6
-    set nmos_top [expr {[channel_bottom logic] - 0.3}]
+        [list pfet_01v8_lvt {*}$inverter_p n4 crossed vdd nfet_01v8_lvt {*}$inverter_n crossed vss] \
+        [list pfet_01v8 $logic_p $logic_l crossed out_n vdd nfet_01v8 $output_pull $logic_l out_n out_s] \
+        [list pfet_01v8 $output_p $logic_l out_n out vdd nfet_01v8 $output_n $logic_l out vss] \
+        [list pfet_01v8 $logic_p $logic_l armed out_n vdd nfet_01v8 $output_pull $logic_l out_s vss] \
+        [list pfet_01v8 $logic_p $logic_l crossed set_p vdd nfet_01v8 $logic_n $logic_l set vss] \
+        [list pfet_01v8 $logic_p $logic_l en_n set set_p nfet_01v8 $logic_n $logic_l set vss] \
+        [list pfet_01v8 $logic_p $logic_l set armed_q vdd nfet_01v8 $logic_n $logic_l armed_n vss] \
+        [list pfet_01v8 $logic_p $logic_l armed armed_n armed_q nfet_01v8 $logic_n $logic_l armed_n vss] \
+        [list pfet_01v8 $logic_p $logic_l armed_n armed armed_p nfet_01v8 $logic_n $logic_l armed vss] \
+        [list pfet_01v8 $logic_p $logic_l en_n armed_p vdd nfet_01v8 $logic_n $logic_l armed vss]]
+    set logic_pitch 2.75
     set far [dict create vdd supply vss bottom]
     use logic
     set x $logic_left
+    set index 0
     foreach column $columns {
-        lassign $column ptype pw pl gate podd peven pbody ntype nw nl neven nodd
-        row $x 0
-        lassign [mos $ptype $pw $pl 1 $gate $podd $peven $pbody] cx
+        lassign $column ptype pw pl gate peven podd ntype nw nl neven nodd
+        row $x $logic_top
+        lassign [mos $ptype $pw $pl 1 $gate $peven $podd vdd] cx
         set gate_x [expr {$cx + [half_width $ptype $pl] + 0.25}]
         if {$gate eq "n4"} { reach n4 $gate_x main }
 
         # Line the gate columns up, because the gate is the net both devices share
         set place_at [expr {$cx + [half_width $ptype $pl] - [half_width $ntype $nl]}]
-        row 0 $nmos_top top
+        row 0 [expr {$index < 4 ? $crossing_top : $arming_top}] top
         mos $ntype $nw $nl 1 $gate $neven $nodd vss up
         set x [expr {$x + $logic_pitch}]
+        incr index
     }
     set far [dict create]
     set logic_right $x
+
+    # Join the PMOS wells into one
+    rect nwell [expr {$logic_left - 0.1}] $logic_top [expr {$logic_right - $logic_pitch + 2.4}] [expr {$logic_top + 4.84}]
 
     # Tail rows, two preamps a row, each tail's units beside its power-down switch. The
     # switch is drawn as single fingers, because the generator staggers the gate contacts
