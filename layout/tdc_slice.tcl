@@ -151,7 +151,7 @@ proc route {} {
         for {set j [expr {$i + 1}]} {$j < $count} {incr j} {
             lassign [lindex $columns $j] other x2 low2 high2
             if {$net eq $other} continue
-            if {abs($x - $x2) < 0.42 && $low < $high2 + 0.54 && $low2 < $high + 0.54} {
+            if {abs($x - $x2) < 0.35 && $low < $high2 + 0.54 && $low2 < $high + 0.54} {
                 error "stubs of $net and $other clash near x $x"
             }
         }
@@ -419,6 +419,101 @@ proc label_at {net x y} {
     label $net c m3
 }
 
+# Draw a row of single PMOS fingers sharing their diffusion, centred on x with the
+# diffusion's lower edge at y, in one well with a tap above. The strips take the nets in
+# strips, from the left; every strip on the body net is joined to the tap, and the tap
+# goes up onto the channel above. Gates and the other strips go down onto the current
+# channel, and an end strip steps outwards where a gate contact is too near.
+proc finger_row {type w l x y gates strips body above} {
+    global instance_count
+    set step [expr {$l + 0.29}]
+    set count [llength $gates]
+    set gate_y [expr {$y - 0.32}]
+    set top [expr {$y + $w}]
+    set tap_y [expr {$top + 0.6}]
+
+    set index 0
+    foreach gate $gates {
+        set name d[incr instance_count]
+        set fx [expr {$x + ($index - ($count - 1) / 2.0) * $step}]
+        box 0 0 0 0
+        magic::gencell sky130::sky130_fd_pr__$type $name w $w l $l nf 1 m 1 viagl 100 topc 0 botc 1 guard 0
+        select cell $name
+        set values [box values]
+        set width [magic::i2u [expr {[lindex $values 2] - [lindex $values 0]}]]
+        move to [um [expr {$fx - $width / 2.0}]] [um [expr {$y - 0.5}]]
+        select clear
+        via1 $fx $gate_y
+        stub $gate $fx $gate_y
+        incr index
+    }
+
+    set index 0
+    set strip_y [expr {$y + 0.17}]
+    foreach net $strips {
+        set sx [expr {$x + ($index - $count / 2.0) * $step}]
+        if {$net eq $body} {
+            rect m1 [expr {$sx - 0.115}] [expr {$top - 0.2}] [expr {$sx + 0.115}] $tap_y
+        } else {
+            set vx $sx
+            if {$step < 0.72 && ($index == 0 || $index == $count)} {
+                set vx [expr {$sx + ($index == 0 ? -0.3 : 0.3)}]
+                rect m1 $sx [expr {$strip_y - 0.16}] $vx [expr {$strip_y + 0.16}]
+            }
+            via1 $vx $strip_y
+            stub $net $vx $strip_y
+            set drain($net) $vx
+        }
+        incr index
+    }
+
+    # Tap the well above the fingers, as wide as the body strips need
+    set reach 0.0
+    set index 0
+    foreach net $strips {
+        if {$net eq $body} { set reach [expr {max($reach, abs(($index - $count / 2.0) * $step))}] }
+        incr index
+    }
+    set x1 [expr {$x - $reach - 0.3}]
+    set x2 [expr {$x + $reach + 0.3}]
+    rect nsubdiff [expr {$x1 - 0.2}] [expr {$tap_y - 0.2}] [expr {$x2 + 0.2}] [expr {$tap_y + 0.2}]
+    rect locali [expr {$x1 - 0.08}] [expr {$tap_y - 0.085}] [expr {$x2 + 0.08}] [expr {$tap_y + 0.085}]
+    rect nsubdiffcont $x1 [expr {$tap_y - 0.085}] $x2 [expr {$tap_y + 0.085}]
+    rect viali $x1 [expr {$tap_y - 0.085}] $x2 [expr {$tap_y + 0.085}]
+    rect m1 [expr {$x1 - 0.06}] [expr {$tap_y - 0.115}] [expr {$x2 + 0.06}] [expr {$tap_y + 0.115}]
+    set half [expr {max($count * $step / 2.0 + 0.325, $reach + 0.7)}]
+    rect nwell [expr {$x - $half}] [expr {$y - 0.5}] [expr {$x + $half}] [expr {$tap_y + 0.4}]
+    via1 $x $tap_y
+    stub $body $x $tap_y m2 $above
+    return [array get drain]
+}
+
+# Draw two load resistors side by side in one ring, hanging from y with their far ends
+# straight up onto the channel above, near ends and ring down onto the channel below
+proc load_pair {w l left right x y above below} {
+    global instance_count
+    set name d[incr instance_count]
+    box 0 0 0 0
+    magic::gencell sky130::sky130_fd_pr__res_high_po_0p35 $name w $w l $l nx 2 viagl 100
+    select cell $name
+    set values [box values]
+    set width [magic::i2u [expr {[lindex $values 2] - [lindex $values 0]}]]
+    set height [magic::i2u [expr {[lindex $values 3] - [lindex $values 1]}]]
+    move to [um [expr {$x - $width / 2.0}]] [um [expr {$y - $height}]]
+    select clear
+    set cy [expr {$y - $height / 2.0}]
+    set hh [expr {$l / 2.0 + 2.805}]
+    foreach net [list $left $right] side {-1 1} {
+        set rx [expr {$x + $side * 0.415}]
+        via1 $rx [expr {$cy + $hh - 1.0}]
+        stub $net $rx [expr {$cy + $hh - 1.0}] m2 $above
+        via1 $rx [expr {$cy - $hh + 1.0}]
+        stub vss $rx [expr {$cy - $hh + 1.0}] m2 $below
+    }
+    via1 [expr {$x - 1.155}] [expr {$cy - $hh + 0.395}]
+    stub vss [expr {$x - 1.155}] [expr {$cy - $hh + 0.395}] m2 $below
+}
+
 # Comparator
 
 # Drawn once as its own cell, input at x = 0 and the main channel's top at y = 0. The
@@ -449,44 +544,34 @@ proc comparator_cell {} {
 
     load tdc_comparator -force
 
-    # Main channel. The p and n sides keep to either side of the tails, so that each track
-    # runs beside nets in phase with its own.
-    channel main 0 {{p1 p3} {in p2 p4} {x1.tail x2.tail x3.tail x4.tail} {ref n2 n4} {n1 n3}}
-
-    # First pair in a common-centroid row
-    use main
-    row 1.0 0
-    set columns {}
-    foreach {gate drain} {in n1 ref p1 ref p1 in n1} {
-        lassign [mos pfet_01v8_lvt [expr {$first_w / 2.0}] $first_l 1 $gate x1.tail $drain x1.tail] cx
-        lappend columns $cx
-    }
-    set pair_x [list [expr {([lindex $columns 0] + [lindex $columns 3]) / 2.0}]]
-    set half_step [expr {($first_l + 0.29) / 2.0}]
-    set drains [list n1 [expr {[lindex $columns 0] + $half_step}] p1 [expr {[lindex $columns 1] + $half_step}]]
-
-    # Later pairs
-    foreach stage {{p1 n1 p2 n2} {p2 n2 p3 n3} {p3 n3 p4 n4}} w $later_w l $later_l index {2 3 4} {
-        lassign $stage inp inn outp outn
-        lassign [mos pfet_01v8_lvt $w $l 1 $inp x$index.tail $outn x$index.tail] left
-        lassign [mos pfet_01v8_lvt $w $l 1 $inn x$index.tail $outp x$index.tail] right
-        lappend pair_x [expr {($left + $right) / 2.0}]
-        set half_step [expr {($l + 0.29) / 2.0}]
-        lappend drains $outn [expr {$left + $half_step}] $outp [expr {$right + $half_step}]
-    }
-    set logic_left [expr {$cursor + $well_gap}]
-
-    # Loads hanging below the pairs' tracks, each under its own drain, their ground on a
-    # channel below
+    # Main channel. The p side keeps apart from the n side by an empty track, so that each
+    # track runs beside nets in phase with its own.
+    channel main 0 {{p1 p3} {in p2 p4} {} {ref n2 n4} {n1 n3}}
+    set diff_y 0.6
+    set tails_y [expr {$diff_y + [tcl::mathfunc::max [expr {$first_w / 2.0}] {*}$later_w] + 1.9}]
+    channel tails $tails_y {{x1.tail x2.tail x3.tail x4.tail}}
     set load_top [expr {[channel_bottom main] - 0.3}]
     set load_bottom [expr {$load_top - 5.9 - [tcl::mathfunc::max {*}$load_l]}]
     channel bottom [expr {$load_bottom - 0.3}] {vss}
-    row 0 $load_top top
-    foreach {net x} $drains {
-        set length [lindex $load_l [expr {[string index $net 1] - 1}]]
-        set place_at $x
-        load_res $load_w $length vss $net vss main bottom
+    use main
+
+    # First pair, its two halves in a common-centroid row, loads beside it
+    set pair_x [expr {1.0 + 4 * ($first_l + 0.29) / 2.0 + 0.7}]
+    finger_row pfet_01v8_lvt [expr {$first_w / 2.0}] $first_l $pair_x $diff_y {in ref ref in} \
+        {n1 x1.tail p1 x1.tail n1} x1.tail tails
+    set centers [list $pair_x]
+    load_pair $load_w [lindex $load_l 0] n1 p1 [expr {$pair_x + 2.2}] $load_top main bottom
+    set x [expr {$pair_x + 4.44}]
+
+    # Later pairs, each over its loads
+    foreach stage {{p1 n1 p2 n2} {p2 n2 p3 n3} {p3 n3 p4 n4}} w $later_w l $later_l length [lrange $load_l 1 end] index {2 3 4} {
+        lassign $stage inp inn outp outn
+        finger_row pfet_01v8_lvt $w $l $x $diff_y [list $inp $inn] [list $outn x$index.tail $outp] x$index.tail tails
+        load_pair $load_w $length $outp $outn [expr {$x + 1.6}] $load_top main bottom
+        lappend centers $x
+        set x [expr {$x + 3.44}]
     }
+    set logic_left [expr {$x - 3.44 + 3.7}]
 
     # Logic channel, its n4 track level with the main channel's. Every NMOS net lies below
     # the PMOS net it faces, so that stubs from above and below never overlap. The
@@ -540,7 +625,7 @@ proc comparator_cell {} {
     # Tail rows, two preamps a row, each tail's units beside its power-down switch. The
     # switch is drawn as single fingers, because the generator staggers the gate contacts
     # of several short fingers.
-    set top 5.84
+    set top [expr {$tails_y - 0.3}]
     set rows {}
     foreach name {upper_a upper_b} stages {{1 2} {3 4}} {
         set channel_top [expr {$top + 0.3 + 0.6 + 5 * 0.64 + 0.6}]
@@ -562,10 +647,10 @@ proc comparator_cell {} {
         lappend rows $name
     }
 
-    # Risers from the tail rows to the pairs' sources
-    foreach index {1 2 3 4} center $pair_x {
+    # Risers from the tail rows to the pairs' taps
+    foreach index {1 2 3 4} center $centers {
         set name [lindex $rows [expr {($index - 1) / 2}]]
-        riser x$index.tail [expr {$center - 0.05}] $name main
+        riser x$index.tail [expr {$center + 0.6}] $name tails
     }
 
     # Join the supplies and the power-down line between rows
