@@ -488,13 +488,15 @@ proc finger_row {type w l x y gates strips body above} {
     return [array get drain]
 }
 
-# Draw two load resistors side by side in one ring, hanging from y with their far ends
-# straight up onto the channel above, near ends and ring down onto the channel below
+# Draw two load resistors in one ring with a grounded dummy between them, hanging from y.
+# The loads' far ends go straight up onto the channel above, their near ends and the ring
+# down onto the channel below. The dummy keeps the two outputs, which swing in opposite
+# directions, from coupling along their length.
 proc load_pair {w l left right x y above below} {
     global instance_count
     set name d[incr instance_count]
     box 0 0 0 0
-    magic::gencell sky130::sky130_fd_pr__res_high_po_0p35 $name w $w l $l nx 2 viagl 100
+    magic::gencell sky130::sky130_fd_pr__res_high_po_0p35 $name w $w l $l nx 3 viagl 100
     select cell $name
     set values [box values]
     set width [magic::i2u [expr {[lindex $values 2] - [lindex $values 0]}]]
@@ -503,15 +505,21 @@ proc load_pair {w l left right x y above below} {
     select clear
     set cy [expr {$y - $height / 2.0}]
     set hh [expr {$l / 2.0 + 2.805}]
-    foreach net [list $left $right] side {-1 1} {
-        set rx [expr {$x + $side * 0.415}]
-        via1 $rx [expr {$cy + $hh - 1.0}]
-        stub $net $rx [expr {$cy + $hh - 1.0}] m2 $above
-        via1 $rx [expr {$cy - $hh + 1.0}]
-        stub vss $rx [expr {$cy - $hh + 1.0}] m2 $below
+    set top [expr {$cy + $hh - 1.0}]
+    set bottom [expr {$cy - $hh + 1.0}]
+    foreach net [list $left vss $right] side {-1 0 1} {
+        set rx [expr {$x + $side * 0.83}]
+        via1 $rx $top
+        via1 $rx $bottom
+        stub vss $rx $bottom m2 $below
+        if {$net eq "vss"} {
+            rect m2 [expr {$rx - 0.07}] $bottom [expr {$rx + 0.07}] $top
+        } else {
+            stub $net $rx $top m2 $above
+        }
     }
-    via1 [expr {$x - 1.155}] [expr {$cy - $hh + 0.395}]
-    stub vss [expr {$x - 1.155}] [expr {$cy - $hh + 0.395}] m2 $below
+    via1 [expr {$x - 1.57}] [expr {$cy - $hh + 0.395}]
+    stub vss [expr {$x - 1.57}] [expr {$cy - $hh + 0.395}] m2 $below
 }
 
 # Comparator
@@ -560,18 +568,18 @@ proc comparator_cell {} {
     finger_row pfet_01v8_lvt [expr {$first_w / 2.0}] $first_l $pair_x $diff_y {in ref ref in} \
         {n1 x1.tail p1 x1.tail n1} x1.tail tails
     set centers [list $pair_x]
-    load_pair $load_w [lindex $load_l 0] n1 p1 [expr {$pair_x + 2.2}] $load_top main bottom
-    set x [expr {$pair_x + 4.44}]
+    load_pair $load_w [lindex $load_l 0] n1 p1 [expr {$pair_x + 2.615}] $load_top main bottom
+    set x [expr {$pair_x + 5.0}]
 
     # Later pairs, each over its loads
     foreach stage {{p1 n1 p2 n2} {p2 n2 p3 n3} {p3 n3 p4 n4}} w $later_w l $later_l length [lrange $load_l 1 end] index {2 3 4} {
         lassign $stage inp inn outp outn
         finger_row pfet_01v8_lvt $w $l $x $diff_y [list $inp $inn] [list $outn x$index.tail $outp] x$index.tail tails
-        load_pair $load_w $length $outp $outn [expr {$x + 1.6}] $load_top main bottom
+        load_pair $load_w $length $outp $outn [expr {$x + 2.015}] $load_top main bottom
         lappend centers $x
-        set x [expr {$x + 3.44}]
+        set x [expr {$x + 4.3}]
     }
-    set logic_left [expr {$x - 3.44 + 3.7}]
+    set logic_left [expr {$x - 4.3 + 4.5}]
 
     # Logic channel, its n4 track level with the main channel's. Every NMOS net lies below
     # the PMOS net it faces, so that stubs from above and below never overlap. The
