@@ -419,6 +419,35 @@ proc label_at {net x y} {
     label $net c m3
 }
 
+# Place one single finger with no guard ring, its own origin at x y, contacted at the
+# bottom or the top. The origin is found from the generated cell's own box, because the
+# generator's well margins change with the size.
+proc finger {type w l x y contact} {
+    global instance_count
+    set name d[incr instance_count]
+    set parent [cellname list self]
+    set contacts [expr {$contact eq "top" ? {topc 1 botc 0} : {topc 0 botc 1}}]
+    box 0 0 0 0
+    magic::gencell sky130::sky130_fd_pr__$type $name w $w l $l nf 1 m 1 viagl 100 guard 0 {*}$contacts
+    set def [instance list celldef $name]
+    load $def
+    select top cell
+    set own [lmap value [box values] {magic::i2u $value}]
+    load $parent
+    select cell $name
+    move to [um [expr {$x + [lindex $own 0]}]] [um [expr {$y + [lindex $own 1]}]]
+    select clear
+}
+
+# Paint a tap strip of n or p type along y from x1 to x2, with its metal1 on top
+proc tap_strip {type x1 x2 y} {
+    rect ${type}subdiff [expr {$x1 - 0.2}] [expr {$y - 0.2}] [expr {$x2 + 0.2}] [expr {$y + 0.2}]
+    rect locali [expr {$x1 - 0.08}] [expr {$y - 0.085}] [expr {$x2 + 0.08}] [expr {$y + 0.085}]
+    rect ${type}subdiffcont $x1 [expr {$y - 0.085}] $x2 [expr {$y + 0.085}]
+    rect viali $x1 [expr {$y - 0.085}] $x2 [expr {$y + 0.085}]
+    rect m1 [expr {$x1 - 0.06}] [expr {$y - 0.115}] [expr {$x2 + 0.06}] [expr {$y + 0.115}]
+}
+
 # Draw a row of single PMOS fingers sharing their diffusion, centred on x with the
 # diffusion's lower edge at y, in one well with a tap above. The strips take the nets in
 # strips, from the left; every strip on the body net is joined to the tap, and the tap
@@ -582,53 +611,96 @@ proc comparator_cell {} {
     set logic_left [expr {$x - 4.3 + 4.5}]
 
     # Logic channel, its n4 track level with the main channel's. Every NMOS net lies below
-    # the PMOS net it faces, so that stubs from above and below never overlap. The
-    # crossing path takes the upper four tracks, so its NMOS hang higher than the arming
-    # logic's.
+    # the PMOS net it faces, so that stubs from above and below never overlap.
     set logic_top [expr {[track_y main n4] + 0.6}]
-    channel logic $logic_top {{n4 out_n set_p armed_p} {crossed armed_q} {out armed} {out_s set} armed_n en_n}
-    set crossing_top [expr {$logic_top - 0.9 - 3 * 0.64 - 0.3}]
-    set arming_top [expr {[channel_bottom logic] - 0.3}]
+    channel logic $logic_top {{n4 out_n armed_p} {crossed armed_q} {out armed} out_s set_p set armed_n en_n}
     channel supply [expr {$logic_top + 6.04}] {vdd}
 
     # Threshold inverter, output gate and arming logic in columns, each PMOS over the NMOS
-    # that shares its gate. Supplies are taken from the far ends, vdd to a rail above and
+    # that shares its gate, both without guard rings. Each NMOS hangs just under the deepest
+    # track it uses, and the supplies are taken from the far ends, vdd to a rail above and
     # vss to the bottom channel.
     set columns [list \
         [list pfet_01v8_lvt {*}$inverter_p n4 crossed vdd nfet_01v8_lvt {*}$inverter_n crossed vss] \
+        [list pfet_01v8 $logic_p $logic_l crossed set_p vdd nfet_01v8 $logic_n $logic_l set vss] \
         [list pfet_01v8 $logic_p $logic_l crossed out_n vdd nfet_01v8 $output_pull $logic_l out_n out_s] \
         [list pfet_01v8 $output_p $logic_l out_n out vdd nfet_01v8 $output_n $logic_l out vss] \
         [list pfet_01v8 $logic_p $logic_l armed out_n vdd nfet_01v8 $output_pull $logic_l out_s vss] \
-        [list pfet_01v8 $logic_p $logic_l crossed set_p vdd nfet_01v8 $logic_n $logic_l set vss] \
         [list pfet_01v8 $logic_p $logic_l en_n set set_p nfet_01v8 $logic_n $logic_l set vss] \
         [list pfet_01v8 $logic_p $logic_l set armed_q vdd nfet_01v8 $logic_n $logic_l armed_n vss] \
         [list pfet_01v8 $logic_p $logic_l armed armed_n armed_q nfet_01v8 $logic_n $logic_l armed_n vss] \
         [list pfet_01v8 $logic_p $logic_l armed_n armed armed_p nfet_01v8 $logic_n $logic_l armed vss] \
         [list pfet_01v8 $logic_p $logic_l en_n armed_p vdd nfet_01v8 $logic_n $logic_l armed vss]]
-    set logic_pitch 2.75
-    set far [dict create vdd supply vss bottom]
     use logic
     set x $logic_left
-    set index 0
+    set p_bottom [expr {$logic_top + 0.6}]
+    set p_top $p_bottom
+    set n_bottom 0.0
+    set supply_x {}
+    set ground_x {}
     foreach column $columns {
         lassign $column ptype pw pl gate peven podd ntype nw nl neven nodd
-        row $x $logic_top
-        lassign [mos $ptype $pw $pl 1 $gate $peven $podd vdd] cx
-        set gate_x [expr {$cx + [half_width $ptype $pl] + 0.25}]
+        set half [expr {(max($pl, $nl) + 0.29) / 2.0}]
+        set cx [expr {$x + $half + 0.115}]
+        set gate_x [expr {$cx + $half + 0.48}]
         if {$gate eq "n4"} { reach n4 $gate_x main }
 
-        # Line the gate columns up, because the gate is the net both devices share
-        set place_at [expr {$cx + [half_width $ptype $pl] - [half_width $ntype $nl]}]
-        row 0 [expr {$index < 4 ? $crossing_top : $arming_top}] top
-        mos $ntype $nw $nl 1 $gate $neven $nodd vss up
-        set x [expr {$x + $logic_pitch}]
-        incr index
+        # PMOS on the row
+        set step [expr {$pl + 0.29}]
+        finger $ptype $pw $pl $cx [expr {$p_bottom + $pw / 2.0 - 0.18}] bottom
+        set gate_y [expr {$p_bottom - 0.32}]
+        rect m1 [expr {$cx - 0.145}] [expr {$gate_y - 0.115}] [expr {$gate_x + 0.13}] [expr {$gate_y + 0.115}]
+        via1 $gate_x $gate_y
+        stub $gate $gate_x $gate_y
+        foreach net [list $peven $podd] sx [list [expr {$cx - $step / 2.0}] [expr {$cx + $step / 2.0}]] {
+            if {$net eq "vdd"} {
+                lappend supply_x $sx
+                via1 $sx [expr {$p_bottom + $pw - 0.17}]
+                stub vdd $sx [expr {$p_bottom + $pw - 0.17}] m2 supply
+            } else {
+                via1 $sx [expr {$p_bottom + 0.17}]
+                stub $net $sx [expr {$p_bottom + 0.17}]
+            }
+        }
+        set p_top [expr {max($p_top, $p_bottom + $pw)}]
+
+        # NMOS under it
+        set deepest [tcl::mathfunc::min {*}[lmap net [list $gate $neven $nodd] {
+            expr {$net eq "vss" ? 0 : [track_y logic $net]}
+        }]]
+        set n_top [expr {$deepest - 0.9}]
+        set step [expr {$nl + 0.29}]
+        finger $ntype $nw $nl $cx [expr {$n_top - $nw / 2.0 + 0.155}] top
+        set gate_y [expr {$n_top + 0.275}]
+        rect m1 [expr {$cx - 0.145}] [expr {$gate_y - 0.115}] [expr {$gate_x + 0.13}] [expr {$gate_y + 0.115}]
+        via1 $gate_x $gate_y
+        stub $gate $gate_x $gate_y
+        foreach net [list $neven $nodd] sx [list [expr {$cx - $step / 2.0}] [expr {$cx + $step / 2.0}]] {
+            if {$net eq "vss"} {
+                lappend ground_x $sx
+                via1 $sx [expr {$n_top - $nw + 0.17}]
+                stub vss $sx [expr {$n_top - $nw + 0.17}] m2 bottom
+            } else {
+                via1 $sx [expr {$n_top - 0.17}]
+                stub $net $sx [expr {$n_top - 0.17}]
+            }
+        }
+        set n_bottom [expr {min($n_bottom, $n_top - $nw)}]
+        set x [expr {$gate_x + 0.45}]
     }
-    set far [dict create]
     set logic_right $x
 
-    # Join the PMOS wells into one
-    rect nwell [expr {$logic_left - 0.1}] $logic_top [expr {$logic_right - $logic_pitch + 2.4}] [expr {$logic_top + 4.84}]
+    # One well and tap for the PMOS, one tap for the NMOS, each joined to its supply on the
+    # line of a supply strip, so that their vias coincide
+    set tap_y [expr {$p_top + 0.6}]
+    rect nwell [expr {$logic_left - 0.3}] [expr {$p_bottom - 0.7}] [expr {$logic_right + 0.3}] [expr {$tap_y + 0.4}]
+    tap_strip n [expr {$logic_left + 0.2}] [expr {$logic_right - 0.2}] $tap_y
+    via1 [lindex $supply_x 0] $tap_y
+    stub vdd [lindex $supply_x 0] $tap_y m2 supply
+    set tap_y [expr {$n_bottom - 0.6}]
+    tap_strip p [expr {$logic_left + 0.2}] [expr {$logic_right - 0.2}] $tap_y
+    via1 [lindex $ground_x 0] $tap_y
+    stub vss [lindex $ground_x 0] $tap_y m2 bottom
 
     # Tail rows, two preamps a row, each tail's units beside its power-down switch. The
     # switch is drawn as single fingers, because the generator staggers the gate contacts
