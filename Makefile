@@ -2,9 +2,10 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-DEMO_WIDTHS ?= 20n,75n,130n
+DEMO_WIDTHS ?= 20n 75n 130n
+TOLERANCES ?= 1e-3 1e-4 1e-5
 
-.PHONY: setup demo check test rtl signoff pending clean
+.PHONY: setup demo tolerance check test rtl signoff pending clean
 
 # Install the Python packages the scripts and tests import
 setup: build/.setup
@@ -13,9 +14,26 @@ build/.setup: requirements.txt
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 	@mkdir -p build && touch $@
 
-# Convert a few widths on transistors at the typical corner
+# Convert a few widths on transistors at the typical corner, one after another
+# signoff sim exits non-zero while a row has no figure, so the demo judges the result line itself.
 demo: setup
-	$(SIGNOFF) sim signoff/tdc.toml conversion --corner tt --at width=$(DEMO_WIDTHS)
+	@mkdir -p build/demo
+	@for width in $(DEMO_WIDTHS); do \
+	  echo "demo: converting $$width at tt"; \
+	  $(SIGNOFF) sim signoff/tdc.toml conversion --corner tt --at width=$$width --out build/demo/$$width > build/demo/$$width.log 2>&1; \
+	  line=$$(grep "^conversion tt width=$$width:" build/demo/$$width.log) || { echo "demo: no conversion at $$width, see build/demo/$$width.log"; exit 1; }; \
+	  echo "$$line" | sed -E 's/.*code_err_pct=([^,]*),.*p1_ns=([^,]*), mean_d=([^,]*), code_ns=([^,]*),.*/demo: '"$$width"' reads as a mean code of \3, or \4 ns with P1 = \2 ns (error \1 % of full scale)/'; \
+	done
+
+# Rerun one conversion at several reltol values and compare P1 and the code error
+tolerance: setup
+	@mkdir -p build/tolerance
+	@for reltol in $(TOLERANCES); do \
+	  echo "tolerance: conversion at tt, 20 ns, reltol $$reltol"; \
+	  TDC_RELTOL=$$reltol $(SIGNOFF) sim signoff/tdc.toml conversion --corner tt --at width=20n \
+	    --out build/tolerance/$$reltol > build/tolerance/$$reltol.log 2>&1 & \
+	done; wait
+	$(PYTHON) -m tdc.tolerance $(foreach reltol,$(TOLERANCES),build/tolerance/$(reltol).log)
 
 # Run every test of the project's own code
 check: setup rtl

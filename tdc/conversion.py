@@ -29,7 +29,7 @@ Y_BITS = 4
 DECK = """\
 * conversion run
 .include {header}
-.include {netlist}
+{tolerance}.include {netlist}
 .include {root}/spice/tdc_stage.spice
 .include {root}/spice/tdc_top.spice
 .include {buffer}
@@ -64,6 +64,7 @@ Cck2 ck2_buffered 0 20f
 .control
 save v(tin) v(xtop.tnext1) v(ck1) i(vdd) v(clk) v(rstn) v(ck1_buffered) v(ck2_buffered)
 tran {max_step} {stop} 0 {max_step}
+rusage all
 wrdata wave.txt v(tin) v(xtop.tnext1) v(ck1) i(vdd)
 wrdata clocks.txt v(clk) v(rstn) v(ck1_buffered) v(ck2_buffered)
 quit
@@ -144,11 +145,52 @@ def output_nets():
         [f"ya{bit}" for bit in reversed(range(Y_BITS))] + [f"yb{bit}" for bit in reversed(range(Y_BITS))]
 
 
+def tolerance_line():
+    """An options line that overrides the configured reltol, from TDC_RELTOL, or nothing."""
+    text = os.environ.get("TDC_RELTOL", "").strip()
+    if not text:
+        return ""
+    try:
+        value = float(text)
+    except ValueError:
+        raise BenchError(f"TDC_RELTOL={text!r} is not a number") from None
+    if not 1e-7 <= value <= 1e-2:
+        raise BenchError(f"TDC_RELTOL={text!r} lies outside 1e-7 to 1e-2")
+    return f".options reltol={value:g}\n"
+
+
+PROFILE = {
+    "Transient timepoints": "timepoints",
+    "Accepted timepoints": "accepted",
+    "Rejected timepoints": "rejected",
+    "Transient iterations": "iterations",
+    "Transient load time": "load_s",
+    "Transient analysis time": "analysis_s",
+}
+
+
+def profile(log_text):
+    """Counts and times from ngspice's `rusage all` report."""
+    found = {}
+    for line in log_text.splitlines():
+        label, _, value = line.partition("=")
+        name = PROFILE.get(label.strip())
+        if name and name not in found:
+            try:
+                found[name] = float(value)
+            except ValueError:
+                raise BenchError(f"cannot read the run profile line {line.strip()!r}") from None
+    missing = [name for name in PROFILE.values() if name not in found]
+    if missing:
+        raise BenchError("the run profile lacks " + ", ".join(missing))
+    return found
+
+
 def write_deck(env, width, run_dir):
     buffer = run_dir / "buffer.spice"
     buffer.write_text(extract_cell(BUFFER))
     deck = DECK.format(
-        header=env["SIGNOFF_HEADER"], netlist=env["SIGNOFF_NETLIST"], root=ROOT, buffer=buffer,
+        header=env["SIGNOFF_HEADER"], tolerance=tolerance_line(), netlist=env["SIGNOFF_NETLIST"], root=ROOT, buffer=buffer,
         buffer_cell=BUFFER, stop=f"{stop_time():.9g}", max_step=f"{MAX_STEP:.3g}",
         first_clock=f"{FIRST_CLOCK:.9g}", edge=f"{EDGE:.3g}", clock_high=f"{CARRIER / 2 - EDGE:.9g}",
         carrier=f"{CARRIER:.9g}",
@@ -274,13 +316,17 @@ def main():
         print(f"conversion: {os.environ.get('SIGNOFF_CORNER', '?')} width {width * 1e9:g} ns in {run_dir}", flush=True)
         compile_logic(run_dir)
         wall, cpu = simulate(write_deck(env, width, run_dir), run_dir)
+        cpu_converter = cpu
         print(f"conversion: converter run took {cpu:.1f} s of CPU, {wall:.1f} s of wall time", flush=True)
+        steps = profile((run_dir / "conversion.log").read_text(errors="replace"))
+        print("conversion: " + ", ".join(f"{name} {value:g}" for name, value in steps.items()), flush=True)
         wall, cpu = simulate(write_logic_deck(run_dir, vdd), run_dir)
         print(f"conversion: logic run took {cpu:.1f} s of CPU, {wall:.1f} s of wall time", flush=True)
         figures = evaluate(run_dir, vdd, width)
     except (BenchError, measure.MeasureError) as error:
         print(f"conversion: {error}", file=sys.stderr)
         return 1
+    figures["converter_cpu_s"] = cpu_converter
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0

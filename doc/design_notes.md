@@ -112,18 +112,39 @@ from 0.5 to 2 pF and the shared one in `tdc_bias` from 1.8 to 3.6 pF, which
 brought the shift down to 3 to 51 ps. It is still above the 20 ps budget at
 some samples.
 
-**A latch in the comparator flipped in one time step.** With ngspice's
-default `reltol` of 1e-3 and a 0.5 ns maximum step, the arming latch of
-comparator B lost its state in a single 0.5 ns step across the crossing, and
-the stage stopped after its first flip. With `reltol` = 1e-4 the step control
-resolves the edge and the circuit works. The sign-off configuration sets
-`reltol` = 1e-4 for every simulation. The period also moved by 2% between the
-two tolerances (19.61 ns against 20.01 ns at tt), which is another reason to
-keep the tighter one. A 0.1 ns maximum step was tried as a further guard, but
-it raised the CPU time of the conversion run 2.6 times (764 s at tt and
-150 ns, on a loaded machine), so the run keeps 0.5 ns. A latch that loses its
-state this way stops the oscillator, which the conversion error terms catch,
-so the hazard can fail a run but cannot pass a wrong one.
+**The comparator's arming latch flipped in one time step.** At ngspice's
+default `reltol` of 1e-3 the arming latch of a comparator lost its state in a
+single 0.5 ns step at the crossing, and the stage stopped after its first flip.
+The latch's set input (the NOR of `crossed` and `en_n`) fell in the same
+instant as the output gate fired, and the gate overlap of the falling `out_n`
+and `out_s` landed on the latch's own node, so the latch was undriven and
+kicked at once. The set NOR now reads `crossed` through two slow inverters
+(`crossed_late`), which keeps the latch driven until the stage has flipped and
+put the comparator to sleep, and the output gate reads a buffered copy of the
+arming state (`gate_armed`).
+
+**The full capacitor poured charge into the empty one at each swap.** `sela`
+rises about 0.12 ns before `selb` falls, because the control latch's `q` rises
+before `qb` falls. The plain steering gates then joined both capacitors
+through the steering node for that time, and about 80 fC moved from the full
+capacitor into the empty one: a head start of 70 mV, about 1.4 ns a half
+period. Its size followed the edge overlap and so the simulator's step. With
+`reltol` at 1e-4, P1 was 19.69 ns, and at 1e-3 21.35 ns. Each steering gate is
+now a three-input NOR that also waits for the other steering gate to fall
+(break-before-make). P1 at tt rose to 22.39 ns, close to 2(R3 C + tc + tlatch).
+This head start was most of the 2 ns by which P1 fell short of that sum.
+
+**The first-edge detector loses its state at large time steps.** With the
+fixes above, the converter at 20 ns and tt gives P1 of 22.387, 22.375 and
+22.401 ns at `reltol` 1e-4 and 1e-5 (0.5 ns maximum step) and 1e-3 with a
+0.1 ns maximum step, and code errors of 0.105, 0.098 and 0.113 % FS. At 1e-3
+with the 0.5 ns maximum step, and at 1e-4 with a 2 ns maximum step, the
+first-edge detector's `seen` latch is set in one step with no rising `ck`,
+so stage 2's input ends early in some periods (first-edge term 7 to 8 % FS).
+The sign-off runs at `reltol` 1e-4 with a 0.5 ns maximum step and KLU, the
+loosest setting that holds. `make tolerance` reruns the conversion at 1e-3,
+1e-4 and 1e-5 and reports whether P1 agrees within 0.2% and the code error
+within 0.1% of full scale.
 
 ## Control and logic
 
