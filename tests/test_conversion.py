@@ -104,3 +104,39 @@ def test_logic_deck_needs_clocks(tmp_path):
     (tmp_path / "clocks.txt").write_text("0 1 0 1\n")
     with pytest.raises(Exception, match="waveform|columns"):
         conversion.write_logic_deck(tmp_path, 1.8)
+
+
+PROFILE_LOG = """Total elapsed time (seconds) = 69.102
+Transient iterations = 26225
+Transient timepoints = 6923
+Accepted timepoints = 5492
+Rejected timepoints = 1431
+Transient analysis time = 65.6475
+Transient load time = 48.8925
+Transient iterations for the last time point = 0
+"""
+
+
+def test_profile_reads_rusage():
+    steps = conversion.profile(PROFILE_LOG)
+    assert steps["timepoints"] == 6923 and steps["accepted"] == 5492 and steps["rejected"] == 1431
+    assert steps["iterations"] == 26225
+    assert steps["load_s"] == pytest.approx(48.8925) and steps["analysis_s"] == pytest.approx(65.6475)
+
+
+def test_profile_missing_or_garbled_fails():
+    with pytest.raises(conversion.BenchError, match="lacks"):
+        conversion.profile(PROFILE_LOG.replace("Rejected timepoints = 1431\n", ""))
+    with pytest.raises(conversion.BenchError, match="cannot read"):
+        conversion.profile(PROFILE_LOG.replace("= 6923", "= many"))
+
+
+def test_tolerance_override(monkeypatch):
+    monkeypatch.delenv("TDC_RELTOL", raising=False)
+    assert conversion.tolerance_line() == ""
+    monkeypatch.setenv("TDC_RELTOL", "1e-5")
+    assert conversion.tolerance_line() == ".options reltol=1e-05\n"
+    for bad in ("tight", "1", "1e-9"):
+        monkeypatch.setenv("TDC_RELTOL", bad)
+        with pytest.raises(conversion.BenchError, match="TDC_RELTOL"):
+            conversion.tolerance_line()
