@@ -14,16 +14,21 @@ build/.setup: requirements.txt
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 	@mkdir -p build && touch $@
 
-# Convert a few widths on transistors at the typical corner, one after another
+# Convert a few widths on transistors at the typical corner, side by side
 # signoff sim exits non-zero while a row has no figure, so the demo judges the result line itself.
 demo: setup
 	@mkdir -p build/demo
-	@for width in $(DEMO_WIDTHS); do \
+	@pids=""; for width in $(DEMO_WIDTHS); do \
 	  echo "demo: converting $$width at tt"; \
-	  $(SIGNOFF) sim signoff/tdc.toml conversion --corner tt --at width=$$width --out build/demo/$$width > build/demo/$$width.log 2>&1; \
-	  line=$$(grep "^conversion tt width=$$width:" build/demo/$$width.log) || { echo "demo: no conversion at $$width, see build/demo/$$width.log"; exit 1; }; \
+	  $(SIGNOFF) sim signoff/tdc.toml conversion --corner tt --at width=$$width -j 1 --out build/demo/$$width \
+	    > build/demo/$$width.log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	set -- $$pids; status=0; for width in $(DEMO_WIDTHS); do \
+	  wait $$1; shift; \
+	  line=$$(grep "^conversion tt width=$$width:" build/demo/$$width.log) \
+	    || { echo "demo: no conversion at $$width, see build/demo/$$width.log"; status=1; continue; }; \
 	  echo "$$line" | sed -E 's/.*code_err_pct=([^,]*),.*p1_ns=([^,]*), mean_d=([^,]*), code_ns=([^,]*),.*/demo: '"$$width"' reads as a mean code of \3, or \4 ns with P1 = \2 ns (error \1 % of full scale)/'; \
-	done
+	done; exit $$status
 
 # Rerun one conversion at several reltol values and compare P1 and the code error
 tolerance: setup

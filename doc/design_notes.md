@@ -141,8 +141,10 @@ fixes above, the converter at 20 ns and tt gives P1 of 22.387, 22.375 and
 with the 0.5 ns maximum step, and at 1e-4 with a 2 ns maximum step, the
 first-edge detector's `seen` latch is set in one step with no rising `ck`,
 so stage 2's input ends early in some periods (first-edge term 7 to 8 % FS).
-The sign-off runs at `reltol` 1e-4 with a 0.5 ns maximum step and KLU, the
-loosest setting that holds. `make tolerance` reruns the conversion at 1e-3,
+The sign-off runs at `reltol` 1e-4 with a 0.5 ns maximum step, the loosest
+setting that holds, with KLU and device bypass. On the first 1.6 us of the
+150 ns conversion at tt, bypass cut the load time from 136 to 99 s with the
+same iterations, and moved the `ck1` edges by at most 73 ps after 47 edges. `make tolerance` reruns the conversion at 1e-3,
 1e-4 and 1e-5 and reports whether P1 agrees within 0.2% and the code error
 within 0.1% of full scale.
 
