@@ -4,11 +4,14 @@
 .subckt tdc_comparator vdd vss in ref en en_n vbc out
 
 * Preamp chain. The first pair is twice the area of the rest, because its offset,
-* referred to the input, sets the stage-to-stage period mismatch.
-X1 vdd vss in ref p1 n1 en en_n vbc tdc_preamp pair_w=8 pair_l=0.5
-X2 vdd vss p1 n1 p2 n2 en en_n vbc tdc_preamp
-X3 vdd vss p2 n2 p3 n3 en en_n vbc tdc_preamp
-X4 vdd vss p3 n3 p4 n4 en en_n vbc tdc_preamp
+* referred to the input, sets the stage-to-stage period mismatch. Each stage's load
+* scales inversely with its tail, so every output sits at the same common mode. The
+* first tail is the largest, because the first stage drives the largest pair and was the
+* slowest. The last two pairs are smaller, since their offset is divided by the gain ahead.
+X1 vdd vss in ref p1 n1 en en_n vbc tdc_preamp pair_w=8 pair_l=0.5 units=24 load_l=9.33
+X2 vdd vss p1 n1 p2 n2 en en_n vbc tdc_preamp units=20 load_l=11.2
+X3 vdd vss p2 n2 p3 n3 en en_n vbc tdc_preamp pair_w=3 units=20 load_l=11.2
+X4 vdd vss p3 n3 p4 n4 en en_n vbc tdc_preamp pair_w=3 units=20 load_l=11.2
 
 * threshold inverter, crossed high
 XI1P crossed n4 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ low-Vt to pull up at 1.62 V and -40 C, small to limit crowbar current
