@@ -60,7 +60,7 @@ print tc_ns tc_2_ns
 * comparator fires in the second. Each pwl corner sits half an edge ahead of the time
 * at which tin crosses vdd/2.
 let stop_early = cross_1 + 50e-12 - run_lag - 100e-12
-let stop_late = fire_2 - 30e-12 - run_lag - 100e-12
+let stop_late = fire_2 - 60e-12 - run_lag - 100e-12
 alterparam stop1 = $&stop_early
 alterparam stop2 = $&stop_late
 reset
