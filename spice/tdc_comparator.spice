@@ -7,8 +7,8 @@
 * referred to the input, sets the stage-to-stage period mismatch. The later stages run
 * a larger tail into a load scaled down by the same ratio, which keeps every output at
 * the same common mode, and the last two pairs are smaller, since their offset is divided
-* by the gain ahead. The first tail stays at 80 uA, because its wake transient drags a
-* low residue on the timing capacitor through the first pair.
+* by the gain ahead. The first tail stays at 80 uA, because 120 uA raised the droop of
+* a low residue at ff_hot above 1 mV.
 X1 vdd vss in ref p1 n1 en en_n vbc tdc_preamp pair_w=8 pair_l=0.5
 X2 vdd vss p1 n1 p2 n2 en en_n vbc tdc_preamp units=20 load_l=11.2
 X3 vdd vss p2 n2 p3 n3 en en_n vbc tdc_preamp pair_w=3 units=20 load_l=11.2
