@@ -5,7 +5,7 @@
 .include ../spice/tdc_stage.spice
 
 .param vdd=1.8 vrefin=1.2
-.param hold=200n tail=10n free=40n edge=0.2n
+.param hold=200n tail=5n free=32n edge=0.2n
 .param start1=40n start2={start1+free+hold+tail+30n}
 .param stop1={start1+free} stop2={start2+free}
 .param reset2={start1+free+hold+tail+5n}

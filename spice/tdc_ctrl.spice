@@ -13,14 +13,14 @@ XMP3 tin_b tin_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.24
 * lands about half a comparator delay after the restart, which centres its time error on zero.
 * The chain is low-Vt, because its delay then changes about as little between ss_cold and
 * ff_hot as the comparator delay does. A standard-Vt chain is 2.6 times faster at ff_hot.
-XMN53 gate_1 tin_b vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slow stage for the restart gate
-XMP53 gate_1 tin_b vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slow stage for the restart gate
-XMN54 gate_2 gate_1 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slow stage for the restart gate
-XMP54 gate_2 gate_1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slow stage for the restart gate
-XMN57 gate_3 gate_2 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slow stage for the restart gate
-XMP57 gate_3 gate_2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slow stage for the restart gate
-XMN58 tin_gate gate_3 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slow stage for the restart gate
-XMP58 tin_gate gate_3 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slow stage for the restart gate
+XMN53 gate_1 tin_b vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slow stage for the restart gate
+XMP53 gate_1 tin_b vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slow stage for the restart gate
+XMN54 gate_2 gate_1 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slow stage for the restart gate
+XMP54 gate_2 gate_1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slow stage for the restart gate
+XMN57 gate_3 gate_2 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slow stage for the restart gate
+XMP57 gate_3 gate_2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slow stage for the restart gate
+XMN58 tin_gate gate_3 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slow stage for the restart gate
+XMP58 tin_gate gate_3 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slow stage for the restart gate
 
 * Latch set inputs, closed by tin_b at a stop and opened by tin_b and tin_gate at a restart.
 * While a flip is under way (q and qb both high) they stay open, so a started flip completes.
