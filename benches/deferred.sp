@@ -40,7 +40,7 @@ Ctnext tnext 0 5f
 save vdd tin ck xs.run xs.capb xs.outb xs.xslice.vthf xs.xctrl.tin_gate
 
 * run free and find capacitor B's first crossing, firing and counting edge in each segment
-tran 20p 600n 0 0.5n
+tran 20p 550n 0 0.5n
 let half = vdd[0] / 2
 meas tran start_1 when v(tin)=$&half rise=1
 meas tran start_2 when v(tin)=$&half rise=3
@@ -49,8 +49,8 @@ meas tran cross_1 when v(xs.capb)=v(xs.xslice.vthf) rise=1 td=$&start_1
 meas tran cross_2 when v(xs.capb)=v(xs.xslice.vthf) rise=1 td=$&start_2
 meas tran fire_1 when v(xs.outb)=$&half rise=1 td=$&cross_1
 meas tran fire_2 when v(xs.outb)=$&half rise=1 td=$&cross_2
-meas tran edge_1 when v(ck)=$&half rise=1 td=$&fire_1
-meas tran edge_2 when v(ck)=$&half rise=1 td=$&fire_2
+meas tran edge_1 when v(ck)=$&half rise=1 td=$&cross_1
+meas tran edge_2 when v(ck)=$&half rise=1 td=$&cross_2
 let tc_ns = (fire_1 - cross_1) * 1e9
 let tc_2_ns = (fire_2 - cross_2) * 1e9
 let run_lag = run_1 - start_1
@@ -64,7 +64,7 @@ let stop_late = fire_2 - 60e-12 - run_lag - 100e-12
 alterparam stop1 = $&stop_early
 alterparam stop2 = $&stop_late
 reset
-tran 20p 600n 0 0.5n
+tran 20p 550n 0 0.5n
 
 * next counting edge after each stop, against the free run
 meas tran down_1 when v(tin)=$&tran1.half fall=1
