@@ -3,9 +3,11 @@
 
 .param vdd=1.8 vrefin=1.2
 .param ibias=50u
-.param hold=200n lead=1n span=13n gap=7n
-.param run1=1.06n run2=5.32n run3=9.57n run4=10.2n
-.param s0=3n s1={s0+span+gap} s2={s1+hold+span+gap} s3={s2+hold+span+gap} s4={s3+hold+span+gap}
+.param hold=200n lead=2n span=16n gap=4n
+.param run1=0.5n run2=2n run3=4n run4=6n run5=8n run6=9.5n run7=10n
+.param s0=3n segment={span+gap+hold}
+.param sref={s0+span+gap} s1={sref+span+gap} s2={s1+segment} s3={s2+segment} s4={s3+segment}
+.param s5={s4+segment} s6={s5+segment} s7={s6+segment}
 
 Vdd vdd 0 {vdd}
 
@@ -28,16 +30,23 @@ Cvbc vbc vdd 2p
 Vth vth_src 0 0.5
 Rth vth_src vth 10k
 
-* An uninterrupted ramp from s0, then four ramps stopped at run1..run4 for a hold.
-* Capacitor A is emptied between ramps, and its comparator is awake while A is selected.
+* Two uninterrupted ramps from s0 and sref, then seven ramps, each stopped after run1..run7
+* for a hold. The first ramp only sets the follower and steering node as every later ramp
+* finds them, and the second is the reference. Capacitor A is emptied between ramps, and its
+* comparator is awake while A is selected.
 Vsela sela_src 0 pwl(0 0
 + {s0-lead} 0 {s0-lead+100p} {vdd} {s0+span} {vdd} {s0+span+100p} 0
++ {sref-lead} 0 {sref-lead+100p} {vdd} {sref+span} {vdd} {sref+span+100p} 0
 + {s1-lead} 0 {s1-lead+100p} {vdd} {s1+hold+span} {vdd} {s1+hold+span+100p} 0
 + {s2-lead} 0 {s2-lead+100p} {vdd} {s2+hold+span} {vdd} {s2+hold+span+100p} 0
 + {s3-lead} 0 {s3-lead+100p} {vdd} {s3+hold+span} {vdd} {s3+hold+span+100p} 0
-+ {s4-lead} 0 {s4-lead+100p} {vdd} {s4+hold+span} {vdd} {s4+hold+span+100p} 0)
++ {s4-lead} 0 {s4-lead+100p} {vdd} {s4+hold+span} {vdd} {s4+hold+span+100p} 0
++ {s5-lead} 0 {s5-lead+100p} {vdd} {s5+hold+span} {vdd} {s5+hold+span+100p} 0
++ {s6-lead} 0 {s6-lead+100p} {vdd} {s6+hold+span} {vdd} {s6+hold+span+100p} 0
++ {s7-lead} 0 {s7-lead+100p} {vdd} {s7+hold+span} {vdd} {s7+hold+span+100p} 0)
 Vrun run_src 0 pwl(0 0
 + {s0} 0 {s0+100p} {vdd} {s0+span} {vdd} {s0+span+100p} 0
++ {sref} 0 {sref+100p} {vdd} {sref+span} {vdd} {sref+span+100p} 0
 + {s1} 0 {s1+100p} {vdd} {s1+run1} {vdd} {s1+run1+100p} 0
 + {s1+run1+hold} 0 {s1+run1+hold+100p} {vdd} {s1+hold+span} {vdd} {s1+hold+span+100p} 0
 + {s2} 0 {s2+100p} {vdd} {s2+run2} {vdd} {s2+run2+100p} 0
@@ -45,7 +54,13 @@ Vrun run_src 0 pwl(0 0
 + {s3} 0 {s3+100p} {vdd} {s3+run3} {vdd} {s3+run3+100p} 0
 + {s3+run3+hold} 0 {s3+run3+hold+100p} {vdd} {s3+hold+span} {vdd} {s3+hold+span+100p} 0
 + {s4} 0 {s4+100p} {vdd} {s4+run4} {vdd} {s4+run4+100p} 0
-+ {s4+run4+hold} 0 {s4+run4+hold+100p} {vdd} {s4+hold+span} {vdd} {s4+hold+span+100p} 0)
++ {s4+run4+hold} 0 {s4+run4+hold+100p} {vdd} {s4+hold+span} {vdd} {s4+hold+span+100p} 0
++ {s5} 0 {s5+100p} {vdd} {s5+run5} {vdd} {s5+run5+100p} 0
++ {s5+run5+hold} 0 {s5+run5+hold+100p} {vdd} {s5+hold+span} {vdd} {s5+hold+span+100p} 0
++ {s6} 0 {s6+100p} {vdd} {s6+run6} {vdd} {s6+run6+100p} 0
++ {s6+run6+hold} 0 {s6+run6+hold+100p} {vdd} {s6+hold+span} {vdd} {s6+hold+span+100p} 0
++ {s7} 0 {s7+100p} {vdd} {s7+run7} {vdd} {s7+run7+100p} 0
++ {s7+run7+hold} 0 {s7+run7+hold+100p} {vdd} {s7+hold+span} {vdd} {s7+hold+span+100p} 0)
 Vlow low_src 0 0
 Rsela sela_src sela 500
 Rwakea sela_src wakea 500
@@ -67,40 +82,86 @@ Cwakea wakea 0 2f
 Cwakeb wakeb 0 2f
 
 .control
-save vdd capa run xdut.vthf xdut.steer
-tran 20p 905n
+save vdd capa run xdut.vthf xdut.dump
 
-* find the start of each ramp and its crossing of the filtered threshold
-meas tran start_0 when v(run)=0.5*vdd rise=1
-meas tran start_1 when v(run)=0.5*vdd rise=2
-meas tran start_2 when v(run)=0.5*vdd rise=4
-meas tran start_3 when v(run)=0.5*vdd rise=6
-meas tran start_4 when v(run)=0.5*vdd rise=8
-meas tran cross_0 when v(capa)=v(xdut.vthf) rise=1
-meas tran cross_1 when v(capa)=v(xdut.vthf) rise=2
-meas tran cross_2 when v(capa)=v(xdut.vthf) rise=3
-meas tran cross_3 when v(capa)=v(xdut.vthf) rise=4
-meas tran cross_4 when v(capa)=v(xdut.vthf) rise=5
+* Time the second free ramp. The maximum step is left to the error control, because the
+* holds are quiet and the crossings are read from a straight ramp.
+tran 20p 45n 0 0.5n
+meas tran free_start when v(run)=0.5*vdd rise=2
+meas tran free_cross when v(capa)=v(xdut.vthf) rise=2
+let free_ramp = free_cross - free_start
 
-* read the residue and the idle steering node at the end of each hold
-meas tran residue_1 find v(capa) when v(run)=0.5*vdd rise=3
-meas tran residue_2 find v(capa) when v(run)=0.5*vdd rise=5
-meas tran residue_3 find v(capa) when v(run)=0.5*vdd rise=7
-meas tran residue_4 find v(capa) when v(run)=0.5*vdd rise=9
-meas tran steer_idle find v(xdut.steer) when v(run)=0.5*vdd rise=3
+* Place the stops from the free ramp, from near vss to 0.15 ns before the crossing,
+* and end each ramp 3 ns after its crossing.
+let stop_1 = 0.04 * free_ramp
+let stop_2 = 0.2 * free_ramp
+let stop_3 = 0.4 * free_ramp
+let stop_4 = 0.6 * free_ramp
+let stop_5 = 0.8 * free_ramp
+let stop_6 = 0.95 * free_ramp
+let stop_7 = free_ramp - 0.15e-9
+let span_new = free_ramp + 3e-9
+alterparam run1 = $&stop_1
+alterparam run2 = $&stop_2
+alterparam run3 = $&stop_3
+alterparam run4 = $&stop_4
+alterparam run5 = $&stop_5
+alterparam run6 = $&stop_6
+alterparam run7 = $&stop_7
+alterparam span = $&span_new
+reset
 
+* run both free ramps and the seven stopped ramps
+let segment = span_new + 4e-9 + 200e-9
+let tstop = 3e-9 + 2 * (span_new + 4e-9) + 7 * segment
+tran 20p $&tstop 0 0.5n
+meas tran start_0 when v(run)=0.5*vdd rise=2
+meas tran start_1 when v(run)=0.5*vdd rise=3
+meas tran start_2 when v(run)=0.5*vdd rise=5
+meas tran start_3 when v(run)=0.5*vdd rise=7
+meas tran start_4 when v(run)=0.5*vdd rise=9
+meas tran start_5 when v(run)=0.5*vdd rise=11
+meas tran start_6 when v(run)=0.5*vdd rise=13
+meas tran start_7 when v(run)=0.5*vdd rise=15
+meas tran cross_0 when v(capa)=v(xdut.vthf) rise=2
+meas tran cross_1 when v(capa)=v(xdut.vthf) rise=3
+meas tran cross_2 when v(capa)=v(xdut.vthf) rise=4
+meas tran cross_3 when v(capa)=v(xdut.vthf) rise=5
+meas tran cross_4 when v(capa)=v(xdut.vthf) rise=6
+meas tran cross_5 when v(capa)=v(xdut.vthf) rise=7
+meas tran cross_6 when v(capa)=v(xdut.vthf) rise=8
+meas tran cross_7 when v(capa)=v(xdut.vthf) rise=9
+
+* read each residue and the dump node at the end of its hold
+meas tran residue_1 find v(capa) when v(run)=0.5*vdd rise=4
+meas tran residue_2 find v(capa) when v(run)=0.5*vdd rise=6
+meas tran residue_3 find v(capa) when v(run)=0.5*vdd rise=8
+meas tran residue_4 find v(capa) when v(run)=0.5*vdd rise=10
+meas tran residue_5 find v(capa) when v(run)=0.5*vdd rise=12
+meas tran residue_6 find v(capa) when v(run)=0.5*vdd rise=14
+meas tran residue_7 find v(capa) when v(run)=0.5*vdd rise=16
+meas tran dump_1 find v(xdut.dump) when v(run)=0.5*vdd rise=4
+meas tran dump_7 find v(xdut.dump) when v(run)=0.5*vdd rise=16
+
+* compare each stopped ramp with the reference
 let ramp_ps = (cross_0 - start_0) * 1e12
 let restart_err_ps_1 = (cross_1 - start_1 - 200e-9) * 1e12 - ramp_ps
 let restart_err_ps_2 = (cross_2 - start_2 - 200e-9) * 1e12 - ramp_ps
 let restart_err_ps_3 = (cross_3 - start_3 - 200e-9) * 1e12 - ramp_ps
 let restart_err_ps_4 = (cross_4 - start_4 - 200e-9) * 1e12 - ramp_ps
+let restart_err_ps_5 = (cross_5 - start_5 - 200e-9) * 1e12 - ramp_ps
+let restart_err_ps_6 = (cross_6 - start_6 - 200e-9) * 1e12 - ramp_ps
+let restart_err_ps_7 = (cross_7 - start_7 - 200e-9) * 1e12 - ramp_ps
 let residue_mv_1 = residue_1 * 1e3
 let residue_mv_2 = residue_2 * 1e3
 let residue_mv_3 = residue_3 * 1e3
 let residue_mv_4 = residue_4 * 1e3
-print ramp_ps residue_mv_1 residue_mv_2 residue_mv_3 residue_mv_4
-print restart_err_ps_1 restart_err_ps_2 restart_err_ps_3 restart_err_ps_4
-print restart_err_ps_1 restart_err_ps_2 restart_err_ps_3 restart_err_ps_4 > restart.txt
+let residue_mv_5 = residue_5 * 1e3
+let residue_mv_6 = residue_6 * 1e3
+let residue_mv_7 = residue_7 * 1e3
+print ramp_ps residue_mv_1 residue_mv_2 residue_mv_3 residue_mv_4 residue_mv_5 residue_mv_6 residue_mv_7
+print restart_err_ps_1 restart_err_ps_2 restart_err_ps_3 restart_err_ps_4 restart_err_ps_5 restart_err_ps_6 restart_err_ps_7
+print restart_err_ps_1 restart_err_ps_2 restart_err_ps_3 restart_err_ps_4 restart_err_ps_5 restart_err_ps_6 restart_err_ps_7 > restart.txt
 .endc
 
 .end

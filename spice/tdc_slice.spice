@@ -22,10 +22,25 @@ XK4 steer vbpc src vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58
 * steering
 XSA capa steer_a steer vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ about 0.1 V drop at 50 uA with the cap at 0.55 V, 1.62 V, -40 C
 XSB capb steer_b steer vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matched to XSA
-XSD dump dump_on steer vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ dump sits at 0.25 V, so half the width serves
+XSD dump dump_gate steer vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matched to XSA, so the steering node sits at the same level in the hold
 
-* dump level, 5 kOhm for 0.25 V at 50 uA
-XRD dump vss vss sky130_fd_pr__res_high_po w=0.35 l=4.1 $ holds the idle steering node near the middle of the swing
+* dump follower input, the selected capacitor
+XMA held sela capa vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMB held selb capb vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* dump follower
+* Hold the dump node at the selected capacitor's voltage, in the hold and while the capacitor
+* ramps. The OTA drives an NMOS sink against a small pull-up, so the node can follow a rising
+* ramp with the dump switch open, and in the hold the sink also takes the charge current.
+XFT ftail vbc vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2 $ two comparator tail units, 10 uA, never switched
+XF1 fout held ftail vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ bulk on vdd raises the tail, so fout can reach the sink's gate level near vss
+XF2 fmir dump ftail vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matched to XF1
+XF3 fmir fmir vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ mirror load, its vgs near the sink's gate level
+XF4 fout fmir vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matched to XF3
+XFU dump vbc vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2 $ 10 uA pull-up, lifts 75 fF at 0.13 V/ns
+XFS dump fout vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ sinks 60 uA at 20 mV with its gate near 0.6 V
+XFC fcomp dump sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ Miller capacitor, 50 fF
+XFR fout fcomp vss sky130_fd_pr__res_high_po w=0.35 l=2 $ nulling resistor, about 1/gm of the sink
 
 * ramp capacitors
 XCA capa vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF, 10 ns from vss to 0.5 V at 50 uA
@@ -43,27 +58,60 @@ XCF vthf vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32 $ 2 pF local reservoir, takes 
 XCMPA vdd vss capa vthf wakea sleep_a vbc outa tdc_comparator
 XCMPB vdd vss capb vthf wakeb sleep_b vbc outb tdc_comparator
 
-* Switch gates. The dump gate is one gate ahead of the steering gates, so the dump closes
-* before a stop and opens before a restart. The source is never left open at a stop, and
-* at a restart its charge collects on the steering node and goes on to the capacitor.
-XG1P dump_on run vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives dump switch and both NOR gates
-XG1N dump_on run vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives dump switch and both NOR gates
-XG2P reset_a sela vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives reset switch and NOR gate
-XG2N reset_a sela vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives reset switch and NOR gate
-XG3P reset_b selb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matched to XG2P
-XG3N reset_b selb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matched to XG2N
+* Switch gates. Both switch edges break before they make. At a stop the steering switch
+* opens first and the source runs onto the steering node for a gate delay, which costs a
+* fixed time. At a restart the dump switch opens first and that charge reaches the capacitor.
+XG1P dump_on run vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ drives both NOR gates
+XG1N dump_on run vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives both NOR gates
+XG2P sela_n sela vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives NOR gate and delay
+XG2N sela_n sela vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives NOR gate and delay
+XG3P selb_n selb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matched to XG2P
+XG3N selb_n selb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matched to XG2N
+
+* run_d = run, one gate later, in step with the steering gates
+XG10P run_d dump_on vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit inverter
+XG10N run_d dump_on vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit inverter
+
+* dump_gate = not (run_d or steer_a or steer_b)
+XG0P1 dump_gate_p run_d vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ three in series
+XG0P2 dump_gate_q steer_a dump_gate_p vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ three in series
+XG0P3 dump_gate steer_b dump_gate_q vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ three in series
+XG0N1 dump_gate run_d vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ opens the dump as the steering switch closes
+XG0N2 dump_gate steer_a vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ minimum logic
+XG0N3 dump_gate steer_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ minimum logic
 
 * steer_a = run and sela
-XG4P1 steer_a_p dump_on vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series pair, drives a 4 um gate
-XG4P2 steer_a reset_a steer_a_p vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series pair
-XG4N1 steer_a dump_on vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum logic
-XG4N2 steer_a reset_a vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum logic
+XG4P1 steer_a_p dump_on vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ series pair, drives a 4 um gate
+XG4P2 steer_a sela_n steer_a_p vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ series pair
+XG4N1 steer_a dump_on vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ fast stop edge, so the cut-off moves little with the residue
+XG4N2 steer_a sela_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum logic
 
 * steer_b = run and selb
-XG5P1 steer_b_p dump_on vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matched to XG4P1
-XG5P2 steer_b reset_b steer_b_p vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matched to XG4P2
-XG5N1 steer_b dump_on vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum logic
-XG5N2 steer_b reset_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum logic
+XG5P1 steer_b_p dump_on vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matched to XG4P1
+XG5P2 steer_b selb_n steer_b_p vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matched to XG4P2
+XG5N1 steer_b dump_on vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ matched to XG4N1
+XG5N2 steer_b selb_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum logic
+
+* Release each reset switch a delay after its selection. The comparator wakes with the
+* selection, and its tail's rise couples onto the capacitor through the first input pair.
+* While the reset switch is still on, that charge goes to vss. The steering switch closes
+* at once, so the source runs into the reset switch for the delay.
+XD1P sela_d sela_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slow rise sets the delay
+XD1N sela_d sela_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum logic
+XD2P selb_d selb_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ matched to XD1P
+XD2N selb_d selb_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ matched to XD1N
+
+* reset_a = not (sela and sela_d)
+XG8P1 reset_a sela vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sets the reset at once on deselection
+XG8P2 reset_a sela_d vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ parallel pull-up
+XG8N1 reset_a sela reset_a_n vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series pair
+XG8N2 reset_a_n sela_d vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series pair
+
+* reset_b = not (selb and selb_d)
+XG9P1 reset_b selb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matched to XG8P1
+XG9P2 reset_b selb_d vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matched to XG8P2
+XG9N1 reset_b selb reset_b_n vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matched to XG8N1
+XG9N2 reset_b_n selb_d vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matched to XG8N2
 
 * comparator sleep
 XG6P sleep_a wakea vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives four tail switches
