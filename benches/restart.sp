@@ -13,7 +13,7 @@ Vdd vdd 0 {vdd}
 
 * charge bias
 Ibp vbp 0 {ibias}
-XMBP vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=8
+XMBP vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=16
 Vref vref 0 {vrefin}
 XMBC vbpc vbpc vref vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=4
 Ibc vbpc 0 {ibias}
@@ -91,7 +91,7 @@ meas tran free_start when v(run)=0.5*vdd rise=2
 meas tran free_cross when v(capa)=v(xdut.vthf) rise=2
 let free_ramp = free_cross - free_start
 
-* Place the stops from the free ramp, from near vss to 0.15 ns before the crossing,
+* Place the stops from the free ramp, from near vss to 0.3 ns before the crossing,
 * and end each ramp 3 ns after its crossing.
 let stop_1 = 0.04 * free_ramp
 let stop_2 = 0.2 * free_ramp
@@ -99,7 +99,7 @@ let stop_3 = 0.4 * free_ramp
 let stop_4 = 0.6 * free_ramp
 let stop_5 = 0.8 * free_ramp
 let stop_6 = 0.95 * free_ramp
-let stop_7 = free_ramp - 0.15e-9
+let stop_7 = free_ramp - 0.3e-9
 let span_new = free_ramp + 3e-9
 alterparam run1 = $&stop_1
 alterparam run2 = $&stop_2

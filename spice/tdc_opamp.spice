@@ -21,5 +21,5 @@ XM7 out ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps
 
 * compensation
 XRZ first zero vss sky130_fd_pr__res_high_po w=1.41 l=16.2 $ 4 kOhm, above 1/gm6 so the zero is in the left half-plane
-XCC zero out sky130_fd_pr__cap_mim_m3_1 w=60 l=60 $ 7.2 pF
+XCC zero out sky130_fd_pr__cap_mim_m3_1 w=72 l=72 $ 10.4 pF, for the sixteen-finger gate load on vbp
 .ends tdc_opamp

@@ -5,6 +5,7 @@ import re
 import sys
 
 LINE = re.compile(r"^\s*(restart_err_ps_\d+)\s*=\s*(\S+)\s*$")
+MINIMUM = 6
 
 
 def read_errors(path):
@@ -23,8 +24,8 @@ def read_errors(path):
             errors[match[1]] = float(match[2])
         except ValueError:
             raise SystemExit(f"restart: {path}: '{line.strip()}' is not a number")
-    if len(errors) < 2:
-        raise SystemExit(f"restart: {path} holds {len(errors)} restart errors, at least 2 are needed")
+    if len(errors) < MINIMUM:
+        raise SystemExit(f"restart: {path} holds {len(errors)} restart errors, at least {MINIMUM} are needed")
     return errors
 
 
@@ -38,7 +39,9 @@ def main(argv):
     path = argv[1] if len(argv) > 1 else os.path.join(os.environ.get("SIGNOFF_DIR", "."), "restart.txt")
     print(f"restart: reading {path}", file=sys.stderr)
     errors = read_errors(path)
-    print(f"restart_err_pp_ps = {spread(errors):.2f}")
+    for name, value in errors.items():
+        print(f"restart: {name} {value:.2f} ps", file=sys.stderr)
+    print(f"restart_pp_ps = {spread(errors):.2f}")
     return 0
 
 
