@@ -10,9 +10,8 @@ Vdd vdd 0 {vdd}
 * charge bias, rescaled in the control section for 50 mV/ns
 Ibp vbp 0 {ibias}
 XMBP vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=16
-Vref vref 0 {vrefin}
-XMBC vbpc vbpc vref vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=4
-Ibc vbpc 0 {ibias}
+* Tie the cascode gate to vss through 600 Ohm, as tdc_bias does.
+Rbpc vbpc 0 600
 
 * Comparator bias, 8 units with decoupling. Their 40 uA is vrefin over a 24 kOhm res_high_po,
 * scaled by 0.8, so that it follows the resistor corner as the reference loop's current does.

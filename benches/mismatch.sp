@@ -5,7 +5,7 @@
 .include ../spice/tdc_stage.spice
 
 .param vdd=1.8 vrefin=1.2
-.param disturb=0
+.param on1=30n off1=150n on2=155n off2=275n
 
 Vdd vdd 0 {vdd}
 
@@ -18,9 +18,9 @@ XBIAS vdd 0 vrefin vbp vbpc vbc vth tdc_bias
 * reset, then stage 1 alone and stage 2 alone
 Vrst rst_src 0 pwl(0 {vdd} 25n {vdd} 25.2n 0)
 Rrst rst_src rst 500
-Vtin1 tin1_src 0 pwl(0 0 40n 0 40.2n {vdd} 200n {vdd} 200.2n 0)
+Vtin1 tin1_src 0 pwl(0 0 {on1} 0 {on1+0.2n} {vdd} {off1} {vdd} {off1+0.2n} 0)
 Rtin1 tin1_src tin1 500
-Vtin2 tin2_src 0 pwl(0 0 100n 0 100.2n {disturb*vdd} 115n {disturb*vdd} 115.2n 0 210n 0 210.2n {vdd} 370n {vdd} 370.2n 0)
+Vtin2 tin2_src 0 pwl(0 0 {on2} 0 {on2+0.2n} {vdd} {off2} {vdd} {off2+0.2n} 0)
 Rtin2 tin2_src tin2 500
 
 XS1 vdd 0 rst vbp vbpc vbc vth tin1 ck1 tnext1 tdc_stage
@@ -33,27 +33,63 @@ Ctnext1 tnext1 0 5f
 Ctnext2 tnext2 0 5f
 
 .control
-save ck1 ck2 vdd
+save ck1 ck2 vdd xs1.capa xs1.capb xs2.capa xs2.capb
 
-* run each stage alone
-tran 20p 380n
+* Run each stage alone. The maximum step is left to the error control, which
+* moves the periods by under 0.02%.
+tran 20p 278n 0 0.25n
 let half = vdd[0] / 2
-meas tran first1 when v(ck1)=$&half rise=2
-meas tran last1 when v(ck1)=$&half rise=7
-meas tran first2 when v(ck2)=$&half rise=2
-meas tran last2 when v(ck2)=$&half rise=7
-meas tran quiet1 when v(ck1)=$&half rise=6
-let period1_ns = (last1 - first1) / 5 * 1e9
-let period2_ns = (last2 - first2) / 5 * 1e9
+meas tran first1 when v(ck1)=$&half rise=1
+meas tran last1 when v(ck1)=$&half rise=5
+meas tran first2 when v(ck2)=$&half rise=1
+meas tran last2 when v(ck2)=$&half rise=5
+let period1_ns = (last1 - first1) / 4 * 1e9
+let period2_ns = (last2 - first2) / 4 * 1e9
 let period_mismatch_pct = 200 * (period2_ns - period1_ns) / (period1_ns + period2_ns)
 print period1_ns period2_ns period_mismatch_pct
 
-* pulse stage 2 during a stage 1 ramp and compare a later stage 1 edge
-alterparam disturb=1
+* Split the mismatch into the charge slope, the mean of both capacitors' ramps from
+* 0.1 to 0.4 V, and the rest, which the crossings and the flips give.
+meas tran a1_low when v(xs1.capa)=0.1 rise=2
+meas tran a1_high when v(xs1.capa)=0.4 rise=2
+meas tran b1_low when v(xs1.capb)=0.1 rise=2
+meas tran b1_high when v(xs1.capb)=0.4 rise=2
+meas tran a2_low when v(xs2.capa)=0.1 rise=2
+meas tran a2_high when v(xs2.capa)=0.4 rise=2
+meas tran b2_low when v(xs2.capb)=0.1 rise=2
+meas tran b2_high when v(xs2.capb)=0.4 rise=2
+let ramp1 = (a1_high - a1_low) + (b1_high - b1_low)
+let ramp2 = (a2_high - a2_low) + (b2_high - b2_low)
+let slope_mismatch_pct = 200 * (ramp2 - ramp1) / (ramp1 + ramp2)
+let cross_mismatch_pct = period_mismatch_pct - slope_mismatch_pct
+print slope_mismatch_pct cross_mismatch_pct
+
+* Pick a stage 1 flip after 55 ns and start stage 2 so that its first flip comes
+* 5.5 ns ahead of it. Stage 2's first flip comes first_flip2 after its start.
+meas tran quiet1 when v(ck1)=$&half cross=1 td=55n
+meas tran flip2 when v(ck2)=$&half cross=1 td=155n
+let first_flip2 = flip2 - 155.1e-9
+let start2 = quiet1 - 5.5e-9 - first_flip2
+set quiet_time = $&quiet1
+alterparam on2 = $&start2
+alterparam off2 = 300n
 reset
-tran 20p 170n
-meas tran shaken1 when v(ck1)=$&tran1.half rise=6
-let xtalk_ps = abs(shaken1 - tran1.quiet1) * 1e12
+
+* stage 2 started during a stage 1 ramp, and left running
+tran 20p 75n 0 0.25n
+meas tran started2 when v(ck2)=$&tran1.half cross=1 td=$&tran1.start2
+meas tran running1 when v(ck1)=$&tran1.half cross=1 td=$&started2
+let stop2 = started2 + 1e-9
+alterparam off2 = $&stop2
+reset
+
+* the same start, then a stop during a stage 1 ramp
+tran 20p 75n 0 0.25n
+meas tran stopped1 when v(ck1)=$&tran1.half cross=1 td=$&tran2.stop2
+let xtalk_pulse_ps = abs(stopped1 - $quiet_time) * 1e12
+let xtalk_stop_ps = abs(stopped1 - tran2.running1) * 1e12
+let xtalk_ps = 0.5 * (xtalk_pulse_ps + xtalk_stop_ps + abs(xtalk_pulse_ps - xtalk_stop_ps))
+print xtalk_pulse_ps xtalk_stop_ps
 print xtalk_ps
 .endc
 
