@@ -49,15 +49,16 @@ let period_mismatch_pct = 200 * (period2_ns - period1_ns) / (period1_ns + period
 print period1_ns period2_ns period_mismatch_pct
 
 * Split the mismatch into the charge slope, the mean of both capacitors' ramps from
-* 0.1 to 0.4 V, and the rest, which the crossings and the flips give.
-meas tran a1_low when v(xs1.capa)=0.1 rise=2
-meas tran a1_high when v(xs1.capa)=0.4 rise=2
-meas tran b1_low when v(xs1.capb)=0.1 rise=2
-meas tran b1_high when v(xs1.capb)=0.4 rise=2
-meas tran a2_low when v(xs2.capa)=0.1 rise=2
-meas tran a2_high when v(xs2.capa)=0.4 rise=2
-meas tran b2_low when v(xs2.capb)=0.1 rise=2
-meas tran b2_high when v(xs2.capb)=0.4 rise=2
+* 0.25 to 0.45 V, and the rest, which the crossings and the flips give. Both levels sit
+* above the spike that the steering node leaves on a capacitor at its selection.
+meas tran a1_low when v(xs1.capa)=0.25 rise=2
+meas tran a1_high when v(xs1.capa)=0.45 rise=2
+meas tran b1_low when v(xs1.capb)=0.25 rise=2
+meas tran b1_high when v(xs1.capb)=0.45 rise=2
+meas tran a2_low when v(xs2.capa)=0.25 rise=2
+meas tran a2_high when v(xs2.capa)=0.45 rise=2
+meas tran b2_low when v(xs2.capb)=0.25 rise=2
+meas tran b2_high when v(xs2.capb)=0.45 rise=2
 let ramp1 = (a1_high - a1_low) + (b1_high - b1_low)
 let ramp2 = (a2_high - a2_low) + (b2_high - b2_low)
 let slope_mismatch_pct = 200 * (ramp2 - ramp1) / (ramp1 + ramp2)

@@ -6,7 +6,7 @@
 XOP vdd vss master vrefin vbp opbias tdc_opamp $ holds master at vrefin
 
 * master, the sixteen fingers of a charge source
-XMM master vbp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=16
+XMM master vbp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=16 mult=16
 
 * R1, twelve 2 kOhm units like those of R3
 XR1_1 master r1_1 vss sky130_fd_pr__res_high_po w=1.41 l=7.48
@@ -23,8 +23,8 @@ XR1_11 r1_10 r1_11 vss sky130_fd_pr__res_high_po w=1.41 l=7.48
 XR1_12 r1_11 vss vss sky130_fd_pr__res_high_po w=1.41 l=7.48
 
 * threshold copy, a charge source with its cascode
-XMT thsrc vbp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=16
-XMTC vth vbpc thsrc vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=4
+XMT thsrc vbp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=16 mult=16
+XMTC vth vbpc thsrc vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=4 mult=4
 
 * R3, five 2 kOhm units
 XR3_1 vth r3_1 vss sky130_fd_pr__res_high_po w=1.41 l=7.48
@@ -45,7 +45,7 @@ XRPC vbpc vss vss sky130_fd_pr__res_high_po w=1.41 l=1.41 $ 600 Ohm tie
 XRB vdd opbias vss sky130_fd_pr__res_high_po w=0.69 l=390 $ 184 kOhm, 6.25 uA at tt
 
 * comparator bias
-XMV1 vbcsrc vbp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=2 $ two charge source fingers, 6.25 uA
+XMV1 vbcsrc vbp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=2 mult=2 $ two charge source fingers, 6.25 uA
 XMVC vbcref vbpc vbcsrc vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ half a cascode finger, same density
 XMVN vbcref vbcref vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=5 $ 1.25 uA a finger
 XMVS vbc vbcref vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=16 $ 20 uA

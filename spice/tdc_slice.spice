@@ -4,12 +4,12 @@
 .subckt tdc_slice vdd vss vbp vbpc vbc vth run sela selb wakea wakeb capa capb outa outb
 
 * charge source, 16 units on vbp
-* One instance with m=16 has the mismatch of sixteen separate fingers, because the kit
-* scales each draw by the root of W L m, and it simulates far faster.
-XP src vbp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=16 $ W/L 80 in 320 um2, about 0.33% of current mismatch
+* Give every multiplied device mult as well as m. The kit divides each mismatch draw by the
+* root of W L mult, and ngspice's m alone leaves one finger's draw on all sixteen.
+XP src vbp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=16 mult=16 $ W/L 80 in 320 um2, about 0.33% of current mismatch
 
 * cascode, 4 units on vbpc
-XK steer vbpc src vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=4 $ holds src near 1.2 V
+XK steer vbpc src vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=4 mult=4 $ holds src near 1.2 V
 
 * steering
 XSA capa steer_a steer vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ about 0.1 V drop at 50 uA with the cap at 0.55 V, 1.62 V, -40 C
@@ -24,12 +24,12 @@ XMB held selb capb vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218
 * Hold the dump node at the selected capacitor's voltage, in the hold and while the capacitor
 * ramps. The OTA drives an NMOS sink against a small pull-up, so the node can follow a rising
 * ramp with the dump switch open, and in the hold the sink also takes the charge current.
-XFT ftail vbc vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2 $ two comparator tail units, 10 uA, never switched
+XFT ftail vbc vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2 mult=2 $ two comparator tail units, 10 uA, never switched
 XF1 fout held ftail vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ bulk on vdd raises the tail, so fout can reach the sink's gate level near vss
 XF2 fmir dump ftail vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matched to XF1
 XF3 fmir fmir vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ mirror load, its vgs near the sink's gate level
 XF4 fout fmir vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matched to XF3
-XFU dump vbc vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2 $ 10 uA pull-up, lifts 75 fF at 0.13 V/ns
+XFU dump vbc vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2 mult=2 $ 10 uA pull-up, lifts 75 fF at 0.13 V/ns
 XFS dump fout vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ sinks 60 uA at 20 mV with its gate near 0.6 V
 XFC fcomp dump sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ Miller capacitor, 50 fF
 XFR fout fcomp vss sky130_fd_pr__res_high_po w=0.35 l=2 $ nulling resistor, about 1/gm of the sink
@@ -50,9 +50,9 @@ XCF vthf vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32 $ 2 pF local reservoir, takes 
 XCMPA vdd vss capa vthf wakea sleep_a vbc outa tdc_comparator
 XCMPB vdd vss capb vthf wakeb sleep_b vbc outb tdc_comparator
 
-* Switch gates. Both switch edges break before they make. At a stop the steering switch
-* opens first and the source runs onto the steering node for a gate delay, which costs a
-* fixed time. At a restart the dump switch opens first and that charge reaches the capacitor.
+* Switch gates. At a stop the steering switch opens before the dump switch closes, and the
+* source runs onto the steering node for a gate delay, which costs a fixed time. At a restart
+* both switches change one gate after run, together, so the steering node hardly moves.
 XG1P dump_on run vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ drives both NOR gates
 XG1N dump_on run vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives both NOR gates
 XG2P sela_n sela vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives NOR gate and delay
