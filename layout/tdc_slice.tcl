@@ -331,28 +331,30 @@ proc tap {net x near_y far_y} {
     }
 }
 
-# Draw one res_high_po, near terminal at the bottom, both ends onto the channel below
-proc res {w l near far body} {
+# Draw one res_high_po, near terminal on the channel side, both ends onto the channel below,
+# or onto the channel above for one that faces up
+proc res {w l near far body {face down}} {
     global body_net
     set body_net {}
     lassign [place sky130_fd_pr__res_high_po_0p35 [list w $w l $l viagl 100]] cx cy
+    set sign [expr {$face eq "up" ? -1 : 1}]
     set hw 0.95
     set hh [expr {$l / 2.0 + 2.805}]
-    set bottom [expr {$cy - $hh}]
-    set near_y [expr {$bottom + 1.0}]
-    set far_y [expr {$cy + $hh - 1.0}]
+    set bottom [expr {$cy - $sign * $hh}]
+    set near_y [expr {$bottom + $sign * 1.0}]
+    set far_y [expr {$cy + $sign * ($hh - 1.0)}]
     via1 $cx $near_y
     stub $near $cx $near_y
 
     # Bring the far terminal round the right side
     set column [expr {$cx + $hw + 0.25}]
-    set far_end [expr {$bottom - 0.3}]
+    set far_end [expr {$bottom - $sign * 0.3}]
     rect m1 [expr {$cx - 0.125}] [expr {$far_y - 0.14}] [expr {$column + 0.14}] [expr {$far_y + 0.14}]
-    rect m1 [expr {$column - 0.14}] $far_y [expr {$column + 0.14}] [expr {$far_end - 0.16}]
+    rect m1 [expr {$column - 0.14}] $far_y [expr {$column + 0.14}] [expr {$far_end - $sign * 0.16}]
     via1 $column $far_end
     stub $far $column $far_end
 
-    set ring_y [expr {$bottom + 0.395}]
+    set ring_y [expr {$bottom + $sign * 0.395}]
     via1 [expr {$cx - $hw + 0.21}] $ring_y
     stub $body [expr {$cx - $hw + 0.21}] $ring_y
     return [list $cx $cy]
@@ -561,10 +563,10 @@ proc comparator_cell {} {
     global comparator cursor well_gap place_at far
     set first_w 8
     set first_l 0.5
-    set later_w {4 4 4}
+    set later_w {4 3 3}
     set later_l {0.35 0.35 0.35}
-    set units {16 16 16 16}
-    set load_l {14 14 14 14}
+    set units {16 20 20 20}
+    set load_l {14 11.2 11.2 11.2}
     set load_w 0.35
     set tail_w 4
     set tail_l 0.5
@@ -578,6 +580,10 @@ proc comparator_cell {} {
     set output_pull 2
     set output_p 3
     set output_n 1
+    set delay_p {0.42 0.5}
+    set delay_n {0.42 0.5}
+    set buffer_p 1
+    set buffer_n 1
 
     load tdc_comparator -force
 
@@ -613,7 +619,10 @@ proc comparator_cell {} {
     # Logic channel, its n4 track level with the main channel's. Every NMOS net lies below
     # the PMOS net it faces, so that stubs from above and below never overlap.
     set logic_top [expr {[track_y main n4] + 0.6}]
-    channel logic $logic_top {{n4 out_n armed_p} {crossed armed_q} {out armed} out_s set_p set armed_n en_n}
+    channel logic $logic_top {
+        {n4 out_n set_p armed_p} {crossed gate_armed armed_q} {out crossed_late armed}
+        {out_s set} crossed_n armed_n en_n
+    }
     channel supply [expr {$logic_top + 6.04}] {vdd}
 
     # Threshold inverter, output gate and arming logic in columns, each PMOS over the NMOS
@@ -622,10 +631,13 @@ proc comparator_cell {} {
     # vss to the bottom channel.
     set columns [list \
         [list pfet_01v8_lvt {*}$inverter_p n4 crossed vdd nfet_01v8_lvt {*}$inverter_n crossed vss] \
-        [list pfet_01v8 $logic_p $logic_l crossed set_p vdd nfet_01v8 $logic_n $logic_l set vss] \
+        [list pfet_01v8 {*}$delay_p crossed crossed_n vdd nfet_01v8 {*}$delay_n crossed_n vss] \
         [list pfet_01v8 $logic_p $logic_l crossed out_n vdd nfet_01v8 $output_pull $logic_l out_n out_s] \
         [list pfet_01v8 $output_p $logic_l out_n out vdd nfet_01v8 $output_n $logic_l out vss] \
-        [list pfet_01v8 $logic_p $logic_l armed out_n vdd nfet_01v8 $output_pull $logic_l out_s vss] \
+        [list pfet_01v8 $logic_p $logic_l gate_armed out_n vdd nfet_01v8 $output_pull $logic_l out_s vss] \
+        [list pfet_01v8 $buffer_p $logic_l armed_n gate_armed vdd nfet_01v8 $buffer_n $logic_l gate_armed vss] \
+        [list pfet_01v8 {*}$delay_p crossed_n crossed_late vdd nfet_01v8 {*}$delay_n crossed_late vss] \
+        [list pfet_01v8 $logic_p $logic_l crossed_late set_p vdd nfet_01v8 $logic_n $logic_l set vss] \
         [list pfet_01v8 $logic_p $logic_l en_n set set_p nfet_01v8 $logic_n $logic_l set vss] \
         [list pfet_01v8 $logic_p $logic_l set armed_q vdd nfet_01v8 $logic_n $logic_l armed_n vss] \
         [list pfet_01v8 $logic_p $logic_l armed armed_n armed_q nfet_01v8 $logic_n $logic_l armed_n vss] \
@@ -781,8 +793,8 @@ proc comparator {name x face} {
 # Charge source and cascode, source fingers between dummies
 proc charge_path {x y} {
     set source_w 10
-    set source_l 1
-    set source_units 8
+    set source_l 2
+    set source_units 16
     set cascode_w 10
     set cascode_l 0.5
     set cascode_units 4
@@ -795,48 +807,127 @@ proc charge_path {x y} {
     mos pfet_01v8 $cascode_w $cascode_l $cascode_units vbpc src steer vdd
 }
 
-# Steering, dump and reset switches
+# Steering, hold selection and reset switches, then the dump follower
 proc switches {x y} {
     set steer_w 4
-    set dump_w 2
+    set dump_w 4
     set reset_w 2
+    set hold_w 0.42
     set switch_l 0.15
+    set follower_tail {4 0.5 2}
+    set follower_pair {2 0.5}
+    set follower_mirror {4 2}
+    set follower_sink {16 0.15 4}
+    set nulling_res {0.35 2}
 
     use core
     row $x $y
     mos nfet_01v8 $reset_w $switch_l 1 reset_a capa vss vss
     mos nfet_01v8 $steer_w $switch_l 1 steer_a capa steer vss
-    mos nfet_01v8 $dump_w $switch_l 1 dump_on dump steer vss
+    mos nfet_01v8 $hold_w $switch_l 1 sela capa held vss
+    mos nfet_01v8 $dump_w $switch_l 1 dump_gate dump steer vss
+    mos nfet_01v8 $hold_w $switch_l 1 selb capb held vss
     mos nfet_01v8 $steer_w $switch_l 1 steer_b capb steer vss
     mos nfet_01v8 $reset_w $switch_l 1 reset_b capb vss vss
+
+    # Follower, its sink split into single fingers for the generator's short-finger contacts
+    skip 1.0
+    lassign $follower_tail w l units
+    mos pfet_01v8 $w $l $units vbc vdd ftail vdd
+    mos pfet_01v8 $w $l $units vbc vdd dump vdd
+    mos pfet_01v8_lvt {*}$follower_pair 1 held ftail fout vdd
+    mos pfet_01v8_lvt {*}$follower_pair 1 dump ftail fmir vdd
+    mos nfet_01v8_lvt {*}$follower_mirror 1 fmir vss fmir vss
+    mos nfet_01v8_lvt {*}$follower_mirror 1 fmir vss fout vss
+    lassign $follower_sink w l parts
+    for {set part 0} {$part < $parts} {incr part} {
+        mos nfet_01v8_lvt [expr {$w / double($parts)}] $l 1 fout vss dump vss
+    }
+    res {*}$nulling_res fout fcomp vss
 }
 
-# Switch gates, comparator sleep inverters, the dump resistor and the threshold filter resistor
-proc gate_logic {x y} {
-    set logic_p 2
-    set logic_n 1
+# Switch gates and comparator sleep inverters in two rows, each over a channel of its own
+proc gate_logic {x y lower_y} {
+    global cursor
+    set invert_p 4
+    set invert_n 2
+    set unit_p 2
+    set unit_n 1
+    set run_p 0.84
+    set stack_p 3
+    set dump_n 2
+    set steer_p 4
+    set steer_n 3
+    set min_n 0.5
+    set delay_p {0.42 1}
+    set delay_n 0.42
+    set reset_p 2
+    set reset_n 2
     set logic_l 0.15
-    set dump_res {0.35 4.1}
     set filter_res {0.35 18}
 
-    use logic
-    row $x $y
-    res {*}$dump_res dump vss vss
-    foreach {input output} {wakea sleep_a sela reset_a run dump_on} {
-        mos pfet_01v8 $logic_p $logic_l 1 $input $output vdd vdd
-        mos nfet_01v8 $logic_n $logic_l 1 $input $output vss vss
+    set upper [list \
+        [list pfet_01v8 $unit_p $logic_l wakea sleep_a vdd] \
+        [list nfet_01v8 $unit_n $logic_l wakea sleep_a vss] \
+        [list pfet_01v8 $invert_p $logic_l sela sela_n vdd] \
+        [list nfet_01v8 $invert_n $logic_l sela sela_n vss] \
+        [list pfet_01v8 {*}$delay_p sela_n sela_d vdd] \
+        [list nfet_01v8 $delay_n $logic_l sela_n sela_d vss] \
+        [list pfet_01v8 $reset_p $logic_l sela reset_a vdd] \
+        [list pfet_01v8 $reset_p $logic_l sela_d reset_a vdd] \
+        [list nfet_01v8 $reset_n $logic_l sela reset_a reset_a_n] \
+        [list nfet_01v8 $reset_n $logic_l sela_d reset_a_n vss] \
+        [list pfet_01v8 $steer_p $logic_l dump_on vdd steer_a_p] \
+        [list pfet_01v8 $steer_p $logic_l sela_n steer_a_p steer_a_q] \
+        [list pfet_01v8 $steer_p $logic_l steer_b steer_a_q steer_a] \
+        [list nfet_01v8 $steer_n $logic_l dump_on steer_a vss] \
+        [list nfet_01v8 $steer_n $logic_l sela_n steer_a vss] \
+        [list nfet_01v8 $min_n $logic_l steer_b steer_a vss] \
+        [list pfet_01v8 $invert_p $logic_l run dump_on vdd] \
+        [list nfet_01v8 $invert_n $logic_l run dump_on vss] \
+        [list pfet_01v8 $run_p $logic_l dump_on run_d vdd] \
+        [list nfet_01v8 $unit_n $logic_l dump_on run_d vss]]
+
+    set lower [list \
+        [list pfet_01v8 $stack_p $logic_l run_d vdd dump_gate_p] \
+        [list pfet_01v8 $stack_p $logic_l steer_a dump_gate_p dump_gate_q] \
+        [list pfet_01v8 $stack_p $logic_l steer_b dump_gate_q dump_gate] \
+        [list nfet_01v8 $dump_n $logic_l run_d dump_gate vss] \
+        [list nfet_01v8 $min_n $logic_l steer_a dump_gate vss] \
+        [list nfet_01v8 $min_n $logic_l steer_b dump_gate vss] \
+        [list pfet_01v8 $steer_p $logic_l dump_on vdd steer_b_p] \
+        [list pfet_01v8 $steer_p $logic_l selb_n steer_b_p steer_b_q] \
+        [list pfet_01v8 $steer_p $logic_l steer_a steer_b_q steer_b] \
+        [list nfet_01v8 $steer_n $logic_l dump_on steer_b vss] \
+        [list nfet_01v8 $steer_n $logic_l selb_n steer_b vss] \
+        [list nfet_01v8 $min_n $logic_l steer_a steer_b vss] \
+        [list pfet_01v8 $reset_p $logic_l selb reset_b vdd] \
+        [list pfet_01v8 $reset_p $logic_l selb_d reset_b vdd] \
+        [list nfet_01v8 $reset_n $logic_l selb reset_b reset_b_n] \
+        [list nfet_01v8 $reset_n $logic_l selb_d reset_b_n vss] \
+        [list pfet_01v8 {*}$delay_p selb_n selb_d vdd] \
+        [list nfet_01v8 $delay_n $logic_l selb_n selb_d vss] \
+        [list pfet_01v8 $invert_p $logic_l selb selb_n vdd] \
+        [list nfet_01v8 $invert_n $logic_l selb selb_n vss] \
+        [list pfet_01v8 $unit_p $logic_l wakeb sleep_b vdd] \
+        [list nfet_01v8 $unit_n $logic_l wakeb sleep_b vss]]
+
+    set right $x
+    foreach name {logic logic_b} devices [list $upper $lower] base [list $y $lower_y] {
+        use $name
+        row $x $base
+        foreach device $devices {
+            lassign $device type w l gate even odd
+            set body [expr {[string match pfet* $type] ? "vdd" : "vss"}]
+            mos $type $w $l 1 $gate $even $odd $body
+        }
+        set right [expr {max($right, $cursor)}]
     }
-    foreach side {a b} {
-        mos pfet_01v8 $logic_p $logic_l 1 dump_on steer_${side}_p vdd vdd
-        mos pfet_01v8 $logic_p $logic_l 1 reset_$side steer_$side steer_${side}_p vdd
-        mos nfet_01v8 $logic_n $logic_l 1 dump_on steer_$side vss vss
-        mos nfet_01v8 $logic_n $logic_l 1 reset_$side steer_$side vss vss
-    }
-    foreach {input output} {selb reset_b wakeb sleep_b} {
-        mos pfet_01v8 $logic_p $logic_l 1 $input $output vdd vdd
-        mos nfet_01v8 $logic_n $logic_l 1 $input $output vss vss
-    }
-    res {*}$filter_res vth vthf vss
+
+    # Filter resistor hanging under the lower row's channel
+    row [expr {$x - 3.0}] [expr {[channel_bottom logic_b] - 1.0}] top
+    res {*}$filter_res vth vthf vss up
+    return $right
 }
 
 # Build the slice
@@ -845,51 +936,67 @@ set ports {vdd vss vbp vbpc vbc vth run sela selb wakea wakeb capa capb outa out
 load tdc_slice -force
 comparator_cell
 
-# Switches over the core channel, its ramp and threshold tracks level with the comparators' inputs
-channel core 0 {steer {capa capb} dump vthf vss dump_on steer_a steer_b reset_a reset_b}
-switches -6.8 0
+# Switches and follower over the core channel, its ramp and threshold tracks level with
+# the comparators' inputs
+channel core 0 {
+    steer {capa capb} held vthf dump vss dump_gate steer_a steer_b reset_a reset_b sela selb
+    vdd vbc ftail fout fmir fcomp
+}
+switches -26.0 0
+set core_right $cursor
 
 # Charge path above the switches
 set charge_top 11.0
 channel charge $charge_top {src vbp vbpc vdd steer}
-charge_path -13.0 $charge_top
+charge_path -26.0 $charge_top
 
-# Gate logic under the core channel, on a channel of its own
-set logic_top [expr {[channel_bottom core] - 5.0}]
-set logic_nets {
-    vdd vss vbc run sela selb wakea wakeb dump_on reset_a reset_b steer_a steer_b
-    steer_a_p steer_b_p {sleep_a sleep_b} dump vth vthf
+# Gate logic under the core channel, in two rows
+set logic_top [expr {[channel_bottom core] - 6.5}]
+channel logic $logic_top {
+    vdd vss vbc wakea {sleep_a reset_a_n} sela sela_n sela_d reset_a steer_a_p steer_a_q
+    steer_a steer_b dump_on run run_d
 }
-channel logic $logic_top $logic_nets
-gate_logic -24.0 $logic_top
-set logic_right $cursor
+set lower_top [expr {[channel_bottom logic] - 6.5}]
+channel logic_b $lower_top {
+    vdd vss dump_gate_p dump_gate_q dump_gate run_d steer_b_p steer_b_q steer_a steer_b dump_on
+    {reset_b_n sleep_b} reset_b selb selb_d selb_n wakeb vth vthf
+}
+set logic_right [gate_logic -28.0 $logic_top $lower_top]
 
-# Join the three channels
-riser steer 0.0 charge core
-riser vdd -14.0 charge logic
-set x -11.0
-foreach net {vss dump_on steer_a steer_b reset_a reset_b dump vthf} {
+# Join the channels
+riser steer 12.0 charge core
+riser vdd -27.0 charge core
+foreach {net x} {vss -20 vdd -18 steer_a -16 steer_b -14 reset_a -12 sela -8 vbc -6} {
     riser $net $x core logic
-    set x [expr {$x + 3.0}]
+}
+foreach {net x} {vss -21 vdd -19 steer_a -17 steer_b -15 dump_on -13 run_d -11} {
+    riser $net $x logic logic_b
+}
+foreach {net x} {reset_b -4 selb -2 vthf 0 dump_gate 2} {
+    riser $net $x logic_b core
 }
 
 # Comparators either side of the core
-set half [expr {max(24.0, $logic_right) + 6.0}]
+set half [expr {max(30.0, $core_right, $logic_right) + 6.0}]
 comparator xcmpa [expr {-$half}] left
 comparator xcmpb $half right
 
-# Ramp capacitors side by side above the core, the reservoir below it
+# Ramp capacitors side by side above the core, the reservoir below it, the follower's
+# Miller capacitor at the end of the charge row
 set ramp_c {22 22}
 set reservoir_c {32 32}
+set miller_c {5 5}
 set border 1.86
 lassign $ramp_c w l
 set ramp_base [expr {$charge_top + 14.0}]
 use core
 cap $w $l [expr {-1.5 - $w - $border}] $ramp_base capa vss 1.5
 cap $w $l 1.5 $ramp_base capb vss [expr {$w - 2.0}]
+lassign $miller_c w l
+cap $w $l [expr {$half - 12.0}] $charge_top fcomp dump [expr {$w / 2.0}]
 lassign $reservoir_c w l
-use logic
-cap $w $l [expr {-($w + $border) / 2.0}] [expr {[channel_bottom logic] - 3.0 - $l - $border}] vthf vss [expr {$w / 2.0}]
+use logic_b
+cap $w $l [expr {-($w + $border) / 2.0}] [expr {[channel_bottom logic_b] - 3.0 - $l - $border}] vthf vss [expr {$w / 2.0}]
 
 # Join the core to each comparator's input edge
 use core
@@ -898,16 +1005,16 @@ reach capb $half
 reach vthf [expr {-$half}]
 reach vthf $half
 use logic
-foreach {edge sleep side} [list [expr {-$half}] sleep_a -1 $half sleep_b 1] {
+foreach {edge sleep side name} [list [expr {-$half}] sleep_a -1 logic $half sleep_b 1 logic_b] {
     set x [expr {$edge - $side * 1.0}]
-    strap vss $x [dict get $comparator vss] $edge
-    strap vdd [expr {$x - $side * 0.9}] [dict get $comparator vdd] $edge
-    strap vbc [expr {$x - $side * 1.8}] [dict get $comparator vbc] $edge
-    strap $sleep [expr {$x - $side * 2.7}] [dict get $comparator en_n] $edge
+    strap vss $x [dict get $comparator vss] $edge logic
+    strap vdd [expr {$x - $side * 0.9}] [dict get $comparator vdd] $edge logic
+    strap vbc [expr {$x - $side * 1.8}] [dict get $comparator vbc] $edge logic
+    strap $sleep [expr {$x - $side * 2.7}] [dict get $comparator en_n] $edge $name
 }
 set extent [route]
 
-# Label the ports on their tracks, and the comparator outputs at their far ends
+# Label the ports on their tracks, and the comparator outputs at their drivers
 foreach net $ports {
     if {$net in {outa outb}} {
         set x [dict get $comparator out_x]
@@ -915,7 +1022,7 @@ foreach net $ports {
         set y [dict get $comparator out]
         rect m3 [expr {$x - 0.2}] [expr {$y - 0.17}] [expr {$x + 0.2}] [expr {$y + 0.17}]
     } else {
-        foreach name {core charge logic} {
+        foreach name {core charge logic logic_b} {
             if {[dict exists $extent [list $name $net]]} break
         }
         set x [expr {[lindex [dict get $extent [list $name $net]] 0] - 0.1}]
