@@ -132,7 +132,8 @@ proc route {} {
             via2 $x $ty
             lappend columns [list $net $x [expr {min($y, $ty)}] [expr {max($y, $ty)}]]
         } elseif {$layer eq "m4"} {
-            rect m4 [expr {$x - 0.3}] $y [expr {$x + 0.3}] $ty
+            # Draw metal4 stubs at minimum width, because the ramp capacitors' stubs are long
+            rect m4 [expr {$x - 0.15}] $y [expr {$x + 0.15}] $ty
             via3 $x $ty
         }
         set key [list $name $net]
@@ -620,8 +621,8 @@ proc comparator_cell {} {
     # the PMOS net it faces, so that stubs from above and below never overlap.
     set logic_top [expr {[track_y main n4] + 0.6}]
     channel logic $logic_top {
-        {n4 out_n set_p armed_p} {crossed gate_armed armed_q} {out crossed_late armed}
-        {out_s set} crossed_n armed_n en_n
+        {n4 set_p armed_p} {crossed gate_armed armed_q} {out crossed_late armed}
+        {out_n set} crossed_n {out_s armed_n} en_n
     }
     channel supply [expr {$logic_top + 6.04}] {vdd}
 
@@ -807,8 +808,10 @@ proc charge_path {x y} {
     mos pfet_01v8 $cascode_w $cascode_l $cascode_units vbpc src steer vdd
 }
 
-# Steering, hold selection and reset switches, then the dump follower
+# Steering, hold selection and reset switches centred on x, the dump follower's PMOS to
+# their left and its NMOS to their right, so that both ramp tracks run the same length
 proc switches {x y} {
+    global cursor
     set steer_w 4
     set dump_w 4
     set reset_w 2
@@ -819,9 +822,10 @@ proc switches {x y} {
     set follower_mirror {4 2}
     set follower_sink {16 0.15 4}
     set nulling_res {0.35 2}
+    set half_span 9.6
 
     use core
-    row $x $y
+    row [expr {$x - $half_span}] $y
     mos nfet_01v8 $reset_w $switch_l 1 reset_a capa vss vss
     mos nfet_01v8 $steer_w $switch_l 1 steer_a capa steer vss
     mos nfet_01v8 $hold_w $switch_l 1 sela capa held vss
@@ -829,14 +833,19 @@ proc switches {x y} {
     mos nfet_01v8 $hold_w $switch_l 1 selb capb held vss
     mos nfet_01v8 $steer_w $switch_l 1 steer_b capb steer vss
     mos nfet_01v8 $reset_w $switch_l 1 reset_b capb vss vss
+    if {$cursor > $x + $half_span + 0.6} { error "switches overrun their span" }
 
-    # Follower, its sink split into single fingers for the generator's short-finger contacts
-    skip 1.0
+    # Follower PMOS, drawn leftwards from the switches
     lassign $follower_tail w l units
+    row [expr {$x - $half_span - 14.0}] $y
     mos pfet_01v8 $w $l $units vbc vdd ftail vdd
     mos pfet_01v8 $w $l $units vbc vdd dump vdd
     mos pfet_01v8_lvt {*}$follower_pair 1 held ftail fout vdd
     mos pfet_01v8_lvt {*}$follower_pair 1 dump ftail fmir vdd
+    if {$cursor > $x - $half_span} { error "follower overruns the switches" }
+
+    # Follower NMOS, the sink split into single fingers for the generator's short-finger contacts
+    row [expr {$x + $half_span + 0.6}] $y
     mos nfet_01v8_lvt {*}$follower_mirror 1 fmir vss fmir vss
     mos nfet_01v8_lvt {*}$follower_mirror 1 fmir vss fout vss
     lassign $follower_sink w l parts
@@ -844,6 +853,7 @@ proc switches {x y} {
         mos nfet_01v8_lvt [expr {$w / double($parts)}] $l 1 fout vss dump vss
     }
     res {*}$nulling_res fout fcomp vss
+    return $cursor
 }
 
 # Switch gates and comparator sleep inverters in two rows, each over a channel of its own
@@ -936,14 +946,14 @@ set ports {vdd vss vbp vbpc vbc vth run sela selb wakea wakeb capa capb outa out
 load tdc_slice -force
 comparator_cell
 
-# Switches and follower over the core channel, its ramp and threshold tracks level with
-# the comparators' inputs
+# Switches and follower over the core channel, its ramp tracks level with the comparators'
+# inputs. The threshold keeps to the far side of the channel, away from the ramps, and is
+# lifted to the comparators' reference level only at their edges.
 channel core 0 {
-    steer {capa capb} held vthf dump vss dump_gate steer_a steer_b reset_a reset_b sela selb
-    vdd vbc ftail fout fmir fcomp
+    steer {capa capb} {} {} dump vss dump_gate steer_a steer_b reset_a reset_b sela selb
+    held vdd vbc ftail fout fmir fcomp vthf
 }
-switches -26.0 0
-set core_right $cursor
+set core_right [switches 0.0 0]
 
 # Charge path above the switches
 set charge_top 11.0
@@ -964,7 +974,7 @@ channel logic_b $lower_top {
 set logic_right [gate_logic -28.0 $logic_top $lower_top]
 
 # Join the channels
-riser steer 12.0 charge core
+riser steer 0.0 charge core
 riser vdd -27.0 charge core
 foreach {net x} {vss -20 vdd -18 steer_a -16 steer_b -14 reset_a -12 sela -8 vbc -6} {
     riser $net $x core logic
@@ -977,7 +987,7 @@ foreach {net x} {reset_b -4 selb -2 vthf 0 dump_gate 2} {
 }
 
 # Comparators either side of the core
-set half [expr {max(30.0, $core_right, $logic_right) + 6.0}]
+set half [expr {max(30.0, $core_right, $logic_right) + 5.5}]
 comparator xcmpa [expr {-$half}] left
 comparator xcmpb $half right
 
@@ -990,10 +1000,10 @@ set border 1.86
 lassign $ramp_c w l
 set ramp_base [expr {$charge_top + 14.0}]
 use core
-cap $w $l [expr {-1.5 - $w - $border}] $ramp_base capa vss 1.5
-cap $w $l 1.5 $ramp_base capb vss [expr {$w - 2.0}]
+cap $w $l [expr {-1.5 - $w - $border}] $ramp_base capa vss 2.86
+cap $w $l 1.5 $ramp_base capb vss [expr {$w - 1.0}]
 lassign $miller_c w l
-cap $w $l [expr {$half - 12.0}] $charge_top fcomp dump [expr {$w / 2.0}]
+cap $w $l [expr {$half - 13.0}] $charge_top fcomp dump [expr {$w / 2.0}]
 lassign $reservoir_c w l
 use logic_b
 cap $w $l [expr {-($w + $border) / 2.0}] [expr {[channel_bottom logic_b] - 3.0 - $l - $border}] vthf vss [expr {$w / 2.0}]
@@ -1002,8 +1012,8 @@ cap $w $l [expr {-($w + $border) / 2.0}] [expr {[channel_bottom logic_b] - 3.0 -
 use core
 reach capa [expr {-$half}]
 reach capb $half
-reach vthf [expr {-$half}]
-reach vthf $half
+strap vthf [expr {4.6 - $half}] [dict get $comparator ref] [expr {-$half}]
+strap vthf [expr {$half - 4.6}] [dict get $comparator ref] $half
 use logic
 foreach {edge sleep side name} [list [expr {-$half}] sleep_a -1 logic $half sleep_b 1 logic_b] {
     set x [expr {$edge - $side * 1.0}]
