@@ -621,15 +621,16 @@ proc comparator_cell {} {
     # the PMOS net it faces, so that stubs from above and below never overlap.
     set logic_top [expr {[track_y main n4] + 0.6}]
     channel logic $logic_top {
-        {n4 set_p armed_p} {crossed gate_armed armed_q} {out crossed_late armed}
-        {out_n set} crossed_n {out_s armed_n} en_n
+        {n4 out_n set_p armed_p} {crossed gate_armed armed_q} {out crossed_late armed}
+        {out_s set} crossed_n armed_n en_n
     }
     channel supply [expr {$logic_top + 6.04}] {vdd}
 
     # Threshold inverter, output gate and arming logic in columns, each PMOS over the NMOS
-    # that shares its gate, both without guard rings. Each NMOS hangs just under the deepest
-    # track it uses, and the supplies are taken from the far ends, vdd to a rail above and
-    # vss to the bottom channel.
+    # that shares its gate, both without guard rings. The NMOS hang just under the second
+    # track, so that the crossing path's stubs stay short, and an NMOS net on a deeper track
+    # runs down beside its own strip. The supplies are taken from the far ends, vdd to a
+    # rail above and vss to the bottom channel.
     set columns [list \
         [list pfet_01v8_lvt {*}$inverter_p n4 crossed vdd nfet_01v8_lvt {*}$inverter_n crossed vss] \
         [list pfet_01v8 {*}$delay_p crossed crossed_n vdd nfet_01v8 {*}$delay_n crossed_n vss] \
@@ -646,7 +647,7 @@ proc comparator_cell {} {
         [list pfet_01v8 $logic_p $logic_l en_n armed_p vdd nfet_01v8 $logic_n $logic_l armed vss]]
     use logic
     set x $logic_left
-    set p_bottom [expr {$logic_top + 0.6}]
+    set p_bottom [expr {$logic_top + 0.3}]
     set p_top $p_bottom
     set n_bottom 0.0
     set supply_x {}
@@ -678,10 +679,7 @@ proc comparator_cell {} {
         set p_top [expr {max($p_top, $p_bottom + $pw)}]
 
         # NMOS under it
-        set deepest [tcl::mathfunc::min {*}[lmap net [list $gate $neven $nodd] {
-            expr {$net eq "vss" ? 0 : [track_y logic $net]}
-        }]]
-        set n_top [expr {$deepest - 0.9}]
+        set n_top [expr {$logic_top - 0.6 - 0.64 - 0.8}]
         set step [expr {$nl + 0.29}]
         finger $ntype $nw $nl $cx [expr {$n_top - $nw / 2.0 + 0.155}] top
         set gate_y [expr {$n_top + 0.275}]
