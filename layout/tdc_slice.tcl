@@ -17,8 +17,6 @@ set cursor 0.0
 set base 0.0
 set align bottom
 set last_well 0
-set place_at {}
-set far [dict create]
 
 # Geometry helpers
 
@@ -196,7 +194,7 @@ proc skip {distance} {
 }
 
 proc place {cell_type params} {
-    global cursor gap well_gap bridge_gap last_well base align instance_count place_at
+    global cursor gap well_gap bridge_gap last_well base align instance_count
     global body_net last_body last_well_box
     set name d[incr instance_count]
 
@@ -217,10 +215,6 @@ proc place {cell_type params} {
     set width [magic::i2u [expr {[lindex [box values] 2] - [lindex [box values] 0]}]]
     set height [magic::i2u [expr {[lindex [box values] 3] - [lindex [box values] 1]}]]
     set y [expr {$align eq "top" ? $base - $height : $base}]
-    if {$place_at ne ""} {
-        set cursor [expr {$place_at - $width / 2.0}]
-        set place_at {}
-    }
     move to [um $cursor] [um $y]
     select cell $name
     set values [box values]
@@ -238,19 +232,13 @@ proc place {cell_type params} {
 }
 
 # Draw one transistor and drop its gate, even strips, odd strips and guard ring onto the
-# channel below, or onto the channel above for a single finger that faces up. A single
-# finger takes its gate contact on the channel side; several fingers take theirs on top
-# and join their even strips below.
-proc mos {type w l nf gate even odd body {face down}} {
+# channel below. A single finger takes its gate contact at the bottom, nearest the channel;
+# several fingers take theirs on top and join their even strips below.
+proc mos {type w l nf gate even odd body} {
     global body_net
     set body_net $body
     set single [expr {$nf == 1}]
-    set up [expr {$face eq "up"}]
-    if {$single} {
-        set contacts [expr {$up ? "topc 1 botc 0" : "topc 0 botc 1"}]
-    } else {
-        set contacts "topc 1 botc 0"
-    }
+    set contacts [expr {$single ? "topc 0 botc 1" : "topc 1 botc 0"}]
     lassign [place sky130_fd_pr__$type [list w $w l $l nf $nf m 1 viagl 100 {*}$contacts]] cx cy
 
     # Take the size from the generator's rules, because implant layers widen some bounding boxes
@@ -262,22 +250,22 @@ proc mos {type w l nf gate even odd body {face down}} {
     }
     set hw [expr {$nf * $step / 2.0 + $margin_x}]
     set hh [expr {$w / 2.0 + $margin_y}]
+    set bottom [expr {$cy - $hh}]
+    set diff_bottom [expr {$bottom + ($single ? $far_edge : $edge)}]
+
+    # Tap the strips at their lower ends, to keep neighbouring stubs short
+    set strip_y [expr {$diff_bottom + 0.17}]
     set column [expr {$cx + $hw + 0.25}]
     set first [expr {$cx - $nf / 2.0 * $step}]
 
-    # Mirror the vertical offsets about the centre for a device that faces up
-    set sign [expr {$up ? -1 : 1}]
-    set bottom [expr {$cy - $sign * $hh}]
-    set diff_bottom [expr {$bottom + $sign * ($single ? $far_edge : $edge)}]
-    set strip_y [expr {$diff_bottom + $sign * 0.17}]
-
     if {$single} {
-        set x $first
-        foreach net [list $even $odd] {
-            tap $net $x $strip_y [expr {$diff_bottom + $sign * ($w - 0.17)}]
-            set x [expr {$x + $step}]
-        }
-        set gate_y [expr {$bottom + $sign * $pad}]
+        # Take both strips straight down, the gate along the bottom
+        set second [expr {$first + $step}]
+        via1 $first $strip_y
+        stub $even $first $strip_y
+        via1 $second $strip_y
+        stub $odd $second $strip_y
+        set gate_y [expr {$bottom + $pad}]
         rect m1 [expr {$cx - 0.145}] [expr {$gate_y - 0.115}] [expr {$column + 0.14}] [expr {$gate_y + 0.115}]
         via1 $column $gate_y
         stub $gate $column $gate_y
@@ -314,23 +302,12 @@ proc mos {type w l nf gate even odd body {face down}} {
     }
 
     # Tap the guard ring on its left side
-    set far_ring_y [expr {$bottom + $sign * (2 * $hh - $ring - 0.16)}]
-    tap $body [expr {$cx - $hw + $ring_x}] [expr {$bottom + $sign * ($ring + 0.16)}] $far_ring_y
+    set ring_y [expr {$bottom + $ring + 0.16}]
+    via1 [expr {$cx - $hw + $ring_x}] $ring_y
+    stub $body [expr {$cx - $hw + $ring_x}] $ring_y
     return [list $cx $cy]
 }
 
-# Tap a strip or ring at its near end, or at its far end for a net that has a channel on
-# the far side of the row
-proc tap {net x near_y far_y} {
-    global far
-    if {[dict exists $far $net]} {
-        via1 $x $far_y
-        stub $net $x $far_y m2 [dict get $far $net]
-    } else {
-        via1 $x $near_y
-        stub $net $x $near_y
-    }
-}
 
 # Draw one res_high_po, near terminal on the channel side, both ends onto the channel below,
 # or onto the channel above for one that faces up
@@ -358,25 +335,6 @@ proc res {w l near far body {face down}} {
     set ring_y [expr {$bottom + $sign * 0.395}]
     via1 [expr {$cx - $hw + 0.21}] $ring_y
     stub $body [expr {$cx - $hw + 0.21}] $ring_y
-    return [list $cx $cy]
-}
-
-# Draw one load resistor hanging from the channel above, its far end straight up into it
-# and its near end and ring down onto the channel below
-proc load_res {w l near far body above below} {
-    global body_net
-    set body_net {}
-    lassign [place sky130_fd_pr__res_high_po_0p35 [list w $w l $l viagl 100]] cx cy
-    set hw 0.95
-    set hh [expr {$l / 2.0 + 2.805}]
-    set bottom [expr {$cy - $hh}]
-    via1 $cx [expr {$bottom + 1.0}]
-    stub $near $cx [expr {$bottom + 1.0}] m2 $below
-    via1 $cx [expr {$cy + $hh - 1.0}]
-    stub $far $cx [expr {$cy + $hh - 1.0}] m2 $above
-    set ring_y [expr {$bottom + 0.395}]
-    via1 [expr {$cx - $hw + 0.21}] $ring_y
-    stub $body [expr {$cx - $hw + 0.21}] $ring_y m2 $below
     return [list $cx $cy]
 }
 
@@ -561,7 +519,7 @@ proc load_pair {w l left right x y above below} {
 # threshold inverter and the arming and output logic follow the fourth preamp, PMOS over
 # the main channel and NMOS under it.
 proc comparator_cell {} {
-    global comparator cursor well_gap place_at far
+    global comparator
     set first_w 8
     set first_l 0.5
     set later_w {4 3 3}
@@ -765,11 +723,6 @@ proc comparator_cell {} {
         dict set comparator $net [track_y $name $net]
     }
     load tdc_slice
-}
-
-proc half_width {type l} {
-    set margin [expr {[string match pfet* $type] ? 0.835 : 0.78}]
-    return [expr {($l + 0.29) / 2.0 + $margin}]
 }
 
 # Place a comparator with its input edge at x, mirrored for one that faces left
