@@ -43,7 +43,7 @@ view.zoom_fit()
 
 # Write a small picture, sized to the cell's aspect ratio
 box = layout.top_cell().dbbox()
-width = 1600
+width = 1200
 height = max(200, int(width * box.height() / box.width()))
 os.makedirs(os.path.dirname(png) or ".", exist_ok=True)
 view.save_image(png, width, height)
