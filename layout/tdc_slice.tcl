@@ -588,12 +588,14 @@ proc comparator_cell {} {
     # that shares its gate, both without guard rings. The NMOS hang just under the second
     # track, so that the crossing path's stubs stay short, and an NMOS net on a deeper track
     # runs down beside its own strip. The supplies are taken from the far ends, vdd to a
-    # rail above and vss to the bottom channel.
+    # rail above and vss to the bottom channel. Where the input arrives from the left, the
+    # gate contact is taken on the left, so that the input's track stops short of the
+    # outputs; crossing them couples the output back onto its own input.
     set columns [list \
-        [list pfet_01v8_lvt {*}$inverter_p n4 crossed vdd nfet_01v8_lvt {*}$inverter_n crossed vss] \
+        [list pfet_01v8_lvt {*}$inverter_p n4 vdd crossed nfet_01v8_lvt {*}$inverter_n vss crossed left] \
         [list pfet_01v8 {*}$delay_p crossed crossed_n vdd nfet_01v8 {*}$delay_n crossed_n vss] \
-        [list pfet_01v8 $logic_p $logic_l crossed out_n vdd nfet_01v8 $output_pull $logic_l out_n out_s] \
-        [list pfet_01v8 $output_p $logic_l out_n out vdd nfet_01v8 $output_n $logic_l out vss] \
+        [list pfet_01v8 $logic_p $logic_l crossed vdd out_n nfet_01v8 $output_pull $logic_l out_s out_n left] \
+        [list pfet_01v8 $output_p $logic_l out_n vdd out nfet_01v8 $output_n $logic_l vss out left] \
         [list pfet_01v8 $logic_p $logic_l gate_armed out_n vdd nfet_01v8 $output_pull $logic_l out_s vss] \
         [list pfet_01v8 $buffer_p $logic_l armed_n gate_armed vdd nfet_01v8 $buffer_n $logic_l gate_armed vss] \
         [list pfet_01v8 {*}$delay_p crossed_n crossed_late vdd nfet_01v8 {*}$delay_n crossed_late vss] \
@@ -611,17 +613,24 @@ proc comparator_cell {} {
     set supply_x {}
     set ground_x {}
     foreach column $columns {
-        lassign $column ptype pw pl gate peven podd ntype nw nl neven nodd
+        lassign $column ptype pw pl gate peven podd ntype nw nl neven nodd side
         set half [expr {(max($pl, $nl) + 0.29) / 2.0}]
-        set cx [expr {$x + $half + 0.115}]
-        set gate_x [expr {$cx + $half + 0.48}]
+        if {$side eq "left"} {
+            set gate_x [expr {$x + 0.13}]
+            set cx [expr {$gate_x + 0.48 + $half}]
+            set next [expr {$cx + $half + 0.565}]
+        } else {
+            set cx [expr {$x + $half + 0.115}]
+            set gate_x [expr {$cx + $half + 0.48}]
+            set next [expr {$gate_x + 0.45}]
+        }
         if {$gate eq "n4"} { reach n4 $gate_x main }
 
         # PMOS on the row
         set step [expr {$pl + 0.29}]
         finger $ptype $pw $pl $cx [expr {$p_bottom + $pw / 2.0 - 0.18}] bottom
         set gate_y [expr {$p_bottom - 0.32}]
-        rect m1 [expr {$cx - 0.145}] [expr {$gate_y - 0.115}] [expr {$gate_x + 0.13}] [expr {$gate_y + 0.115}]
+        rect m1 [expr {min($cx - 0.145, $gate_x - 0.13)}] [expr {$gate_y - 0.115}] [expr {max($cx + 0.145, $gate_x + 0.13)}] [expr {$gate_y + 0.115}]
         via1 $gate_x $gate_y
         stub $gate $gate_x $gate_y
         foreach net [list $peven $podd] sx [list [expr {$cx - $step / 2.0}] [expr {$cx + $step / 2.0}]] {
@@ -641,7 +650,7 @@ proc comparator_cell {} {
         set step [expr {$nl + 0.29}]
         finger $ntype $nw $nl $cx [expr {$n_top - $nw / 2.0 + 0.155}] top
         set gate_y [expr {$n_top + 0.275}]
-        rect m1 [expr {$cx - 0.145}] [expr {$gate_y - 0.115}] [expr {$gate_x + 0.13}] [expr {$gate_y + 0.115}]
+        rect m1 [expr {min($cx - 0.145, $gate_x - 0.13)}] [expr {$gate_y - 0.115}] [expr {max($cx + 0.145, $gate_x + 0.13)}] [expr {$gate_y + 0.115}]
         via1 $gate_x $gate_y
         stub $gate $gate_x $gate_y
         foreach net [list $neven $nodd] sx [list [expr {$cx - $step / 2.0}] [expr {$cx + $step / 2.0}]] {
@@ -655,7 +664,7 @@ proc comparator_cell {} {
             }
         }
         set n_bottom [expr {min($n_bottom, $n_top - $nw)}]
-        set x [expr {$gate_x + 0.45}]
+        set x $next
     }
     set logic_right $x
 
