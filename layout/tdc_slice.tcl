@@ -51,9 +51,9 @@ proc via3 {x y} {
 # A channel is a set of metal3 tracks below (or above) a row of devices. Its list names
 # the nets of each track from the top down, and nets that never meet in x share a track.
 # Each terminal drops a metal2 stub onto its net's track.
-proc channel {name top tracks {spacing 0.64}} {
+proc channel {name top tracks {pitch 0.64}} {
     global channels
-    dict set channels $name [dict create top $top tracks $tracks pitch $spacing]
+    dict set channels $name [dict create top $top tracks $tracks pitch $pitch]
 }
 
 proc use {name} {
@@ -117,7 +117,7 @@ proc strap {net x y end_x {name ""}} {
 }
 
 # Draw every stub onto its track, then the tracks, and stop on a clash
-proc route {} {
+proc draw_channels {} {
     global stubs
     set extent [dict create]
     set columns {}
@@ -232,8 +232,8 @@ proc place {cell_type params} {
 }
 
 # Draw one transistor and drop its gate, even strips, odd strips and guard ring onto the
-# channel below. A single finger takes its gate contact at the bottom, nearest the channel;
-# several fingers take theirs on top and join their even strips below.
+# channel below. A single finger takes its gate contact at the bottom, nearest the channel.
+# Several fingers take theirs on top and join their even strips below.
 proc mos {type w l nf gate even odd body} {
     global body_net
     set body_net $body
@@ -411,7 +411,7 @@ proc tap_strip {type x1 x2 y} {
 
 # Draw a row of single PMOS fingers sharing their diffusion, centred on x with the
 # diffusion's lower edge at y, in one well with a tap above. The strips take the nets in
-# strips, from the left; every strip on the body net is joined to the tap, and the tap
+# strips, from the left. Every strip on the body net is joined to the tap, and the tap
 # goes up onto the channel above. Gates and the other strips go down onto the current
 # channel, and an end strip steps outwards where a gate contact is too near.
 proc finger_row {type w l x y gates strips body above} {
@@ -517,7 +517,7 @@ proc load_pair {w l left right x y above below} {
 # Drawn once as its own cell, input at x = 0 and the main channel's top at y = 0. The
 # preamps stand in columns, pair over loads, with their tails in two rows above. The
 # threshold inverter and the arming and output logic follow the fourth preamp, PMOS over
-# the main channel and NMOS under it.
+# a channel of their own and NMOS under it.
 proc comparator_cell {} {
     global comparator
     set first_w 8
@@ -590,7 +590,7 @@ proc comparator_cell {} {
     # runs down beside its own strip. The supplies are taken from the far ends, vdd to a
     # rail above and vss to the bottom channel. Where the input arrives from the left, the
     # gate contact is taken on the left, so that the input's track stops short of the
-    # outputs; crossing them couples the output back onto its own input.
+    # outputs. Crossing them would couple each output back onto its own input.
     set columns [list \
         [list pfet_01v8_lvt {*}$inverter_p n4 vdd crossed nfet_01v8_lvt {*}$inverter_n vss crossed left] \
         [list pfet_01v8 {*}$delay_p crossed crossed_n vdd nfet_01v8 {*}$delay_n crossed_n vss] \
@@ -722,7 +722,7 @@ proc comparator_cell {} {
     foreach {net name} {in main ref main vdd upper_a vbc upper_a en_n upper_a vss bottom} {
         reach $net 0 $name
     }
-    set extent [route]
+    set extent [draw_channels]
 
     select top cell
     set values [box values]
@@ -982,7 +982,7 @@ foreach {edge sleep side name} [list [expr {-$half}] sleep_a -1 logic $half slee
     strap vbc [expr {$x - $side * 1.8}] [dict get $comparator vbc] $edge logic
     strap $sleep [expr {$x - $side * 2.7}] [dict get $comparator en_n] $edge $name
 }
-set extent [route]
+set extent [draw_channels]
 
 # Label the ports on their tracks, and the comparator outputs at their drivers
 foreach net $ports {
