@@ -529,6 +529,7 @@ proc comparator_cell {} {
     set load_w 0.35
     set tail_w 4
     set tail_l 0.5
+    set tail_fingers 8
     set switch_l 0.15
     set switch_parts 2
     set inverter_p {0.5 0.35}
@@ -680,9 +681,11 @@ proc comparator_cell {} {
     via1 [lindex $ground_x 0] $tap_y
     stub vss [lindex $ground_x 0] $tap_y m2 bottom
 
-    # Tail rows, two preamps a row, each tail's units beside its power-down switch. The
-    # switch is drawn as single fingers, because the generator staggers the gate contacts
-    # of several short fingers.
+    # Tail rows, two preamps a row, each tail beside its power-down switch. A tail is drawn
+    # as eight wide fingers rather than one finger a unit, because the extracted slice then
+    # has fewer devices and its benches stay within their time. The switch is drawn as
+    # single fingers, because the generator staggers the gate contacts of several short
+    # fingers.
     set top [expr {$tails_y - 0.3}]
     set rows {}
     foreach name {upper_a upper_b} stages {{1 2} {3 4}} {
@@ -695,11 +698,12 @@ proc comparator_cell {} {
         foreach index $stages {
             set count [lindex $units [expr {$index - 1}]]
             set switch_w [expr {$count / double($switch_parts)}]
-            mos pfet_01v8 $tail_w $tail_l $count vbc vdd x$index.tsw vdd
+            set finger_w [expr {$tail_w * $count / double($tail_fingers)}]
+            mos pfet_01v8 $finger_w $tail_l $tail_fingers vbc vdd x$index.tsw vdd
             for {set part 0} {$part < $switch_parts} {incr part} {
                 mos pfet_01v8 $switch_w $switch_l 1 en_n x$index.tsw x$index.tail vdd
             }
-            set height [expr {max($height, $switch_w + 1.84)}]
+            set height [expr {max($height, $switch_w + 1.84, $finger_w + 1.84)}]
         }
         set top [expr {$channel_top + $height}]
         lappend rows $name
