@@ -13,14 +13,14 @@ XMBP vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=
 * Tie the cascode gate to vss through 600 Ohm, as tdc_bias does.
 Rbpc vbpc 0 600
 
-* Comparator bias, 8 units with decoupling. Their 40 uA is vrefin over a 24 kOhm res_high_po,
-* scaled by 0.8, so that it follows the resistor corner as the reference loop's current does.
+* Comparator bias as tdc_bias builds it, 20 units and 7.2 pF. Their 100 uA is vrefin over a 24 kOhm
+* res_high_po, scaled by 2, so that it follows the resistor corner as the reference loop's current does.
 Vrefc vrefc 0 {vrefin}
 XRBV vrefc sense 0 sky130_fd_pr__res_high_po w=0.35 l=22.5
 Vsense sense 0 0
-Fvbc vbc 0 Vsense 0.8
-XMBV vbc vbc vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=8
-Cvbc vbc vdd 2p
+Fvbc vbc 0 Vsense 2.0
+XMBV vbc vbc vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=20
+XCVBC vbc vdd sky130_fd_pr__cap_mim_m3_1 w=60 l=60
 
 * threshold, 0.5 V behind 10 kOhm
 Vth vth_src 0 0.5

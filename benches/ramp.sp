@@ -13,10 +13,10 @@ XMBP vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=
 * Tie the cascode gate to vss through 600 Ohm, as tdc_bias does.
 Rbpc vbpc 0 600
 
-* comparator bias, 8 units at 5 uA with decoupling
-XMBV vbc vbc vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=8
-Ivbc vbc 0 40u
-Cvbc vbc vdd 2p
+* comparator bias as in tdc_bias, 20 units at 5 uA and 7.2 pF
+XMBV vbc vbc vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=20
+Ivbc vbc 0 100u
+XCVBC vbc vdd sky130_fd_pr__cap_mim_m3_1 w=60 l=60
 
 * threshold, 0.5 V behind 10 kOhm
 Vth vth_src 0 0.5

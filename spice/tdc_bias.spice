@@ -48,11 +48,11 @@ XRB vdd opbias vss sky130_fd_pr__res_high_po w=0.69 l=390 $ 184 kOhm, 6.25 uA at
 XMV1 vbcsrc vbp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=2 mult=2 $ two charge source fingers, 6.25 uA
 XMVC vbcref vbpc vbcsrc vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ half a cascode finger, same density
 XMVN vbcref vbcref vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=5 $ 1.25 uA a finger
-XMVS vbc vbcref vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=16 $ 20 uA
-* four comparator units at 5 uA
-XMC1 vbc vbc vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMC2 vbc vbc vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMC3 vbc vbc vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMC4 vbc vbc vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMVS vbc vbcref vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=80 $ 100 uA
+
+* Run twenty diode units at 5 uA, five times the current a mirror needs. Each comparator wake
+* pulls about 0.1 pC from vbc, and with a slow recovery the first preamp's tail drifts for
+* 100 ns after a wake and drags a held residue through the input pair's gate.
+XMC vbc vbc vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=20 $ 100 uA, recovers vbc in about 7 ns
 XCBC vbc vdd sky130_fd_pr__cap_mim_m3_1 w=60 l=60 $ 7.2 pF against preamp tail kicks
 .ends tdc_bias
