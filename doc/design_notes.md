@@ -142,9 +142,16 @@ with the 0.5 ns maximum step, and at 1e-4 with a 2 ns maximum step, the
 first-edge detector's `seen` latch is set in one step with no rising `ck`,
 so stage 2's input ends early in some periods (first-edge term 7 to 8 % FS).
 The sign-off runs at `reltol` 1e-4 with a 0.5 ns maximum step, the loosest
-setting that holds, with KLU and device bypass. On the first 1.6 us of the
-150 ns conversion at tt, bypass cut the load time from 136 to 99 s with the
-same iterations, and moved the `ck1` edges by at most 73 ps after 47 edges. `make tolerance` reruns the conversion at 1e-3,
+setting that holds, with KLU.
+
+**Device bypass gave wrong currents.** With `bypass=1` the load time of the
+first 1.6 us of the 150 ns conversion at tt fell from 136 to 99 s, but the
+`startup` bench at ff_hot then showed the charge current drifting by 0.6% over
+10 us with constant gate voltages, and a 4% step at the last time point, so
+`settle_us` read 12 us. Without bypass the current is flat at 56.317 uA. The
+option was dropped.
+
+`make tolerance` reruns the conversion at 1e-3,
 1e-4 and 1e-5 and reports whether P1 agrees within 0.2% and the code error
 within 0.1% of full scale.
 
