@@ -141,7 +141,15 @@ fixes above, the converter at 20 ns and tt gives P1 of 22.387, 22.375 and
 with the 0.5 ns maximum step, and at 1e-4 with a 2 ns maximum step, the
 first-edge detector's `seen` latch is set in one step with no rising `ck`,
 so stage 2's input ends early in some periods (first-edge term 7 to 8 % FS).
-The sign-off runs at `reltol` 1e-4 with a 0.5 ns maximum step, the loosest
+Two real faults of the detector were found this way and fixed: `m` was armed
+from `ck_n` while `ck` could still be high, so the set pair of `seen` (`ck`
+and `m`) could conduct, and floating nodes inside the stacks faced `seen_n`
+(one drifted up to 1.9 V and set `seen`). `m` is now armed from its own
+inverter of `ck`, and each stack has its clear device at the bottom. In a
+one-stage test with twelve pulses at 1e-3 and a 0.5 ns step, one pulse in
+twelve still fails, with `seen` flipping inside one 0.23 to 0.45 ns step and
+no conducting pull-down at either end of it. With a 0.1 ns maximum step every
+pulse is right at 1e-3. The sign-off runs at `reltol` 1e-4 with a 0.5 ns maximum step, the loosest
 setting that holds, with KLU.
 
 **Device bypass gave wrong currents.** With `bypass=1` the load time of the
@@ -154,6 +162,100 @@ option was dropped.
 `make tolerance` reruns the conversion at 1e-3,
 1e-4 and 1e-5 and reports whether P1 agrees within 0.2% and the code error
 within 0.1% of full scale.
+
+**The restart error followed the fixed dump level.** The steering node
+(about 30 fF) sat at 0.25 V through the hold and traded charge with the
+capacitor at the restart, 0.6 ps per mV of residue, 277 ps peak to peak at
+tt. The dump node is now held at the selected capacitor's voltage by a
+follower: a PMOS low-Vt pair (bulk on vdd, so its output can reach the sink's
+gate near vss), a low-Vt NMOS mirror, an NMOS sink of 16 um and a 10 uA
+pull-up, compensated by 50 fF and a nulling resistor, with the selected
+capacitor switched onto its input. The current flows through the hold, so
+the source and cascode never change state. The dump switch is as wide as a
+steering switch, so the steering node sits at the same level in the hold as
+in the ramp. These attempts were run on the `restart` bench:
+
+| Attempt | Change | Restart error (peak to peak) |
+|---|---|---|
+| 1 | follower with a sink only, make-before-break at the stop | -600 to -370 ps at tt; the dump node could not follow a rising ramp with its switch open, so the capacitor drained into it at the stop |
+| 2 | 10 uA pull-up, steering opened before the dump closes at a stop | offset of 20 to 30 mV near vss with the pair's bulk on its tail |
+| 3 | pair bulk on vdd, w=4 l=2 low-Vt loads | a stop just below `vth` crossed 60 ps late at tt, from the switching gap at the restart |
+| 4 | dump gate's run input one gate later (`run_d`), its rise matched to the steering gates | 35.6 ps (tt), 137 (ss_cold), 67 (ss_hot), 33.9 (ff_hot) |
+| 5 | a slow dump-gate pull-down so that the two switches overlap | 68 ps at tt, dropped |
+| 6 | attempt 4 with the comparator and bias of this change | 36 ps (tt), 131 (ss_cold), 59 (ss_hot), 34 (ff_hot) |
+
+The remaining trend with residue at tt comes from the steering switch's
+channel charge, which depends on the residue and splits differently at the
+stop and at the restart; halving XSA only brought it from 37 to 30 ps. At
+the slow corners the last stop, 0.3 ns before the crossing, crosses late by
+up to 130 ps: the restart path (`run` to a three-high PMOS stack to the XSA
+gate) takes about 0.35 ns at ss_cold, and the charge parked on the steering
+node in that gap reaches the capacitor only after a residue that close to
+`vth` has to cross. The row stays open at ss_cold and ss_hot. A faster
+steering rise edge, or a restart with no gap, is the next thing to try.
+
+**The wake kick reached the capacitor before its reset released.** Each
+comparator woke with its capacitor's selection, and the first input pair's
+gate coupled the tail's rise onto the capacitor after the reset switch had
+let it go (about 16 mV). Each reset switch is now released about 0.6 ns (tt)
+after its selection and wake, while the steering switch closes at once, so
+the source runs into the reset switch for that time and the kick goes to vss.
+
+**Why P1 fell about 2 ns short of 2(R3 C + tc).** On the first version's
+netlist run as one stage at tt, P1 was 19.76 ns. A line fitted to the ramp
+reached 0 V 1.60 ns before `sela` rose, and the new capacitor stepped to
+76 mV within 0.2 ns of the swap. Three causes add up: both steering switches
+were on together for about a gate delay at each swap, so the full capacitor
+pushed charge through the steering node into the empty one; the steering
+node's own charge (0.57 V on about 35 fF) went along; and the wake kick added
+about 16 mV. The 1 pF assumption hides part of it, because the capacitor node
+is 1.055 to 1.067 pF with its switches and comparator (47 mV/ns at tt, a full
+ramp of 10.6 ns). After the steering interlock and the delayed reset release
+the fitted line meets 0 V at the swap within 3 ps, and P1 at tt is 23.4 ns
+against 2(10.67 + 0.78 + 0.42) = 23.7 ns. Full scale at tt falls from about
+7.6 to 6.4 codes.
+
+**Sixteen source fingers written with m had one finger's mismatch.** The
+kit divides each mismatch draw by the root of w l mult, and `mult` defaults
+to 1, so `m=16` alone gave the slope a sigma of 2.03%. Each multiplied device
+whose matching matters now carries `mult` equal to `m`.
+
+**The larger gate load on `vbp` cut the reference loop's phase margin.** With
+the source at four times the area the margin fell to 50.3 degrees at ss_hot.
+The op-amp's Miller capacitor went from 7.2 to 10.4 pF, which gives 61.9
+degrees.
+
+**The comparator bias recovered too slowly from each wake.** Each wake pulls
+about 0.1 pC of channel charge from `vbc` (the tails go from triode at zero
+drain voltage to saturation), and with four diode units at 20 uA on 7.2 pF the
+node took about 100 ns to recover. The first preamp's tail drifted with it
+and dragged a held residue through the input pair's gate: 1.45 mV of droop at
+ff_hot when the benches were given the bias's own `vbc` network (their 2 pF
+model had hidden part of it). Twenty diode units at 100 uA recover `vbc` in a
+few ns and bring droop to 0.45 mV at ff_hot. The benches now model `vbc` as
+`tdc_bias` builds it.
+
+**The comparator is faster but still above its 0.8 ns ceiling at three
+corners.** These attempts were run on `comp_delay`:
+
+| Attempt | Change | Delay (tt, ss_cold, ss_hot, ff_hot) |
+|---|---|---|
+| 1 | threshold inverter on the positive output (p4) | 0.65, 0.73, 0.86, 0.40 ns, but fired at wake at ff_hot (out_peak 1.41 V) and 6.5 to 12.7 mV late in the stage; reverted |
+| 2 | later preamps at 100 uA (20 units) with loads scaled to keep the common mode, later pairs w=3 | 0.765, 0.855, 1.023, 0.952 ns |
+| 3 | first preamp tail at 120 or 100 uA | droop at ff_hot 1.08 and 1.00 mV; kept at 80 uA |
+| 4 | attempt 2 with the stiffer `vbc` | 0.712 (tt) to 0.980 ns (ss_hot) |
+
+The pairs run in strong inversion at a gain of 2 to 3.3 a stage, so 150 to
+450 ps is spent after the last zero crossing, and a faster output path, a
+second inverter or a higher-gain last stage gained no more than about 30 ps
+each. The ceiling row stays open at ss_cold, ss_hot and ff_hot.
+
+**The restart gate spread too far over the corners.** A chain of
+standard-threshold inverters gave g of 0.16 ns at ff_hot against 0.42 ns at
+ss_cold, which put ff_hot's deferred error centre at -196 ps, and an RC gate
+was no flatter. A chain of four low-threshold inverters has a delay ratio of
+about 1.6 between ss_cold and ff_hot and centres the deferred error within
++-110 ps at every corner.
 
 ## Control and logic
 
