@@ -225,15 +225,15 @@ the source at four times the area the margin fell to 50.3 degrees at ss_hot.
 The op-amp's Miller capacitor went from 7.2 to 10.4 pF, which gives 61.9
 degrees.
 
-**The comparator bias recovered too slowly from each wake.** Each wake pulls
+**The comparator bias recovered slowly from each wake.** Each wake pulls
 about 0.1 pC of channel charge from `vbc` (the tails go from triode at zero
 drain voltage to saturation), and with four diode units at 20 uA on 7.2 pF the
-node took about 100 ns to recover. The first preamp's tail drifted with it
-and dragged a held residue through the input pair's gate: 1.45 mV of droop at
-ff_hot when the benches were given the bias's own `vbc` network (their 2 pF
-model had hidden part of it). Twenty diode units at 100 uA recover `vbc` in a
-few ns and bring droop to 0.45 mV at ff_hot. The benches now model `vbc` as
-`tdc_bias` builds it.
+node took about 100 ns to recover. The first preamp's tail drifted with it and
+dragged a held residue through the input pair's gate. With the benches given
+the bias's own `vbc` network, droop at ff_hot was 0.93 mV, close to its 1 mV
+row. Twenty diode units at 100 uA recover `vbc` in a few ns and bring droop
+to 0.45 mV at ff_hot, for 0.14 mW. The benches now model `vbc` as `tdc_bias`
+builds it.
 
 **The comparator is faster but still above its 0.8 ns ceiling at three
 corners.** These attempts were run on `comp_delay`:
