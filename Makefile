@@ -1,5 +1,6 @@
 # mudramp-tdc
 PYTHON ?= python3
+PDK_ROOT ?= /opt/pdk
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 DEMO_WIDTHS ?= 20n 75n 130n

@@ -19,10 +19,6 @@ Rwakea vdd wakea 1k
 Rrun run 0 1k
 Rselb selb 0 1k
 Rwakeb wakeb 0 1k
-Ccapa1 capa1 0 20f
-Ccapb1 capb1 0 20f
-Ccapa2 capa2 0 20f
-Ccapb2 capb2 0 20f
 Couta1 outa1 0 7f
 Coutb1 outb1 0 7f
 Couta2 outa2 0 7f

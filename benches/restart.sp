@@ -69,9 +69,7 @@ Rwakeb low_src wakeb 500
 
 XDUT vdd 0 vbp vbpc vbc vth run sela selb wakea wakeb capa capb outa outb tdc_slice
 
-* wire loads and the next stage's gates
-Ccapa capa 0 20f
-Ccapb capb 0 20f
+* control wires and the next stage's gates
 Couta outa 0 7f
 Coutb outb 0 7f
 Csela sela 0 2f

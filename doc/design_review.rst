@@ -98,14 +98,91 @@ that covers it now. A run named here is a ``signoff`` bench of
        1.1 ns at ``ss_hot``).
      - Not built yet: it needs the model (listed)
    * - R1
-     - Charge on the steering node (where the cascode meets the three
-       steering switches) is lost to the dump level at each stop and must be
-       recharged at the restart, so the restart time error depends on the
-       residue and is not shaped. The case holds: the ``restart`` bench
-       gives -231 ps at a 72 mV residue and +45 ps at 497 mV, 277 ps peak to
-       peak at tt on the schematic, from a steering node of about 30 fF.
+     - Charge on the steering node (about 30 fF) traded with the capacitor
+       at each restart, because the node sat at a fixed 0.25 V dump level in
+       the hold. The first version's ``restart`` bench gave -231 ps at a
+       72 mV residue and +45 ps at 497 mV, 277 ps peak to peak at tt.
      - Serious
-     - Not fixed yet. The curve must go into the model at every corner, and
-       the steering node must be made smaller or held at the residue before
-       the slice is drawn.
-     - ``restart`` bench (no row yet); listed in ``signoff/pending``
+     - The dump node is held at the selected capacitor's voltage by a
+       follower, with the current flowing through the hold, and the dump
+       switch matches the steering switch. The project row restart_error
+       (at most 50 ps peak to peak, residues from near vss to just below
+       ``vth``) is met at tt and ff_hot and open at ss_cold and ss_hot
+       (listed, with its attempts in the design notes).
+     - ``restart`` (restart_error, every corner), schematic and extracted
+   * - R2
+     - A stop inside the comparator delay makes the stage come out ahead by
+       tc - d, uniform over 0 to tc, and the first version's tc of 0.85 to
+       1.11 ns broke the 0.8 ns ceiling at every corner.
+     - Serious
+     - A restart gate of four low-threshold inverters holds the latch inputs
+       for g of about tc/2 after ``tin`` rises, which centres the error. The
+       comparator was made faster (0.71 ns at tt); the 0.8 ns ceiling is
+       still missed at ss_cold, ss_hot and ff_hot (listed).
+     - ``deferred`` (deferred_centre, within +-150 ps at every corner),
+       ``comp_delay`` (comp_delay and the project row comp_delay_ceiling)
+   * - R3
+     - The mismatch budget missed the charge source, and the first version
+       sat at 2.04% sigma.
+     - Serious
+     - The split was found by 1 mV gate steps weighted by each device's
+       sigma(Vt): the comparator input pairs carry 85 to 90% of the variance
+       and the source 6 to 9%. The source has four times the area at the
+       same W/L, with ``mult`` set so that its fingers average.
+     - ``mismatch`` (period_mismatch with slope_mismatch_pct and
+       cross_mismatch_pct)
+   * - R4
+     - Stopping the current at the source or cascode would switch a device
+       whose gate is shared by the stages, or leave a node that swings to
+       vdd or drains into the held capacitor.
+     - Serious
+     - The current keeps flowing through the hold into the dump node; no
+       device on ``vbp`` or ``vbpc`` is switched.
+     - ``mismatch`` (xtalk_ps with a stage-2 stop and a stage-2 pulse during
+       a stage-1 ramp), ``droop``, ``restart``
+   * - R5
+     - No row and no model term carried the restart error, and a 280 ps error
+       is only about 0.19% of full scale in a 32-period mean.
+     - Serious
+     - The project row restart_error; the model's restart curve comes with
+       the model (listed).
+     - ``restart`` (restart_error)
+   * - L1
+     - CI on a clean clone took 73 minutes and 396 CPU minutes on a slower
+       machine, and a ``conversion`` run hit its 30-minute time-out.
+     - Serious
+     - The steering and arming races were fixed, the runs use KLU, the bench
+       time-out is 45 minutes, and each run prints its time points and CPU
+       time. The conversion run at tt and 150 ns still takes more than its
+       4 CPU-minute target (listed); the whole sign-off's CPU time is in the
+       design notes.
+     - ``.ci/run`` on a clean clone
+   * - L2
+     - At reltol 1e-3 the 20 ns conversion was 13% off and P1 moved by 6%.
+     - Serious
+     - Two races were fixed in the circuit: the comparator's arming latch was
+       left undriven as it fired, and the steering joined both capacitors
+       at the swap. P1 now agrees within 0.12% and the code error within
+       0.02% of full scale at 1e-4 and 1e-5 (0.5 ns step) and 1e-3 (0.1 ns
+       step). At 1e-3 with the 0.5 ns step the first-edge detector still
+       loses its state in one step, so sign-off runs at 1e-4.
+     - ``make tolerance``
+   * - L3
+     - The selected capacitor started about 15 mV above vss, because the
+       comparator's wake coupled onto it after its reset had released.
+     - Minor
+     - Each reset switch releases about 0.6 ns after its wake.
+     - ``mismatch``, ``ramp``
+   * - L4
+     - The ``restart`` bench stopped at fixed times, which fell past the
+       crossing at low R C and printed -200 ns.
+     - Minor
+     - The stops are placed from the ramp measured in the same run.
+     - ``restart`` (restart_error, every corner)
+   * - L5
+     - ``make demo`` ran for about half an hour in silence and ended in
+       ``Error 1``.
+     - Minor
+     - The demo runs the three widths side by side, prints each code as its
+       run ends, and exits 0 when every conversion succeeds.
+     - ``make demo`` on a clean clone

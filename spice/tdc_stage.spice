@@ -11,8 +11,4 @@ Cwakea wakea vss 2f
 Cwakeb wakeb vss 2f
 Couta outa vss 2f
 Coutb outb vss 2f
-
-* capacitor top plates, with their comparator inputs
-Ccapa capa vss 20f
-Ccapb capb vss 20f
 .ends
