@@ -6,7 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 DEMO_WIDTHS ?= 20n 75n 130n
 TOLERANCES ?= 1e-3 1e-4 1e-5
 
-.PHONY: setup demo tolerance check test rtl signoff pending clean
+.PHONY: setup demo tolerance check test rtl signoff pending clean layout layout-plot
 
 # Install the Python packages the scripts and tests import
 setup: build/.setup
@@ -58,6 +58,17 @@ signoff: setup
 	  echo "signoff: $$config"; \
 	  $(SIGNOFF) run $$config || status=1; \
 	done; exit $$status
+
+# Draw the slice's layout from the kit's device generators
+layout:
+	@mkdir -p build/layout
+	rm -f build/layout/tdc_slice.gds
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/tdc_slice.tcl </dev/null
+	@test -s build/layout/tdc_slice.gds
+
+# Draw a small picture of the slice's layout
+layout-plot: layout
+	$(PYTHON) layout/plot.py build/layout/tdc_slice.gds doc/tdc_slice_layout.png
 
 pending:
 	@cat signoff/pending
