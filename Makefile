@@ -6,7 +6,10 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 DEMO_WIDTHS ?= 20n 75n 130n
 TOLERANCES ?= 1e-3 1e-4 1e-5
 
-.PHONY: setup demo tolerance check test rtl signoff pending clean layout layout-plot
+CROSSED_BENCHES ?= comp_delay ramp droop restart deferred ref_loop startup
+CROSSED_CORNERS ?= ff_hot_lowv,ss_cold_lowrc,ff_cold_highrc
+
+.PHONY: setup demo tolerance crossed check test rtl signoff pending clean layout layout-plot
 
 # Install the Python packages the scripts and tests import
 setup: build/.setup
@@ -40,6 +43,12 @@ tolerance: setup
 	    --out build/tolerance/$$reltol > build/tolerance/$$reltol.log 2>&1 & \
 	done; wait
 	$(PYTHON) -m tdc.tolerance $(foreach reltol,$(TOLERANCES),build/tolerance/$(reltol).log)
+
+# Run the short benches once at the crossed corners, which CI does not run
+crossed: setup layout
+	@mkdir -p build
+	$(SIGNOFF) sim corners/crossed.toml $(CROSSED_BENCHES) --corner $(CROSSED_CORNERS) --out build/crossed \
+	  2>&1 | tee build/crossed.log
 
 # Run every test of the project's own code
 check: setup rtl
