@@ -47,8 +47,8 @@ tolerance: setup
 # Run the short benches once at the crossed corners, which CI does not run
 crossed: setup layout
 	@mkdir -p build
-	$(SIGNOFF) sim corners/crossed.toml $(CROSSED_BENCHES) --corner $(CROSSED_CORNERS) --out build/crossed \
-	  2>&1 | tee build/crossed.log
+	@$(SIGNOFF) sim corners/crossed.toml $(CROSSED_BENCHES) --corner $(CROSSED_CORNERS) --out build/crossed \
+	  > build/crossed.log 2>&1; status=$$?; cat build/crossed.log; exit $$status
 
 # Run every test of the project's own code
 check: setup rtl
