@@ -5,7 +5,7 @@
 .include ../spice/tdc_stage.spice
 
 .param vdd=1.8 vrefin=1.2
-.param hold=200n tail=5n free=32n edge=0.2n
+.param hold=200n tail=5n free=45n edge=0.2n
 .param start1=40n start2={start1+free+hold+tail+30n}
 .param stop1={start1+free} stop2={start2+free}
 .param reset2={start1+free+hold+tail+5n}
@@ -40,7 +40,7 @@ Ctnext tnext 0 5f
 save vdd tin ck xs.run xs.capb xs.outb xs.xslice.vthf xs.xctrl.tin_gate
 
 * run free and find capacitor B's first crossing, firing and counting edge in each segment
-tran 20p 550n 0 0.5n
+tran 20p 620n 0 0.5n
 let half = vdd[0] / 2
 meas tran start_1 when v(tin)=$&half rise=1
 meas tran start_2 when v(tin)=$&half rise=3
@@ -64,7 +64,7 @@ let stop_late = fire_2 - 60e-12 - run_lag - 100e-12
 alterparam stop1 = $&stop_early
 alterparam stop2 = $&stop_late
 reset
-tran 20p 550n 0 0.5n
+tran 20p 620n 0 0.5n
 
 * next counting edge after each stop, against the free run
 meas tran down_1 when v(tin)=$&tran1.half fall=1

@@ -45,7 +45,7 @@ Cwakeb wakeb 0 2f
 
 .control
 save vdd capa outa xdut.vthf
-tran 2p 18n
+tran 2p 24n
 
 * measure the delay with A woken at its selection, as in operation
 meas tran t_cross when v(capa)=v(xdut.vthf) rise=1

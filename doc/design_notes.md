@@ -257,6 +257,36 @@ was no flatter. A chain of four low-threshold inverters has a delay ratio of
 about 1.6 between ss_cold and ff_hot and centres the deferred error within
 +-110 ps at every corner.
 
+## Slice layout
+
+**A slice drawn in one long row missed the delay row at the slow corners.**
+The first layout placed every device in one row over a shared channel of
+metal3 tracks. It was DRC clean and LVS matched, but the comparator's wiring
+put 5 to 9 fF on each preamp output and 7 fF on `crossed`, and the extracted
+comparator delay was 1.40 (tt), 1.58 (ss_cold), 1.85 (ss_hot) and 1.49 ns
+(ff_hot) against 0.85 to 1.11 ns on the schematic of that time. Removing the
+comparator's wiring capacitors from the extracted netlist gave back the
+schematic figure, so the whole gap was wiring. `crossed` costs about 45 ps per
+fF at ss_hot, because only the small low-Vt PMOS of the threshold inverter
+pulls it up, and each preamp output 8 to 15 ps per fF. The slice was redrawn
+with each comparator as a compact cell beside its capacitor (pairs on a shared
+diffusion, loads below, tails above, logic right after the fourth preamp) and
+short tracks for each row. The preamp outputs now carry 2.3 to 5.8 fF and
+`crossed` 3.4 fF, and the extracted delay is 0.88 (tt), 1.10 (ss_cold), 1.25
+(ss_hot) and 0.82 ns (ff_hot). The preamp tails are drawn as eight wide
+fingers each, which keeps a `comp_delay` run under 30 s.
+
+**The capacitor nodes sit at their 60 fF budget.** capa carries 58.7 fF and
+capb 59.8 fF in the extraction, of which about 51 fF is the top plate's edge
+over its own bottom plate in the kit's MIM generator. The ramp is 44.6 mV/ns
+at tt on the extracted slice against 47 mV/ns on the schematic.
+
+**Benches cut short by the slower extracted comparator.** On the extracted
+slice the comparator fired after the end of the `ramp` run at ss_cold and
+ss_hot, and the failed measure voided the linearity figure, and the `deferred`
+bench's free run ended before capacitor B's comparator fired at ss_hot. The
+ramp run now lasts 24 ns and the deferred free run 45 ns.
+
 ## Control and logic
 
 **Counts from the cosimulated counters were garbled.** An `adc_bridge` with
