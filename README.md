@@ -74,11 +74,11 @@ lists every row that is not met.
 | Row | Limit | View | tt | ss_cold | ss_hot | ff_hot | Bench |
 |---|---|---|---|---|---|---|---|
 | Comparator delay, 50 mV/ns, woken 3 ns ahead | <= 1.5 ns | schematic | 0.71 | 0.83 | 0.98 | 0.82 | `comp_delay` |
-| | | extracted | 1.03 | EXT_CD_SC | 1.37 | 1.15 | `comp_delay` |
+| | | extracted | 0.88 | 1.10 | 1.25 | 0.82 | `comp_delay` |
 | Ramp linearity, 10 to 90% of swing | <= 2 mV | schematic | 0.92 | 0.79 | 0.72 | 0.99 | `ramp` |
-| | | extracted | 1.03 | EXT_RL_SC | EXT_RL_SH | EXT_RL_FF | `ramp` |
+| | | extracted | 1.07 | 0.86 | 0.80 | 1.11 | `ramp` |
 | Residue droop, 200 ns hold | <= 1 mV | schematic | | | | 0.45 | `droop` |
-| | | extracted | | | | 0.64 | `droop` |
+| | | extracted | | | | 0.59 | `droop` |
 | Period mismatch, sigma of 30 samples | <= 2% | schematic | 1.80 | | | | `mismatch` |
 | Conversion error (width) | <= 2% FS | schematic | 0.09 (20 ns), 0.35 (150 ns) | | 0.36 (130 ns) | 0.08 (130 ns) | `conversion` |
 | Supply power, 150 ns | <= 2.5 mW | schematic | 2.09 | | | | `conversion` |
@@ -86,9 +86,10 @@ lists every row that is not met.
 | Reference loop gain margin | >= 10 dB | schematic | 20.6 | 20.1 | 21.3 | 21.1 | `ref_loop` |
 | Reference start-up after a 1 us supply ramp | <= 5 us | schematic | 1.22 | 1.56 | 1.58 | 1.09 | `startup` |
 | Restart error, peak to peak (project row) | <= 50 ps | schematic | 35.9 | 131 | 66 | 33.9 | `restart` |
-| | | extracted | 105 | EXT_RS_SC | EXT_RS_SH | EXT_RS_FF | `restart` |
+| | | extracted | 103 | 353 | 303 | 52.9 | `restart` |
 | Deferred flip error, centre (project row) | within +-150 ps | schematic | 10.7 | 51.2 | 107.5 | -103.9 | `deferred` |
-| Comparator delay ceiling (project row) | <= 0.8 ns | schematic | 0.71 | 0.83 | 0.98 | 0.82 | `comp_delay` |
+| | | extracted slice | -32.3 | -41.8 | 22.9 | -84.6 | `deferred` |
+| Comparator delay ceiling (project row) | <= 0.8 ns | extracted | 0.88 | 1.10 | 1.25 | 0.82 | `comp_delay` |
 | SNDR, 18 kHz at -3 dBFS, OSR 25 | >= 60 dB | model | | | | | `model`, not built |
 | Dynamic range (stretch) | >= 68 dB | model | | | | | `model`, not built |
 | Model against transistors | <= 1% FS | | | | | | `conversion`, not built |
@@ -108,9 +109,9 @@ Other figures from the same schematic runs:
 | `tdc_bias` supply current | 244 uA (tt) | `ref_loop` |
 | Converter run CPU time | 270 s (tt, 20 ns), 766 s (tt, 150 ns), 505 s (ss_hot, 130 ns), 802 s (ff_hot, 130 ns), four runs side by side | `conversion` |
 
-The comparator delay is above its 0.8 ns ceiling at ss_cold, ss_hot and
-ff_hot, the restart error is above 50 ps at the slow corners (and on the
-extracted slice), cross-talk reaches 22.5 ps against its 20 ps budget, and a
+The comparator delay is above its 0.8 ns ceiling at every corner on the
+extracted slice, the restart error is above 50 ps at the slow corners on the
+schematic and at every corner on the extracted slice, cross-talk reaches 22.5 ps against its 20 ps budget, and a
 conversion run takes longer than its 4 CPU-minute budget. Each is described
 with its attempts in `doc/design_notes.md` and listed in `signoff/pending`.
 
