@@ -182,7 +182,8 @@ in the ramp. These attempts were run on the `restart` bench:
 | 3 | pair bulk on vdd, w=4 l=2 low-Vt loads | a stop just below `vth` crossed 60 ps late at tt, from the switching gap at the restart |
 | 4 | dump gate's run input one gate later (`run_d`), its rise matched to the steering gates | 35.6 ps (tt), 137 (ss_cold), 67 (ss_hot), 33.9 (ff_hot) |
 | 5 | a slow dump-gate pull-down so that the two switches overlap | 68 ps at tt, dropped |
-| 6 | attempt 4 with the comparator and bias of this change | 36 ps (tt), 131 (ss_cold), 59 (ss_hot), 34 (ff_hot) |
+| 6 | attempt 4 with the comparator and bias of this change | 36 ps (tt), 131 (ss_cold), 66 (ss_hot), 34 (ff_hot) |
+| 7 | attempt 6 on the extracted slice of the final layout | 103 ps (tt), 353 (ss_cold), 303 (ss_hot), 52.9 (ff_hot), with constant parts of 110 to 440 ps that only offset the code |
 
 The remaining trend with residue at tt comes from the steering switch's
 channel charge, which depends on the residue and splits differently at the
