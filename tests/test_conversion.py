@@ -1,5 +1,4 @@
 # Conversion bench tests
-import shutil
 import subprocess
 
 import numpy as np
@@ -45,7 +44,6 @@ def test_missing_results_fail(tmp_path):
         conversion.evaluate(tmp_path, 1.8, 75e-9)
 
 
-@pytest.mark.skipif(shutil.which("iverilog") is None, reason="needs Icarus Verilog")
 def test_logic_cancels_stage_two(tmp_path):
     print("compiling the logic with a pulse testbench")
     bench = tmp_path / "bench.sv"
