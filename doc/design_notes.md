@@ -288,6 +288,30 @@ ss_hot, and the failed measure voided the linearity figure, and the `deferred`
 bench's free run ended before capacitor B's comparator fired at ss_hot. The
 ramp run now lasts 24 ns and the deferred free run 45 ns.
 
+## Crossed corners
+
+`make crossed` ran the short benches once at three crossings that the locked
+corners leave out, on the extracted slice (schematic bias and control): fast
+transistors at 1.62 V and 85 C with low R and C (ff_hot_lowv), slow
+transistors at 1.62 V and -40 C with low R and C (ss_cold_lowrc), and fast
+transistors at 1.98 V and -40 C with high R and C (ff_cold_highrc). Every
+locked row held. The project rows missed as they do at the locked corners,
+and the deferred flip centre missed by 2.6 ps at ff_cold_highrc, where the
+restart gate is shortest against the slowest ramp.
+
+| Figure | ff_hot_lowv | ss_cold_lowrc | ff_cold_highrc |
+|---|---|---|---|
+| comp_delay (ns) | 0.97 | 0.97 | 0.84 |
+| ramp linearity (mV) | 1.00 | 0.40 | 0.97 |
+| droop (mV) | 0.51 | 0.50 | 0.57 |
+| reference phase margin (deg), gain margin (dB) | 57.1, 19.2 | 64.2, 20.0 | 79.5, 15.1 |
+| reference start-up (us) | 1.30 | 1.32 | 1.12 |
+| restart error peak to peak (ps) | 98 | 331 | 52.1 |
+| deferred flip centre (ps) | -95.0 | 12.9 | -152.6 |
+
+The deferred case at ff_cold_highrc is listed in `signoff/pending`. The
+crossed corners stay out of `signoff/tdc.toml`, in `corners/crossed.toml`.
+
 ## Control and logic
 
 **Counts from the cosimulated counters were garbled.** An `adc_bridge` with
