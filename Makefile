@@ -20,7 +20,7 @@ build/.setup: requirements.txt
 
 # Convert a few widths on transistors at the typical corner, side by side
 # signoff sim exits non-zero while a row has no figure, so the demo judges the result line itself.
-demo: setup
+demo: setup layout
 	@mkdir -p build/demo
 	@pids=""; for width in $(DEMO_WIDTHS); do \
 	  echo "demo: converting $$width at tt"; \
@@ -29,7 +29,7 @@ demo: setup
 	done; \
 	set -- $$pids; status=0; for width in $(DEMO_WIDTHS); do \
 	  wait $$1; shift; \
-	  line=$$(grep "^conversion tt width=$$width:" build/demo/$$width.log) \
+	  line=$$(grep "^conversion tt width=$$width: code_err_pct=" build/demo/$$width.log) \
 	    || { echo "demo: no conversion at $$width, see build/demo/$$width.log"; status=1; continue; }; \
 	  echo "$$line" | sed -E 's/.*code_err_pct=([^,]*),.*p1_ns=([^,]*), mean_d=([^,]*), code_ns=([^,]*),.*/demo: '"$$width"' reads as a mean code of \3, or \4 ns with P1 = \2 ns (error \1 % of full scale)/'; \
 	done; exit $$status

@@ -5,7 +5,7 @@
 .include ../spice/tdc_stage.spice
 
 .param vdd=1.8 vrefin=1.2
-.param on1=30n off1=160n on2=165n off2=295n
+.param on1=30n off1=190n on2=195n off2=355n
 
 Vdd vdd 0 {vdd}
 
@@ -37,7 +37,7 @@ save ck1 ck2 vdd xs1.capa xs1.capb xs2.capa xs2.capb
 
 * Run each stage alone. The maximum step is left to the error control, which
 * moves the periods by under 0.02%.
-tran 20p 298n 0 0.25n
+tran 20p 358n 0 0.25n
 let half = vdd[0] / 2
 meas tran first1 when v(ck1)=$&half rise=1
 meas tran last1 when v(ck1)=$&half rise=5
@@ -68,12 +68,12 @@ print slope_mismatch_pct cross_mismatch_pct
 * Pick a stage 1 flip after 55 ns and start stage 2 so that its first flip comes
 * 5.5 ns ahead of it. Stage 2's first flip comes first_flip2 after its start.
 meas tran quiet1 when v(ck1)=$&half cross=1 td=55n
-meas tran flip2 when v(ck2)=$&half cross=1 td=165n
-let first_flip2 = flip2 - 165.1e-9
+meas tran flip2 when v(ck2)=$&half cross=1 td=195n
+let first_flip2 = flip2 - 195.1e-9
 let start2 = quiet1 - 5.5e-9 - first_flip2
 set quiet_time = $&quiet1
 alterparam on2 = $&start2
-alterparam off2 = 300n
+alterparam off2 = 360n
 reset
 
 * stage 2 started during a stage 1 ramp, and left running
