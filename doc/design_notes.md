@@ -288,6 +288,15 @@ ss_hot, and the failed measure voided the linearity figure, and the `deferred`
 bench's free run ended before capacitor B's comparator fired at ss_hot. The
 ramp run now lasts 24 ns and the deferred free run 45 ns.
 
+**Cross-talk on the schematic and on the drawn slice.** With the stage-2 stop
+case added to `mismatch`, a stage-2 pulse during a stage-1 ramp moved stage
+1's next edge by up to 22.5 ps on the schematic over 30 samples at tt, against
+the 20 ps budget. On the extracted slice, where the filtered `vth` track keeps
+away from the ramp tracks, the worst of the 30 samples is 10.2 ps. The
+`mismatch` bench's stage runs were lengthened from 130 to 160 ns each, because
+the extracted slice's longer period put the fifth counting edge past the end
+of the first.
+
 ## Crossed corners
 
 `make crossed` ran the short benches once at three crossings that the locked
