@@ -88,8 +88,8 @@ that covers it now. A run named here is a ``signoff`` bench of
      - Serious
      - The planted circuit fault is a reset switch gate on the wrong net
        (``vbc``), ``tests/faults/reset_gate_on_vbc.patch``.
-     - ``faults`` check of ``signoff run``: ramp linearity misses at tt
-       (2.26 mV) and the ramp never reaches ``vth`` at ff_hot
+     - ``faults`` check of ``signoff run``, with the slip planted in the
+       schematic and the layout alike, so that the extracted slice carries it
    * - S8
      - A halved comparator tail moves td only to about 0.7 ns, where SNDR is
        still about 62 dB.
@@ -162,10 +162,11 @@ that covers it now. A run named here is a ``signoff`` bench of
      - Serious
      - Two races were fixed in the circuit: the comparator's arming latch was
        left undriven as it fired, and the steering joined both capacitors
-       at the swap. P1 now agrees within 0.12% and the code error within
-       0.02% of full scale at 1e-4 and 1e-5 (0.5 ns step) and 1e-3 (0.1 ns
-       step). At 1e-3 with the 0.5 ns step the first-edge detector still
-       loses its state in one step, so sign-off runs at 1e-4.
+       at the swap. With the drawn slice, ``make tolerance`` gives P1 of
+       26.677 and 26.683 ns at 1e-4 and 1e-5 (code errors 0.112 and
+       0.092 % FS). At 1e-3 with the 0.5 ns step the first-edge detector
+       still loses its state in one step (P1 26.04 ns, 8.8 % FS), so
+       sign-off runs at 1e-4 (listed).
      - ``make tolerance``
    * - L3
      - The selected capacitor started about 15 mV above vss, because the

@@ -62,60 +62,61 @@ carry can be off by several codes.
 
 ## Results
 
-The schematic figures below come from `signoff sim signoff/tdc.toml BENCH
---corner ...` runs of the schematic made while this version was built (the
-conversion at four width and corner pairs, the mismatch run of 30 samples at
-tt). The extracted figures come from the same command on the drawn slice,
-extracted with capacitance only, which is what `signoff run` now simulates.
-The whole `signoff run` of `.ci/run` repeats every row at every corner on the
-extracted slice; `doc/design_notes.md` records its CPU times. `signoff/pending`
-lists every row that is not met.
+Every figure below names its view. The extracted figures come from the whole
+`signoff run signoff/tdc.toml` of `.ci/run` on a clean clone of this version,
+which simulates the drawn slice extracted with capacitance only, with the
+bias and the control as schematics. The schematic figures come from
+`signoff sim signoff/tdc.toml BENCH --corner ...` runs of the same circuits
+before the slice's layout key was set. `signoff/pending` lists every row that
+is not met.
 
 | Row | Limit | View | tt | ss_cold | ss_hot | ff_hot | Bench |
 |---|---|---|---|---|---|---|---|
-| Comparator delay, 50 mV/ns, woken 3 ns ahead | <= 1.5 ns | schematic | 0.71 | 0.83 | 0.98 | 0.82 | `comp_delay` |
-| | | extracted | 0.88 | 1.10 | 1.25 | 0.82 | `comp_delay` |
-| Ramp linearity, 10 to 90% of swing | <= 2 mV | schematic | 0.92 | 0.79 | 0.72 | 0.99 | `ramp` |
-| | | extracted | 1.07 | 0.86 | 0.80 | 1.11 | `ramp` |
-| Residue droop, 200 ns hold | <= 1 mV | schematic | | | | 0.45 | `droop` |
-| | | extracted | | | | 0.59 | `droop` |
-| Period mismatch, sigma of 30 samples | <= 2% | schematic | 1.80 | | | | `mismatch` |
-| | | extracted slice | 1.40 | | | | `mismatch` |
-| Conversion error (width) | <= 2% FS | schematic | 0.09 (20 ns), 0.35 (150 ns) | | 0.36 (130 ns) | 0.08 (130 ns) | `conversion` |
-| Supply power, 150 ns | <= 2.5 mW | schematic | 2.09 | | | | `conversion` |
-| Reference loop phase margin | >= 50 deg | schematic | 69.3 | 70.3 | 61.9 | 71.5 | `ref_loop` |
-| Reference loop gain margin | >= 10 dB | schematic | 20.6 | 20.1 | 21.3 | 21.1 | `ref_loop` |
-| Reference start-up after a 1 us supply ramp | <= 5 us | schematic | 1.22 | 1.56 | 1.58 | 1.09 | `startup` |
-| Restart error, peak to peak (project row) | <= 50 ps | schematic | 35.9 | 131 | 66 | 33.9 | `restart` |
-| | | extracted | 103 | 353 | 303 | 52.9 | `restart` |
-| Deferred flip error, centre (project row) | within +-150 ps | schematic | 10.7 | 51.2 | 107.5 | -103.9 | `deferred` |
-| | | extracted slice | -32.3 | -41.8 | 22.9 | -84.6 | `deferred` |
+| Comparator delay, 50 mV/ns, woken 3 ns ahead | <= 1.5 ns | extracted | 0.88 | 1.10 | 1.25 | 0.82 | `comp_delay` |
+| | | schematic | 0.71 | 0.83 | 0.98 | 0.82 | `comp_delay` |
+| Ramp linearity, 10 to 90% of swing | <= 2 mV | extracted | 1.07 | 0.86 | 0.80 | 1.11 | `ramp` |
+| | | schematic | 0.92 | 0.79 | 0.72 | 0.99 | `ramp` |
+| Residue droop, 200 ns hold | <= 1 mV | extracted | | | | 0.59 | `droop` |
+| | | schematic | | | | 0.45 | `droop` |
+| Period mismatch, sigma of 30 samples | <= 2% | extracted slice | 1.40 | | | | `mismatch` |
+| | | schematic | 1.80 | | | | `mismatch` |
+| Conversion error at 20 / 75 / 130 ns | <= 2% FS | extracted slice | 0.11 / 0.17 / 0.09 | 0.19 / 0.14 / 0.36 | 0.11 / 0.22 / 0.13 | 0.07 / 0.09 / 0.32 | `conversion` |
+| Supply power, 150 ns | <= 2.5 mW | extracted slice | 1.99 | | | | `conversion` |
+| Reference loop phase margin | >= 50 deg | schematic | 69.0 | 70.1 | 61.6 | 71.2 | `ref_loop` |
+| Reference loop gain margin | >= 10 dB | schematic | 20.6 | 20.1 | 21.3 | 21.2 | `ref_loop` |
+| Reference start-up after a 1 us supply ramp | <= 5 us | schematic | 1.23 | 1.56 | 1.68 | 1.09 | `startup` |
+| Restart error, peak to peak (project row) | <= 50 ps | extracted | 103 | 353 | 303 | 52.9 | `restart` |
+| | | schematic | 35.9 | 131 | 66 | 33.9 | `restart` |
+| Deferred flip error, centre (project row) | within +-150 ps | extracted slice | -32.3 | -41.8 | 22.9 | -84.6 | `deferred` |
 | Comparator delay ceiling (project row) | <= 0.8 ns | extracted | 0.88 | 1.10 | 1.25 | 0.82 | `comp_delay` |
 | SNDR, 18 kHz at -3 dBFS, OSR 25 | >= 60 dB | model | | | | | `model`, not built |
 | Dynamic range (stretch) | >= 68 dB | model | | | | | `model`, not built |
 | Model against transistors | <= 1% FS | | | | | | `conversion`, not built |
 | Logic bench, slack, routing | 0 failures, >= 0 ns, 0 | | | | | | `logic`, `flow`, not built |
 
-Other figures from the same schematic runs:
+"Extracted slice" means a whole-stage or whole-converter bench with the
+extracted slice in it. Other figures from the same sign-off run:
 
 | Figure | Value | Bench |
 |---|---|---|
-| Oscillator period P1 | 23.16 ns (tt), 30.53 ns (ss_hot), 18.50 ns (ff_hot) | `conversion` |
-| Supply power at 20 ns | 2.04 mW (tt) | `conversion` |
-| Comparator current, awake | 396 uA (tt), 486 uA (ff_hot) | `comp_delay` |
-| Comparator delay in the stage, woken with its selection | 0.64 ns (tt), 1.04 ns (ss_hot) | `ramp` |
-| Restart gate g | 0.32 ns (tt), 0.42 (ss_cold), 0.51 (ss_hot), 0.26 (ff_hot) | `deferred` |
-| Period mismatch shares (sigma) | slope 0.60%, crossing 1.78% | `mismatch` |
-| Cross-talk, stage 2 pulsed or stopped during a stage 1 ramp | 2.6 to 22.5 ps on the schematic, 0.1 to 10.2 ps on the extracted slice, over 30 samples (tt) | `mismatch` |
-| Period mismatch shares on the extracted slice (sigma) | slope 0.46%, crossing 1.47% | `mismatch` |
-| `tdc_bias` supply current | 244 uA (tt) | `ref_loop` |
-| Converter run CPU time | 270 s (tt, 20 ns), 766 s (tt, 150 ns), 505 s (ss_hot, 130 ns), 802 s (ff_hot, 130 ns), four runs side by side | `conversion` |
+| Oscillator period P1 (extracted slice) | 26.68 ns (tt), 34.63 ns (ss_cold), 35.51 ns (ss_hot), 21.05 ns (ff_hot) | `conversion` |
+| Supply power at 20 ns (extracted slice) | 1.90 mW (tt), 1.40 (ss_cold), 1.44 (ss_hot), 2.60 (ff_hot) | `conversion` |
+| Comparator current, awake (extracted) | 382 uA (tt), 447 uA (ff_hot) | `comp_delay` |
+| Comparator delay woken with its selection (extracted) | 0.72 ns (tt), 1.32 ns (ss_hot) | `ramp` |
+| Ramp slope (extracted) | 44.6 mV/ns (tt), 39.9 (ss_cold and ss_hot), 49.9 (ff_hot) | `ramp` |
+| Restart gate g and comparator delay in the stage (extracted slice) | 0.31 and 0.68 ns (tt), 0.40 and 0.87 (ss_cold), 0.48 and 0.96 (ss_hot), 0.25 and 0.67 (ff_hot) | `deferred` |
+| Period mismatch shares, extracted slice (sigma) | slope 0.46%, crossing 1.47% | `mismatch` |
+| Cross-talk, stage 2 pulsed or stopped during a stage 1 ramp | 0.1 to 10.2 ps on the extracted slice, 2.6 to 22.5 ps on the schematic, over 30 samples (tt) | `mismatch` |
+| `tdc_bias` supply current (schematic) | 244 uA (tt) | `ref_loop` |
+| Converter run CPU time (extracted slice, eight runs side by side) | 394 s (tt, 20 ns) to 1,020 s (tt, 150 ns) | `conversion` |
 
 The comparator delay is above its 0.8 ns ceiling at every corner on the
-extracted slice, the restart error is above 50 ps at the slow corners on the
-schematic and at every corner on the extracted slice, and a
-conversion run takes longer than its 4 CPU-minute budget. Each is described
-with its attempts in `doc/design_notes.md` and listed in `signoff/pending`.
+extracted slice, the restart error is above 50 ps at every corner on the
+extracted slice, and a conversion run takes longer than its 4 CPU-minute
+budget. Each is described with its attempts in `doc/design_notes.md` and
+listed in `signoff/pending`. Note that the drawn slice lengthens P1 from
+23.2 to 26.7 ns at tt (the capacitor nodes carry 59 fF of wiring and the
+comparator is slower), so full scale at ss_hot is about 4.2 codes.
 
 The slice layout is drawn by `layout/tdc_slice.tcl` from the kit's device
 generators (`make layout`, a few seconds) and is DRC clean and LVS matched in
@@ -194,9 +195,11 @@ make demo     # converts 20, 75 and 130 ns on transistors at the typical corner
 make check    # runs every test of the project's own code
 ```
 
-`make demo` runs the three widths side by side and prints each width's code
-as its run ends. On an 8-core machine it takes about 13 minutes, set by the
-130 ns run; a 2-core machine needs about twice that. `make layout` draws the
+`make demo` draws the slice, runs the three widths side by side on the
+extracted slice and prints each width's code as its run ends. On a clean
+clone with an empty HOME it printed 19.85, 75.03 and 130.00 ns (P1 = 26.68 ns)
+and took 16 minutes on an 8-core machine that was running a whole sign-off at
+the same time; the 130 ns run sets its length. `make layout` draws the
 slice into `build/layout/tdc_slice.gds`, and `make layout-plot` renews the
 picture above.
 

@@ -348,8 +348,36 @@ slowest, ff_hot at 130 ns, took 1112 s, so the bench's time-out is 30 minutes.
 
 ## Sign-off run time
 
-The whole `.ci/run` on a clean clone took 41 minutes on eight cores, against
-an aim of 30. Most of it is the `conversion` bench: 13 runs of 200 to 1,100 s
-of CPU each, with ff_hot at 130 ns the longest, and 30 `mismatch` samples of
-about 65 s each. A faster conversion run is the first thing to win back.
+The whole `.ci/run` on a clean clone of this version, with an empty HOME and
+`CI=true`, took 2,172 s (36 minutes) of wall time on eight cores and 196 CPU
+minutes (195.2 user, 1.1 system), against the aim of 30 minutes and the
+budget of about 180 CPU minutes. The table gives each bench's runs in that
+sign-off, timed from each run's files. Every run is one ngspice thread and
+eight ran side by side, so a run's wall time is close to its CPU time. The
+conversion runs print their own CPU time.
 
+| Bench | Runs | Time in all | Longest run |
+|---|---|---|---|
+| `conversion` | 13 | 147 min | 1,020 s CPU (tt, 150 ns); 394 s at tt and 20 ns |
+| `mismatch` | 30 samples | 48 min | 112 s (about 96 s a sample) |
+| `startup` | 4 | 2.2 min | 42 s (ff_hot) |
+| `deferred` | 4 | 2.1 min | 37 s (ss_cold) |
+| `restart` | 4 | 1.7 min | 28 s (ff_hot) |
+| `comp_delay` | 4, and 4 in `tdc_slice.toml` | 1.5 and 1.2 min | 26 s (ff_hot) |
+| `ramp` | 4 | 1.4 min | 23 s (ss_hot) |
+| `droop` | 1 | 0.8 min | 50 s (ff_hot) |
+| `ref_loop` | 4 | 0.2 min | 5 s (tt) |
+| fault `reset_gate_on_vbc` | layout and ramp at four corners | 27 s of wall time | |
+
+The conversion run at tt and 150 ns takes 1,020 s of CPU beside seven others
+against its 240 s budget, and a mismatch sample about 96 s against 60 s, so
+the sign-off is over its CPU budget by about 16 minutes. A conversion flip
+costs about 120 time points at `reltol` 1e-4 through some fifteen sequential
+gate events, and the 490 MOSFETs cost about 2 ms of model evaluation an
+iteration. `reltol` 1e-3 needs a 0.1 ns maximum step to hold, which is slower
+over the holds, and device bypass gave wrong currents, so neither is used.
+The drawn slice made each run about a third slower than the schematic
+(270 s against 394 s at tt and 20 ns). `make tolerance` on this version gave
+P1 of 26.677 and 26.683 ns at `reltol` 1e-4 and 1e-5 (0.02% apart, code
+errors 0.112 and 0.092 % FS) and 26.043 ns with a code error of 8.8 % FS at
+1e-3, so 1e-3 does not hold with the 0.5 ns maximum step.
