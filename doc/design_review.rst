@@ -89,7 +89,9 @@ that covers it now. A run named here is a ``signoff`` bench of
      - The planted circuit fault is a reset switch gate on the wrong net
        (``vbc``), ``tests/faults/reset_gate_on_vbc.patch``.
      - ``faults`` check of ``signoff run``, with the slip planted in the
-       schematic and the layout alike, so that the extracted slice carries it
+       schematic and the layout alike, so that the extracted slice carries
+       it: ramp linearity is 2.13 mV at tt, and at ff_hot the ramp never
+       reaches ``vth``
    * - S8
      - A halved comparator tail moves td only to about 0.7 ns, where SNDR is
        still about 62 dB.
