@@ -35,7 +35,7 @@ demo: setup layout
 	done; exit $$status
 
 # Rerun one conversion at several reltol values and compare P1 and the code error
-tolerance: setup
+tolerance: setup layout
 	@mkdir -p build/tolerance
 	@for reltol in $(TOLERANCES); do \
 	  echo "tolerance: conversion at tt, 20 ns, reltol $$reltol"; \
@@ -62,7 +62,7 @@ rtl:
 	iverilog -g2012 -Wall -o build/rtl/tdc_logic.vvp -s tdc_logic rtl/*.sv
 
 # Run the whole sign-off on each configuration
-signoff: setup
+signoff: setup layout
 	@status=0; for config in $(CONFIGS); do \
 	  echo "signoff: $$config"; \
 	  $(SIGNOFF) run $$config || status=1; \

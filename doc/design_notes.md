@@ -346,6 +346,13 @@ took 292 to 314 s of CPU on an otherwise quiet machine, against a budget of
 cores, as in a sign-off, the same run took 714 s of CPU (tt, 150 ns) and the
 slowest, ff_hot at 130 ns, took 1112 s, so the bench's time-out is 30 minutes.
 
+**The demo passed with no conversion.** Once `signoff/tdc.toml` named the
+slice's GDS, `make demo` on a clean clone failed at once in every run (no
+layout file), yet printed the error line as a result and exited 0, because it
+took any line that began with the run's name. The demo, `make tolerance` and
+`make signoff` now draw the layout first, and the demo reads only a line that
+carries `code_err_pct`.
+
 ## Sign-off run time
 
 The whole `.ci/run` on a clean clone of this version, with an empty HOME and
