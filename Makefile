@@ -5,11 +5,13 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 DEMO_WIDTHS ?= 20n 75n 130n
 TOLERANCES ?= 1e-3 1e-4 1e-5
+PLOT_RUNS ?= build/signoff/tdc
+PLOTS ?= ramp,comparator,code,spectrum,sndr
 
 CROSSED_BENCHES ?= comp_delay ramp droop restart deferred ref_loop startup
 CROSSED_CORNERS ?= ff_hot_lowv,ss_cold_lowrc,ff_cold_highrc
 
-.PHONY: setup demo tolerance crossed check test rtl signoff pending clean layout layout-plot
+.PHONY: setup demo tolerance crossed check test rtl signoff pending clean layout layout-plot datasheet-plots
 
 # Install the Python packages the scripts and tests import
 setup: build/.setup
@@ -78,6 +80,11 @@ layout:
 # Draw a small picture of the slice's layout
 layout-plot: layout
 	$(PYTHON) layout/plot.py build/layout/tdc_slice.gds doc/tdc_slice_layout.png
+
+# Draw the datasheet's plots from a sign-off run into doc/
+# Name each run under its plots with PLOT_NAMES, for example PLOT_NAMES="build/signoff/tdc=signoff-run-abc1234".
+datasheet-plots: setup
+	$(PYTHON) -m tdc.plots $(PLOT_RUNS) --plots $(PLOTS) --out doc $(foreach name,$(PLOT_NAMES),--name $(name))
 
 pending:
 	@cat signoff/pending

@@ -96,6 +96,7 @@ meas tran supply_awake avg i(vdd) from=$&awake_start to=$&t_cross
 let awake_ua = (supply_asleep - supply_awake) * 1e6
 print awake_ua
 print delay_ns slope_mv_ns out_peak_v wake_lead_ns
+wrdata comp_delay.txt v(capa) v(xdut.vthf) v(outa)
 .endc
 
 .end
