@@ -1,0 +1,237 @@
+# mudramp-tdc datasheet
+
+mudramp-tdc is a second-order (1-1 MASH) noise-shaping time-to-digital
+converter for the input-capture unit of a SKY130 microcontroller. It measures
+pulses of 0 to 150 ns on a 5 MHz carrier and gives a cancelled code at
+5 MS/s and a decimated word at 200 kS/s. It is specified for 60 dB SNDR in a
+100 kHz band, runs from a 1.62 to 1.98 V supply over -40 to 85 C and needs a
+1.2 V reference.
+
+Each of its two stages is an error-feedback relaxation oscillator. The
+oscillator runs while its input pulse is high, and a counter counts its rising
+edges. When the pulse falls the oscillator stops and its quantization error
+stays on the timing capacitor as a residue voltage, so the next pulse starts
+from that residue. Each stage therefore shapes its own error to first order
+with no time integrator and no analog subtractor.
+
+## Interface
+
+| Signal | Direction | Width | Description |
+|---|---|---|---|
+| `vdd`, `vss` | supply | | 1.62 to 1.98 V |
+| `vrefin` | input, analog | | 1.2 V reference, which sets the 50 uA charge current across a 24 kOhm res_high_po |
+| `tin` | input | 1 | pulse to convert, 0 to 150 ns wide, one a carrier period |
+| `rst` | input | 1 | active high, selects capacitor A, empties both capacitors and clears the interstage pulse generators |
+| `clk` | input, logic | 1 | 5 MHz sampling clock, synchronous with the carrier |
+| `rst_n` | input, logic | 1 | active-low asynchronous reset of the counters, the filter and the decimator |
+| `y1`, `y2` | output, logic | 4 each | rising edges of stage 1 and stage 2 in the last carrier period, modulo 16 |
+| `d`, `d_valid` | output, logic | 6, signed | cancelled code D = z^-1 Y1 - (1 - z^-1) Y2 at 5 MS/s |
+| `dec`, `dec_valid` | output, logic | 20, signed | sinc3 decimation of `d` by 25, at 200 kS/s |
+
+`y1`, `y2` and `d` change on rising `clk` edges. `d_valid` is asserted from
+the third rising `clk` edge after `rst_n` is released. D lags the pulse that it
+measures by one carrier period. The sinc3 filter has a DC gain of
+25^3 = 15,625, so `dec` carries 15,625 times the mean of `d` over its window.
+
+## Timing window
+
+The carrier must be locked to `clk`. Each pulse on `tin` must rise between 5
+and 45 ns after a rising `clk` edge and fall at least 5 ns before the next
+one. The nominal pulse rises 20 ns after the edge. Inside this window both
+oscillators are stopped and their latches hold when `clk` rises, so the logic
+samples the free-running counters with no synchroniser.
+
+A carrier that is not locked to `clk` is outside this interface. A counter
+sampled during its carry can read several codes off, and nothing in the logic
+detects it.
+
+## Operating conditions
+
+| Parameter | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| Supply `vdd` | 1.62 | 1.80 | 1.98 | V |
+| Temperature | -40 | 27 | 85 | C |
+| `vrefin` | | 1.2 | | V |
+| `clk` and carrier frequency | | 5 | | MHz |
+| Pulse width | 0 | | 150 | ns |
+| Pulse rise after `clk` | 5 | 20 | 45 | ns |
+| Pulse fall before the next `clk` | 5 | | | ns |
+
+The figures are given at the four corners of the sign-off:
+
+| Corner | Process | `vdd` (V) | Temperature (C) | Resistors and capacitors |
+|---|---|---|---|---|
+| tt | tt | 1.80 | 27 | typical |
+| ss_cold | ss | 1.62 | -40 | high |
+| ss_hot | ss | 1.62 | 85 | high |
+| ff_hot | ff | 1.98 | 85 | low |
+
+## Theory of operation
+
+`tdc_bias` forces `vrefin` across R1 (24 kOhm) with a two-stage Miller
+op-amp and a PMOS master, which sets the 50 uA charge current. Cascoded PMOS
+copies feed the two stages, and one copy into R3 (10 kOhm) gives the
+threshold `vth` = 0.5 V. A separate branch biases the comparators (`vbc`).
+Because `vth` is I R3, a ramp from vss to `vth` takes R3 C whatever the
+current.
+
+In each stage a cascoded PMOS source charges one of two 1 pF MIM capacitors
+from vss at about 50 mV/ns while the other is held at vss. When the ramp
+crosses the stage's own filtered `vth`, that capacitor's comparator flips an
+SR latch. The latch swaps the capacitors, resets the full one and puts its
+comparator to sleep, and the stage's counting clock rises once a period. Each
+comparator is woken well before its crossing and its output is held low until
+it has read "not crossed", so a waking comparator cannot flip the latch.
+
+When `tin` falls the charge current is steered into a dump node that a
+follower holds at the selected capacitor's voltage. The capacitor then holds
+its residue, and neither the source nor the steering node changes state, so
+the ramp resumes from the same point at the next pulse. A crossing whose
+comparator fires during the hold is deferred to a restart gate of about half a
+comparator delay after `tin` rises, which centres the time lost by a stop
+inside the comparator delay on zero.
+
+Stage 2 converts the time from the rise of `tin` to stage 1's first counting
+edge in that carrier period, which is the time stage 1 needed to finish the
+period its residue had begun. The filter D = z^-1 Y1 - (1 - z^-1) Y2 then
+removes stage 1's error exactly and leaves stage 2's error shaped to second
+order. The counters, the filter and the sinc3 decimator are synthesised logic
+clocked by `clk`.
+
+The code's scale is the oscillator period P1, so a width reads as mean(D)
+times P1. P1 follows R3 C and the comparator and latch delays, and it moves
+with process and temperature (see the other figures below). You must
+calibrate the gain if you need absolute time. The testbenches convert one
+150 ns pulse after reset and take P1 from the spacing of stage 1's counting
+edges.
+
+## Performance
+
+The figures below come from one whole sign-off run, `signoff run
+signoff/tdc.toml` in `.ci/run` on a clean clone of commit d3ae794, unless a
+row names another run. That run simulates the drawn slice as extracted (with
+capacitance only), and the bias and control as schematics. "Extracted slice"
+marks a bench of a whole stage or the whole converter with the extracted
+slice in it. A row that has no figure yet is marked "not yet run". Rows
+marked "project" are design targets of this project with no limit in the
+specification.
+
+| Row | Limit | View | tt | ss_cold | ss_hot | ff_hot | Bench | Status |
+|---|---|---|---|---|---|---|---|---|
+| Comparator delay, 50 mV/ns ramp, woken 3 ns before the crossing (ns) | <= 1.5 | extracted | 0.88 | 1.10 | 1.25 | 0.82 | `comp_delay` | met |
+| Ramp linearity over 10 to 90% of swing (mV) | <= 2 | extracted | 1.07 | 0.86 | 0.80 | 1.11 | `ramp` | met |
+| Residue droop over a 200 ns hold (mV) | <= 1, ff_hot | extracted | | | | 0.59 | `droop` | met |
+| Stage-to-stage period mismatch, sigma of 30 samples (%) | <= 2, tt | extracted slice | 1.40 | | | | `mismatch` | met |
+| | | schematic (1) | 1.80 | | | | `mismatch` | met |
+| SNDR, 18 kHz at -3 dBFS, OSR 25 (dB) | >= 60 | model | not yet run | not yet run | not yet run | not yet run | `model` | open |
+| Dynamic range, stretch (dB) | >= 68 | model | not yet run | not yet run | not yet run | not yet run | `model` | open |
+| Supply power at 150 ns, transistors (mW) | <= 2.5, tt | extracted slice | 1.99 | | | | `conversion` | met |
+| Supply power of the logic (mW) | | flow | not yet run | | | | `flow` | open |
+| Model against transistors at 20 / 75 / 130 ns (% FS) | <= 1 | model and extracted slice | not yet run | not yet run | not yet run | not yet run | `conversion` | open |
+| Conversion error at 20 / 75 / 130 ns, typical (% FS) | <= 2, tt | extracted slice | 0.11 / 0.17 / 0.09 | | | | `conversion` | met |
+| Conversion error at 20 / 75 / 130 ns, every corner (% FS) | <= 2 | extracted slice | 0.11 / 0.17 / 0.09 | 0.19 / 0.14 / 0.36 | 0.11 / 0.22 / 0.13 | 0.07 / 0.09 / 0.32 | `conversion` | met |
+| Reference loop phase margin (deg) | >= 50 | schematic | 69.0 | 70.1 | 61.6 | 71.2 | `ref_loop` | met |
+| Reference loop gain margin (dB) | >= 10 | schematic | 20.6 | 20.1 | 21.3 | 21.2 | `ref_loop` | met |
+| Reference start-up after a 1 us supply ramp (us) | <= 5 | schematic | 1.23 | 1.56 | 1.68 | 1.09 | `startup` | met |
+| Logic bench and Icarus reset test, failed checks | 0 | RTL | not yet run | | | | `logic` | open |
+| Setup slack, slow and fast, 5% derate (ns) | >= 0 | routed logic | not yet run | | | | `flow` | open |
+| Hold slack, slow and fast, 5% derate (ns) | >= 0 | routed logic | not yet run | | | | `flow` | open |
+| Routing violations | 0 | routed logic | not yet run | | | | `flow` | open |
+| Restart error, peak to peak over residues (ps), project | <= 50 | extracted | 103 | 353 | 303 | 52.9 | `restart` | missed |
+| Deferred flip error, centre (ps), project | -150 to 150 | extracted slice | -32.3 | -41.8 | 22.9 | -84.6 | `deferred` | met |
+| Comparator delay ceiling (ns), project | <= 0.8 | extracted | 0.88 | 1.10 | 1.25 | 0.82 | `comp_delay` | missed |
+
+(1) The specification holds period mismatch on the schematic. This figure
+comes from `signoff sim signoff/tdc.toml mismatch --corner tt` on the
+schematic slice before the slice's layout was drawn, not from the run above.
+
+Other figures of the same sign-off run:
+
+| Figure | tt | ss_cold | ss_hot | ff_hot | View | Bench |
+|---|---|---|---|---|---|---|
+| Oscillator period P1 (ns) | 26.68 | 34.63 | 35.51 | 21.05 | extracted slice | `conversion` |
+| Full scale, 150 ns / P1 (codes) | 5.62 | 4.33 | 4.22 | 7.13 | extracted slice | `conversion` |
+| Supply power at 20 ns (mW) | 1.90 | 1.40 | 1.44 | 2.60 | extracted slice | `conversion` |
+| Ramp slope (mV/ns) | 44.6 | 39.9 | 39.9 | 49.9 | extracted | `ramp` |
+| Comparator current, awake (uA) | 382 | | | 447 | extracted | `comp_delay` |
+| Comparator delay, woken with its selection (ns) | 0.72 | | 1.32 | | extracted | `ramp` |
+| Restart gate g (ns) | 0.31 | 0.40 | 0.48 | 0.25 | extracted slice | `deferred` |
+| `tdc_bias` supply current (uA) | 244 | | | | schematic | `ref_loop` |
+| Cross-talk, stage 2 pulsed or stopped during a stage 1 ramp, 30 samples (ps) | 0.1 to 10.2 | | | | extracted slice | `mismatch` |
+
+Note that full scale is under five codes at the slow corners, because the
+drawn slice's wiring loads each capacitor node and the extracted comparator
+is slower than the schematic one.
+
+## Curves
+
+Every plot is drawn by `python3 -m tdc.plots` (`make datasheet-plots`) from
+the run folders given on its command line, and each names its view, corner
+and run under the axes.
+
+![Ramp and its deviation from the fitted line](ramp.png)
+
+The ramp of capacitor A on the extracted slice at tt, and its deviation from
+the least-squares line over 10 to 90% of the swing to `vth`. It was drawn
+from `signoff sim signoff/tdc.toml ramp --corner tt` at commit 6fb79d8,
+whose circuits are those of commit d3ae794.
+
+![Comparator crossing and output](comparator.png)
+
+The crossing of capacitor A over its filtered `vth` and the comparator's
+output, on the extracted slice at tt, with the ramp set to 50 mV/ns and the
+comparator woken 3 ns ahead. It was drawn from `signoff sim signoff/tdc.toml
+comp_delay --corner tt` at commit 6fb79d8.
+
+![Slice layout](tdc_slice_layout.png)
+
+The drawn slice of one stage (charge path, capacitors and comparator pair),
+drawn by `make layout-plot` from the layout that `make layout` builds.
+
+The following plots need the whole sign-off run with the model, and have not
+been made yet:
+
+| Plot | File | Input |
+|---|---|---|
+| Conversion error against width, every corner | `code.png` | `function` rows of the run's `values.csv` |
+| Spectrum of D at the worst corner, -3 dBFS | `spectrum.png` | `d.txt` of the `model` bench at the corner with the lowest SNDR |
+| SNDR against input amplitude at the worst corner | `sndr.png` | `python3 -m tdc.model` with that corner's `model.params` |
+
+## Limitations
+
+The comparator delay is above the 0.8 ns ceiling of the SNDR budget at every
+corner on the extracted slice, and the restart error is above 50 ps at every
+corner. Both errors reach D unshaped, so they lower SNDR at the slow corners
+in particular. The model, which will show their cost, has not been run.
+
+Pulses shorter than about 2.5 ns give the interstage pulse generator's clear
+pulse no time to form. They have not been simulated.
+
+## Porting from the original design
+
+mudramp-tdc ports the converter of Y. Cao et al., "A 1.7mW 11b 1-1-1 MASH
+Delta-Sigma time-to-digital converter" (ISSCC 2011, paper 27.6), from 0.13 um
+CMOS at 1.2 V to SKY130 at 1.62 to 1.98 V. The original's figures below are
+taken from that paper, in the part of its text named in the second column.
+Each change was checked by the bench in the last column, in the sign-off run
+above unless the row says otherwise, and the figures are in the performance
+table.
+
+| Item | Original (Cao et al.) | This design | Reason | Justified by |
+|---|---|---|---|---|
+| Process and supply | 0.13 um CMOS, 1.2 V (closing paragraph) | SKY130 1.8 V devices, 1.62 to 1.98 V | The microcontroller's supply | Every bench at ss_cold (1.62 V, -40 C) and ff_hot (1.98 V, 85 C) |
+| Order | 1-1-1 MASH, three stages (Figure 27.6.1) | 1-1 MASH, two stages | The specification asks for second order, which leaves quantization noise well under the 60 dB row at OSR 25 | `model` (SNDR row), not yet run |
+| Reset level | Capacitors reset to vlow (Figure 27.6.2) | Capacitors reset to vss | A resistor-made vlow sinks each running stage's 50 uA, so the level and the period would follow the pulse width | `ramp` (linearity from vss), `conversion` (conversion error) |
+| Threshold | VREF = 650 mV, tied to the charge current as I R (comparator paragraph) | `vth` = I R3 = 0.5 V, filtered in each slice | A PMOS-input preamp at 0.5 V common mode and the cascoded source above the capacitor both fit in 1.62 V | `comp_delay` and `ramp` at ss_cold, `mismatch` (cross-talk through `vth`) |
+| Reference | VREF and the current tied through one resistor (frequency paragraph, Figure 27.6.3b) | An op-amp forces the 1.2 V `vrefin` across R1 = 24 kOhm, and cascoded PMOS copies into R3 = 10 kOhm give `vth` | The microcontroller supplies 1.2 V, and the ramp time R3 C does not depend on it | `ref_loop` (margins), `startup` |
+| Capacitance | C = 0.64 pF (comparator paragraph) | 1 pF cap_mim_m3_1 per capacitor | A 10 ns ramp at 50 uA and 0.5 V, lower kT/C, and room for the extracted node load | `ramp` (slope), `mismatch` (period mismatch) |
+| Slope | 80 uV/ps from 50 uA (comparator paragraph) | 50 mV/ns from the same 50 uA (ramp slope in the other figures) | Follows from the threshold and the capacitance. The comparator delay, not voltage noise, sets the time error | `ramp` (slope), `comp_delay` (delay at 50 mV/ns) |
+| Comparator | Four-stage threshold detector, three stages of 10 dB at 40 uA and one of 20 dB at 80 uA, 0.8 ns, switched off while its capacitor idles (comparator paragraph, Figure 27.6.3a) | Four resistively loaded low-threshold PMOS-input preamps (80 uA, then three at 100 uA) into a CMOS inverter, output held low asleep and armed after reading "not crossed", own bias `vbc` | PMOS inputs suit the 0.5 V common mode. A woken comparator reads "crossed" while its preamps come up and would flip the latch back | `comp_delay` (delay and output peak before the crossing), `mismatch` (period mismatch) |
+| Hold | `tin` gates the charge current (stage paragraph) | The current runs through the hold into a dump node held at the selected capacitor's voltage | A fixed dump level traded 0.6 ps per mV of residue with the steering node, and stopping the shared source would couple the stages | `restart` (restart error), `droop`, `mismatch` (cross-talk) |
+| Stop inside the comparator delay | Not treated | Restart gate of about half a comparator delay after `tin` rises | Centres the lost time of such a stop on zero, which cuts its power four times | `deferred` (deferred flip centre) |
+| Interstage pulse | From the first rising edge of the counting clock to the falling edge of `tin` (stage paragraph) | From the rise of `tin` to stage 1's first `ck1` rise | With D = z^-1 Y1 - (1 - z^-1) Y2 the original's pulse leaves stage 1's error in D (about 46 dB in a behavioural run of the design review), and the new pulse cancels it exactly | `conversion` (first-edge term of the conversion error, in every period) |
+| Full scale | 100 ns at 5 MHz, OSR 25 (measurement paragraph) | 150 ns at 5 MHz, OSR 25 | The specification's range | `conversion` (130 ns widths and the 150 ns calibration pulse), power at 150 ns |
+
+For comparison, the original reports 60.3 dB SNDR with an 18 kHz sine at
+-3 dBFS, 68 dB of dynamic range and 1.7 mW (measurement and closing
+paragraphs).
