@@ -7,6 +7,7 @@ DEMO_WIDTHS ?= 20n 75n 130n
 TOLERANCES ?= 1e-3 1e-4 1e-5
 PLOT_RUNS ?= build/signoff/tdc
 PLOTS ?= ramp,comparator,code,spectrum,sndr
+PLOT_JOBS ?= 2
 
 CROSSED_BENCHES ?= comp_delay ramp droop restart deferred ref_loop startup
 CROSSED_CORNERS ?= ff_hot_lowv,ss_cold_lowrc,ff_cold_highrc
@@ -84,7 +85,7 @@ layout-plot: layout
 # Draw the datasheet's plots from a sign-off run into doc/
 # Name each run under its plots with PLOT_NAMES, for example PLOT_NAMES="build/signoff/tdc=signoff-run-abc1234".
 datasheet-plots: setup
-	$(PYTHON) -m tdc.plots $(PLOT_RUNS) --plots $(PLOTS) --out doc $(foreach name,$(PLOT_NAMES),--name $(name))
+	$(PYTHON) -m tdc.plots $(PLOT_RUNS) --plots $(PLOTS) --out doc --jobs $(PLOT_JOBS) $(foreach name,$(PLOT_NAMES),--name $(name))
 
 pending:
 	@cat signoff/pending

@@ -1,6 +1,7 @@
 # Datasheet plots
 
 import argparse
+import concurrent.futures
 import csv
 import os
 import re
@@ -30,7 +31,7 @@ class PlotError(Exception):
     pass
 
 
-# Measurements
+# Measure waveforms and codes
 
 def ramp_residual(time, ramp, threshold, low=linearity.LOW, high=linearity.HIGH):
     """Time grid, deviation (V) from the least-squares line and slope (V/s) over the
@@ -57,12 +58,10 @@ def ramp_residual(time, ramp, threshold, low=linearity.LOW, high=linearity.HIGH)
     return grid, values - (slope * grid + offset), float(slope)
 
 
-def first_rise(time, value, level, after=None):
-    """Time at which value first rises through level, after a given time if one is given."""
+def first_rise(time, value, level):
+    """Time at which value first rises through level."""
     above = value >= level
     rising = np.nonzero(~above[:-1] & above[1:])[0]
-    if after is not None:
-        rising = rising[time[rising + 1] > after]
     if rising.size == 0:
         raise PlotError(f"never rises through {level:.4g} V")
     index = rising[0]
@@ -140,7 +139,7 @@ def conversion_errors(values, row="function"):
     return {corner: sorted(points) for corner, points in errors.items()}
 
 
-# Readers
+# Read sign-off files
 
 def spice_number(text):
     found = re.fullmatch(r"([-+]?[0-9.]+(?:e[-+]?\d+)?)([fpnum]?)", text.strip().lower())
@@ -242,7 +241,7 @@ def model_sndr(command, params, amplitude):
     return value
 
 
-# Locating a run's files
+# Find a run's files
 
 def find(runs, *parts):
     """First of the run folders that holds spec/<parts...>."""
@@ -257,7 +256,7 @@ def run_name(run, names):
     return names.get(run, os.path.basename(os.path.normpath(run)))
 
 
-# Figures
+# Draw the figures
 
 def figure(rows=1):
     import matplotlib
@@ -333,7 +332,7 @@ def plot_comparator(runs, names, corner, out):
          os.path.join(out, "comparator.png"))
 
 
-def plot_code(runs, names, corner, out):
+def plot_code(runs, names, out):
     run, path = find(runs, "values.csv")
     errors = conversion_errors(read_values(path))
     views = set()
@@ -386,13 +385,18 @@ def plot_spectrum(runs, names, corner, out):
          os.path.join(out, "spectrum.png"))
 
 
-def plot_sndr(runs, names, corner, out, command=MODEL_COMMAND, amplitudes=AMPLITUDES_DBFS):
+def plot_sndr(runs, names, corner, out, command=MODEL_COMMAND, amplitudes=AMPLITUDES_DBFS, jobs=1):
     corner = model_corner(runs, corner)
     run, params = find(runs, "model", corner, "model.params")
-    figures = []
-    for amplitude in amplitudes:
-        print(f"plots: model SNDR at {amplitude:g} dBFS, {corner}")
-        figures.append(model_sndr(command, params, amplitude))
+
+    # Run the model once an amplitude
+    def one(amplitude):
+        figure_db = model_sndr(command, params, amplitude)
+        print(f"plots: model SNDR at {amplitude:g} dBFS, {corner}: {figure_db:.1f} dB", flush=True)
+        return figure_db
+
+    with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
+        figures = list(pool.map(one, amplitudes))
 
     # Draw SNDR against amplitude with the 60 dB row
     pyplot, shape, (axis,) = figure(1)
@@ -413,6 +417,7 @@ def main(argv=None):
     parser.add_argument("--corner", default="tt", help="corner of the ramp and comparator plots")
     parser.add_argument("--model-corner", default="", help="corner of the model plots (default: lowest sndr)")
     parser.add_argument("--model-command", default=MODEL_COMMAND)
+    parser.add_argument("--jobs", type=int, default=1, help="model runs side by side for the SNDR plot")
     parser.add_argument("--name", action="append", default=[], metavar="FOLDER=NAME",
                         help="name of a run as printed under its plots")
     options = parser.parse_args(argv)
@@ -433,9 +438,10 @@ def main(argv=None):
     makers = {
         "ramp": lambda: plot_ramp(options.runs, names, options.corner, options.out),
         "comparator": lambda: plot_comparator(options.runs, names, options.corner, options.out),
-        "code": lambda: plot_code(options.runs, names, options.corner, options.out),
+        "code": lambda: plot_code(options.runs, names, options.out),
         "spectrum": lambda: plot_spectrum(options.runs, names, options.model_corner, options.out),
-        "sndr": lambda: plot_sndr(options.runs, names, options.model_corner, options.out, options.model_command),
+        "sndr": lambda: plot_sndr(options.runs, names, options.model_corner, options.out,
+                                  options.model_command, jobs=options.jobs),
     }
     failed = []
     for name in wanted:

@@ -47,7 +47,7 @@ def second_order(amplitude, offset=2.8):
     return codes
 
 
-# Ramp deviation
+# Check the ramp deviation
 
 def test_ramp_residual_matches_linearity_figure():
     print("plots test: ramp deviation against tdc.linearity")
@@ -69,7 +69,7 @@ def test_ramp_residual_rejects_falling_or_short_ramp():
         plots.ramp_residual(time, 0.5 * value, threshold * 2)
 
 
-# Comparator delay
+# Check the comparator delay
 
 def test_comparator_delay_known_answer():
     print("plots test: comparator delay of a known edge")
@@ -100,7 +100,7 @@ def test_comparator_delay_rejects_falling_output_or_no_crossing():
         plots.comparator_delay(time, 0.4 * capacitor, threshold, output, vdd=1.8)
 
 
-# Spectrum and SNDR
+# Check the spectrum and SNDR
 
 def test_sndr_of_a_tone_with_third_harmonic():
     print("plots test: SNDR of a tone with a -40 dBc third harmonic")
@@ -139,7 +139,7 @@ def test_sndr_rejects_too_few_codes_or_no_tone():
         plots.sndr(np.full(COUNT, 3))
 
 
-# Values of a sign-off run
+# Read a sign-off run's values
 
 def test_worst_corner_takes_the_lowest_sndr_in_either_order():
     records = plots.read_values(VALUES)
@@ -205,7 +205,7 @@ def test_view_follows_the_cell_list(tmp_path):
         plots.view_of(tmp_path / "none")
 
 
-# Model command
+# Run the model command
 
 def fake_model(tmp_path, body):
     path = tmp_path / "model.py"
@@ -230,7 +230,7 @@ def test_model_sndr_fails_on_error_garble_or_no_line(tmp_path):
         plots.model_sndr(str(tmp_path / "no_such_command"), "p", -3)
 
 
-# Whole script on a scratch run folder
+# Run the whole script on a scratch folder
 
 def scratch_run(tmp_path):
     run = tmp_path / "run"
@@ -260,12 +260,12 @@ def test_script_draws_every_plot(tmp_path):
     run = scratch_run(tmp_path)
     out = tmp_path / "doc"
     command = fake_model(tmp_path, "print(f'sndr_db = {amplitude + 70:.2f}')\n")
-    result = script(run, "--out", out, "--model-command", command, "--plots", "ramp,code,spectrum,sndr")
+    result = script(run, "--out", out, "--model-command", command, "--plots", "ramp,code,spectrum,sndr", "--jobs", 2)
     assert result.returncode == 0, result.stderr
     for name in ("ramp", "code", "spectrum", "sndr"):
         size = os.path.getsize(out / f"{name}.png")
         assert 5_000 < size < 60_000
-    assert "model SNDR at -3 dBFS, ss_hot" in result.stdout
+    assert "model SNDR at -3 dBFS, ss_hot: 67.0 dB" in result.stdout
 
 
 def test_script_fails_and_names_each_plot_it_could_not_make(tmp_path):

@@ -21,10 +21,10 @@ with no time integrator and no analog subtractor.
 | `vdd`, `vss` | supply | | 1.62 to 1.98 V |
 | `vrefin` | input, analog | | 1.2 V reference, which sets the 50 uA charge current across a 24 kOhm res_high_po |
 | `tin` | input | 1 | pulse to convert, 0 to 150 ns wide, one a carrier period |
-| `rst` | input | 1 | active high, selects capacitor A, empties both capacitors and clears the interstage pulse generators |
+| `rst` | input | 1 | active-high reset of the stages, which selects capacitor A, empties both capacitors and clears the interstage pulse generators |
 | `clk` | input, logic | 1 | 5 MHz sampling clock, synchronous with the carrier |
 | `rst_n` | input, logic | 1 | active-low asynchronous reset of the counters, the filter and the decimator |
-| `y1`, `y2` | output, logic | 4 each | rising edges of stage 1 and stage 2 in the last carrier period, modulo 16 |
+| `y1`, `y2` | output, logic | 4 each | count of stage 1's and stage 2's counting edges in the last carrier period, modulo 16 |
 | `d`, `d_valid` | output, logic | 6, signed | cancelled code D = z^-1 Y1 - (1 - z^-1) Y2 at 5 MS/s |
 | `dec`, `dec_valid` | output, logic | 20, signed | sinc3 decimation of `d` by 25, at 200 kS/s |
 
@@ -95,8 +95,8 @@ Stage 2 converts the time from the rise of `tin` to stage 1's first counting
 edge in that carrier period, which is the time stage 1 needed to finish the
 period its residue had begun. The filter D = z^-1 Y1 - (1 - z^-1) Y2 then
 removes stage 1's error exactly and leaves stage 2's error shaped to second
-order. The counters, the filter and the sinc3 decimator are synthesised logic
-clocked by `clk`.
+order. The counters count the stages' clocks (`ck1`, `ck2`), and the logic
+samples them, filters and decimates on `clk`.
 
 The code's scale is the oscillator period P1, so a width reads as mean(D)
 times P1. P1 follows R3 C and the comparator and latch delays, and it moves
@@ -165,9 +165,11 @@ is slower than the schematic one.
 
 ## Curves
 
-Every plot is drawn by `python3 -m tdc.plots` (`make datasheet-plots`) from
-the run folders given on its command line, and each names its view, corner
-and run under the axes.
+Every plot is drawn by `python3 -m tdc.plots` from the run folders given on
+its command line, and each names its view, corner and run under the axes.
+After a whole sign-off, `make datasheet-plots` draws all five from
+`build/signoff/tdc`. It names each plot whose input is missing and then
+fails.
 
 ![Ramp and its deviation from the fitted line](ramp.png)
 
@@ -201,8 +203,9 @@ been made yet:
 
 The comparator delay is above the 0.8 ns ceiling of the SNDR budget at every
 corner on the extracted slice, and the restart error is above 50 ps at every
-corner. Both errors reach D unshaped, so they lower SNDR at the slow corners
-in particular. The model, which will show their cost, has not been run.
+corner. Both errors reach D unshaped, so they are expected to lower SNDR,
+most at the slow corners. The model, which will show their cost, has not been
+run.
 
 Pulses shorter than about 2.5 ns give the interstage pulse generator's clear
 pulse no time to form. They have not been simulated.
@@ -224,11 +227,11 @@ table.
 | Reset level | Capacitors reset to vlow (Figure 27.6.2) | Capacitors reset to vss | A resistor-made vlow sinks each running stage's 50 uA, so the level and the period would follow the pulse width | `ramp` (linearity from vss), `conversion` (conversion error) |
 | Threshold | VREF = 650 mV, tied to the charge current as I R (comparator paragraph) | `vth` = I R3 = 0.5 V, filtered in each slice | A PMOS-input preamp at 0.5 V common mode and the cascoded source above the capacitor both fit in 1.62 V | `comp_delay` and `ramp` at ss_cold, `mismatch` (cross-talk through `vth`) |
 | Reference | VREF and the current tied through one resistor (frequency paragraph, Figure 27.6.3b) | An op-amp forces the 1.2 V `vrefin` across R1 = 24 kOhm, and cascoded PMOS copies into R3 = 10 kOhm give `vth` | The microcontroller supplies 1.2 V, and the ramp time R3 C does not depend on it | `ref_loop` (margins), `startup` |
-| Capacitance | C = 0.64 pF (comparator paragraph) | 1 pF cap_mim_m3_1 per capacitor | A 10 ns ramp at 50 uA and 0.5 V, lower kT/C, and room for the extracted node load | `ramp` (slope), `mismatch` (period mismatch) |
-| Slope | 80 uV/ps from 50 uA (comparator paragraph) | 50 mV/ns from the same 50 uA (ramp slope in the other figures) | Follows from the threshold and the capacitance. The comparator delay, not voltage noise, sets the time error | `ramp` (slope), `comp_delay` (delay at 50 mV/ns) |
+| Capacitance | C = 0.64 pF (comparator paragraph) | 1 pF cap_mim_m3_1 per capacitor | A 10 ns ramp (R3 C) at 50 uA and 0.5 V, and lower kT/C | `ramp` (slope), `mismatch` (period mismatch) |
+| Slope | 80 uV/ps (80 mV/ns) from 50 uA (comparator paragraph) | 50 mV/ns from the same 50 uA (ramp slope in the other figures) | Follows from the threshold and the capacitance. The comparator delay, not voltage noise, sets the time error | `ramp` (slope), `comp_delay` (delay at 50 mV/ns) |
 | Comparator | Four-stage threshold detector, three stages of 10 dB at 40 uA and one of 20 dB at 80 uA, 0.8 ns, switched off while its capacitor idles (comparator paragraph, Figure 27.6.3a) | Four resistively loaded low-threshold PMOS-input preamps (80 uA, then three at 100 uA) into a CMOS inverter, output held low asleep and armed after reading "not crossed", own bias `vbc` | PMOS inputs suit the 0.5 V common mode. A woken comparator reads "crossed" while its preamps come up and would flip the latch back | `comp_delay` (delay and output peak before the crossing), `mismatch` (period mismatch) |
-| Hold | `tin` gates the charge current (stage paragraph) | The current runs through the hold into a dump node held at the selected capacitor's voltage | A fixed dump level traded 0.6 ps per mV of residue with the steering node, and stopping the shared source would couple the stages | `restart` (restart error), `droop`, `mismatch` (cross-talk) |
-| Stop inside the comparator delay | Not treated | Restart gate of about half a comparator delay after `tin` rises | Centres the lost time of such a stop on zero, which cuts its power four times | `deferred` (deferred flip centre) |
+| Hold | `tin` gates the charge current (stage paragraph) | The current runs through the hold into a dump node held at the selected capacitor's voltage | A steering node parked at a fixed level trades charge with the held capacitor at each restart, and stopping the shared source would couple the stages | `restart` (restart error, 277 ps at tt on the first version's schematic with a fixed dump level), `droop`, `mismatch` (cross-talk) |
+| Stop inside the comparator delay | No restart gate, the comparator's state at a stop counted as noise (comparator paragraph) | Restart gate of about half a comparator delay after `tin` rises | Centres the lost time of such a stop on zero, which cuts its power by a factor of four | `deferred` (deferred flip centre) |
 | Interstage pulse | From the first rising edge of the counting clock to the falling edge of `tin` (stage paragraph) | From the rise of `tin` to stage 1's first `ck1` rise | With D = z^-1 Y1 - (1 - z^-1) Y2 the original's pulse leaves stage 1's error in D (about 46 dB in a behavioural run of the design review), and the new pulse cancels it exactly | `conversion` (first-edge term of the conversion error, in every period) |
 | Full scale | 100 ns at 5 MHz, OSR 25 (measurement paragraph) | 150 ns at 5 MHz, OSR 25 | The specification's range | `conversion` (130 ns widths and the 150 ns calibration pulse), power at 150 ns |
 
