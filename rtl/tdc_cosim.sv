@@ -14,7 +14,8 @@ module tdc_cosim (
 
     tdc_logic #(.Y_WIDTH(4), .D_WIDTH(6)) logic_core (
         .clk(clk), .rst_n(rst_n), .ck1(ck1), .ck2(ck2),
-        .y1(y1), .y2(y2), .d(d), .d_valid(d_valid)
+        .y1(y1), .y2(y2), .d(d), .d_valid(d_valid),
+        .dec(), .dec_valid()
     );
 
 endmodule

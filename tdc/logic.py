@@ -1,0 +1,28 @@
+# Logic testbench result reading
+import re
+
+SUMMARY = re.compile(r"^(?P<label>.+): (?P<checks>\S+) checks, failures = (?P<failures>\S+)$")
+
+
+class LogicError(Exception):
+    pass
+
+
+def read_summary(text, label):
+    """Checks and failures from the one summary line that a testbench prints under its label."""
+    found = []
+    for line in text.splitlines():
+        match = SUMMARY.match(line.strip())
+        if match and match["label"] == label:
+            found.append(match)
+    if not found:
+        raise LogicError(f"{label} printed no summary line")
+    if len(found) > 1:
+        raise LogicError(f"{label} printed {len(found)} summary lines")
+    try:
+        checks, failures = int(found[0]["checks"]), int(found[0]["failures"])
+    except ValueError:
+        raise LogicError(f"{label}: the summary line is garbled: {found[0][0]}") from None
+    if checks <= 0 or failures < 0:
+        raise LogicError(f"{label}: {checks} checks and {failures} failures cannot be a result")
+    return checks, failures
