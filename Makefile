@@ -9,7 +9,7 @@ TOLERANCES ?= 1e-3 1e-4 1e-5
 CROSSED_BENCHES ?= comp_delay ramp droop restart deferred ref_loop startup
 CROSSED_CORNERS ?= ff_hot_lowv,ss_cold_lowrc,ff_cold_highrc
 
-.PHONY: setup demo tolerance crossed check test rtl signoff pending clean layout layout-plot
+.PHONY: setup demo tolerance crossed check test rtl logic flow signoff pending clean layout layout-plot
 
 # Install the Python packages the scripts and tests import
 setup: build/.setup
@@ -60,6 +60,14 @@ check: setup rtl
 rtl:
 	@mkdir -p build/rtl
 	iverilog -g2012 -Wall -o build/rtl/tdc_logic.vvp -s tdc_logic rtl/*.sv
+
+# Run the logic testbench and the reset test around the model
+logic:
+	$(PYTHON) benches/logic.py
+
+# Take the logic through the OpenROAD flow at the slow and fast corners
+flow:
+	$(PYTHON) flow/run.py
 
 # Run the whole sign-off on each configuration
 signoff: setup layout
