@@ -14,6 +14,7 @@ sys.path.insert(0, str(ROOT))
 from tdc.logic import LogicError, read_summary  # noqa: E402
 
 RTL = ["tdc_counter.sv", "tdc_dcf.sv", "tdc_sinc3.sv", "tdc_logic.sv"]
+MODEL = ["tdc_stage_model.sv", "tdc_model.sv"]
 BENCHES = [
     ("tdc_logic_bench", "logic bench"),
     ("tdc_logic_reset", "reset test"),
@@ -37,7 +38,7 @@ def run_bench(top, label, sources, params, work):
         if line.startswith(label) and ("FAIL" in line or "failures" in line):
             print(f"logic: {line}")
     if run.returncode != 0:
-        raise LogicError(f"vvp exited with {run.returncode} on {top}:\n{run.stderr[-2000:]}")
+        raise LogicError(f"vvp exited with {run.returncode} on {top}:\n{(run.stdout + run.stderr)[-2000:]}")
     return read_summary(run.stdout, label)[1]
 
 
@@ -52,9 +53,10 @@ def main(argv=None):
     started = time.time()
 
     try:
-        model = sorted(args.model.resolve().glob("*.sv"))
-        if not model:
-            raise LogicError(f"no model sources in {args.model}")
+        model = [args.model.resolve() / name for name in MODEL]
+        missing = [str(path) for path in model if not path.is_file()]
+        if missing:
+            raise LogicError(f"no model source {', '.join(missing)}")
         if not args.params.is_file():
             raise LogicError(f"no parameter file {args.params}")
         rtl = [ROOT / "rtl" / name for name in RTL]

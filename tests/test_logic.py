@@ -41,7 +41,7 @@ def test_bench_without_model_fails(tmp_path):
                              "--params", str(tmp_path / "none.params")], capture_output=True, text=True,
                             env={"SIGNOFF_DIR": str(tmp_path), "PATH": "/usr/bin:/bin"})
     assert result.returncode != 0
-    assert "no model sources" in result.stderr
+    assert "no model source" in result.stderr
     assert "failures =" not in result.stdout
 
 
