@@ -1,0 +1,292 @@
+// Converter stage, real-number model
+`timescale 1ns/1fs
+
+module tdc_stage_model #(
+    parameter int STAGE = 1
+) (
+    input  logic rst,
+    input  logic tin,
+    output logic ck,
+    output logic tnext
+);
+
+    localparam real TOLERANCE = 1.0e-6;
+
+    // measured and fixed parameters
+    real period;
+    real slope;
+    real threshold;
+    real comp_delay;
+    real latch_delay;
+    real restart_gate;
+    real droop;
+    real ktc_noise;
+    real comp_noise;
+    real offset [2];
+    real restart_residue [];
+    real restart_error [];
+    integer seed;
+
+    // derived
+    real ramp;
+    real start_level;
+
+    // state of the two capacitors, 0 for A and 1 for B
+    logic select;
+    real level [2];
+    real anchor [2];
+    logic running;
+    logic deferred;
+    logic flip_pending;
+    logic crossing_valid;
+    real cross_time;
+    real fire_time;
+    real flip_time;
+    real stop_time;
+    real jitter;
+    logic seen;
+    logic armed;
+
+    // parameter file, name and value a line
+    string names [$];
+    real values [$];
+
+    function automatic void read_parameters();
+        string path, line, name, extra;
+        real value;
+        integer file, count, cut, number;
+
+        if (!$value$plusargs("params=%s", path))
+            $fatal(1, "tdc_stage_model: no +params=PATH given");
+        file = $fopen(path, "r");
+        if (file == 0)
+            $fatal(1, "tdc_stage_model: cannot open %s", path);
+        number = 0;
+        while ($fgets(line, file)) begin
+            number++;
+            cut = line.len();
+            for (int i = line.len() - 1; i >= 0; i--)
+                if (line[i] == "#")
+                    cut = i;
+            line = line.substr(0, cut - 1);
+            name = "";
+            extra = "";
+            count = $sscanf(line, "%s %f %s", name, value, extra);
+            if (count <= 0)
+                continue;
+            if (count != 2)
+                $fatal(1, "tdc_stage_model: %s line %0d is not a name and a number: %s", path, number, line);
+            names.push_back(name);
+            values.push_back(value);
+        end
+        $fclose(file);
+    endfunction
+
+    function automatic real parameter_value(input string name);
+        for (int i = names.size() - 1; i >= 0; i--)
+            if (names[i] == name)
+                return values[i];
+        $fatal(1, "tdc_stage_model: parameter %s is missing", name);
+        return 0.0;
+    endfunction
+
+    function automatic real gaussian(input real sigma);
+        return sigma * $dist_normal(seed, 0, 1000000) / 1.0e6;
+    endfunction
+
+    // Interpolate the restart error (ns) at a residue (mV), held flat outside the curve
+    function automatic real restart_shift(input real residue);
+        int last;
+        real fraction;
+        last = restart_residue.size() - 1;
+        if (residue <= restart_residue[0])
+            return restart_error[0] * 1.0e-3;
+        if (residue >= restart_residue[last])
+            return restart_error[last] * 1.0e-3;
+        for (int i = 0; i < last; i++)
+            if (residue < restart_residue[i + 1]) begin
+                fraction = (residue - restart_residue[i]) / (restart_residue[i + 1] - restart_residue[i]);
+                return (restart_error[i] + fraction * (restart_error[i + 1] - restart_error[i])) * 1.0e-3;
+            end
+        return restart_error[last] * 1.0e-3;
+    endfunction
+
+    // Load the parameters
+    task automatic load();
+        int points;
+        string suffix;
+        real mismatch, base_ramp;
+
+        read_parameters();
+        period = parameter_value("period_ns");
+        slope = parameter_value("slope_mv_ns");
+        threshold = parameter_value("threshold_mv");
+        comp_delay = parameter_value("comp_delay_ns");
+        latch_delay = parameter_value("latch_delay_ns");
+        restart_gate = parameter_value("restart_gate_ns");
+        droop = parameter_value("droop_uv_ns") * 1.0e-3;
+        ktc_noise = parameter_value("ktc_noise_uv") * 1.0e-3;
+        comp_noise = parameter_value("comp_noise_uv") * 1.0e-3;
+        mismatch = parameter_value("period_mismatch_pct") * 1.0e-2;
+        offset[0] = parameter_value($sformatf("offset_a%0d_mv", STAGE));
+        offset[1] = parameter_value($sformatf("offset_b%0d_mv", STAGE));
+        seed = $rtoi(parameter_value("seed")) + 7919 * STAGE;
+
+        points = $rtoi(parameter_value("restart_points"));
+        if (points < 1)
+            $fatal(1, "tdc_stage_model: restart_points must be 1 or more");
+        restart_residue = new[points];
+        restart_error = new[points];
+        for (int i = 0; i < points; i++) begin
+            suffix = $sformatf("_%0d", i + 1);
+            restart_residue[i] = parameter_value({"restart_residue_mv", suffix});
+            restart_error[i] = parameter_value({"restart_error_ps", suffix});
+            if (i > 0 && restart_residue[i] <= restart_residue[i - 1])
+                $fatal(1, "tdc_stage_model: restart residues must rise");
+        end
+
+        // Take the ramp time from the measured period. Stage 2 ramps at a slope that
+        // gives it the period mismatch, from the same start level as stage 1.
+        base_ramp = period / 2.0 - comp_delay - latch_delay;
+        if (base_ramp <= 0.0 || slope <= 0.0)
+            $fatal(1, "tdc_stage_model: period, delays and slope leave no ramp");
+        start_level = threshold - slope * base_ramp;
+        ramp = base_ramp;
+        if (STAGE == 2) begin
+            ramp = period * (1.0 + mismatch) / 2.0 - comp_delay - latch_delay;
+            if (ramp <= 0.0)
+                $fatal(1, "tdc_stage_model: period mismatch leaves no ramp");
+            slope = slope * base_ramp / ramp;
+        end
+    endtask
+
+    // Time the selected ramp's crossing and its comparator
+    function automatic void time_crossing();
+        cross_time = anchor[select] + (threshold + offset[select] - level[select]) / slope;
+        fire_time = cross_time + comp_delay + jitter;
+        crossing_valid = 1'b1;
+    endfunction
+
+    function automatic real level_at(input real moment);
+        if (moment <= anchor[select])
+            return level[select];
+        return level[select] + slope * (moment - anchor[select]);
+    endfunction
+
+    function automatic void clear_state();
+        select = 1'b0;
+        ck = 1'b1;
+        level[0] = start_level;
+        level[1] = start_level;
+        anchor[0] = $realtime;
+        anchor[1] = $realtime;
+        running = 1'b0;
+        deferred = 1'b0;
+        flip_pending = 1'b0;
+        crossing_valid = 1'b0;
+        stop_time = $realtime;
+        jitter = gaussian(comp_noise / slope);
+        seen = 1'b0;
+        armed = 1'b0;
+        tnext = 1'b0;
+    endfunction
+
+    // Swap the capacitors. The full one is reset and the empty one starts from
+    // vss with its own kT/C sample.
+    function automatic void flip();
+        flip_pending = 1'b0;
+        crossing_valid = 1'b0;
+        level[select] = start_level;
+        select = ~select;
+        ck = ~select;
+        level[select] = start_level + gaussian(ktc_noise);
+        anchor[select] = $realtime;
+        jitter = gaussian(comp_noise / slope);
+        if (running)
+            time_crossing();
+        if (ck && running && armed && !seen)
+            seen = 1'b1;
+        if (!ck)
+            armed = 1'b1;
+    endfunction
+
+    // Hold the residue, or defer a crossing whose comparator fires in the hold
+    function automatic void stop();
+        running = 1'b0;
+        stop_time = $realtime;
+        seen = 1'b0;
+        if (!flip_pending && crossing_valid) begin
+            if (cross_time <= $realtime)
+                deferred = 1'b1;
+            else
+                level[select] = level_at($realtime);
+        end
+        crossing_valid = 1'b0;
+    endfunction
+
+    // Restart from the residue, drooped and shifted by the restart error
+    function automatic void start();
+        running = 1'b1;
+        armed = ~ck;
+        if (deferred) begin
+            deferred = 1'b0;
+            flip_pending = 1'b1;
+            flip_time = $realtime + restart_gate + latch_delay;
+        end else if (!flip_pending) begin
+            level[select] = level[select] - droop * ($realtime - stop_time);
+            anchor[select] = $realtime + restart_shift(level[select]);
+            time_crossing();
+        end
+    endfunction
+
+    initial begin
+        real next_time;
+        logic timed;
+
+        load();
+        clear_state();
+        forever begin
+            // reset
+            if (rst) begin
+                clear_state();
+                wait (!rst);
+                stop_time = $realtime;
+            end
+
+            // comparator and latch events
+            if (flip_pending && $realtime >= flip_time - TOLERANCE)
+                flip();
+            else if (running && crossing_valid && !flip_pending && $realtime >= fire_time - TOLERANCE) begin
+                flip_pending = 1'b1;
+                flip_time = fire_time + latch_delay;
+            end
+
+            // pulse edges
+            if (running && !tin)
+                stop();
+            else if (!running && tin && !rst)
+                start();
+            tnext = running && !seen;
+
+            // wait for the next event or edge
+            timed = 1'b1;
+            if (flip_pending)
+                next_time = flip_time;
+            else if (running && crossing_valid)
+                next_time = fire_time;
+            else
+                timed = 1'b0;
+            if (timed && next_time <= $realtime + TOLERANCE)
+                continue;
+            if (timed) begin
+                fork
+                    @(rst or tin);
+                    #(next_time - $realtime);
+                join_any
+                disable fork;
+            end else
+                @(rst or tin);
+        end
+    end
+
+endmodule
