@@ -1,0 +1,63 @@
+# Model bench: block runs, then SNDR and dynamic range of the model
+import os
+import sys
+import time as clock
+from pathlib import Path
+
+import numpy as np
+
+from tdc import blocks, measure, model
+
+SEED = 1
+
+
+def report(text):
+    print(text, flush=True)
+
+
+def main():
+    started = clock.time()
+    try:
+        env = blocks.environment()
+        run_dir = Path(env["SIGNOFF_DIR"]).resolve()
+        corner = os.environ.get("SIGNOFF_CORNER", "?")
+        report(f"model: block runs at {corner} in {run_dir}")
+        stage, cpu_stage = blocks.measure_stage(env, run_dir, report)
+        noise, cpu_noise = blocks.measure_noise(env, run_dir, report)
+
+        values = blocks.parameters(stage, noise)
+        values.update(model.fixed_mismatch())
+        values["seed"] = SEED
+        params = run_dir / "model.params"
+        model.write_params(params, values, [
+            f"Model parameters at corner {corner}, written by the model bench.",
+            "Period, slope, threshold, delays, restart curve and droop come from transient runs of one",
+            "tdc_stage with tdc_bias, as the configuration gives the slice (schematic or extracted).",
+            "ktc_noise_uv and comp_noise_uv are estimates from .noise, because ngspice's devices are",
+            "silent in a transient. The mismatch values are the fixed table of model/mismatch.params."])
+        report(f"model: parameters in {params}")
+
+        program = model.compile_model(run_dir)
+        sndr, codes, cpu_sndr = model.sine_run(run_dir, params, model.SNDR_DBFS, "sine", program)
+        np.savetxt(run_dir / "d.txt", codes, fmt="%d")
+        report(f"model: {model.SNDR_DBFS:g} dBFS run took {cpu_sndr:.1f} s of CPU")
+        widths = model.sine_widths(model.SMALL_DBFS)
+        _, _, d_small, cpu_small = model.run_model(run_dir, params, widths, "small", program=program)
+        full_scale = model.FULL_SCALE_NS / 2 / values["period_ns"]
+        dynamic_range = model.dynamic_range_db(d_small[model.SETTLING:], model.tone_bin(), full_scale)
+        report(f"model: {model.SMALL_DBFS:g} dBFS run took {cpu_small:.1f} s of CPU")
+    except (blocks.BlockError, measure.MeasureError, model.ModelError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 1
+
+    for name, value in values.items():
+        print(f"{name} = {value:.6g}")
+    print(f"comp_gain = {noise['comp_gain']:.4g}")
+    print(f"comp_jitter_ps = {values['comp_noise_uv'] / values['slope_mv_ns']:.4g}")
+    print(f"block_cpu_s = {cpu_stage + cpu_noise:.1f}")
+    print(f"model_cpu_s = {cpu_sndr + cpu_small:.1f}")
+    print(f"tone_hz = {model.tone_bin() * model.SAMPLE_HZ / model.POINTS:.1f}")
+    print(f"sndr_db = {sndr:.2f}")
+    print(f"dr_db = {dynamic_range:.2f}")
+    report(f"model: done in {clock.time() - started:.0f} s of wall time")
+    return 0
