@@ -19,6 +19,7 @@ module tdc_stage_model #(
     real comp_delay;
     real latch_delay;
     real restart_gate;
+    real stop_delay;
     real droop;
     real ktc_noise;
     real comp_noise;
@@ -43,6 +44,7 @@ module tdc_stage_model #(
     real fire_time;
     real flip_time;
     real stop_time;
+    real stop_end;
     real jitter;
     logic seen;
     logic armed;
@@ -124,6 +126,7 @@ module tdc_stage_model #(
         comp_delay = parameter_value("comp_delay_ns");
         latch_delay = parameter_value("latch_delay_ns");
         restart_gate = parameter_value("restart_gate_ns");
+        stop_delay = parameter_value("stop_delay_ns");
         droop = parameter_value("droop_uv_ns") * 1.0e-3;
         ktc_noise = parameter_value("ktc_noise_uv") * 1.0e-3;
         comp_noise = parameter_value("comp_noise_uv") * 1.0e-3;
@@ -185,6 +188,7 @@ module tdc_stage_model #(
         flip_pending = 1'b0;
         crossing_valid = 1'b0;
         stop_time = $realtime;
+        stop_end = $realtime;
         jitter = gaussian(comp_noise / slope);
         seen = 1'b0;
         armed = 1'b0;
@@ -201,6 +205,8 @@ module tdc_stage_model #(
         ck = ~select;
         level[select] = start_level + gaussian(ktc_noise);
         anchor[select] = $realtime;
+        if (!running && $realtime < stop_end)
+            level[select] = level[select] + slope * (stop_end - $realtime);
         jitter = gaussian(comp_noise / slope);
         if (running)
             time_crossing();
@@ -210,21 +216,24 @@ module tdc_stage_model #(
             armed = 1'b1;
     endfunction
 
-    // Hold the residue, or defer a crossing whose comparator fires in the hold
+    // Hold the residue, or defer a crossing whose comparator fires in the hold. The
+    // current stops a stop delay after tin falls, and a crossing in that time is deferred.
     function automatic void stop();
         running = 1'b0;
         stop_time = $realtime;
+        stop_end = $realtime + stop_delay;
         seen = 1'b0;
         if (!flip_pending && crossing_valid) begin
-            if (cross_time <= $realtime)
+            if (cross_time <= stop_end)
                 deferred = 1'b1;
             else
-                level[select] = level_at($realtime);
+                level[select] = level_at(stop_end);
         end
         crossing_valid = 1'b0;
     endfunction
 
-    // Restart from the residue, drooped and shifted by the restart error
+    // Restart from the residue, drooped and shifted by the restart error. The restart
+    // error is measured from tin, so the held ramp resumes a stop delay late.
     function automatic void start();
         running = 1'b1;
         armed = ~ck;
@@ -234,7 +243,7 @@ module tdc_stage_model #(
             flip_time = $realtime + restart_gate + latch_delay;
         end else if (!flip_pending) begin
             level[select] = level[select] - droop * ($realtime - stop_time);
-            anchor[select] = $realtime + restart_shift(level[select]);
+            anchor[select] = $realtime + stop_delay + restart_shift(level[select]);
             time_crossing();
         end
     endfunction
@@ -251,6 +260,7 @@ module tdc_stage_model #(
                 clear_state();
                 wait (!rst);
                 stop_time = $realtime;
+                stop_end = $realtime;
             end
 
             // comparator and latch events

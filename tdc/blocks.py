@@ -20,9 +20,11 @@ FREE_START = 30e-9
 FREE_RISES = 4
 HOLD = 50e-9
 DROOP_SETTLE = 10e-9
+READ_LEAD = 0.5e-9
 TAIL = 4e-9
 GAP = 5e-9
-LAST_STOP_LEAD = 0.6e-9
+LAST_STOP_MARGIN = 0.3e-9
+STOP_WINDOW = (0.2, 0.8)
 RESTART_FRACTIONS = (0.04, 0.1, 0.3, 0.55, 0.8)
 ARM = 0.05
 SIGNALS = ("tin", "ck", "capa", "capb", "vthf", "outa", "outb")
@@ -168,7 +170,11 @@ def plan(timing):
     ramp = timing["ramp"]
     kinds = [("reference", None)]
     kinds += [("restart", fraction * ramp) for fraction in RESTART_FRACTIONS]
-    kinds += [("restart", ramp - LAST_STOP_LEAD), ("deferred", ramp + 0.5 * timing["comp_delay"])]
+
+    # The current stops up to about half a nanosecond after tin falls at the slow corners, so the
+    # last stop leads the crossing by a comparator delay and a margin to stay a plain hold.
+    last = ramp - timing["comp_delay"] - LAST_STOP_MARGIN
+    kinds += [("restart", last), ("deferred", ramp + 0.5 * timing["comp_delay"])]
     segments = []
     base = 0.0
     for kind, stop in kinds:
@@ -231,7 +237,7 @@ def segment_figures(time, waves, vdd, segments, timing):
     if reference is None:
         raise measure.MeasureError("the second run has no free reference segment")
 
-    residues, errors, droops = [], [], []
+    residues, errors, droops, delays = [], [], [], []
     gate = None
     for kind, index, swap, stop, restart, end in stopped:
         if kind == "deferred":
@@ -243,21 +249,26 @@ def segment_figures(time, waves, vdd, segments, timing):
         cross = first_after(crossings, restart, before=end)
         if np.any((crossings > swap) & (crossings < restart)):
             raise measure.MeasureError(f"segment {index} crossed before its restart")
-        residue = float(np.interp(restart, time, capb))
+        residue = float(np.interp(restart - READ_LEAD, time, capb))
         settled = float(np.interp(stop + DROOP_SETTLE, time, capb))
-        droop = (settled - residue) / (restart - stop - DROOP_SETTLE)
+        droop = (settled - residue) / (restart - READ_LEAD - stop - DROOP_SETTLE)
+
+        # Time the end of the current from where the free ramp reaches the held level
+        if STOP_WINDOW[0] < settled / timing["threshold"] < STOP_WINDOW[1]:
+            delays.append(swap + reference - (timing["threshold"] - settled) / timing["slope"] - stop)
 
         # Leave out the droop over the hold, because the model adds it by itself
         residues.append(residue)
         errors.append((cross - swap) - (restart - stop) - reference - droop * (restart - stop) / timing["slope"])
         droops.append(droop)
-    if gate is None or len(residues) < 5:
-        raise measure.MeasureError("the second run lacks a deferred stop or five restarts")
+    if gate is None or len(residues) < 5 or not delays:
+        raise measure.MeasureError("the second run lacks a deferred stop, five restarts or a mid-ramp stop")
     order = np.argsort(residues)
     return {
         "residues": [residues[i] for i in order],
         "errors": [errors[i] for i in order],
         "restart_gate": float(gate),
+        "stop_delay": float(np.median(delays)),
         "droop": float(max(droops, key=abs)),
         "reference_ramp": float(reference),
     }
@@ -361,6 +372,7 @@ def parameters(stage, noise=None):
         "comp_delay_ns": stage["comp_delay"] * 1e9,
         "latch_delay_ns": stage["latch_delay"] * 1e9,
         "restart_gate_ns": stage["restart_gate"] * 1e9,
+        "stop_delay_ns": stage["stop_delay"] * 1e9,
         "restart_points": len(stage["residues"]),
     }
     for index, (residue, error) in enumerate(zip(stage["residues"], stage["errors"]), start=1):

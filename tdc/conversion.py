@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from tdc import measure
+from tdc import blocks, measure, model
 
 ROOT = Path(__file__).resolve().parent.parent
 RTL = ["tdc_counter.sv", "tdc_dcf.sv", "tdc_logic.sv", "tdc_cosim.sv"]
@@ -292,7 +292,7 @@ def evaluate(run_dir, vdd, width):
     t2_window = measure.conversion_window(t2)
     terms = measure.error_terms(width, period, d_window, y2_window, t2_window, t2[1:], first_edge[1:])
     power = measure.mean_power(time, current, vdd, clock_edge(1), clock_edge(PULSES + 1))
-    return {
+    figures = {
         "code_err_pct": max(terms),
         "err_mean_pct": terms[0],
         "err_stage2_pct": terms[1],
@@ -304,6 +304,38 @@ def evaluate(run_dir, vdd, width):
         "t2_mean_ns": float(np.mean(t2_window)) * 1e9,
         "mean_y1": float(np.mean(y1_by_pulse[2:PULSES + 1])),
         "mean_y2": float(np.mean(y2_window)),
+    }
+    record = {"d": measure.conversion_window(d_by_pulse[:PULSES + 1]), "y1": y1_by_pulse, "y2": y2_by_pulse}
+    return figures, record
+
+
+def agreement(env, run_dir, width, period, record):
+    """Run the model from the transistors' reset state and stimulus; compare the plain means of D."""
+    stage, cpu = blocks.measure_stage(env, run_dir, report=lambda text: print(f"conversion: {text}", flush=True))
+    values = blocks.parameters(stage)
+    values.update(model.fixed_mismatch(zero=True))
+    values["seed"] = 1
+    params = run_dir / "model.params"
+    model.write_params(params, values, [
+        "Model parameters for agreement, written by the conversion bench from its own stage runs.",
+        "Noise and mismatch are zero, because the transistors are silent and matched in this run."])
+
+    # The model's tin crosses where the transistors' tin crosses vdd/2, half an edge after each corner
+    widths = [CALIBRATION_WIDTH * 1e9] + [width * 1e9] * PULSES
+    y1, y2, d, cpu_model = model.run_model(run_dir, params, widths, "agreement", rise=(DELAY + EDGE / 2) * 1e9)
+    model_window = measure.conversion_window(d[:PULSES + 1])
+    difference = abs(np.mean(record["d"]) - np.mean(model_window)) * period
+    print(f"conversion: block runs took {cpu:.1f} s of CPU, the model run {cpu_model:.1f} s", flush=True)
+    return {
+        "code_diff_pct": measure.percent_of_scale(difference),
+        "model_p_ns": values["period_ns"],
+        "model_mean_d": float(np.mean(model_window)),
+        "plain_mean_d": float(np.mean(record["d"])),
+        "first_y1": int(record["y1"][0]),
+        "first_y2": int(record["y2"][0]),
+        "model_first_y1": int(y1[0]),
+        "model_first_y2": int(y2[0]),
+        "block_cpu_s": cpu,
     }
 
 
@@ -322,8 +354,9 @@ def main():
         print("conversion: " + ", ".join(f"{name} {value:g}" for name, value in steps.items()), flush=True)
         wall, cpu = simulate(write_logic_deck(run_dir, vdd), run_dir)
         print(f"conversion: logic run took {cpu:.1f} s of CPU, {wall:.1f} s of wall time", flush=True)
-        figures = evaluate(run_dir, vdd, width)
-    except (BenchError, measure.MeasureError) as error:
+        figures, record = evaluate(run_dir, vdd, width)
+        figures.update(agreement(env, run_dir, width, figures["p1_ns"] * 1e-9, record))
+    except (BenchError, measure.MeasureError, blocks.BlockError, model.ModelError) as error:
         print(f"conversion: {error}", file=sys.stderr)
         return 1
     figures["converter_cpu_s"] = cpu_converter

@@ -29,7 +29,7 @@ SMALL_DBFS = -60.0
 LOBE = 4
 
 NAMES = ["period_ns", "slope_mv_ns", "threshold_mv", "comp_delay_ns", "latch_delay_ns", "restart_gate_ns",
-         "restart_points", "droop_uv_ns", "ktc_noise_uv", "comp_noise_uv", "period_mismatch_pct",
+         "stop_delay_ns", "restart_points", "droop_uv_ns", "ktc_noise_uv", "comp_noise_uv", "period_mismatch_pct",
          "offset_a1_mv", "offset_b1_mv", "offset_a2_mv", "offset_b2_mv", "seed"]
 
 
@@ -129,7 +129,7 @@ def run_model(run_dir, params, widths, name, rise=PULSE_RISE_NS, program=None):
                              f"+output={output}"], capture_output=True, text=True)
     cpu = _children_cpu() - before
     (run_dir / f"{name}.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0 or re.search(r"FATAL|error", result.stdout + result.stderr, re.IGNORECASE):
+    if result.returncode != 0 or re.search(r"^(FATAL|ERROR)|\bfatal\b", result.stdout + result.stderr, re.MULTILINE):
         raise ModelError(f"the model run {name} failed: " + (result.stdout + result.stderr).strip()[-500:])
     y1, y2, d = read_output(output, len(widths))
     return y1, y2, d, cpu
@@ -179,7 +179,7 @@ def spectrum_powers(samples, tone, band_hz=BAND_HZ, sample_hz=SAMPLE_HZ):
     if points < 1024 or not np.all(np.isfinite(samples)):
         raise ModelError(f"a spectrum needs at least 1024 finite samples, got {points}")
     band = int(band_hz * points / sample_hz)
-    if not LOBE < tone - LOBE and tone + LOBE < band:
+    if not (LOBE < tone - LOBE and tone + LOBE < band):
         raise ModelError(f"tone bin {tone} lies outside the band of {band} bins")
     power = np.abs(np.fft.rfft((samples - samples.mean()) * blackman_harris(points))) ** 2
     signal = power[tone - LOBE:tone + LOBE + 1].sum()

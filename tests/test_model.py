@@ -1,0 +1,300 @@
+# Model, parameter file and spectrum tests
+import math
+import shutil
+import subprocess
+
+import numpy as np
+import pytest
+
+from tdc import blocks, conversion, model
+
+TYPICAL = model.ROOT / "tests" / "cases" / "model_typical.params"
+POINTS = 1 << 16
+
+
+def noisy_sine(amplitude, sigma, tone=235, points=POINTS, seed=3):
+    generator = np.random.default_rng(seed)
+    index = np.arange(points)
+    return amplitude * np.sin(2 * np.pi * tone * index / points) + generator.normal(0, sigma, points)
+
+
+def expected_snr(amplitude, sigma):
+    # White noise spreads evenly over fs/2, and the band is 1/25 of it
+    return 10 * math.log10((amplitude ** 2 / 2) / (sigma ** 2 / 25))
+
+
+def test_tone_is_odd_and_near_18_khz():
+    tone = model.tone_bin()
+    print(f"tone bin {tone}")
+    assert tone % 2 == 1
+    assert abs(tone * model.SAMPLE_HZ / POINTS - 18e3) < 2 * model.SAMPLE_HZ / POINTS
+
+
+def test_sndr_of_a_known_sine():
+    print("SNDR of a sine with white noise of known power")
+    assert model.sndr_db(noisy_sine(1.0, 0.01), 235) == pytest.approx(expected_snr(1.0, 0.01), abs=0.3)
+    assert model.sndr_db(noisy_sine(1.0, 0.001), 235) == pytest.approx(expected_snr(1.0, 0.001), abs=0.3)
+
+
+def test_sndr_follows_amplitude():
+    print("doubling the amplitude adds 6 dB")
+    low = model.sndr_db(noisy_sine(0.5, 0.01), 235)
+    high = model.sndr_db(noisy_sine(1.0, 0.01), 235)
+    assert high - low == pytest.approx(20 * math.log10(2), abs=0.1)
+
+
+def test_out_of_band_noise_is_not_counted():
+    print("noise above 100 kHz leaves SNDR alone")
+    index = np.arange(POINTS)
+    clean = noisy_sine(1.0, 0.001)
+    tone = np.sin(2 * np.pi * 20001 * index / POINTS)
+    assert model.sndr_db(clean + tone, 235) == pytest.approx(model.sndr_db(clean, 235), abs=0.05)
+
+
+def test_dynamic_range_of_a_known_record():
+    print("dynamic range of a small sine against a full-scale one")
+    small = noisy_sine(0.001, 0.01)
+    assert model.dynamic_range_db(small, 235, 2.0) == pytest.approx(expected_snr(2.0, 0.01), abs=0.3)
+    assert model.dynamic_range_db(small, 235, 4.0) - model.dynamic_range_db(small, 235, 2.0) == \
+        pytest.approx(6.02, abs=0.01)
+
+
+def test_spectrum_rejects_short_and_silent_records():
+    with pytest.raises(model.ModelError, match="1024"):
+        model.sndr_db(np.zeros(100), 5)
+    with pytest.raises(model.ModelError, match="no in-band noise"):
+        model.sndr_db(np.sin(2 * np.pi * 235 * np.arange(POINTS) / POINTS), 235)
+    with pytest.raises(model.ModelError, match="outside the band"):
+        model.sndr_db(noisy_sine(1.0, 0.01, tone=5000), 5000)
+
+
+def test_read_codes(tmp_path):
+    path = tmp_path / "d.txt"
+    path.write_text("\n".join(str(value) for value in [3, -1, 2, 0]) + "\n")
+    assert list(model.read_codes(path, 4)) == [3, -1, 2, 0]
+    with pytest.raises(model.ModelError, match="expected 5"):
+        model.read_codes(path, 5)
+    path.write_text("3\n-1\nx\n0\n")
+    with pytest.raises(model.ModelError, match="line 3"):
+        model.read_codes(path, 4)
+    with pytest.raises(model.ModelError, match="cannot read"):
+        model.read_codes(tmp_path / "none.txt", 4)
+
+
+def test_read_params_typical():
+    values = model.read_params(TYPICAL)
+    assert values["period_ns"] == pytest.approx(26.0)
+    assert values["restart_error_ps_5"] == pytest.approx(50)
+
+
+def test_read_params_rejects_bad_files(tmp_path):
+    text = TYPICAL.read_text()
+    path = tmp_path / "bad.params"
+    path.write_text(text.replace("slope_mv_ns 45.0\n", ""))
+    with pytest.raises(model.ModelError, match="lacks slope_mv_ns"):
+        model.read_params(path)
+    path.write_text(text.replace("restart_error_ps_3 0\n", ""))
+    with pytest.raises(model.ModelError, match="restart_error_ps_3"):
+        model.read_params(path)
+    path.write_text(text + "droop_uv_ns fast\n")
+    with pytest.raises(model.ModelError, match="not a name and a number"):
+        model.read_params(path)
+    path.write_text(text + "droop_uv_ns 1 2\n")
+    with pytest.raises(model.ModelError, match="not a name and a number"):
+        model.read_params(path)
+    with pytest.raises(model.ModelError, match="cannot read"):
+        model.read_params(tmp_path / "none.params")
+
+
+def test_write_params_round_trip(tmp_path):
+    values = model.read_params(TYPICAL)
+    path = tmp_path / "copy.params"
+    model.write_params(path, values, ["copy"])
+    assert model.read_params(path) == pytest.approx(values)
+    assert path.read_text().startswith("# copy\n")
+
+
+def test_mismatch_table_and_its_zero_form():
+    table = model.fixed_mismatch()
+    assert table["period_mismatch_pct"] == pytest.approx(6)
+    assert table["offset_a1_mv"] == pytest.approx(-table["offset_b1_mv"])
+    assert all(value == 0 for value in model.fixed_mismatch(zero=True).values())
+
+
+def test_read_output_rejects_garbled(tmp_path):
+    path = tmp_path / "run.out"
+    path.write_text("0 5 1 -1 0\n1 3 0 6 1\n2 3 0 3 1\n")
+    y1, y2, d = model.read_output(path, 3)
+    assert list(y1) == [5, 3, 3] and list(d) == [-1, 6, 3]
+    with pytest.raises(model.ModelError, match="expected 4"):
+        model.read_output(path, 4)
+    path.write_text("0 5 1 -1 0\n1 3 0 6 1\n2 3 0 x 1\n")
+    with pytest.raises(model.ModelError, match="line 3"):
+        model.read_output(path, 3)
+    path.write_text("0 5 1 -1 0\n1 3 0 6 1\n2 3 0 3 0\n")
+    with pytest.raises(model.ModelError, match="not valid"):
+        model.read_output(path, 3)
+
+
+# Runs of the SystemVerilog model
+
+needs_icarus = pytest.mark.skipif(shutil.which("iverilog") is None, reason="Icarus Verilog is not installed")
+
+
+def params_file(tmp_path, **changes):
+    values = model.read_params(TYPICAL)
+    values.update(changes)
+    path = tmp_path / "run.params"
+    model.write_params(path, values, ["test"])
+    return path
+
+
+def clean_params(tmp_path, **changes):
+    """A quiet stage: period 20 ns, tc 1 ns, latch 0.5 ns, g 0.3 ns, 50 mV/ns, no restart error."""
+    quiet = {"period_ns": 20.0, "slope_mv_ns": 50.0, "threshold_mv": 500.0, "comp_delay_ns": 1.0,
+             "latch_delay_ns": 0.5, "restart_gate_ns": 0.3, "stop_delay_ns": 0.0, "droop_uv_ns": 0.0, "ktc_noise_uv": 0.0,
+             "comp_noise_uv": 0.0}
+    quiet.update({f"restart_error_ps_{index}": 0.0 for index in range(1, 6)})
+    quiet.update(changes)
+    return params_file(tmp_path, **quiet)
+
+
+STAGE_BENCH = """`timescale 1ns/1fs
+module stage_bench;
+    logic rst = 1, tin = 0, ck, tnext;
+    tdc_stage_model #(.STAGE(1)) stage (.rst(rst), .tin(tin), .ck(ck), .tnext(tnext));
+    always @(ck) if ($realtime > 0) $display("ck %0d %.6f", ck, $realtime);
+    always @(tnext) if ($realtime > 0) $display("tnext %0d %.6f", tnext, $realtime);
+    initial begin
+        #50 rst = 0;
+        #50 tin = 1;
+        #(STOP - 100) tin = 0;
+        #(200 - STOP) tin = 1;
+        #40 tin = 0;
+        #20 $finish;
+    end
+endmodule
+"""
+
+
+def run_stage(tmp_path, params, stop):
+    """ck and tnext edges of one stage for a pulse from 100 ns to stop and one from 200 to 240 ns."""
+    bench = tmp_path / "stage_bench.sv"
+    bench.write_text(STAGE_BENCH.replace("STOP", f"{stop:.6f}"))
+    program = tmp_path / "stage.vvp"
+    subprocess.run(["iverilog", "-g2012", "-o", str(program), str(bench),
+                    str(model.ROOT / "model" / "tdc_stage_model.sv")], check=True)
+    result = subprocess.run(["vvp", "-n", str(program), f"+params={params}"], capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+    edges = {"ck": {0: [], 1: []}, "tnext": {0: [], 1: []}}
+    for line in result.stdout.splitlines():
+        words = line.split()
+        if len(words) == 3 and words[0] in edges:
+            edges[words[0]][int(words[1])].append(float(words[2]))
+    return edges
+
+
+@needs_icarus
+def test_stage_ramps_and_holds(tmp_path):
+    print("a stop inside a ramp holds the residue and resumes from it")
+    edges = run_stage(tmp_path, clean_params(tmp_path), 125.0)
+
+    # Ramp 8.5 ns from a 75 mV start, so flips at 110 and 120; held at 325 mV, 3.5 ns left
+    assert edges["ck"][0][:2] == pytest.approx([110.0, 205.0], abs=1e-5)
+    assert edges["ck"][1][0] == pytest.approx(120.0, abs=1e-5)
+    assert edges["ck"][1][1] == pytest.approx(215.0, abs=1e-5)
+    assert edges["tnext"][1] == pytest.approx([100.0, 200.0], abs=1e-5)
+    assert edges["tnext"][0] == pytest.approx([120.0, 215.0], abs=1e-5)
+
+
+@needs_icarus
+def test_stage_defers_a_flip_to_the_restart_gate(tmp_path):
+    print("a stop inside the comparator delay defers the flip to g plus the latch delay")
+    edges = run_stage(tmp_path, clean_params(tmp_path), 128.9)
+    assert edges["ck"][0][1] == pytest.approx(200.8, abs=1e-5)
+    assert edges["ck"][1][1] == pytest.approx(210.8, abs=1e-5)
+
+
+@needs_icarus
+def test_stage_defers_a_crossing_before_the_current_stops(tmp_path):
+    print("a crossing just after tin falls is deferred only when the current is still on")
+    assert run_stage(tmp_path, clean_params(tmp_path), 128.4)["ck"][0][1] == pytest.approx(201.6, abs=1e-5)
+
+    # The first start after reset is late by the stop delay too, so A crosses at 128.7 ns
+    late_stop = clean_params(tmp_path, stop_delay_ns=0.2)
+    assert run_stage(tmp_path, late_stop, 128.6)["ck"][0][1] == pytest.approx(200.8, abs=1e-5)
+    assert run_stage(tmp_path, late_stop, 128.4)["ck"][0][1] == pytest.approx(201.8, abs=1e-5)
+
+    # A plain hold keeps its ramp time, because the restart error is timed from tin
+    assert run_stage(tmp_path, late_stop, 125.0)["ck"][0][:2] == pytest.approx([110.2, 205.2], abs=1e-5)
+
+
+@needs_icarus
+def test_stage_completes_a_started_flip(tmp_path):
+    print("a flip whose comparator fired before the stop completes in the hold")
+    edges = run_stage(tmp_path, clean_params(tmp_path), 129.7)
+    assert edges["ck"][0][1] == pytest.approx(130.0, abs=1e-5)
+    assert edges["ck"][1][1] == pytest.approx(210.0, abs=1e-5)
+    assert edges["tnext"][0][1] == pytest.approx(210.0, abs=1e-5)
+
+
+@needs_icarus
+def test_stage_restart_error_and_droop(tmp_path):
+    print("the restart error delays a restarted ramp and droop lowers its residue")
+    # The first start after reset is a restart too, so every flip moves by the error
+    late = clean_params(tmp_path, **{f"restart_error_ps_{index}": 100.0 for index in range(1, 6)})
+    assert run_stage(tmp_path, late, 125.0)["ck"][0][:2] == pytest.approx([110.1, 205.2], abs=1e-5)
+    early = clean_params(tmp_path, **{f"restart_error_ps_{index}": -100.0 for index in range(1, 6)})
+    assert run_stage(tmp_path, early, 125.0)["ck"][0][:2] == pytest.approx([109.9, 204.8], abs=1e-5)
+
+    # At 1 mV/ns the 50 ns wait after reset costs A 1 ns, and the 75 ns hold 1.5 ns
+    drooping = clean_params(tmp_path, droop_uv_ns=1000.0)
+    assert run_stage(tmp_path, drooping, 125.0)["ck"][0][:2] == pytest.approx([111.0, 207.5], abs=1e-5)
+
+
+@needs_icarus
+def test_stage_offsets_move_each_half_period(tmp_path):
+    print("a positive offset on A lengthens A's half period and a negative one on B shortens B's")
+    edges = run_stage(tmp_path, clean_params(tmp_path, offset_a1_mv=50.0, offset_b1_mv=-25.0), 125.0)
+    assert edges["ck"][0][0] == pytest.approx(111.0, abs=1e-5)
+    assert edges["ck"][1][0] == pytest.approx(120.5, abs=1e-5)
+
+
+@needs_icarus
+def test_model_mean_code_follows_the_width(tmp_path):
+    print("a 75 ns width reads as 75 / P over 32 periods")
+    widths = [150.0] + [75.0] * 33
+    y1, y2, d, _ = model.run_model(tmp_path, params_file(tmp_path), widths, "typical")
+    assert y1[0] == 5
+    assert np.mean(d[2:34]) == pytest.approx(75.0 / 26.0, abs=0.05)
+    _, _, d_short, _ = model.run_model(tmp_path, params_file(tmp_path), [150.0] + [20.0] * 33, "short")
+    assert np.mean(d_short[2:34]) == pytest.approx(20.0 / 26.0, abs=0.05)
+
+
+@needs_icarus
+def test_model_stops_on_a_missing_parameter(tmp_path):
+    path = tmp_path / "short.params"
+    path.write_text(TYPICAL.read_text().replace("latch_delay_ns 0.4\n", ""))
+    with pytest.raises(model.ModelError, match="latch_delay_ns is missing"):
+        model.run_model(tmp_path, path, [75.0] * 4, "missing")
+    with pytest.raises(model.ModelError, match="cannot open"):
+        model.run_model(tmp_path, tmp_path / "none.params", [75.0] * 4, "nofile")
+    path.write_text(TYPICAL.read_text() + "seed one\n")
+    with pytest.raises(model.ModelError, match="not a name and a number"):
+        model.run_model(tmp_path, path, [75.0] * 4, "garbled")
+
+
+@needs_icarus
+def test_agreement_compares_plain_means(tmp_path, monkeypatch):
+    print("agreement runs the model on the conversion stimulus and compares plain means of D")
+    stage = {"period": 26e-9, "slope": 45e6, "threshold": 0.5, "comp_delay": 0.8e-9, "latch_delay": 0.4e-9,
+             "restart_gate": 0.4e-9, "stop_delay": 0.4e-9, "residues": [0.02, 0.13, 0.25, 0.37, 0.48], "errors": [0.0] * 5,
+             "droop": 0.0}
+    monkeypatch.setattr(blocks, "measure_stage", lambda env, run_dir, report: (stage, 1.0))
+    record = {"d": np.full(32, 3.0), "y1": np.array([5, 3]), "y2": np.array([1, 0])}
+    figures = conversion.agreement({}, tmp_path, 75e-9, 26e-9, record)
+    difference = abs(3.0 - figures["model_mean_d"]) * 26.0 / 150.0 * 100
+    assert figures["code_diff_pct"] == pytest.approx(difference)
+    assert figures["model_mean_d"] == pytest.approx(75.0 / 26.0, abs=0.05)
+    assert figures["model_first_y1"] == 5 and figures["first_y1"] == 5
+    assert "ktc_noise_uv 0" in (tmp_path / "model.params").read_text()
