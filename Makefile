@@ -9,7 +9,7 @@ TOLERANCES ?= 1e-3 1e-4 1e-5
 CROSSED_BENCHES ?= comp_delay ramp droop restart deferred ref_loop startup
 CROSSED_CORNERS ?= ff_hot_lowv,ss_cold_lowrc,ff_cold_highrc
 
-.PHONY: setup demo tolerance crossed check test rtl signoff pending clean layout layout-plot
+.PHONY: setup demo tolerance crossed check test rtl signoff pending clean layout layout-plot model-sweep
 
 # Install the Python packages the scripts and tests import
 setup: build/.setup
@@ -49,6 +49,18 @@ crossed: setup layout
 	@mkdir -p build
 	@$(SIGNOFF) sim corners/crossed.toml $(CROSSED_BENCHES) --corner $(CROSSED_CORNERS) --out build/crossed \
 	  > build/crossed.log 2>&1; status=$$?; cat build/crossed.log; exit $$status
+
+# Rerun the model from a parameter file at several sine amplitudes
+MODEL_PARAMS ?= build/signoff/model_tt/spec/model/tt/model.params
+MODEL_AMPLITUDES ?= -80 -60 -40 -20 -10 -6 -3 -1
+model-sweep: setup
+	@test -s $(MODEL_PARAMS) || { echo "model-sweep: no $(MODEL_PARAMS), run the model bench first"; exit 1; }
+	@mkdir -p build/model_sweep
+	@for amplitude in $(MODEL_AMPLITUDES); do \
+	  result=$$($(PYTHON) -m tdc.model --params $(MODEL_PARAMS) --amplitude-dbfs $$amplitude \
+	    --out build/model_sweep/$$amplitude) || exit 1; \
+	  echo "$$result" | sed -n "s/^sndr_db = /model-sweep: $$amplitude dBFS, SNDR (dB) /p"; \
+	done
 
 # Run every test of the project's own code
 check: setup rtl

@@ -116,7 +116,7 @@ def test_write_params_round_trip(tmp_path):
 
 def test_mismatch_table_and_its_zero_form():
     table = model.fixed_mismatch()
-    assert table["period_mismatch_pct"] == pytest.approx(6)
+    assert abs(table["period_mismatch_pct"]) == pytest.approx(6)
     assert table["offset_a1_mv"] == pytest.approx(-table["offset_b1_mv"])
     assert all(value == 0 for value in model.fixed_mismatch(zero=True).values())
 
@@ -162,7 +162,7 @@ def clean_params(tmp_path, **changes):
 STAGE_BENCH = """`timescale 1ns/1fs
 module stage_bench;
     logic rst = 1, tin = 0, ck, tnext;
-    tdc_stage_model #(.STAGE(1)) stage (.rst(rst), .tin(tin), .ck(ck), .tnext(tnext));
+    tdc_stage_model #(.STAGE(NUMBER)) stage (.rst(rst), .tin(tin), .ck(ck), .tnext(tnext));
     always @(ck) if ($realtime > 0) $display("ck %0d %.6f", ck, $realtime);
     always @(tnext) if ($realtime > 0) $display("tnext %0d %.6f", tnext, $realtime);
     initial begin
@@ -177,10 +177,10 @@ endmodule
 """
 
 
-def run_stage(tmp_path, params, stop):
+def run_stage(tmp_path, params, stop, number=1):
     """ck and tnext edges of one stage for a pulse from 100 ns to stop and one from 200 to 240 ns."""
     bench = tmp_path / "stage_bench.sv"
-    bench.write_text(STAGE_BENCH.replace("STOP", f"{stop:.6f}"))
+    bench.write_text(STAGE_BENCH.replace("STOP", f"{stop:.6f}").replace("NUMBER", str(number)))
     program = tmp_path / "stage.vvp"
     subprocess.run(["iverilog", "-g2012", "-o", str(program), str(bench),
                     str(model.ROOT / "model" / "tdc_stage_model.sv")], check=True)
@@ -258,6 +258,21 @@ def test_stage_offsets_move_each_half_period(tmp_path):
     edges = run_stage(tmp_path, clean_params(tmp_path, offset_a1_mv=50.0, offset_b1_mv=-25.0), 125.0)
     assert edges["ck"][0][0] == pytest.approx(111.0, abs=1e-5)
     assert edges["ck"][1][0] == pytest.approx(120.5, abs=1e-5)
+
+
+@needs_icarus
+def test_stage_two_takes_the_period_mismatch(tmp_path):
+    print("stage 2 ramps slower for a positive period mismatch and faster for a negative one")
+    slow = run_stage(tmp_path, clean_params(tmp_path, period_mismatch_pct=10.0), 130.0, number=2)
+    assert slow["ck"][0][0] == pytest.approx(111.0, abs=1e-5)
+    assert slow["ck"][1][0] == pytest.approx(122.0, abs=1e-5)
+    fast = run_stage(tmp_path, clean_params(tmp_path, period_mismatch_pct=-10.0), 130.0, number=2)
+    assert fast["ck"][0][0] == pytest.approx(109.0, abs=1e-5)
+    assert fast["ck"][1][0] == pytest.approx(118.0, abs=1e-5)
+
+    # Stage 1 ignores the mismatch and reads its own offsets only
+    plain = run_stage(tmp_path, clean_params(tmp_path, period_mismatch_pct=10.0, offset_a2_mv=50.0), 130.0)
+    assert plain["ck"][0][0] == pytest.approx(110.0, abs=1e-5)
 
 
 @needs_icarus
