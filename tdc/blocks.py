@@ -25,7 +25,8 @@ TAIL = 4e-9
 GAP = 5e-9
 LAST_STOP_MARGIN = 0.3e-9
 STOP_WINDOW = (0.2, 0.8)
-RESTART_FRACTIONS = (0.04, 0.1, 0.3, 0.55, 0.8)
+EARLY_STOPS = (0.25e-9, 0.5e-9, 0.8e-9)
+RESTART_FRACTIONS = (0.15, 0.45, 0.75)
 ARM = 0.05
 SIGNALS = ("tin", "ck", "capa", "capb", "vthf", "outa", "outb")
 
@@ -162,31 +163,27 @@ def free_run_timing(time, waves, vdd):
 
 
 def plan(timing):
-    """Segments of the second run, each from a reset: a free reference, restart stops and a deferred stop.
+    """Segments of the second run, each from a reset: restart stops and a deferred stop.
 
     Every stop falls in capacitor B's first ramp, at a time measured from the swap
-    that starts it (the first ck fall) in the free run.
+    that starts it (the first ck fall) in the free run. The early stops fall while
+    the new capacitor's reset switch is still releasing.
     """
     ramp = timing["ramp"]
-    kinds = [("reference", None)]
-    kinds += [("restart", fraction * ramp) for fraction in RESTART_FRACTIONS]
+    stops = list(EARLY_STOPS) + [fraction * ramp for fraction in RESTART_FRACTIONS]
 
     # The current stops up to about half a nanosecond after tin falls at the slow corners, so the
     # last stop leads the crossing by a comparator delay and a margin to stay a plain hold.
-    last = ramp - timing["comp_delay"] - LAST_STOP_MARGIN
-    kinds += [("restart", last), ("deferred", ramp + 0.5 * timing["comp_delay"])]
+    stops.append(ramp - timing["comp_delay"] - LAST_STOP_MARGIN)
+    kinds = [("restart", stop) for stop in stops] + [("deferred", ramp + 0.5 * timing["comp_delay"])]
     segments = []
     base = 0.0
     for kind, stop in kinds:
         rise = base + RESET_WIDTH + RESET_TO_PULSE
-        if stop is None:
-            fall = restart = None
-            end = rise + timing["first_fall"] + ramp + timing["comp_delay"] + timing["latch_delay"] + TAIL
-        else:
-            fall = rise + timing["first_fall"] + stop
-            restart = fall + HOLD
-            remaining = max(ramp - stop, 0.0)
-            end = restart + remaining + timing["comp_delay"] + timing["latch_delay"] + TAIL
+        fall = rise + timing["first_fall"] + stop
+        restart = fall + HOLD
+        remaining = max(ramp - stop, 0.0)
+        end = restart + remaining + timing["comp_delay"] + timing["latch_delay"] + TAIL
         segments.append({"kind": kind, "base": base, "rise": rise, "fall": fall, "restart": restart, "end": end})
         base = end + GAP
     return segments
@@ -200,47 +197,41 @@ def plan_sources(segments, vdd_token="{vdd}"):
         if segment["base"] > 0:
             rst += [(segment["base"], 0), (segment["base"] + EDGE, vdd_token)]
         rst += [(segment["base"] + RESET_WIDTH, vdd_token), (segment["base"] + RESET_WIDTH + EDGE, 0)]
-        if segment["fall"] is None:
-            pulses = [(segment["rise"], segment["end"])]
-        else:
-            pulses = [(segment["rise"], segment["fall"]), (segment["restart"], segment["end"])]
-        for start, stop in pulses:
+        for start, stop in ((segment["rise"], segment["fall"]), (segment["restart"], segment["end"])):
             tin += [(start, 0), (start + EDGE, vdd_token), (stop, vdd_token), (stop + EDGE, 0)]
     return rst, tin
 
 
 def segment_figures(time, waves, vdd, segments, timing):
-    """Restart error against residue, the restart gate and the droop rate from the second run."""
-    tin, ck, capb, vthf, outb = (waves[name] for name in ("tin", "ck", "capb", "vthf", "outb"))
-    tin_rises = list(measure.edges(time, tin, vdd))
-    tin_falls = list(measure.edges(time, tin, vdd, rising=False))
+    """Restart error against residue, the restart gate, the stop delay and the droop rate.
+
+    The residue and the error are taken on the model's own ramp, which starts at each
+    ck edge and reaches the threshold after P/2 - tc - latch, so that the model
+    restarts exactly where the transistors did.
+    """
+    tin, ck, capb, outb = (waves[name] for name in ("tin", "ck", "capb", "outb"))
+    tin_rises = measure.edges(time, tin, vdd)
+    tin_falls = measure.edges(time, tin, vdd, rising=False)
     ck_rises = measure.edges(time, ck, vdd)
     ck_falls = measure.edges(time, ck, vdd, rising=False)
-    crossings = rising_crossings(time, capb, vthf)
+    crossings = rising_crossings(time, capb, waves["vthf"])
     fires = measure.edges(time, outb, vdd)
-    pulses = sum(1 if segment["fall"] is None else 2 for segment in segments)
-    if len(tin_rises) != pulses or len(tin_falls) != pulses:
-        raise measure.MeasureError(f"{len(tin_rises)} tin rises and {len(tin_falls)} falls for {pulses} pulses")
+    if len(tin_rises) != 2 * len(segments) or len(tin_falls) != 2 * len(segments):
+        raise measure.MeasureError(f"{len(tin_rises)} tin rises and {len(tin_falls)} falls for "
+                                   f"{2 * len(segments)} pulses")
+    slope, threshold = timing["slope"], timing["threshold"]
+    ramp = timing["period"] / 2 - timing["comp_delay"] - timing["latch_delay"]
+    start = threshold - slope * ramp
 
-    reference = None
-    stopped = []
-    for index, segment in enumerate(segments, start=1):
-        rise, fall = tin_rises.pop(0), tin_falls.pop(0)
-        swap = first_after(ck_falls, rise, before=fall)
-        if segment["kind"] == "reference":
-            reference = first_after(crossings, swap, before=fall) - swap
-            continue
-        restart, end = tin_rises.pop(0), tin_falls.pop(0)
-        if np.any((ck_rises > swap) & (ck_rises < fall)):
-            raise measure.MeasureError(f"segment {index} flipped before its stop")
-        stopped.append((segment["kind"], index, swap, fall, restart, end))
-    if reference is None:
-        raise measure.MeasureError("the second run has no free reference segment")
-
-    residues, errors, droops, delays = [], [], [], []
+    holds = []
     gate = None
-    for kind, index, swap, stop, restart, end in stopped:
-        if kind == "deferred":
+    for index, segment in enumerate(segments, start=1):
+        rise, stop = tin_rises[2 * index - 2], tin_falls[2 * index - 2]
+        restart, end = tin_rises[2 * index - 1], tin_falls[2 * index - 1]
+        swap = first_after(ck_falls, rise, before=stop)
+        if np.any((ck_rises > swap) & (ck_rises < stop)):
+            raise measure.MeasureError(f"segment {index} flipped before its stop")
+        if segment["kind"] == "deferred":
             fire = first_after(fires, swap)
             if not stop < fire < restart:
                 raise measure.MeasureError(f"segment {index}: the comparator did not fire in the hold")
@@ -249,28 +240,33 @@ def segment_figures(time, waves, vdd, segments, timing):
         cross = first_after(crossings, restart, before=end)
         if np.any((crossings > swap) & (crossings < restart)):
             raise measure.MeasureError(f"segment {index} crossed before its restart")
-        residue = float(np.interp(restart - READ_LEAD, time, capb))
         settled = float(np.interp(stop + DROOP_SETTLE, time, capb))
-        droop = (settled - residue) / (restart - READ_LEAD - stop - DROOP_SETTLE)
+        held = float(np.interp(restart - READ_LEAD, time, capb))
+        droop = (settled - held) / (restart - READ_LEAD - stop - DROOP_SETTLE)
+        holds.append((swap, stop, restart, cross, settled, droop))
+    if gate is None or len(holds) < 5:
+        raise measure.MeasureError("the second run lacks a deferred stop or five restarts")
 
-        # Time the end of the current from where the free ramp reaches the held level
-        if STOP_WINDOW[0] < settled / timing["threshold"] < STOP_WINDOW[1]:
-            delays.append(swap + reference - (timing["threshold"] - settled) / timing["slope"] - stop)
+    # Time the end of the current from where the model's ramp reaches the held level
+    delays = [swap + (settled - start) / slope - stop for swap, stop, _, _, settled, _ in holds
+              if STOP_WINDOW[0] < settled / threshold < STOP_WINDOW[1]]
+    if not delays:
+        raise measure.MeasureError("the second run has no stop in the middle of a ramp")
+    stop_delay = float(np.median(delays))
 
-        # Leave out the droop over the hold, because the model adds it by itself
-        residues.append(residue)
-        errors.append((cross - swap) - (restart - stop) - reference - droop * (restart - stop) / timing["slope"])
-        droops.append(droop)
-    if gate is None or len(residues) < 5 or not delays:
-        raise measure.MeasureError("the second run lacks a deferred stop, five restarts or a mid-ramp stop")
+    # Leave out the droop over the hold, because the model adds it by itself
+    residues, errors = [], []
+    for swap, stop, restart, cross, _, droop in holds:
+        hold = restart - stop
+        residues.append(start + slope * (stop + stop_delay - swap) - droop * hold)
+        errors.append((cross - swap) - hold - ramp - droop * hold / slope)
     order = np.argsort(residues)
     return {
         "residues": [residues[i] for i in order],
         "errors": [errors[i] for i in order],
         "restart_gate": float(gate),
-        "stop_delay": float(np.median(delays)),
-        "droop": float(max(droops, key=abs)),
-        "reference_ramp": float(reference),
+        "stop_delay": stop_delay,
+        "droop": float(max((hold[5] for hold in holds), key=abs)),
     }
 
 

@@ -135,12 +135,7 @@ def test_free_run_rejects_swapped_comparators():
 
 def stopped_record(error, gate=0.3e-9, droop=0.0, stop_delay=0.0):
     segments = blocks.plan(timing())
-    pulses = []
-    for segment in segments:
-        if segment["fall"] is None:
-            pulses.append((segment["rise"], None, None, segment["end"]))
-        else:
-            pulses.append((segment["rise"], segment["fall"], segment["restart"], segment["end"]))
+    pulses = [(segment["rise"], segment["fall"], segment["restart"], segment["end"]) for segment in segments]
     time, waves = stage_record(pulses, error, gate, droop, stop_delay, segments[-1]["end"] + 5e-9)
     return time, waves, segments
 
@@ -150,7 +145,7 @@ def test_segment_figures_recover_a_known_restart_curve():
     curve = lambda residue: -100e-12 + 400e-12 * residue
     time, waves, segments = stopped_record(curve, gate=0.35e-9, droop=500.0, stop_delay=0.3e-9)
     found = blocks.segment_figures(time, waves, VDD, segments, timing())
-    assert len(found["residues"]) == 6
+    assert len(found["residues"]) == 7
     assert list(found["residues"]) == sorted(found["residues"])
     for residue, error in zip(found["residues"], found["errors"]):
         assert error == pytest.approx(curve(residue), abs=3e-12)
@@ -168,7 +163,7 @@ def test_segment_figures_keep_the_sign_of_the_error():
 
 def test_segment_figures_reject_a_missing_pulse():
     time, waves, segments = stopped_record(lambda residue: 0.0)
-    with pytest.raises(measure.MeasureError, match="pulses"):
+    with pytest.raises(measure.MeasureError, match="tin rises"):
         blocks.segment_figures(time, waves, VDD, segments + segments[-1:], timing())
     waves["tin"] = np.zeros_like(time)
     with pytest.raises(measure.MeasureError, match="tin rises"):
@@ -178,8 +173,8 @@ def test_segment_figures_reject_a_missing_pulse():
 def test_plan_places_stops_inside_the_ramp():
     segments = blocks.plan(timing())
     kinds = [segment["kind"] for segment in segments]
-    assert kinds[0] == "reference" and kinds[-1] == "deferred" and kinds.count("restart") == 6
-    for segment in segments[1:-1]:
+    assert kinds[-1] == "deferred" and kinds.count("restart") == 7
+    for segment in segments[:-1]:
         into_ramp = segment["fall"] - segment["rise"] - timing()["first_fall"]
         assert 0 < into_ramp < RAMP - COMP_DELAY
     rst, tin = blocks.plan_sources(segments)
