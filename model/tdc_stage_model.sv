@@ -176,11 +176,13 @@ module tdc_stage_model #(
         return level[select] + slope * (moment - anchor[select]);
     endfunction
 
+    // Empty both capacitors to vss. A swap's start level lies below vss, because it holds the
+    // reset switch's release, which rst has long completed when the first pulse comes.
     function automatic void clear_state();
         select = 1'b0;
         ck = 1'b1;
-        level[0] = start_level;
-        level[1] = start_level;
+        level[0] = 0.0;
+        level[1] = 0.0;
         anchor[0] = $realtime;
         anchor[1] = $realtime;
         running = 1'b0;

@@ -150,8 +150,11 @@ def params_file(tmp_path, **changes):
 
 
 def clean_params(tmp_path, **changes):
-    """A quiet stage: period 20 ns, tc 1 ns, latch 0.5 ns, g 0.3 ns, 50 mV/ns, no restart error."""
-    quiet = {"period_ns": 20.0, "slope_mv_ns": 50.0, "threshold_mv": 500.0, "comp_delay_ns": 1.0,
+    """A quiet stage: period 20 ns, tc 1 ns, latch 0.5 ns, g 0.3 ns, 50 mV/ns, no restart error.
+
+    The threshold puts a swap's start level at vss, where rst leaves the capacitors.
+    """
+    quiet = {"period_ns": 20.0, "slope_mv_ns": 50.0, "threshold_mv": 425.0, "comp_delay_ns": 1.0,
              "latch_delay_ns": 0.5, "restart_gate_ns": 0.3, "stop_delay_ns": 0.0, "droop_uv_ns": 0.0, "ktc_noise_uv": 0.0,
              "comp_noise_uv": 0.0}
     quiet.update({f"restart_error_ps_{index}": 0.0 for index in range(1, 6)})
@@ -199,12 +202,22 @@ def test_stage_ramps_and_holds(tmp_path):
     print("a stop inside a ramp holds the residue and resumes from it")
     edges = run_stage(tmp_path, clean_params(tmp_path), 125.0)
 
-    # Ramp 8.5 ns from a 75 mV start, so flips at 110 and 120; held at 325 mV, 3.5 ns left
+    # Ramp 8.5 ns from vss, so flips at 110 and 120; held at 250 mV, 3.5 ns left
     assert edges["ck"][0][:2] == pytest.approx([110.0, 205.0], abs=1e-5)
     assert edges["ck"][1][0] == pytest.approx(120.0, abs=1e-5)
     assert edges["ck"][1][1] == pytest.approx(215.0, abs=1e-5)
     assert edges["tnext"][1] == pytest.approx([100.0, 200.0], abs=1e-5)
     assert edges["tnext"][0] == pytest.approx([120.0, 215.0], abs=1e-5)
+
+
+@needs_icarus
+def test_stage_starts_from_vss_after_reset(tmp_path):
+    print("rst empties both capacitors to vss, below which a swap's start level may lie")
+    edges = run_stage(tmp_path, clean_params(tmp_path, threshold_mv=500.0), 125.0)
+
+    # The first ramp after rst takes 10 ns from vss, every later one 8.5 ns from 75 mV
+    assert edges["ck"][0][0] == pytest.approx(111.5, abs=1e-5)
+    assert edges["ck"][1][0] == pytest.approx(121.5, abs=1e-5)
 
 
 @needs_icarus
@@ -313,3 +326,59 @@ def test_agreement_compares_plain_means(tmp_path, monkeypatch):
     assert figures["model_mean_d"] == pytest.approx(75.0 / 26.0, abs=0.05)
     assert figures["model_first_y1"] == 5 and figures["first_y1"] == 5
     assert "ktc_noise_uv 0" in (tmp_path / "model.params").read_text()
+
+
+RESET_RECORD = model.ROOT / "tests" / "cases" / "reset_tt.txt"
+
+RESET_BENCH = """`timescale 1ns/1fs
+module reset_bench;
+    logic rst = 1, tin = 0, ck1, ck2, tnext;
+    tdc_model converter (.rst(rst), .tin(tin), .ck1(ck1), .ck2(ck2), .tnext(tnext));
+    always @(ck1) $display("ck1 %0d %.6f", ck1, $realtime);
+    always @(ck2) $display("ck2 %0d %.6f", ck2, $realtime);
+    always @(tnext) $display("tnext %0d %.6f", tnext, $realtime);
+    initial begin
+        #100 rst = 0;
+        #120.1 tin = 1;
+        #150 tin = 0;
+        #129.9 $finish;
+    end
+endmodule
+"""
+
+
+@needs_icarus
+def test_model_starts_in_the_transistors_state(tmp_path):
+    print("first carrier period after rst: the model against a conversion run's transistors")
+    record = model.read_params(RESET_RECORD)
+    bench = tmp_path / "reset_bench.sv"
+    bench.write_text(RESET_BENCH)
+    program = tmp_path / "reset.vvp"
+    sources = [str(model.ROOT / "model" / name) for name in ("tdc_model.sv", "tdc_stage_model.sv")]
+    subprocess.run(["iverilog", "-g2012", "-o", str(program), str(bench)] + sources, check=True)
+    result = subprocess.run(["vvp", "-n", str(program), f"+params={RESET_RECORD}"], capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+    edges = {}
+    for line in result.stdout.splitlines():
+        words = line.split()
+        if len(words) == 3 and words[0] in ("ck1", "ck2", "tnext"):
+            edges.setdefault((words[0], int(words[1])), []).append(float(words[2]))
+    rise = 220.1
+
+    # Capacitor A selected, so ck1 is high through rst and falls first
+    assert edges[("ck1", 1)][0] == 0.0 and record["ck1_at_rise"] == 1
+    falls = [moment - rise for moment in edges[("ck1", 0)] if moment > rise]
+    rises = [moment - rise for moment in edges[("ck1", 1)] if moment > rise]
+
+    # Allow 0.5 ns, a fiftieth of a period. The transistors' first ramp starts from a capacitor
+    # released long before, which no swap gives, and their two half periods differ by 0.2 ns.
+    print(f"model ck1 edges {falls[0]:.3f} {rises[0]:.3f} {falls[1]:.3f} ns after tin rises")
+    assert falls[0] == pytest.approx(record["ck1_fall_1_ns"], abs=0.5)
+    assert rises[0] == pytest.approx(record["ck1_rise_1_ns"], abs=0.5)
+    assert falls[1] == pytest.approx(record["ck1_fall_2_ns"], abs=0.5)
+
+    # Stage 2's input ends at the first counting edge
+    tnext_falls = [moment - rise for moment in edges[("tnext", 0)] if moment > rise]
+    assert tnext_falls[0] == pytest.approx(record["tnext_ns"], abs=0.5)
+    assert len(rises) == record["y1_first"]
+    assert len([moment for moment in edges.get(("ck2", 1), []) if moment > rise]) == record["y2_first"]
