@@ -2,7 +2,6 @@
 import os
 import re
 import subprocess
-import time as clock
 from pathlib import Path
 
 import numpy as np

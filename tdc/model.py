@@ -1,6 +1,7 @@
 # Real-number model runs and their spectra
 import argparse
 import math
+import os
 import re
 import subprocess
 import sys
@@ -136,7 +137,7 @@ def run_model(run_dir, params, widths, name, rise=PULSE_RISE_NS, program=None):
 
 
 def _children_cpu():
-    times = __import__("os").times()
+    times = os.times()
     return times.children_user + times.children_system
 
 

@@ -1,6 +1,5 @@
 # Model, parameter file and spectrum tests
 import math
-import shutil
 import subprocess
 
 import numpy as np
@@ -138,8 +137,6 @@ def test_read_output_rejects_garbled(tmp_path):
 
 # Runs of the SystemVerilog model
 
-needs_icarus = pytest.mark.skipif(shutil.which("iverilog") is None, reason="Icarus Verilog is not installed")
-
 
 def params_file(tmp_path, **changes):
     values = model.read_params(TYPICAL)
@@ -197,7 +194,6 @@ def run_stage(tmp_path, params, stop, number=1):
     return edges
 
 
-@needs_icarus
 def test_stage_ramps_and_holds(tmp_path):
     print("a stop inside a ramp holds the residue and resumes from it")
     edges = run_stage(tmp_path, clean_params(tmp_path), 125.0)
@@ -210,7 +206,6 @@ def test_stage_ramps_and_holds(tmp_path):
     assert edges["tnext"][0] == pytest.approx([120.0, 215.0], abs=1e-5)
 
 
-@needs_icarus
 def test_stage_starts_from_vss_after_reset(tmp_path):
     print("rst empties both capacitors to vss, below which a swap's start level may lie")
     edges = run_stage(tmp_path, clean_params(tmp_path, threshold_mv=500.0), 125.0)
@@ -220,7 +215,6 @@ def test_stage_starts_from_vss_after_reset(tmp_path):
     assert edges["ck"][1][0] == pytest.approx(121.5, abs=1e-5)
 
 
-@needs_icarus
 def test_stage_defers_a_flip_to_the_restart_gate(tmp_path):
     print("a stop inside the comparator delay defers the flip to g plus the latch delay")
     edges = run_stage(tmp_path, clean_params(tmp_path), 128.9)
@@ -228,7 +222,6 @@ def test_stage_defers_a_flip_to_the_restart_gate(tmp_path):
     assert edges["ck"][1][1] == pytest.approx(210.8, abs=1e-5)
 
 
-@needs_icarus
 def test_stage_defers_a_crossing_before_the_current_stops(tmp_path):
     print("a crossing just after tin falls is deferred only when the current is still on")
     assert run_stage(tmp_path, clean_params(tmp_path), 128.4)["ck"][0][1] == pytest.approx(201.6, abs=1e-5)
@@ -242,7 +235,6 @@ def test_stage_defers_a_crossing_before_the_current_stops(tmp_path):
     assert run_stage(tmp_path, late_stop, 125.0)["ck"][0][:2] == pytest.approx([110.2, 205.2], abs=1e-5)
 
 
-@needs_icarus
 def test_stage_completes_a_started_flip(tmp_path):
     print("a flip whose comparator fired before the stop completes in the hold")
     edges = run_stage(tmp_path, clean_params(tmp_path), 129.7)
@@ -251,7 +243,6 @@ def test_stage_completes_a_started_flip(tmp_path):
     assert edges["tnext"][0][1] == pytest.approx(210.0, abs=1e-5)
 
 
-@needs_icarus
 def test_stage_restart_error_and_droop(tmp_path):
     print("the restart error delays a restarted ramp and droop lowers its residue")
     # The first start after reset is a restart too, so every flip moves by the error
@@ -265,7 +256,6 @@ def test_stage_restart_error_and_droop(tmp_path):
     assert run_stage(tmp_path, drooping, 125.0)["ck"][0][:2] == pytest.approx([111.0, 207.5], abs=1e-5)
 
 
-@needs_icarus
 def test_stage_offsets_move_each_half_period(tmp_path):
     print("a positive offset on A lengthens A's half period and a negative one on B shortens B's")
     edges = run_stage(tmp_path, clean_params(tmp_path, offset_a1_mv=50.0, offset_b1_mv=-25.0), 125.0)
@@ -273,7 +263,6 @@ def test_stage_offsets_move_each_half_period(tmp_path):
     assert edges["ck"][1][0] == pytest.approx(120.5, abs=1e-5)
 
 
-@needs_icarus
 def test_stage_two_takes_the_period_mismatch(tmp_path):
     print("stage 2 ramps slower for a positive period mismatch and faster for a negative one")
     slow = run_stage(tmp_path, clean_params(tmp_path, period_mismatch_pct=10.0), 130.0, number=2)
@@ -288,7 +277,6 @@ def test_stage_two_takes_the_period_mismatch(tmp_path):
     assert plain["ck"][0][0] == pytest.approx(110.0, abs=1e-5)
 
 
-@needs_icarus
 def test_model_mean_code_follows_the_width(tmp_path):
     print("a 75 ns width reads as 75 / P over 32 periods")
     widths = [150.0] + [75.0] * 33
@@ -299,7 +287,6 @@ def test_model_mean_code_follows_the_width(tmp_path):
     assert np.mean(d_short[2:34]) == pytest.approx(20.0 / 26.0, abs=0.05)
 
 
-@needs_icarus
 def test_model_stops_on_a_missing_parameter(tmp_path):
     path = tmp_path / "short.params"
     path.write_text(TYPICAL.read_text().replace("latch_delay_ns 0.4\n", ""))
@@ -312,7 +299,6 @@ def test_model_stops_on_a_missing_parameter(tmp_path):
         model.run_model(tmp_path, path, [75.0] * 4, "garbled")
 
 
-@needs_icarus
 def test_agreement_compares_plain_means(tmp_path, monkeypatch):
     print("agreement runs the model on the conversion stimulus and compares plain means of D")
     stage = {"period": 26e-9, "slope": 45e6, "threshold": 0.5, "comp_delay": 0.8e-9, "latch_delay": 0.4e-9,
@@ -347,7 +333,6 @@ endmodule
 """
 
 
-@needs_icarus
 def test_model_starts_in_the_transistors_state(tmp_path):
     print("first carrier period after rst: the model against a conversion run's transistors")
     record = model.read_params(RESET_RECORD)
