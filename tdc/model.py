@@ -24,7 +24,7 @@ TONE_HZ = 18e3
 BAND_HZ = 100e3
 SAMPLE_HZ = 1e9 / CARRIER_NS
 SNDR_DBFS = -3.0
-SMALL_DBFS = -60.0
+DYNAMIC_RANGE_DBFS = (-20.0, -40.0, -60.0, -80.0)
 
 # Bins of a Blackman-Harris main lobe on each side of a tone, and at DC
 LOBE = 4
@@ -195,15 +195,36 @@ def sndr_db(samples, tone, band_hz=BAND_HZ, sample_hz=SAMPLE_HZ):
     return 10 * math.log10(signal / noise)
 
 
-def dynamic_range_db(small_samples, tone, full_scale_codes, band_hz=BAND_HZ, sample_hz=SAMPLE_HZ):
-    """A full-scale sine's power against the in-band noise and distortion of a small-signal record."""
-    points = len(small_samples)
-    _, noise = spectrum_powers(small_samples, tone, band_hz, sample_hz)
+def dynamic_range_db(levels_dbfs, sndrs_db):
+    """Full scale over the smallest sine that reads at 0 dB SNDR, from SNDR at several amplitudes.
 
-    # Window the full-scale sine as the record was, so both powers carry the same gain
-    reference = full_scale_codes * np.sin(2 * np.pi * tone * np.arange(points) / points)
-    power = np.abs(np.fft.rfft(reference * blackman_harris(points))) ** 2
-    return 10 * math.log10(power[tone - LOBE:tone + LOBE + 1].sum() / noise)
+    A noise floor taken from one small-signal record overstates the range of a converter
+    with a dead zone, which hides a small tone along with its noise, so the crossing of
+    0 dB is found instead. Going down from the largest amplitude, the first level at or
+    under 0 dB and the one above it bound the crossing. Past either end of the levels the
+    SNDR is extrapolated at 1 dB a dB.
+    """
+    if len(levels_dbfs) != len(sndrs_db) or len(levels_dbfs) < 2:
+        raise ModelError("dynamic range needs SNDR at two or more amplitudes, one figure each")
+    pairs = sorted(zip(levels_dbfs, sndrs_db), reverse=True)
+    if not all(math.isfinite(level) and math.isfinite(sndr) for level, sndr in pairs):
+        raise ModelError("dynamic range needs finite amplitudes and SNDR figures")
+    if len({level for level, _ in pairs}) != len(pairs):
+        raise ModelError("dynamic range needs distinct amplitudes")
+
+    # Extrapolate above the largest level if even that reads under 0 dB
+    if pairs[0][1] <= 0:
+        return extrapolated_range(pairs[0])
+    for (high, high_sndr), (low, low_sndr) in zip(pairs, pairs[1:]):
+        if low_sndr <= 0:
+            crossing = low + (0 - low_sndr) * (high - low) / (high_sndr - low_sndr)
+            return -crossing
+    return extrapolated_range(pairs[-1])
+
+
+def extrapolated_range(pair):
+    level, sndr = pair
+    return sndr - level
 
 
 def read_codes(path, points=POINTS):

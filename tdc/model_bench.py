@@ -41,11 +41,15 @@ def main():
         sndr, codes, cpu_sndr = model.sine_run(run_dir, params, model.SNDR_DBFS, "sine", program)
         np.savetxt(run_dir / "d.txt", codes, fmt="%d")
         report(f"model: {model.SNDR_DBFS:g} dBFS run took {cpu_sndr:.1f} s of CPU")
-        widths = model.sine_widths(model.SMALL_DBFS)
-        _, _, d_small, cpu_small = model.run_model(run_dir, params, widths, "small", program=program)
-        full_scale = model.FULL_SCALE_NS / 2 / values["period_ns"]
-        dynamic_range = model.dynamic_range_db(d_small[model.SETTLING:], model.tone_bin(), full_scale)
-        report(f"model: {model.SMALL_DBFS:g} dBFS run took {cpu_small:.1f} s of CPU")
+        cpu_small = 0.0
+        levels, sndrs = [], []
+        for level in model.DYNAMIC_RANGE_DBFS:
+            sndr_small, _, cpu = model.sine_run(run_dir, params, level, f"small{-level:g}", program)
+            report(f"model: {level:g} dBFS run gives {sndr_small:.2f} dB and took {cpu:.1f} s of CPU")
+            levels.append(level)
+            sndrs.append(sndr_small)
+            cpu_small += cpu
+        dynamic_range = model.dynamic_range_db(levels, sndrs)
     except (blocks.BlockError, measure.MeasureError, model.ModelError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
@@ -56,6 +60,8 @@ def main():
     print(f"comp_jitter_ps = {values['comp_noise_uv'] / values['slope_mv_ns']:.4g}")
     print(f"block_cpu_s = {cpu_stage + cpu_noise:.1f}")
     print(f"model_cpu_s = {cpu_sndr + cpu_small:.1f}")
+    for level, value in zip(levels, sndrs):
+        print(f"sndr_neg{-level:g}_dbfs_db = {value:.2f}")
     print(f"tone_hz = {model.tone_bin() * model.SAMPLE_HZ / model.POINTS:.1f}")
     print(f"sndr_db = {sndr:.2f}")
     print(f"dr_db = {dynamic_range:.2f}")

@@ -51,11 +51,35 @@ def test_out_of_band_noise_is_not_counted():
 
 
 def test_dynamic_range_of_a_known_record():
-    print("dynamic range of a small sine against a full-scale one")
-    small = noisy_sine(0.001, 0.01)
-    assert model.dynamic_range_db(small, 235, 2.0) == pytest.approx(expected_snr(2.0, 0.01), abs=0.3)
-    assert model.dynamic_range_db(small, 235, 4.0) - model.dynamic_range_db(small, 235, 2.0) == \
-        pytest.approx(6.02, abs=0.01)
+    print("dynamic range from the 0 dB crossing of SNDR against amplitude")
+    levels = [-20.0, -40.0, -60.0, -80.0]
+    assert model.dynamic_range_db(levels, [50.0, 30.0, 10.0, -10.0]) == pytest.approx(70.0)
+    assert model.dynamic_range_db(levels, [40.0, 20.0, 0.0, -20.0]) == pytest.approx(60.0)
+    assert model.dynamic_range_db(levels[::-1], [-10.0, 10.0, 30.0, 50.0]) == pytest.approx(70.0)
+
+
+def test_dynamic_range_sees_a_dead_zone():
+    print("a small tone that the converter does not read ends the range there")
+    levels = [-20.0, -40.0, -60.0, -80.0]
+    assert model.dynamic_range_db(levels, [44.0, 16.0, -7.0, -30.0]) == pytest.approx(40 + 20 * 16 / 23)
+    assert model.dynamic_range_db(levels, [44.0, -1.0, 20.0, 0.0]) == pytest.approx(20 + 20 * 44 / 45)
+
+
+def test_dynamic_range_extrapolates_past_the_levels():
+    print("past either end of the levels the range is extrapolated at 1 dB a dB")
+    assert model.dynamic_range_db([-20.0, -80.0], [60.0, 5.0]) == pytest.approx(85.0)
+    assert model.dynamic_range_db([-20.0, -40.0], [-3.0, -20.0]) == pytest.approx(17.0)
+
+
+def test_dynamic_range_rejects_garbled_figures():
+    with pytest.raises(model.ModelError, match="two or more"):
+        model.dynamic_range_db([-20.0], [40.0])
+    with pytest.raises(model.ModelError, match="two or more"):
+        model.dynamic_range_db([-20.0, -40.0], [40.0])
+    with pytest.raises(model.ModelError, match="finite"):
+        model.dynamic_range_db([-20.0, -40.0], [40.0, float("nan")])
+    with pytest.raises(model.ModelError, match="distinct"):
+        model.dynamic_range_db([-20.0, -20.0], [40.0, 30.0])
 
 
 def test_spectrum_rejects_short_and_silent_records():
