@@ -48,8 +48,11 @@ that covers it now. A run named here is a ``signoff`` bench of
      - Serious
      - ``tdc_ctrl`` resets to A selected with both capacitors empty and the
        pulse generator clear; the conversion error uses a triangular mean.
-     - ``conversion`` starts from ``rst``; the model side is not built yet
-       (listed in ``signoff/pending``)
+     - ``conversion`` (agreement: code_diff_pct at 20, 75 and 130 ns at every
+       corner, the model run from the same ``rst``, ``clk`` and ``tin`` with
+       its fixed mismatch and noise at zero), and
+       ``tests/test_model.py``, which runs the model from reset against a
+       recorded first calibration period of the transistors
    * - S3
      - A woken comparator reads "crossed" for 0.5 to 3 ns while its preamps
        come up, and the latch chatters.
@@ -80,8 +83,10 @@ that covers it now. A run named here is a ``signoff`` bench of
      - Serious
      - The interface is stated: a pulse rises 5 to 45 ns after ``clk`` and
        falls at least 5 ns before the next edge.
-     - README interface table; the logic bench that drives both ends of the
-       window is not built yet (listed)
+     - The datasheet's interface table; the ``logic`` bench (logic_bench),
+       which drives pulses rising 5 and 45 ns after ``clk`` and falling 5 ns
+       before the next edge, and counts any counting edge within 4 ns before
+       or 1 ns after ``clk`` as a failure
    * - S7
      - A cascode-gate fault cannot fail ramp linearity (about 0.3 mV of bend
        against 2 mV).
@@ -96,9 +101,14 @@ that covers it now. A run named here is a ``signoff`` bench of
      - A halved comparator tail moves td only to about 0.7 ns, where SNDR is
        still about 62 dB.
      - Serious
-     - The model fault is preamp loads three times too long (td past about
-       1.1 ns at ``ss_hot``).
-     - Not built yet: it needs the model (listed)
+     - Preamp loads three times too long were tried and stop the comparator
+       instead (it fires as it wakes, out_peak 1.8 V at tt), which is not a
+       delay fault. The planted fault is the second to fourth preamps drawn
+       with the first preamp's input pair,
+       ``tests/faults/later_pairs_oversized.patch``, in schematic and layout.
+     - ``faults`` check of ``signoff run``: in the stage at tt the extracted
+       tc rises from 0.67 to 1.52 ns and the model's SNDR falls from 61.2 to
+       55.9 dB
    * - R1
      - Charge on the steering node (about 30 fF) traded with the capacitor
        at each restart, because the node sat at a fixed 0.25 V dump level in
@@ -146,9 +156,10 @@ that covers it now. A run named here is a ``signoff`` bench of
      - No row and no model term carried the restart error, and a 280 ps error
        is only about 0.19% of full scale in a 32-period mean.
      - Serious
-     - The project row restart_error; the model's restart curve comes with
-       the model (listed).
-     - ``restart`` (restart_error)
+     - The project row restart_error, and the model's restart curve, taken
+       from a whole stage at each corner, including stops inside the reset
+       switch's release window.
+     - ``restart`` (restart_error), ``model`` (sndr)
    * - L1
      - CI on a clean clone took 73 minutes and 396 CPU minutes on a slower
        machine, and a ``conversion`` run hit its 30-minute time-out.
@@ -189,3 +200,40 @@ that covers it now. A run named here is a ``signoff`` bench of
      - The demo runs the three widths side by side, prints each code as its
        run ends, and exits 0 when every conversion succeeds.
      - ``make demo`` on a clean clone
+   * - M1
+     - A stop 0.25 to 0.8 ns after a swap, while the new ramp's reset switch
+       is still releasing, cuts the release window short, and the rest of it
+       is not spent again at the restart. The model's stage run gives
+       -331 ps at tt and -1,010 ps at ss_cold. The ``restart`` bench never
+       stops that early, so its row does not see it.
+     - Serious
+     - The model's stage run stops inside the window and its restart curve
+       carries the error. No circuit fix yet (listed as reset-window).
+     - ``model`` (restart curve and sndr)
+   * - M2
+     - The latch inputs close on ``tin_b`` at once, but the current stops
+       0.46 ns (tt) to 0.79 ns (ss_cold) later, so a crossing is deferred
+       over tc plus that stop delay, and the lost time spreads as wide.
+     - Serious
+     - The model carries the stop delay. Closing the latch inputs from a
+       delayed copy of ``tin_b`` was tried (attempt 3 of the SNDR row) and
+       gained no worst corner; not kept.
+     - ``model`` (stop_delay_ns, sndr), ``deferred``
+   * - M3
+     - The SNDR row is missed at the slow corners: 53.10 dB at ss_cold and
+       54.06 dB at ss_hot in the model. The drawn slice's period there is
+       about 35 ns, and stage 2's input, up to a whole period, is clipped by
+       pulses shorter than that (an ideal MASH gives 59.0 dB at 35.5 ns).
+     - Serious
+     - Three recorded attempts (charge current 16/14 and 16/12, latch inputs
+       closed with the current) raised no worst corner; the design is
+       unchanged and the row is listed with its best figure.
+     - ``model`` (sndr at every corner)
+   * - M4
+     - Preamp loads drawn three times too long, the planned model fault,
+       make the comparator fire as it wakes, so the stage chatters instead
+       of slowing down.
+     - Minor
+     - Another slip that slows the comparator is planted (S8).
+     - ``comp_delay`` at tt on the schematic with the long loads (-0.64 ns,
+       out_peak 1.8 V), run once on a scratch copy

@@ -40,7 +40,8 @@ second order.
 | `tdc_ctrl` | `spice/tdc_ctrl.spice` | SR latch, stop gating with a restart gate, wake, counting clock, interstage pulse generator |
 | `tdc_stage` | `spice/tdc_stage.spice` | slice and control with the wire loads between them |
 | `tdc_top` | `spice/tdc_top.spice` | bias and two stages |
-| `tdc_logic` | `rtl/tdc_logic.sv` | counters (`tdc_counter`) and cancellation filter (`tdc_dcf`) |
+| `tdc_logic` | `rtl/tdc_logic.sv` | counters (`tdc_counter`), cancellation filter (`tdc_dcf`) and sinc3 decimator by 25 (`tdc_sinc3`) |
+| `tdc_model` | `model/tdc_model.sv` | real-number model of the two stages (`tdc_stage_model`), run with the same `tdc_logic` |
 
 ## Interface
 
@@ -52,7 +53,9 @@ second order.
 | `rst` | input | active high; selects capacitor A, empties both capacitors and clears the pulse generators |
 | `clk` | input (logic) | 5 MHz sampling clock, synchronous with the carrier |
 | `rst_n` | input (logic) | active-low reset of the counters and filter |
-| `d`, `d_valid` | output (logic) | cancelled code, one a carrier period, one period late |
+| `y1`, `y2` | output (logic) | 4-bit counts of the two stages' counting edges in the last carrier period |
+| `d`, `d_valid` | output (logic) | 6-bit signed cancelled code, one a carrier period, one period late |
+| `dec`, `dec_valid` | output (logic) | 20-bit signed sinc3 decimation of `d` by 25, at 200 kS/s (DC gain 15,625) |
 
 The carrier must be locked to `clk`. Each pulse rises between 5 and 45 ns
 after a rising `clk` edge and falls at least 5 ns before the next one, so both
@@ -89,13 +92,20 @@ is not met.
 | | | schematic | 35.9 | 131 | 66 | 33.9 | `restart` |
 | Deferred flip error, centre (project row) | within +-150 ps | extracted slice | -32.3 | -41.8 | 22.9 | -84.6 | `deferred` |
 | Comparator delay ceiling (project row) | <= 0.8 ns | extracted | 0.88 | 1.10 | 1.25 | 0.82 | `comp_delay` |
-| SNDR, 18 kHz at -3 dBFS, OSR 25 | >= 60 dB | model | | | | | `model`, not built |
-| Dynamic range (stretch) | >= 68 dB | model | | | | | `model`, not built |
-| Model against transistors | <= 1% FS | | | | | | `conversion`, not built |
-| Logic bench, slack, routing | 0 failures, >= 0 ns, 0 | | | | | | `logic`, `flow`, not built |
+| SNDR, 18 kHz at -3 dBFS, OSR 25 | >= 60 dB | model | 61.18 | 53.10 | 54.06 | 63.88 | `model` |
+| Dynamic range (stretch) | >= 68 dB | model | 64.25 | 54.04 | 60.72 | 75.15 | `model` |
+| Model against transistors at 20 / 75 / 130 ns | <= 1% FS | model and extracted slice | 0 / 0 / 0 | 0 / 0 / 0 | 0.74 / 0 / 0 | 0 / 0.44 / 0.44 | `conversion` |
+| Logic bench and reset test | 0 failures | RTL with the model | 0 | | | | `logic` |
+| Setup and hold slack, slow and fast corners, 5% derate | >= 0 ns | routed logic | 1.17 and 0.18 | | | | `flow` |
+| Routing and DRC violations | 0 | routed logic | 0 | | | | `flow` |
 
 "Extracted slice" means a whole-stage or whole-converter bench with the
-extracted slice in it. Other figures from the same sign-off run:
+extracted slice in it. The model's figures come from its own parameters,
+which its bench measures on a whole stage with the extracted slice at the
+same corner. Note that `signoff`'s own table (`spec/table.md`) marks the rows
+of command benches (`model`, `conversion`) as "schematic", although their
+runs simulate the extracted slice, as each run's `cells.spice` shows; the
+table above gives the view that was simulated. Other figures from the same sign-off run:
 
 | Figure | Value | Bench |
 |---|---|---|
@@ -110,10 +120,11 @@ extracted slice in it. Other figures from the same sign-off run:
 | `tdc_bias` supply current (schematic) | 244 uA (tt) | `ref_loop` |
 | Converter run CPU time (extracted slice, eight runs side by side) | 394 s (tt, 20 ns) to 1,020 s (tt, 150 ns) | `conversion` |
 
-The comparator delay is above its 0.8 ns ceiling at every corner on the
-extracted slice, the restart error is above 50 ps at every corner on the
-extracted slice, and a conversion run takes longer than its 4 CPU-minute
-budget. Each is described with its attempts in `doc/design_notes.md` and
+The SNDR row is missed at ss_cold and ss_hot in the model, where the drawn
+slice's period of about 35 ns clips stage 2's input. The comparator delay is
+above its 0.8 ns ceiling at every corner on the extracted slice, the restart
+error is above 50 ps at every corner on the extracted slice, and a conversion
+run takes longer than its 4 CPU-minute budget. Each is described with its attempts in `doc/design_notes.md` and
 listed in `signoff/pending`. Note that the drawn slice lengthens P1 from
 23.2 to 26.7 ns at tt (the capacitor nodes carry 59 fF of wiring and the
 comparator is slower), so full scale at ss_hot is about 4.2 codes.
@@ -162,6 +173,69 @@ measures the time that stage 1 really took.
 The deferred case needs the control's restart gate, so it runs on a whole
 stage and not on the slice alone.
 
+## Model
+
+The model is a SystemVerilog real-number model of one stage, in
+`model/tdc_stage_model.sv`, and two of them with the interstage pulse make
+`tdc_model`. Each ramp runs from its start level at the measured slope; a
+crossing of the threshold plus that comparator's offset fires the comparator
+tc later and flips the latch a latch delay after that. A stop holds the
+residue, which droops at the measured rate, and the restart shifts the ramp by
+the restart error interpolated from the measured curve against residue. A
+crossing before the current has stopped is deferred to the restart gate g and
+a latch delay after `tin` rises again, which gives the lost time tc - d - g.
+Every reset adds a Gaussian kT/C sample and every crossing a Gaussian
+comparator jitter, from a fixed seed. The counters, filter and decimator are
+the same `tdc_logic` RTL.
+
+The `model` bench first simulates one `tdc_stage` with `tdc_bias` at the
+corner (the slice extracted) and takes from it the period, slope, threshold,
+tc, latch delay, g, the current's stop delay, the restart error at seven
+residues (three of them from stops 0.25, 0.5 and 0.8 ns after a swap, in
+or near the reset switch's release window), and the droop rate. A `.noise` run of the comparator at its balance
+point gives its input-referred noise and kT/C. ngspice has no periodic noise
+analysis and its devices are silent in a transient, so both noise figures
+are estimates from `.noise`. The fixed mismatch of `model/mismatch.params`
+(stage 2's period 6% short, each comparator offset at 3 sigma of its first
+input pair, 23.1 mV) is added. The model then runs 2^16 carrier periods with
+an 18 kHz sine (bin 235, 17.93 kHz) at -3 dBFS width-modulating the carrier
+around 75 ns, and `sndr_db` is read from the 100 kHz band of D with a
+four-term Blackman-Harris window. `dr_db` is the range from full scale down to the
+amplitude at which the SNDR falls to 0 dB, interpolated between runs at -20,
+-40, -60 and -80 dBFS. A noise floor read from one small-signal run would
+overstate it, because a converter with a dead zone hides a small tone along
+with its noise.
+`python3 -m tdc.model --params FILE --amplitude-dbfs A` reruns the model
+alone from a bench's `model.params`, and `make model-sweep` sweeps the
+amplitude.
+
+The `conversion` bench also runs the same stage simulation at its corner,
+then the model from the same reset state and the same `rst`, `clk` and `tin`
+as the transistors, with the fixed mismatch and the noise at zero, and prints
+`code_diff_pct`: the plain mean of the same 32 values of D from each, apart
+in percent of 150 ns.
+
+## Logic bench and flow
+
+The `logic` bench runs two Icarus testbenches in `tests/logic/` around the
+model and `tdc_logic`. The first drives 800 carrier periods with pulses
+rising 5 and 45 ns after `clk`, pulses falling 5 ns before the next edge,
+empty and 0.3 ns periods and seeded random widths, and checks Y1 and Y2
+against its own count of counting edges, D against the filter and `dec`
+against its own sinc3 of D. It also fails any counting edge that comes
+within 4 ns before or 1 ns after a rising `clk`, which the timing
+constraints assume. The second fails on any unknown output after reset.
+
+The `flow` bench runs the kit's stock OpenROAD flow scripts on `tdc_logic`
+for sky130_fd_sc_hd (`flow/run.py`, `flow/config.mk`,
+`flow/tdc_logic.sdc`) with slow (ss, 1.60 V, -40 C) and fast (ff, 1.95 V,
+-40 C) corners and a 5% derate, then KLayout's DRC, and prints the worst
+setup and hold slack and the routing and DRC violations. The flow's own
+`make lvs` fails as installed, because its deck cannot read a resistor of
+the cells' CDL, so it is left out. The constraints hold the crossing from
+the counters into `clk` to 4 ns with no hold check, because the interface
+keeps every counting edge at least 4 ns before a rising `clk`.
+
 ## Sign-off
 
 The project needs the `signoff` command, which is installed on the
@@ -176,6 +250,16 @@ specification's limits. Only a last line of `SIGNOFF PASS` is signed off.
 |---|---|---|
 | `signoff/tdc.toml` | models | every row of the specification on the transistor benches (with the slice extracted from its layout), the model and the logic |
 | `signoff/tdc_slice.toml` | analog | the drawn slice: DRC, LVS and the comparator delay on the extracted netlist |
+
+Four slips are planted as `[[fault]]` entries, each a patch in
+`tests/faults/` that the sign-off applies to a copy:
+
+| Fault | Planted in | Caught by |
+|---|---|---|
+| a reset switch's gate on `vbc`, so it leaks during the ramp | schematic and layout of the slice | ramp_linearity |
+| the second to fourth preamps drawn with the first preamp's input pair | schematic and layout of the comparator | sndr, through the model's tc |
+| a missing contact on the cascode gate | layout of the slice | LVS in `signoff/tdc_slice.toml` |
+| the DCF difference sign inverted | `rtl/tdc_dcf.sv` | logic_bench |
 
 The simulations run at `reltol` 1e-4 with KLU. `make tolerance` reruns the
 20 ns conversion at tt at `reltol` 1e-3, 1e-4 and 1e-5 and reports whether P1
@@ -217,9 +301,11 @@ signoff sim signoff/tdc.toml ramp --corner tt
 | `spice/` | one hand-written subcircuit a block |
 | `benches/` | ngspice decks and the conversion bench |
 | `rtl/` | synthesisable SystemVerilog |
+| `model/` | real-number model, its testbench top and the fixed mismatch table |
+| `flow/` | OpenROAD flow script, its configuration and timing constraints |
 | `tdc/` | measurement code used by the benches |
 | `layout/` | the slice's Magic script and its picture script |
 | `corners/` | the crossed-corner configuration of `make crossed` |
 | `tests/` | pytest tests, test inputs (`cases/`) and planted faults (`faults/`) |
 | `signoff/` | sign-off configurations, the locked limits and `pending` |
-| `doc/` | design review table and design notes |
+| `doc/` | datasheet, design review table, design notes and the datasheet's plots |

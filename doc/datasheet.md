@@ -108,13 +108,13 @@ edges.
 ## Performance
 
 The figures below come from one whole sign-off run, `signoff run
-signoff/tdc.toml` in `.ci/run` on a clean clone of commit d3ae794, unless a
+signoff/tdc.toml` in `.ci/run` on a clean clone of this version, unless a
 row names another run. That run simulates the drawn slice as extracted (with
 capacitance only), and the bias and control as schematics. "Extracted slice"
 marks a bench of a whole stage or the whole converter with the extracted
-slice in it. A row that has no figure yet is marked "not yet run". Rows
-marked "project" are design targets of this project with no limit in the
-specification.
+slice in it. The model takes its parameters from a whole stage with the
+extracted slice at the same corner. Rows marked "project" are design targets
+of this project with no limit in the specification.
 
 | Row | Limit | View | tt | ss_cold | ss_hot | ff_hot | Bench | Status |
 |---|---|---|---|---|---|---|---|---|
@@ -123,20 +123,20 @@ specification.
 | Residue droop over a 200 ns hold (mV) | <= 1, ff_hot | extracted | | | | 0.59 | `droop` | met |
 | Stage-to-stage period mismatch, sigma of 30 samples (%) | <= 2, tt | extracted slice | 1.40 | | | | `mismatch` | met |
 | | | schematic (1) | 1.80 | | | | `mismatch` | met |
-| SNDR, 18 kHz at -3 dBFS, OSR 25 (dB) | >= 60 | model | not yet run | not yet run | not yet run | not yet run | `model` | open |
-| Dynamic range, stretch (dB) | >= 68 | model | not yet run | not yet run | not yet run | not yet run | `model` | open |
+| SNDR, 18 kHz at -3 dBFS, OSR 25 (dB) | >= 60 | model | 61.18 | 53.10 | 54.06 | 63.88 | `model` | missed at ss_cold and ss_hot |
+| Dynamic range, stretch (dB) | >= 68 | model | 64.25 | 54.04 | 60.72 | 75.15 | `model` | stretch, missed at tt, ss_cold and ss_hot |
 | Supply power at 150 ns, transistors (mW) | <= 2.5, tt | extracted slice | 1.99 | | | | `conversion` | met |
-| Supply power of the logic (mW) | | flow | not yet run | | | | `flow` | open |
-| Model against transistors at 20 / 75 / 130 ns (% FS) | <= 1 | model and extracted slice | not yet run | not yet run | not yet run | not yet run | `conversion` | open |
+| Supply power of the logic (mW) (2) | | routed logic | 1.27 (slow), 1.87 (fast) | | | | `flow` | no limit |
+| Model against transistors at 20 / 75 / 130 ns (% FS) | <= 1 | model and extracted slice | 0 / 0 / 0 | 0 / 0 / 0 | 0.74 / 0 / 0 | 0 / 0.44 / 0.44 | `conversion` | met |
 | Conversion error at 20 / 75 / 130 ns, typical (% FS) | <= 2, tt | extracted slice | 0.11 / 0.17 / 0.09 | | | | `conversion` | met |
 | Conversion error at 20 / 75 / 130 ns, every corner (% FS) | <= 2 | extracted slice | 0.11 / 0.17 / 0.09 | 0.19 / 0.14 / 0.36 | 0.11 / 0.22 / 0.13 | 0.07 / 0.09 / 0.32 | `conversion` | met |
 | Reference loop phase margin (deg) | >= 50 | schematic | 69.0 | 70.1 | 61.6 | 71.2 | `ref_loop` | met |
 | Reference loop gain margin (dB) | >= 10 | schematic | 20.6 | 20.1 | 21.3 | 21.2 | `ref_loop` | met |
 | Reference start-up after a 1 us supply ramp (us) | <= 5 | schematic | 1.23 | 1.56 | 1.68 | 1.09 | `startup` | met |
-| Logic bench and Icarus reset test, failed checks | 0 | RTL | not yet run | | | | `logic` | open |
-| Setup slack, slow and fast, 5% derate (ns) | >= 0 | routed logic | not yet run | | | | `flow` | open |
-| Hold slack, slow and fast, 5% derate (ns) | >= 0 | routed logic | not yet run | | | | `flow` | open |
-| Routing violations | 0 | routed logic | not yet run | | | | `flow` | open |
+| Logic bench and Icarus reset test, failed checks | 0 | RTL with the model | 0 | | | | `logic` | met |
+| Setup slack, slow and fast, 5% derate (ns) | >= 0 | routed logic | 1.17 | | | | `flow` | met |
+| Hold slack, slow and fast, 5% derate (ns) | >= 0 | routed logic | 0.18 | | | | `flow` | met |
+| Routing violations | 0 | routed logic | 0 | | | | `flow` | met |
 | Restart error, peak to peak over residues (ps), project | <= 50 | extracted | 103 | 353 | 303 | 52.9 | `restart` | missed |
 | Deferred flip error, centre (ps), project | -150 to 150 | extracted slice | -32.3 | -41.8 | 22.9 | -84.6 | `deferred` | met |
 | Comparator delay ceiling (ns), project | <= 0.8 | extracted | 0.88 | 1.10 | 1.25 | 0.82 | `comp_delay` | missed |
@@ -144,6 +144,11 @@ specification.
 (1) The specification holds period mismatch on the schematic. This figure
 comes from `signoff sim signoff/tdc.toml mismatch --corner tt` on the
 schematic slice before the slice's layout was drawn, not from the run above.
+
+(2) From the flow's own power report of the routed logic, with OpenSTA's
+default switching activity and `ck1` and `ck2` running at their 16 ns
+constraint throughout. The counting clocks run only while a pulse is high,
+so the figure is an upper bound.
 
 Other figures of the same sign-off run:
 
@@ -158,6 +163,26 @@ Other figures of the same sign-off run:
 | Restart gate g (ns) | 0.31 | 0.40 | 0.48 | 0.25 | extracted slice | `deferred` |
 | `tdc_bias` supply current (uA) | 244 | | | | schematic | `ref_loop` |
 | Cross-talk, stage 2 pulsed or stopped during a stage 1 ramp, 30 samples (ps) | 0.1 to 10.2 | | | | extracted slice | `mismatch` |
+
+The model's parameters, as its bench measured them on one whole stage with
+the extracted slice and the schematic bias and control (`signoff sim
+signoff/tdc.toml model` at commit c448b8e). The noise figures are estimates
+from `.noise`, because ngspice has no periodic noise analysis and its devices
+are silent in a transient.
+
+| Parameter | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| Free-running period of a stage (ns) | 26.67 | 34.65 | 35.55 | 21.06 |
+| Ramp slope in the stage (mV/ns) | 44.9 | 36.9 | 34.8 | 56.1 |
+| Comparator delay tc (ns) | 0.667 | 0.863 | 0.953 | 0.663 |
+| Latch delay (ns) | 0.450 | 0.654 | 0.658 | 0.357 |
+| Restart gate g, from `tin`'s rise (ns) | 0.621 | 0.862 | 0.928 | 0.489 |
+| Current's stop delay after `tin` falls (ns) | 0.462 | 0.791 | 0.739 | 0.295 |
+| Restart error of a stop 0.25 ns after a swap (ps) | -331 | -1,010 | -747 | -130 |
+| Restart error at residues of 10 to 490 mV (ps) | +41 to +115 | +144 to +514 | +53 to +243 | +40 to +106 |
+| Droop (uV/ns) | 1.67 | 1.33 | 1.64 | 1.71 |
+| kT/C noise at reset (uV rms) | 55.8 | 46.2 | 59.5 | 64.9 |
+| Comparator noise, input-referred (uV rms), and its jitter (ps) | 387, 8.6 | 298, 8.1 | 449, 12.9 | 548, 9.8 |
 
 Note that full scale is under five codes at the slow corners, because the
 drawn slice's wiring loads each capacitor node and the extracted comparator
@@ -176,7 +201,7 @@ fails.
 The ramp of capacitor A on the extracted slice at tt, and its deviation from
 the least-squares line over 10 to 90% of the swing to `vth`. It was drawn
 from `signoff sim signoff/tdc.toml ramp --corner tt` at commit 6fb79d8,
-whose circuits are those of commit d3ae794.
+whose circuits are those of this version.
 
 ![Comparator crossing and output](comparator.png)
 
@@ -190,22 +215,41 @@ comp_delay --corner tt` at commit 6fb79d8.
 The drawn slice of one stage (charge path, capacitors and comparator pair),
 drawn by `make layout-plot` from the layout that `make layout` builds.
 
-The following plots need the whole sign-off run with the model, and have not
-been made yet:
+![Code error against width](code.png)
 
-| Plot | File | Input |
-|---|---|---|
-| Conversion error against width, every corner | `code.png` | `function` rows of the run's `values.csv` |
-| Spectrum of D at the worst corner, -3 dBFS | `spectrum.png` | `d.txt` of the `model` bench at the corner with the lowest SNDR |
-| SNDR against input amplitude at the worst corner | `sndr.png` | `python3 -m tdc.model` with that corner's `model.params` |
+The conversion error of each width at each corner, on transistors with the
+extracted slice, drawn from `signoff sim signoff/tdc.toml conversion` at the
+four corners and three widths at commit 11d8c7b, whose circuits and
+conversion bench are those of this version.
+
+![Spectrum of D at the worst corner](spectrum.png)
+
+The spectrum of the cancelled code D in the model at ss_cold, the corner with
+the lowest SNDR, for the 17.93 kHz sine at -3 dBFS over 2^16 carrier periods, drawn from
+`signoff sim signoff/tdc.toml model` at the four corners at commit c448b8e.
+The in-band floor is flat, not shaped: it is set by the errors that stage 2
+does not cancel (the restart error and the lost time of stops inside the
+comparator delay), and the shaped quantization noise rises above it past about
+200 kHz.
+
+![SNDR against amplitude at the worst corner](sndr.png)
+
+The model's SNDR against the sine's amplitude at ss_cold, rerun with
+`python3 -m tdc.model` from that corner's `model.params` of the same run. A sine under about -50 dBFS is barely read (-6.8 dB SNDR at
+-60 dBFS), because the errors that stage 2 does not cancel swamp it.
 
 ## Limitations
 
-The comparator delay is above the 0.8 ns ceiling of the SNDR budget at every
-corner on the extracted slice, and the restart error is above 50 ps at every
-corner. Both errors reach D unshaped, so they are expected to lower SNDR,
-most at the slow corners. The model, which will show their cost, has not been
-run.
+The SNDR row is missed at the slow corners in the model (53.10 dB at ss_cold
+and 54.06 dB at ss_hot). There the drawn slice's period is about 35 ns, and
+stage 2's input, which can be as long as a whole period, is clipped by every
+pulse shorter than that; an ideal 1-1 MASH with this interstage pulse gives
+only 59.0 dB at 35.5 ns. The restart error of stops inside the reset switch's
+release window and the lost time of stops inside the comparator delay take
+several dB more. The comparator delay is above the 0.8 ns ceiling of the SNDR
+budget at every corner on the extracted slice, and the restart error is above
+50 ps at every corner. Three attempts to raise the slow corners' SNDR, and
+the attempts on the other rows, are recorded in `doc/design_notes.md`.
 
 Pulses shorter than about 2.5 ns give the interstage pulse generator's clear
 pulse no time to form. They have not been simulated.
@@ -223,7 +267,7 @@ table.
 | Item | Original (Cao et al.) | This design | Reason | Justified by |
 |---|---|---|---|---|
 | Process and supply | 0.13 um CMOS, 1.2 V (closing paragraph) | SKY130 1.8 V devices, 1.62 to 1.98 V | The microcontroller's supply | Every bench at ss_cold (1.62 V, -40 C) and ff_hot (1.98 V, 85 C) |
-| Order | 1-1-1 MASH, three stages (Figure 27.6.1) | 1-1 MASH, two stages | The specification asks for second order, which leaves quantization noise well under the 60 dB row at OSR 25 | `model` (SNDR row), not yet run |
+| Order | 1-1-1 MASH, three stages (Figure 27.6.1) | 1-1 MASH, two stages | The specification asks for second order, which leaves quantization noise well under the 60 dB row at OSR 25 | `model` (SNDR row: 61.18 dB at tt, missed at the slow corners) |
 | Reset level | Capacitors reset to vlow (Figure 27.6.2) | Capacitors reset to vss | A resistor-made vlow sinks each running stage's 50 uA, so the level and the period would follow the pulse width | `ramp` (linearity from vss), `conversion` (conversion error) |
 | Threshold | VREF = 650 mV, tied to the charge current as I R (comparator paragraph) | `vth` = I R3 = 0.5 V, filtered in each slice | A PMOS-input preamp at 0.5 V common mode and the cascoded source above the capacitor both fit in 1.62 V | `comp_delay` and `ramp` at ss_cold, `mismatch` (cross-talk through `vth`) |
 | Reference | VREF and the current tied through one resistor (frequency paragraph, Figure 27.6.3b) | An op-amp forces the 1.2 V `vrefin` across R1 = 24 kOhm, and cascoded PMOS copies into R3 = 10 kOhm give `vth` | The microcontroller supplies 1.2 V, and the ramp time R3 C does not depend on it | `ref_loop` (margins), `startup` |

@@ -353,6 +353,104 @@ took any line that began with the run's name. The demo, `make tolerance` and
 `make signoff` now draw the layout first, and the demo reads only a line that
 carries `code_err_pct`.
 
+**The logic reset test failed with every bit known.** Icarus returns 1 from
+`$isunknown` for a concatenation that holds a signed part, so the first reset
+test counted all 79 of its checks as failures. The test now compares the
+XOR reduction of each output with `'x`.
+
+**The routed logic broke a metal3 spacing rule at an edge pin.** With the
+flow's default 1 um core margin a metal3 shape at a row end sat 0.25 um from
+an edge pin, and KLayout's DRC found 4 errors (m3.2) that the router had not
+flagged. The core margin is now 4 um.
+
+**Hold buffers ate the setup slack of the counter crossing.** A hold
+uncertainty of 0.25 ns with the 0.1 ns hold margin made the flow insert 161
+hold buffers, one of them a 1.2 ns delay cell on each count output, which also
+feeds the crossing into `clk`, and the setup slack fell to 0.066 ns. With the
+hold uncertainty at 0.05 ns no hold buffer is needed and the setup slack is
+1.17 ns (`signoff sim signoff/tdc.toml flow`).
+
+## Model and SNDR
+
+**A stop just after a swap gained up to 0.75 ns.** Each ramp starts when its
+reset switch releases, about 0.6 ns (tt) after the swap. A stop inside that
+window cuts it short, and the rest of the window is not spent again at the
+restart. The `conversion` run at tt and 75 ns showed stops 0.16 to 0.37 ns
+after a swap gaining 274 to 334 ps, and the `restart` bench never stops that
+early. The model's stage run now stops 0.25, 0.5 and 0.8 ns after a swap, and
+its restart curve reaches -331 ps (tt) and -747 ps (ss_hot) there. This
+window is the largest single error term in the model's SNDR.
+
+**The current stops about half a nanosecond after `tin` falls.** `run` and the
+steering gates take 0.46 ns (tt) to 0.74 ns (ss_hot), so a stop planned
+0.6 ns before a crossing at ss_hot became a deferred flip in the model's stage
+run. The model carries this stop delay, defers any crossing before the current
+has stopped, and the stage run's last stop leads the crossing by tc + 0.3 ns.
+Because the latch inputs close at once on `tin_b`, the window in which a flip is
+deferred is tc plus the stop delay wide.
+
+**The model drifted from the transistors after reset.** It first started each
+capacitor from the level at which a ramp starts after a swap, about -47 mV,
+which holds the reset switch's release, so its phase drifted away from the
+converter's. `rst` now empties both capacitors to 0 V in the model, and the
+Y1 sequence of a 75 ns conversion at tt then matches the transistors' in every
+one of the 34 periods (Y2 differs in 2).
+
+**The comparator noise deck ran for minutes.** A DC sweep to find the
+comparator's balance point needed gmin stepping at every point on the
+extracted slice and ran for over 3 minutes. The deck now finds the balance
+point with a secant step over four `op` runs, and adds `.option sparse` after
+the header, because KLU breaks `.noise`.
+
+**The planned preamp fault stops the comparator instead of slowing it.**
+Drawn three times too long, the first preamp's load resistors carry its 40 uA
+a side at about 1.8 V, the next pair is cut off, and the comparator fires as
+it wakes (`comp_delay` at tt on the schematic: -0.64 ns, out_peak 1.8 V). The
+stage then chatters, which is a gross fault of function, not a slower
+comparator. The planted fault is instead a copy slip that keeps the bias: the
+second to fourth preamps drawn with the first preamp's input pair (w=8 l=0.5).
+It raises the extracted comparator delay from 0.67 to 1.52 ns in the stage at
+tt and from 1.25 to 1.97 ns in `comp_delay` at ss_hot, and the model's SNDR at
+tt from 61.2 to 55.9 dB.
+
+**The first dynamic-range figure ignored a dead zone.** `dr_db` was first
+the power of a full-scale sine against the in-band noise of a -60 dBFS run,
+which gave 75.09 dB at ss_cold, while the same converter read a -60 dBFS sine
+at -6.8 dB SNDR: the small tone was lost along with its noise. The figure is
+now the amplitude at which the SNDR falls to 0 dB, interpolated between runs
+at -20, -40, -60 and -80 dBFS.
+
+**SNDR misses 60 dB at the slow corners.** The model gives 61.2 dB at tt and
+54.1 dB at ss_hot (`signoff sim signoff/tdc.toml model`, extracted slice).
+Stage 2's input is the time to stage 1's first counting edge, up to a whole
+period, and a pulse shorter than that clips it. An ideal 1-1 MASH with this
+interstage pulse and the -3 dBFS sine (22 to 128 ns) gives 72.2, 69.7, 66.5,
+62.5 and 59.0 dB at periods of 21.5, 26.7, 29, 32 and 35.5 ns, and 68.3 dB at
+35.5 ns without the clipping. The drawn slice's period at ss_hot is 35.5 ns,
+so the row cannot be met there whatever the stage's other errors. At tt,
+rerun with one term at zero at a time, the model gives 63.5 dB without the
+restart error, 61.3 without mismatch, 61.8 without droop and 61.3 without
+noise, and 67.4 dB with every error term at zero. These attempts were run,
+each a `signoff sim signoff/tdc.toml model` on the extracted slice:
+
+| Attempt | Change | SNDR tt, ss_cold, ss_hot (dB) | P at ss_hot |
+|---|---|---|---|
+| base | | 61.18, 53.10, 54.06 | 35.55 ns |
+| 1 | charge current 16/14 of the master (master and `vth` copy at m=14) | 60.40, not run, 53.04 | 32.08 ns |
+| 2 | charge current 16/12 of the master | 59.65, 52.97, 55.40 | 28.63 ns |
+| 3 | latch inputs closed by a copy of `tin_b` delayed by four gates to match the current's stop (0.33 ns at tt, 0.47 ns at ss_hot) | 61.37, 52.70, 54.41 | 35.55 ns |
+
+More current shortened the period as planned but lengthened tc in the stage
+(0.667, 0.729 and 0.781 ns at tt) and left the restart error near -0.7 ns
+inside the reset window and +0.2 ns elsewhere at ss_hot, so the SNDR did not
+follow. Attempt 2 met every short bench at the four corners and gave
+2.095 mW at tt and 150 ns, but lost 1.5 dB at tt. Attempt 3 is only partly
+scored, because the model still defers every crossing up to the current's stop,
+and a six-gate chain made the model bench's deferred stop flip inside the hold.
+None raised the worst corner, ss_cold, so the design is unchanged and the row
+stays open with 53.10 dB at ss_cold. The stops inside the reset window are the
+next thing to remove.
+
 ## Sign-off run time
 
 The whole `.ci/run` on a clean clone of this version, with an empty HOME and
