@@ -107,8 +107,11 @@ that covers it now. A run named here is a ``signoff`` bench of
        with the first preamp's input pair,
        ``tests/faults/later_pairs_oversized.patch``, in schematic and layout.
      - ``faults`` check of ``signoff run``: in the stage at tt the extracted
-       tc rises from 0.67 to 1.52 ns and the model's SNDR falls from 61.2 to
-       55.9 dB
+       tc rises from 0.67 to 1.52 ns and the model's SNDR falls from 61.18 to
+       55.87 dB (52.17 to 55.87 dB over the corners). Because the clean
+       design misses sndr at ss_cold and ss_hot, the check cannot count that
+       catch (listed), and the same patch has a second entry on comp_delay,
+       which the clean design meets at every corner
    * - R1
      - Charge on the steering node (about 30 fF) traded with the capacitor
        at each restart, because the node sat at a fixed 0.25 V dump level in

@@ -102,10 +102,11 @@ is not met.
 "Extracted slice" means a whole-stage or whole-converter bench with the
 extracted slice in it. The model's figures come from its own parameters,
 which its bench measures on a whole stage with the extracted slice at the
-same corner. Note that `signoff`'s own table (`spec/table.md`) marks the rows
-of command benches (`model`, `conversion`) as "schematic", although their
-runs simulate the extracted slice, as each run's `cells.spice` shows; the
-table above gives the view that was simulated. Other figures from the same sign-off run:
+same corner. Note that `signoff`'s own table (`spec/table.md`) marks a row "on
+the schematic" when any block of its bench is simulated from its schematic,
+which the bias and the control always are, so the rows that this table calls
+"extracted slice" read "schematic" there. Each run's `cells.spice` names the
+view of every block. Other figures from the same sign-off run:
 
 | Figure | Value | Bench |
 |---|---|---|
@@ -118,7 +119,7 @@ table above gives the view that was simulated. Other figures from the same sign-
 | Period mismatch shares, extracted slice (sigma) | slope 0.46%, crossing 1.47% | `mismatch` |
 | Cross-talk, stage 2 pulsed or stopped during a stage 1 ramp | 0.1 to 10.2 ps on the extracted slice, 2.6 to 22.5 ps on the schematic, over 30 samples (tt) | `mismatch` |
 | `tdc_bias` supply current (schematic) | 244 uA (tt) | `ref_loop` |
-| Converter run CPU time (extracted slice, eight runs side by side) | 394 s (tt, 20 ns) to 1,020 s (tt, 150 ns) | `conversion` |
+| Converter run CPU time (extracted slice, eight runs side by side) | 347 s (ss_hot, 20 ns) to 1,007 s (tt, 150 ns), and 37 to 53 s of stage runs for the model | `conversion` |
 
 The SNDR row is missed at ss_cold and ss_hot in the model, where the drawn
 slice's period of about 35 ns clips stage 2's input. The comparator delay is
@@ -257,7 +258,7 @@ Four slips are planted as `[[fault]]` entries, each a patch in
 | Fault | Planted in | Caught by |
 |---|---|---|
 | a reset switch's gate on `vbc`, so it leaks during the ramp | schematic and layout of the slice | ramp_linearity |
-| the second to fourth preamps drawn with the first preamp's input pair | schematic and layout of the comparator | sndr, through the model's tc |
+| the second to fourth preamps drawn with the first preamp's input pair | schematic and layout of the comparator | sndr, through the model's tc, and comp_delay; the sndr catch is listed in `signoff/pending`, because the clean design misses sndr at the slow corners |
 | a missing contact on the cascode gate | layout of the slice | LVS in `signoff/tdc_slice.toml` |
 | the DCF difference sign inverted | `rtl/tdc_dcf.sv` | logic_bench |
 

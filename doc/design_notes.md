@@ -453,30 +453,37 @@ next thing to remove.
 
 ## Sign-off run time
 
-The whole `.ci/run` on a clean clone of this version, with an empty HOME and
-`CI=true`, took 2,172 s (36 minutes) of wall time on eight cores and 196 CPU
-minutes (195.2 user, 1.1 system), against the aim of 30 minutes and the
-budget of about 180 CPU minutes. The table gives each bench's runs in that
-sign-off, timed from each run's files. Every run is one ngspice thread and
-eight ran side by side, so a run's wall time is close to its CPU time. The
-conversion runs print their own CPU time.
+The whole `.ci/run` on a clean clone of commit 720f7ca, with an empty HOME and
+`CI=true`, took 2,352 s (39 minutes) of wall time on eight cores and 223 CPU
+minutes (221.7 user, 1.7 system), against the aim of 30 minutes and the
+budget of about 180 CPU minutes. Its figures are those of this version, which
+adds a second entry for the planted comparator fault and changes only
+documents and `signoff/pending` besides; that run ended in SIGNOFF FAIL,
+because the fault entry on the sndr row could count no catch while the row
+fails without it. The table gives each bench's runs in that sign-off. The
+command benches print their own CPU time, and the deck benches are timed from
+each run's files. Every run is one ngspice thread and eight ran side by side,
+so a run's wall time is close to its CPU time.
 
 | Bench | Runs | Time in all | Longest run |
 |---|---|---|---|
-| `conversion` | 13 | 147 min | 1,020 s CPU (tt, 150 ns); 394 s at tt and 20 ns |
-| `mismatch` | 30 samples | 48 min | 112 s (about 96 s a sample) |
-| `startup` | 4 | 2.2 min | 42 s (ff_hot) |
-| `deferred` | 4 | 2.1 min | 37 s (ss_cold) |
-| `restart` | 4 | 1.7 min | 28 s (ff_hot) |
-| `comp_delay` | 4, and 4 in `tdc_slice.toml` | 1.5 and 1.2 min | 26 s (ff_hot) |
-| `ramp` | 4 | 1.4 min | 23 s (ss_hot) |
-| `droop` | 1 | 0.8 min | 50 s (ff_hot) |
-| `ref_loop` | 4 | 0.2 min | 5 s (tt) |
-| fault `reset_gate_on_vbc` | layout and ramp at four corners | 27 s of wall time | |
+| `conversion` | 13 | 148 min | 1,007 s of converter CPU (tt, 150 ns) and 37 to 53 s of stage runs for the model |
+| `mismatch` | 30 samples | 42 min | 109 s |
+| `model` | 4 | 7.0 min | 122 s (ff_hot: 47 s of stage and noise runs, 75 s of model runs) |
+| `flow` | 1 | 6.3 min (252 s of wall time) | |
+| `deferred` | 4 | 2.0 min | 32 s |
+| `startup` | 4 | 1.8 min | 31 s |
+| `comp_delay` | 4 | 1.2 min | 20 s |
+| `ramp` | 4 | 1.1 min | 17 s |
+| `restart` | 4 | 1.1 min | 18 s |
+| `droop` | 1 | 0.8 min | 45 s (ff_hot) |
+| `ref_loop` | 4 | 0.2 min | 4 s |
+| `logic` | 1 | 0.3 s | |
+| faults | 3 in `tdc.toml`, 1 in `tdc_slice.toml` | 251 s and 6 s of wall time | |
 
-The conversion run at tt and 150 ns takes 1,020 s of CPU beside seven others
-against its 240 s budget, and a mismatch sample about 96 s against 60 s, so
-the sign-off is over its CPU budget by about 16 minutes. A conversion flip
+The conversion run at tt and 150 ns takes 1,007 s of CPU beside seven others
+against its 240 s budget, and a mismatch sample up to 109 s against 60 s, so
+the sign-off is over its CPU budget by about 43 minutes. A conversion flip
 costs about 120 time points at `reltol` 1e-4 through some fifteen sequential
 gate events, and the 490 MOSFETs cost about 2 ms of model evaluation an
 iteration. `reltol` 1e-3 needs a 0.1 ns maximum step to hold, which is slower
