@@ -241,18 +241,8 @@ def compile_logic(run_dir):
 
 
 def simulate(deck, run_dir):
-    log = run_dir / (deck.stem + ".log")
     started = clock.time()
-    before = os.times()
-    with open(log, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=run_dir, stdout=handle, stderr=subprocess.STDOUT)
-    after = os.times()
-    text = log.read_text(errors="replace")
-    failed = [line for line in text.splitlines()
-              if re.search(r"\berror\b|timestep too small|singular matrix", line, re.IGNORECASE)]
-    if result.returncode != 0 or failed:
-        raise BenchError(f"ngspice failed on {deck.name} (exit {result.returncode}): " + "; ".join(failed[:5]))
-    cpu = after.children_user + after.children_system - before.children_user - before.children_system
+    cpu, _ = blocks.simulate(deck, run_dir)
     return clock.time() - started, cpu
 
 

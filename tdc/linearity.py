@@ -21,9 +21,9 @@ def read_wrdata(path):
     return time, ramp, threshold
 
 
-def linearity_error(time, ramp, threshold, low=LOW, high=HIGH):
-    """Worst deviation (V) from the least-squares line over low..high of vss to the threshold,
-    on the first rising pass through that range, with the ramp resampled evenly in time."""
+def ramp_fit(time, ramp, threshold, low=LOW, high=HIGH):
+    """Time grid, deviation (V) from the least-squares line and slope (V/s) over low..high of
+    vss to the threshold, on the first rising pass through that range, resampled evenly in time."""
     level = float(np.median(threshold))
     if not level > 0:
         raise ValueError("threshold is not positive")
@@ -45,7 +45,13 @@ def linearity_error(time, ramp, threshold, low=LOW, high=HIGH):
     slope, offset = np.polyfit(grid, values, 1)
     if slope <= 0:
         raise ValueError("ramp does not rise")
-    return float(np.max(np.abs(values - (slope * grid + offset)))), float(slope)
+    return grid, values - (slope * grid + offset), float(slope)
+
+
+def linearity_error(time, ramp, threshold, low=LOW, high=HIGH):
+    """Worst deviation (V) from the least-squares line, and the slope (V/s)."""
+    _, residual, slope = ramp_fit(time, ramp, threshold, low, high)
+    return float(np.max(np.abs(residual))), slope
 
 
 def main(argv):

@@ -34,28 +34,12 @@ class PlotError(Exception):
 # Measure waveforms and codes
 
 def ramp_residual(time, ramp, threshold, low=linearity.LOW, high=linearity.HIGH):
-    """Time grid, deviation (V) from the least-squares line and slope (V/s) over the
-    window of tdc.linearity, so that the largest deviation is its lin_err figure."""
-    level = float(np.median(threshold))
-    if not level > 0:
-        raise PlotError("threshold is not positive")
-    start_level, stop_level = low * level, high * level
-    above_start = np.nonzero(ramp >= start_level)[0]
-    if above_start.size == 0 or above_start[0] == 0:
-        raise PlotError(f"ramp does not rise through {start_level:.4g} V")
-    first = above_start[0]
-    above_stop = np.nonzero(ramp[first:] >= stop_level)[0]
-    if above_stop.size == 0:
-        raise PlotError(f"ramp never reaches {stop_level:.4g} V")
-    last = first + above_stop[0]
-    t_start = np.interp(start_level, ramp[first - 1:first + 1], time[first - 1:first + 1])
-    t_stop = np.interp(stop_level, ramp[last - 1:last + 1], time[last - 1:last + 1])
-    grid = np.linspace(t_start, t_stop, linearity.POINTS)
-    values = np.interp(grid, time, ramp)
-    slope, offset = np.polyfit(grid, values, 1)
-    if slope <= 0:
-        raise PlotError("ramp does not rise")
-    return grid, values - (slope * grid + offset), float(slope)
+    """Time grid, deviation (V) from the least-squares line and slope (V/s), as tdc.linearity
+    fits them, so that the largest deviation is its lin_err figure."""
+    try:
+        return linearity.ramp_fit(time, ramp, threshold, low, high)
+    except ValueError as error:
+        raise PlotError(str(error)) from None
 
 
 def first_rise(time, value, level):

@@ -420,6 +420,14 @@ at -6.8 dB SNDR: the small tone was lost along with its noise. The figure is
 now the amplitude at which the SNDR falls to 0 dB, interpolated between runs
 at -20, -40, -60 and -80 dBFS.
 
+**A fault entry on a missed row could catch nothing.** The comparator slip
+was first planted against the sndr row alone, and the whole sign-off ended in
+SIGNOFF FAIL, because the faults check counts a catch only on a row that the
+clean design meets, and sndr is missed at ss_cold and ss_hot. The same patch
+now has a second entry against comp_delay, which the clean design meets at
+every corner (1.97 ns at ss_hot with the slip), and the sndr catch is listed
+in `signoff/pending`.
+
 **SNDR misses 60 dB at the slow corners.** The model gives 61.2 dB at tt and
 54.1 dB at ss_hot (`signoff sim signoff/tdc.toml model`, extracted slice).
 Stage 2's input is the time to stage 1's first counting edge, up to a whole
