@@ -119,7 +119,7 @@ view of every block. Other figures from the same sign-off run:
 | Period mismatch shares, extracted slice (sigma) | slope 0.46%, crossing 1.47% | `mismatch` |
 | Cross-talk, stage 2 pulsed or stopped during a stage 1 ramp | 0.1 to 10.2 ps on the extracted slice, 2.6 to 22.5 ps on the schematic, over 30 samples (tt) | `mismatch` |
 | `tdc_bias` supply current (schematic) | 244 uA (tt) | `ref_loop` |
-| Converter run CPU time (extracted slice, eight runs side by side) | 347 s (ss_hot, 20 ns) to 1,007 s (tt, 150 ns), and 37 to 53 s of stage runs for the model | `conversion` |
+| Converter run CPU time (extracted slice, eight runs side by side, whole sign-off of commit 720f7ca) | 347 s (ss_hot, 20 ns) to 1,007 s (tt, 150 ns), and 37 to 53 s of stage runs for the model | `conversion` |
 
 The SNDR row is missed at ss_cold and ss_hot in the model, where the drawn
 slice's period of about 35 ns clips stage 2's input. The comparator delay is
