@@ -5,7 +5,7 @@
 .include ../spice/tdc_stage.spice
 
 .param vdd=1.8 vrefin=1.2
-.param on1=30n off1=190n on2=195n off2=355n
+.param on1=30n off1=125n on2=130n off2=225n
 
 Vdd vdd 0 {vdd}
 
@@ -35,16 +35,17 @@ Ctnext2 tnext2 0 5f
 .control
 save ck1 ck2 vdd xs1.capa xs1.capb xs2.capa xs2.capb
 
-* Run each stage alone. The maximum step is left to the error control, which
-* moves the periods by under 0.02%.
-tran 20p 358n 0 0.25n
+* Run each stage alone for two periods after its first rising ck edge. The maximum step
+* is left to the error control, which moves the periods by under 0.02%.
+tran 20p 228n 0 2n
+let points_alone = length(time)
 let half = vdd[0] / 2
 meas tran first1 when v(ck1)=$&half rise=1
-meas tran last1 when v(ck1)=$&half rise=5
+meas tran last1 when v(ck1)=$&half rise=3
 meas tran first2 when v(ck2)=$&half rise=1
-meas tran last2 when v(ck2)=$&half rise=5
-let period1_ns = (last1 - first1) / 4 * 1e9
-let period2_ns = (last2 - first2) / 4 * 1e9
+meas tran last2 when v(ck2)=$&half rise=3
+let period1_ns = (last1 - first1) / 2 * 1e9
+let period2_ns = (last2 - first2) / 2 * 1e9
 let period_mismatch_pct = 200 * (period2_ns - period1_ns) / (period1_ns + period2_ns)
 print period1_ns period2_ns period_mismatch_pct
 
@@ -68,8 +69,8 @@ print slope_mismatch_pct cross_mismatch_pct
 * Pick a stage 1 flip after 55 ns and start stage 2 so that its first flip comes
 * 5.5 ns ahead of it. Stage 2's first flip comes first_flip2 after its start.
 meas tran quiet1 when v(ck1)=$&half cross=1 td=55n
-meas tran flip2 when v(ck2)=$&half cross=1 td=195n
-let first_flip2 = flip2 - 195.1e-9
+meas tran flip2 when v(ck2)=$&half cross=1 td=130n
+let first_flip2 = flip2 - 130.1e-9
 let start2 = quiet1 - 5.5e-9 - first_flip2
 set quiet_time = $&quiet1
 alterparam on2 = $&start2
@@ -77,7 +78,8 @@ alterparam off2 = 360n
 reset
 
 * stage 2 started during a stage 1 ramp, and left running
-tran 20p 75n 0 0.25n
+tran 20p 75n 0 2n
+let points_pulse = length(time)
 meas tran started2 when v(ck2)=$&tran1.half cross=1 td=$&tran1.start2
 meas tran running1 when v(ck1)=$&tran1.half cross=1 td=$&started2
 let stop2 = started2 + 1e-9
@@ -85,13 +87,17 @@ alterparam off2 = $&stop2
 reset
 
 * the same start, then a stop during a stage 1 ramp
-tran 20p 75n 0 0.25n
+tran 20p 75n 0 2n
 meas tran stopped1 when v(ck1)=$&tran1.half cross=1 td=$&tran2.stop2
 let xtalk_pulse_ps = abs(stopped1 - $quiet_time) * 1e12
 let xtalk_stop_ps = abs(stopped1 - tran2.running1) * 1e12
 let xtalk_ps = 0.5 * (xtalk_pulse_ps + xtalk_stop_ps + abs(xtalk_pulse_ps - xtalk_stop_ps))
 print xtalk_pulse_ps xtalk_stop_ps
 print xtalk_ps
+
+* accepted time points of the three runs
+let timepoints = tran1.points_alone + tran2.points_pulse + length(time)
+print timepoints
 .endc
 
 .end

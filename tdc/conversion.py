@@ -21,7 +21,8 @@ CALIBRATION_WIDTH = 150e-9
 PULSES = 33
 RESET_RELEASE = 100e-9
 EDGE = 0.2e-9
-MAX_STEP = 0.5e-9
+MAX_STEP = 2e-9
+RELTOL = 2e-4
 LOGIC_STEP = 0.1e-9
 D_BITS = 6
 Y_BITS = 4
@@ -40,15 +41,12 @@ Vlogic vlogic 0 {{vdd}}
 Vref vref_source 0 {{vrefin}}
 Rref vref_source vrefin 1k
 
-* reset, carrier clock and pulses
+* reset and pulses
 Vrst rst_source 0 PWL({rst_pwl})
 Rrst rst_source rst 1k
 Vrstn rstn_source 0 PWL({rstn_pwl})
 Rrstn rstn_source rstn 1k
 Crstn rstn 0 5f
-Vclk clk_source 0 PULSE(0 {{vdd}} {first_clock} {edge} {edge} {clock_high} {carrier})
-Rclk clk_source clk 200
-Cclk clk 0 20f
 Vtin tin_source 0 PWL({tin_pwl})
 Rtin tin_source tin 200
 
@@ -62,11 +60,11 @@ Cck1 ck1_buffered 0 20f
 Cck2 ck2_buffered 0 20f
 
 .control
-save v(tin) v(xtop.tnext1) v(ck1) i(vdd) v(clk) v(rstn) v(ck1_buffered) v(ck2_buffered)
+save v(tin) v(xtop.tnext1) v(ck1) i(vdd) v(rstn) v(ck1_buffered) v(ck2_buffered)
 tran {max_step} {stop} 0 {max_step}
 rusage all
 wrdata wave.txt v(tin) v(xtop.tnext1) v(ck1) i(vdd)
-wrdata clocks.txt v(clk) v(rstn) v(ck1_buffered) v(ck2_buffered)
+wrdata clocks.txt v(rstn) v(ck1_buffered) v(ck2_buffered)
 quit
 .endc
 .end
@@ -75,13 +73,17 @@ quit
 
 # The logic has no path back into the converter, so it runs in a second deck on the
 # recorded clocks. XSPICE devices cut trtol to 1, which makes the converter run 1.6 times slower.
+# The carrier clock is made here, because its edges cost the converter run about 20 time
+# points each and nothing in the converter uses it.
 LOGIC_DECK = """\
 * conversion logic
 .param vdd={vdd}
-Asource %vd [clk 0 rstn 0 ck1_buffered 0 ck2_buffered 0] source
-.model source filesource(file="clocks.pwl" amploffset=[0 0 0 0] amplscale=[1 1 1 1] timeoffset=0 timescale=1
+Vclk clk_source 0 PULSE(0 {vdd} {first_clock} {edge} {edge} {clock_high} {carrier})
+Rclk clk_source clk 200
+Cclk clk 0 20f
+Asource %vd [rstn 0 ck1_buffered 0 ck2_buffered 0] source
+.model source filesource(file="clocks.pwl" amploffset=[0 0 0] amplscale=[1 1 1] timeoffset=0 timescale=1
 + timerelative=false amplstep=false)
-Rclk clk 0 1meg
 Rrstn rstn 0 1meg
 Rck1 ck1_buffered 0 1meg
 Rck2 ck2_buffered 0 1meg
@@ -146,10 +148,14 @@ def output_nets():
 
 
 def tolerance_line():
-    """An options line that overrides the configured reltol, from TDC_RELTOL, or nothing."""
+    """The converter run's reltol line, from TDC_RELTOL where it is set.
+
+    The converter runs at RELTOL, looser than the configuration's 1e-4, because `make tolerance`
+    holds it against 1e-4 and 1e-5 and it takes about a fifth fewer iterations.
+    """
     text = os.environ.get("TDC_RELTOL", "").strip()
     if not text:
-        return ""
+        return f".options reltol={RELTOL:g}\n"
     try:
         value = float(text)
     except ValueError:
@@ -192,8 +198,6 @@ def write_deck(env, width, run_dir):
     deck = DECK.format(
         header=env["SIGNOFF_HEADER"], tolerance=tolerance_line(), netlist=env["SIGNOFF_NETLIST"], root=ROOT, buffer=buffer,
         buffer_cell=BUFFER, stop=f"{stop_time():.9g}", max_step=f"{MAX_STEP:.3g}",
-        first_clock=f"{FIRST_CLOCK:.9g}", edge=f"{EDGE:.3g}", clock_high=f"{CARRIER / 2 - EDGE:.9g}",
-        carrier=f"{CARRIER:.9g}",
         rst_pwl=pwl([(0, "{vdd}"), (RESET_RELEASE, "{vdd}"), (RESET_RELEASE + EDGE, 0)]),
         rstn_pwl=pwl([(0, "{vdd}"), (1e-9, "{vdd}"), (1e-9 + EDGE, 0), (RESET_RELEASE, 0),
                       (RESET_RELEASE + EDGE, "{vdd}")]),
@@ -208,10 +212,11 @@ def stop_time():
 
 
 def write_logic_deck(run_dir, vdd):
-    time, clocks = measure.read_wrdata(run_dir / "clocks.txt", 4)
+    time, clocks = measure.read_wrdata(run_dir / "clocks.txt", 3)
     np.savetxt(run_dir / "clocks.pwl", np.column_stack([time] + clocks), fmt="%.9g")
     deck = LOGIC_DECK.format(vdd=vdd, outputs=" ".join(output_nets()), step=f"{LOGIC_STEP:.3g}",
-                             stop=f"{stop_time():.9g}")
+                             stop=f"{stop_time():.9g}", first_clock=f"{FIRST_CLOCK:.9g}", edge=f"{EDGE:.3g}",
+                             clock_high=f"{CARRIER / 2 - EDGE:.9g}", carrier=f"{CARRIER:.9g}")
     path = run_dir / "logic.sp"
     path.write_text(deck)
     return path

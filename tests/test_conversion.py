@@ -89,13 +89,21 @@ endmodule
 
 def test_logic_deck_replays_clocks(tmp_path):
     time = np.linspace(0, 10e-9, 5)
-    np.savetxt(tmp_path / "clocks.txt", np.column_stack([time, time * 1e8] * 4))
+    np.savetxt(tmp_path / "clocks.txt", np.column_stack([time, time * 1e8] * 3))
     deck = conversion.write_logic_deck(tmp_path, 1.8).read_text()
     assert 'sim_args=["tdc_cosim.vvp"]' in deck
     assert "in_low={0.5*vdd} in_high={0.5*vdd}" in deck
+    assert "Vclk clk_source 0 PULSE(0 1.8 2e-07 2e-10 2e-10 9.98e-08 2e-07)" in deck
     replay = np.loadtxt(tmp_path / "clocks.pwl")
-    assert replay.shape == (5, 5)
+    assert replay.shape == (5, 4)
     assert replay[:, 1] == pytest.approx(time * 1e8)
+
+
+def test_converter_deck_has_no_carrier_clock(tmp_path):
+    env = {"SIGNOFF_HEADER": "header.spice", "SIGNOFF_NETLIST": "cells.spice"}
+    deck = conversion.write_deck(env, 20e-9, tmp_path).read_text()
+    assert "Vclk" not in deck and "v(clk)" not in deck
+    assert f"tran {conversion.MAX_STEP:.3g} " in deck and conversion.MAX_STEP == 2e-9
 
 
 def test_logic_deck_needs_clocks(tmp_path):
@@ -131,7 +139,7 @@ def test_profile_missing_or_garbled_fails():
 
 def test_tolerance_override(monkeypatch):
     monkeypatch.delenv("TDC_RELTOL", raising=False)
-    assert conversion.tolerance_line() == ""
+    assert conversion.tolerance_line() == ".options reltol=0.0002\n"
     monkeypatch.setenv("TDC_RELTOL", "1e-5")
     assert conversion.tolerance_line() == ".options reltol=1e-05\n"
     for bad in ("tight", "1", "1e-9"):
