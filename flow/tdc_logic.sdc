@@ -3,10 +3,12 @@ current_design tdc_logic
 
 # Carrier clock and the two counting clocks
 # The oscillators run at 17 to 36 ns a period over the corners, so 16 ns
-# leaves a margin on the fastest.
+# leaves a margin on the fastest. The falling edge is placed at 8 ns, because
+# flips of either direction come at least 8 ns apart and each counter has its
+# own falling-edge register set.
 create_clock -name clk -period 200.0 [get_ports clk]
-create_clock -name ck1 -period 16.0 [get_ports ck1]
-create_clock -name ck2 -period 16.0 [get_ports ck2]
+create_clock -name ck1 -period 16.0 -waveform {0.0 8.0} [get_ports ck1]
+create_clock -name ck2 -period 16.0 -waveform {0.0 8.0} [get_ports ck2]
 set_clock_uncertainty -setup 0.25 [all_clocks]
 set_clock_uncertainty -hold 0.05 [all_clocks]
 
@@ -26,9 +28,10 @@ set_input_delay 40.0 -clock clk [get_ports rst_n]
 # Counter to sample crossing
 # Each pulse falls at least 5 ns before a rising clk and rises at least 5 ns
 # after it, with both oscillators stopped in between. The last ck edge of a
-# period therefore comes at least 4 ns before clk (a flip that has started
-# completes after the fall), and no ck edge comes near clk's hold window.
-# The crossing is held to 4 ns and has no hold check.
+# period, rising or falling, therefore comes at least 4 ns before clk (a flip
+# that has started completes after the fall), and no ck edge comes near clk's
+# hold window. The crossing from both edges is held to 4 ns and has no hold
+# check.
 set counting [get_clocks {ck1 ck2}]
 set_max_delay 4.0 -from $counting -to [get_clocks clk]
 set_false_path -hold -from $counting -to [get_clocks clk]

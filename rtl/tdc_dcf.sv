@@ -2,7 +2,7 @@
 `timescale 1ns/1ps
 
 module tdc_dcf #(
-    parameter int Y_WIDTH = 4,
+    parameter int Y_WIDTH = 5,
     parameter int D_WIDTH = 6
 ) (
     input  logic                      clk,
@@ -20,6 +20,8 @@ module tdc_dcf #(
     logic signed [D_WIDTH-1:0] sum;
 
     // Form z^-1 Y1 - (1 - z^-1) Y2
+    // D wraps outside -32 to 31 in 6 bits. Full scale is at most about 16
+    // flips of stage 1 and stage 2 counts a few, so a real D never gets there.
     assign sum = D_WIDTH'(y1_last) - D_WIDTH'(y2) + D_WIDTH'(y2_last);
 
     always_ff @(posedge clk or negedge rst_n) begin

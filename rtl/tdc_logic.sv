@@ -2,7 +2,7 @@
 `timescale 1ns/1ps
 
 module tdc_logic #(
-    parameter int Y_WIDTH = 4,
+    parameter int Y_WIDTH = 5,
     parameter int D_WIDTH = 6,
     parameter int RATIO = 25,
     parameter int DEC_WIDTH = D_WIDTH + $clog2(RATIO ** 3)

@@ -26,3 +26,22 @@ def read_summary(text, label):
     if checks <= 0 or failures < 0:
         raise LogicError(f"{label}: {checks} checks and {failures} failures cannot be a result")
     return checks, failures
+
+
+def set_parameter(text, name, value):
+    """A model parameter file with one parameter's value replaced, the rest kept as it was."""
+    lines = text.splitlines(keepends=True)
+    found = []
+    for index, line in enumerate(lines):
+        fields = line.split("#", 1)[0].split()
+        if fields and fields[0] == name:
+            if len(fields) != 2:
+                raise LogicError(f"parameter {name} is garbled: {line.strip()}")
+            found.append(index)
+    if not found:
+        raise LogicError(f"parameter {name} is missing")
+    if len(found) > 1:
+        raise LogicError(f"parameter {name} is given {len(found)} times")
+    ending = "\n" if lines[found[0]].endswith("\n") else ""
+    lines[found[0]] = f"{name} {value}{ending}"
+    return "".join(lines)

@@ -35,6 +35,30 @@ def test_missing_or_garbled_summary_fails():
         logic.read_summary("logic bench: 0 checks, failures = 0\n", "logic bench")
 
 
+PARAMS = """# round values
+period_ns 26.0  # full period
+period_mismatch_pct 6
+seed 1
+"""
+
+
+def test_sets_one_parameter():
+    text = logic.set_parameter(PARAMS, "period_ns", "17")
+    assert text.splitlines() == ["# round values", "period_ns 17", "period_mismatch_pct 6", "seed 1"]
+    assert logic.set_parameter("seed 1", "seed", "2") == "seed 2"
+
+
+def test_missing_or_garbled_parameter_fails():
+    with pytest.raises(logic.LogicError, match="missing"):
+        logic.set_parameter(PARAMS, "slope_mv_ns", "45")
+    with pytest.raises(logic.LogicError, match="missing"):
+        logic.set_parameter("# period_ns 26.0\n", "period_ns", "17")
+    with pytest.raises(logic.LogicError, match="2 times"):
+        logic.set_parameter(PARAMS + "period_ns 30\n", "period_ns", "17")
+    with pytest.raises(logic.LogicError, match="garbled"):
+        logic.set_parameter("period_ns 26.0 ns\n", "period_ns", "17")
+
+
 def test_bench_without_model_fails(tmp_path):
     print("running the logic bench with no model")
     result = subprocess.run([sys.executable, str(ROOT / "benches" / "logic.py"), "--model", str(tmp_path),
@@ -99,3 +123,54 @@ def test_sinc3_known_answer(tmp_path):
                 for m in range(2, 2 + len(outputs))]
     assert outputs == expected
     assert sum(taps) == 25 ** 3 and len(taps) == 73
+
+
+COUNTER_BENCH = """`timescale 1ns/1ps
+module bench;
+    logic clk = 0, rst_n = 1, ck1 = 1, ck2 = 0;
+    logic [4:0] y1, y2;
+    logic signed [5:0] d;
+    logic d_valid;
+    int flips1[8] = '{3, 0, 31, 16, 1, 2, 7, 20};
+    int flips2[8] = '{1, 2, 0, 5, 3, 0, 1, 2};
+    tdc_logic logic_core(.clk(clk), .rst_n(rst_n), .ck1(ck1), .ck2(ck2), .y1(y1), .y2(y2), .d(d), .d_valid(d_valid),
+                         .dec(), .dec_valid());
+    always #100 clk = ~clk;
+    initial begin
+        #1 rst_n = 0;
+        #50 rst_n = 1;
+    end
+    // Flip ck1 and ck2 the given number of times in each period, 2.5 ns apart
+    initial begin
+        #110;
+        for (int n = 0; n < 8; n++) begin
+            repeat (flips1[n]) #2.5 ck1 = ~ck1;
+            repeat (flips2[n]) #2.5 ck2 = ~ck2;
+            #(200 - 2.5 * (flips1[n] + flips2[n]));
+        end
+    end
+    always @(posedge clk) #50 $display("%0d %0d %0d %0d", y1, y2, d, d_valid);
+    initial #2000 $finish;
+endmodule
+"""
+
+
+def test_counter_counts_every_flip(tmp_path):
+    print("compiling the logic with a bench that flips the counting clocks")
+    bench = tmp_path / "bench.sv"
+    bench.write_text(COUNTER_BENCH)
+    sources = [str(ROOT / "rtl" / name) for name in ("tdc_counter.sv", "tdc_dcf.sv", "tdc_sinc3.sv", "tdc_logic.sv")]
+    subprocess.run(["iverilog", "-g2012", "-o", str(tmp_path / "bench.vvp"), str(bench)] + sources, check=True)
+    lines = subprocess.run(["vvp", "-n", str(tmp_path / "bench.vvp")], capture_output=True, text=True,
+                           check=True).stdout.splitlines()
+    rows = [[int(field) for field in line.split()] for line in lines if line[:1].isdigit() or line[:1] == "-"]
+    y1 = [row[0] for row in rows]
+    y2 = [row[1] for row in rows]
+
+    # Check that clock edge n + 1 registers the flips of period n
+    assert y1[1:9] == [3, 0, 31, 16, 1, 2, 7, 20]
+    assert y2[1:9] == [1, 2, 0, 5, 3, 0, 1, 2]
+    for index in range(3, 9):
+        assert rows[index][3] == 1
+        expected = y1[index - 2] - y2[index - 1] + y2[index - 2]
+        assert rows[index][2] == (expected + 32) % 64 - 32

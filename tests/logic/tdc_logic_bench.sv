@@ -12,7 +12,7 @@ module tdc_logic_bench;
     localparam real HOLD = 1.0;
     localparam int PERIODS = 800;
     localparam int RATIO = 25;
-    localparam int Y_WIDTH = 4;
+    localparam int Y_WIDTH = 5;
     localparam int D_WIDTH = 6;
     localparam int DEC_WIDTH = D_WIDTH + $clog2(RATIO ** 3);
     localparam int TAPS = 3 * RATIO - 2;
@@ -40,11 +40,14 @@ module tdc_logic_bench;
     int checks = 0;
     int period_index = 0;
     int count1 = 0, count2 = 0;
-    int edges1[PERIODS + 4];
-    int edges2[PERIODS + 4];
+    int flips1[PERIODS + 4];
+    int flips2[PERIODS + 4];
     real last_edge = -1.0e9;
+    string last_flip = "no flip";
     real last_clock = -1.0e9;
-    logic last_ck1 = 1'b0, last_ck2 = 1'b0;
+    logic last_ck1 = 1'bx, last_ck2 = 1'bx;
+    int rises1 = 0, falls1 = 0, rises2 = 0, falls2 = 0;
+    int fewest_busiest = 0;
     longint taps[TAPS];
     longint samples[$];
     bit decimate_due = 1'b0;
@@ -87,15 +90,19 @@ module tdc_logic_bench;
         rst_n = 1'b1;
     end
 
-    // Count counting-clock edges and note how close each comes to clk
+    // Count every flip of each counting clock and note how close it comes to clk
+    // A change from or to an unknown level is no flip, so the level that the
+    // model sets at time 0 is not counted.
     always @(ck1) begin
         if ($isunknown(ck1) && !rst)
             fail("ck1 is unknown");
-        if (last_ck1 === 1'b0 && ck1 === 1'b1) begin
+        if (!$isunknown(last_ck1) && !$isunknown(ck1) && ck1 !== last_ck1) begin
             count1++;
+            if (ck1) rises1++; else falls1++;
             last_edge = $realtime;
+            last_flip = ck1 ? "ck1 rises" : "ck1 falls";
             if ($realtime - last_clock < HOLD)
-                fail($sformatf("ck1 rises %0.3f ns after clk", $realtime - last_clock));
+                fail($sformatf("ck1 %s %0.3f ns after clk", ck1 ? "rises" : "falls", $realtime - last_clock));
         end
         last_ck1 = ck1;
     end
@@ -103,11 +110,13 @@ module tdc_logic_bench;
     always @(ck2) begin
         if ($isunknown(ck2) && !rst)
             fail("ck2 is unknown");
-        if (last_ck2 === 1'b0 && ck2 === 1'b1) begin
+        if (!$isunknown(last_ck2) && !$isunknown(ck2) && ck2 !== last_ck2) begin
             count2++;
+            if (ck2) rises2++; else falls2++;
             last_edge = $realtime;
+            last_flip = ck2 ? "ck2 rises" : "ck2 falls";
             if ($realtime - last_clock < HOLD)
-                fail($sformatf("ck2 rises %0.3f ns after clk", $realtime - last_clock));
+                fail($sformatf("ck2 %s %0.3f ns after clk", ck2 ? "rises" : "falls", $realtime - last_clock));
         end
         last_ck2 = ck2;
     end
@@ -120,13 +129,13 @@ module tdc_logic_bench;
         end else begin
             period_index++;
             check($realtime - last_edge >= SETTLE,
-                  $sformatf("a counting edge %0.3f ns before clk", $realtime - last_edge));
-            edges1[period_index] = count1;
-            edges2[period_index] = count2;
+                  $sformatf("%s %0.3f ns before clk", last_flip, $realtime - last_edge));
+            flips1[period_index] = count1;
+            flips2[period_index] = count2;
             if (count1 > busiest1) busiest1 = count1;
             if (count2 > busiest2) busiest2 = count2;
             check(count1 < 2 ** Y_WIDTH && count2 < 2 ** Y_WIDTH,
-                  $sformatf("%0d and %0d edges overflow Y", count1, count2));
+                  $sformatf("%0d and %0d flips overflow Y", count1, count2));
             count1 = 0;
             count2 = 0;
         end
@@ -137,18 +146,19 @@ module tdc_logic_bench;
     // The first eight cover both ends of the rise window, an empty period,
     // a pulse shorter than any edge and full scale. Every twelfth period
     // after them is a full-scale pulse that falls 5 ns before clk.
-    real rises[8] = '{5.0, 45.0, 5.0, 45.0, 5.0, 45.0, 5.0, 45.0};
-    real widths[8] = '{0.0, 0.0, 150.0, 150.0, 0.3, 0.3, 75.0, 75.0};
+    real pulse_rises[8] = '{5.0, 45.0, 5.0, 45.0, 5.0, 45.0, 5.0, 45.0};
+    real pulse_widths[8] = '{0.0, 0.0, 150.0, 150.0, 0.3, 0.3, 75.0, 75.0};
     int seed = 20261219;
 
     initial begin
         real rise, width;
+        void'($value$plusargs("busiest=%d", fewest_busiest));
         @(posedge rst_n);
         for (int n = 0; n < PERIODS; n++) begin
             @(posedge clk);
             if (n < 8) begin
-                rise = rises[n];
-                width = widths[n];
+                rise = pulse_rises[n];
+                width = pulse_widths[n];
             end else begin
                 case (n % 3)
                     0: rise = RISE_EARLY;
@@ -172,9 +182,15 @@ module tdc_logic_bench;
         @(posedge clk);
         @(negedge clk);
         check(dec_checks >= 2, $sformatf("only %0d decimated outputs were checked", dec_checks));
-        check(busiest1 > 0 && busiest2 > 0, "a stage never counted");
-        $display("logic bench: most edges in a period %0d (ck1) and %0d (ck2), %0d decimated outputs",
+        check(rises1 > 0 && falls1 > 0 && rises2 > 0 && falls2 > 0,
+              $sformatf("flips by direction %0d and %0d (ck1), %0d and %0d (ck2)", rises1, falls1, rises2, falls2));
+        check(busiest1 >= fewest_busiest,
+              $sformatf("at most %0d flips of ck1 in a period, %0d needed", busiest1, fewest_busiest));
+        check(busiest2 > 0, "stage 2 never counted");
+        $display("logic bench: most flips in a period %0d (ck1) and %0d (ck2), %0d decimated outputs",
                  busiest1, busiest2, dec_checks);
+        $display("logic bench: %0d rising and %0d falling ck1 edges, %0d and %0d of ck2",
+                 rises1, falls1, rises2, falls2);
         $display("logic bench: %0d checks, failures = %0d", checks, failures);
         $finish;
     end
@@ -186,11 +202,13 @@ module tdc_logic_bench;
         longint expected_d;
         k = period_index;
         if (rst_n && k >= 1) begin
-            check(y1 === Y_WIDTH'(edges1[k]), $sformatf("period %0d: y1 %0d, %0d edges of ck1", k, y1, edges1[k]));
-            check(y2 === Y_WIDTH'(edges2[k]), $sformatf("period %0d: y2 %0d, %0d edges of ck2", k, y2, edges2[k]));
+            check(y1 === Y_WIDTH'(flips1[k]), $sformatf("period %0d: y1 %0d, %0d flips of ck1", k, y1, flips1[k]));
+            check(y2 === Y_WIDTH'(flips2[k]), $sformatf("period %0d: y2 %0d, %0d flips of ck2", k, y2, flips2[k]));
             check(d_valid === (k >= 3), $sformatf("period %0d: d_valid %b", k, d_valid));
             if (k >= 3) begin
-                expected_d = edges1[k - 2] - edges2[k - 1] + edges2[k - 2];
+                expected_d = flips1[k - 2] - flips2[k - 1] + flips2[k - 2];
+                check(expected_d >= -(2 ** (D_WIDTH - 1)) && expected_d < 2 ** (D_WIDTH - 1),
+                      $sformatf("period %0d: D of %0d overflows %0d bits", k, expected_d, D_WIDTH));
                 check(d === D_WIDTH'(expected_d), $sformatf("period %0d: d %0d, expected %0d", k, d, expected_d));
             end
 

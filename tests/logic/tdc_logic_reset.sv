@@ -11,7 +11,7 @@ module tdc_logic_reset;
     logic rst_n = 1'b1;
     logic tin = 1'b0;
     logic ck1, ck2, tnext;
-    logic [3:0] y1, y2;
+    logic [4:0] y1, y2;
     logic signed [5:0] d;
     logic d_valid;
     logic signed [19:0] dec;
