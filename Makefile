@@ -4,7 +4,7 @@ PDK_ROOT ?= /opt/pdk
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 DEMO_WIDTHS ?= 20n 75n 130n
-TOLERANCES ?= 1e-3 1e-4 1e-5
+TOLERANCES ?= 2e-4 1e-4 1e-5
 PLOT_RUNS ?= build/signoff/tdc
 PLOTS ?= ramp,comparator,code,spectrum,sndr
 PLOT_JOBS ?= 2
@@ -34,7 +34,7 @@ demo: setup layout
 	  wait $$1; shift; \
 	  line=$$(grep "^conversion tt width=$$width: code_err_pct=" build/demo/$$width.log) \
 	    || { echo "demo: no conversion at $$width, see build/demo/$$width.log"; status=1; continue; }; \
-	  echo "$$line" | sed -E 's/.*code_err_pct=([^,]*),.*p1_ns=([^,]*), mean_d=([^,]*), code_ns=([^,]*),.*/demo: '"$$width"' reads as a mean code of \3, or \4 ns with P1 = \2 ns (error \1 % of full scale)/'; \
+	  echo "$$line" | sed -E 's/.*code_err_pct=([^,]*),.*mean_d=([^,]*), code_ns=([^,]*), h_ns=([^,]*),.*/demo: '"$$width"' reads as a mean code of \2 flips, or \3 ns with h = \4 ns (error \1 % of full scale)/'; \
 	done; exit $$status
 
 # Rerun one conversion at several reltol values and compare P1 and the code error
@@ -92,11 +92,14 @@ signoff: setup layout
 	done; exit $$status
 
 # Draw the slice's layout from the kit's device generators
+# Magic's own output goes to build/layout/magic.log, and its tail is shown when it fails.
 layout:
 	@mkdir -p build/layout
-	rm -f build/layout/tdc_slice.gds
-	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/tdc_slice.tcl </dev/null
-	@test -s build/layout/tdc_slice.gds
+	@rm -f build/layout/tdc_slice.gds
+	@echo "layout: drawing the slice in Magic, log in build/layout/magic.log"
+	@magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/tdc_slice.tcl \
+	  </dev/null >build/layout/magic.log 2>&1 || { tail -20 build/layout/magic.log; exit 1; }
+	@test -s build/layout/tdc_slice.gds || { tail -20 build/layout/magic.log; echo "layout: no GDS written"; exit 1; }
 
 # Draw a small picture of the slice's layout
 layout-plot: layout

@@ -240,3 +240,79 @@ that covers it now. A run named here is a ``signoff`` bench of
      - Another slip that slows the comparator is planted (S8).
      - ``comp_delay`` at tt on the schematic with the long loads (-0.64 ns,
        out_peak 1.8 V), run once on a scratch copy
+   * - V1
+     - Counting rising edges only lets stage 2's input run up to a whole
+       period, 35.5 ns at ss_hot on the drawn slice, while the -3 dBFS test
+       sine spans 21.9 to 128.1 ns, so about 6% of its pulses clip and keep
+       only first-order shaping (an ideal MASH gives 58.9 dB at 35.5 ns).
+     - Serious
+     - The counters count both edges of ``ck1`` and ``ck2`` (5-bit counts),
+       and ``tdc_ctrl``'s first-flip detector ends stage 2's input at stage
+       1's first flip of either direction, so the input is at most a half
+       period and the code's step is h = P/2.
+     - ``model`` (sndr at every corner), ``conversion`` (first-flip term of
+       code_err_pct in every period at all 12 corner and width points),
+       ``logic`` (both edges counted, pulses at both ends of the window, at
+       three oscillator periods)
+   * - V2
+     - Each reset switch opens about 0.6 ns (tt) after its selection while
+       the source already runs into it. A stop inside that time is not spent
+       again at the restart and comes out ahead by up to 331 ps at tt and
+       1,010 ps at ss_cold.
+     - Serious
+     - Not fixed in this version. The reset switch is to open before the
+       steering switch closes, with any remaining delay passing only while
+       ``run`` is high (listed as reset-window in ``signoff/pending``).
+     - ``model`` (restart curve with stops 0.25, 0.5 and 0.8 ns after a swap,
+       and sndr)
+   * - V3
+     - The restart error on the drawn slice is 103, 353, 303 and 52.9 ps at
+       tt, ss_cold, ss_hot and ff_hot, against 50 ps.
+     - Serious
+     - Not fixed in this version (listed as restart_error in
+       ``signoff/pending``).
+     - ``restart`` (restart_error at every corner, extracted)
+   * - V4
+     - The latch inputs close on ``tin_b`` 0.46 ns (tt) to 0.79 ns (ss_cold)
+       before the current stops, which widens the window of deferred
+       crossings from tc to tc plus the stop delay.
+     - Serious
+     - Not fixed in this version. The latch inputs are to close from the
+       signal that stops the current (listed as deferral-window in
+       ``signoff/pending``).
+     - ``deferred`` (deferred_centre_ps), ``model`` (stop_delay_ns, sndr)
+   * - V5
+     - The second version's sign-off took 213 CPU minutes on one machine and
+       488 on a slower one of the same kind, so CI with 2 cores there would
+       not end inside 120 minutes.
+     - Serious
+     - The converter deck makes no carrier clock, runs with a 2 ns maximum
+       step in the holds, which the first-flip detector now survives, and at
+       reltol 2e-4; the mismatch bench measures two periods a stage with a
+       2 ns maximum step. The iteration budget is not met yet (listed as
+       conversion-work in ``signoff/pending``).
+     - The iteration count that every ``conversion`` run prints, the time
+       points that every ``mismatch`` sample prints, ``make tolerance`` at
+       reltol 2e-4, 1e-4 and 1e-5, and the whole CI's wall and CPU time in
+       ``doc/design_notes.md``
+   * - T1
+     - With the reset switch opened first, a stop between the old steering
+       switch opening and the new one closing sends the steering node's
+       charge to the dump node, and the next ramp crosses 0.33 ns (tt) to
+       0.41 ns (ss_cold) late.
+     - Serious
+     - Not fixed in this version; it comes with the reset released before
+       steering (V2), as an atomic swap against ``run`` (listed as
+       atomic-swap in ``signoff/pending``).
+     - Not covered yet. The ``restart`` bench with stops around a real swap
+       is to cover it.
+   * - T2
+     - After ``rst`` the selected capacitor holds the comparator's wake
+       kick, while the model starts both capacitors at 0 V, so its first half
+       period at tt is about 0.36 ns too long once the reset window is gone.
+     - Minor
+     - Not fixed in this version, because the second version's reset window
+       still sends the kick to vss (listed as model-start in
+       ``signoff/pending``).
+     - ``tests/test_model.py`` (first calibration period against a recorded
+       transistor run) and ``conversion`` (agreement at every corner)
