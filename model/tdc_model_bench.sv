@@ -8,14 +8,16 @@ module tdc_model_bench;
     localparam real RESET_RELEASE = 100.0;
     localparam real SAMPLE_DELAY = 100.0;
     localparam int PERIODS_MAX = 1 << 20;
+    localparam int Y_WIDTH = 5;
+    localparam int D_WIDTH = 6;
 
     logic clk = 1'b0;
     logic rst = 1'b1;
     logic rst_n = 1'b1;
     logic tin = 1'b0;
     logic ck1, ck2, tnext;
-    logic [3:0] y1, y2;
-    logic signed [5:0] d;
+    logic [Y_WIDTH-1:0] y1, y2;
+    logic signed [D_WIDTH-1:0] d;
     logic d_valid;
 
     real rise [$];
@@ -25,7 +27,7 @@ module tdc_model_bench;
 
     tdc_model converter (.rst(rst), .tin(tin), .ck1(ck1), .ck2(ck2), .tnext(tnext));
 
-    tdc_logic logic_core (
+    tdc_logic #(.Y_WIDTH(Y_WIDTH), .D_WIDTH(D_WIDTH)) logic_core (
         .clk(clk), .rst_n(rst_n), .ck1(ck1), .ck2(ck2),
         .y1(y1), .y2(y2), .d(d), .d_valid(d_valid), .dec(), .dec_valid()
     );
@@ -101,7 +103,7 @@ module tdc_model_bench;
     // Write Y1 and Y2 of each pulse with the D that they make. Clock edge n + 1
     // registers Y of pulse n and edge n + 2 its D, so each is read in mid-period.
     initial begin
-        logic [3:0] y1_last, y2_last;
+        logic [Y_WIDTH-1:0] y1_last, y2_last;
         #(FIRST_CLOCK + SAMPLE_DELAY);
         for (int sample = 0; sample < rise.size() + 2; sample++) begin
             if (sample >= 2)

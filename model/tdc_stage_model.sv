@@ -12,8 +12,8 @@ module tdc_stage_model #(
 
     localparam real TOLERANCE = 1.0e-6;
 
-    // measured and fixed parameters
-    real period;
+    // measured and fixed parameters, each capacitor's own at index 0 for A and 1 for B
+    real half [2];
     real slope;
     real threshold;
     real comp_delay;
@@ -29,8 +29,8 @@ module tdc_stage_model #(
     integer seed;
 
     // derived
-    real ramp;
     real start_level;
+    real crossing_level [2];
 
     // state of the two capacitors, 0 for A and 1 for B
     logic select;
@@ -47,7 +47,6 @@ module tdc_stage_model #(
     real stop_end;
     real jitter;
     logic seen;
-    logic armed;
 
     // parameter file, name and value a line
     string names [$];
@@ -117,10 +116,11 @@ module tdc_stage_model #(
     task automatic load();
         int points;
         string suffix;
-        real mismatch, base_ramp;
+        real mismatch, base_ramp, ramp, scale;
 
         read_parameters();
-        period = parameter_value("period_ns");
+        half[0] = parameter_value("half_a_ns");
+        half[1] = parameter_value("half_b_ns");
         slope = parameter_value("slope_mv_ns");
         threshold = parameter_value("threshold_mv");
         comp_delay = parameter_value("comp_delay_ns");
@@ -148,24 +148,33 @@ module tdc_stage_model #(
                 $fatal(1, "tdc_stage_model: restart residues must rise");
         end
 
-        // Take the ramp time from the measured period. Stage 2 ramps at a slope that
-        // gives it the period mismatch, from the same start level as stage 1.
-        base_ramp = period / 2.0 - comp_delay - latch_delay;
+        // Start both capacitors from one level, placed so that the mean ramp meets the measured
+        // threshold. Each crosses at its own level, which gives it its measured half period,
+        // and its comparator's offset is added there. Stage 2 ramps at a slope that gives it
+        // the period mismatch.
+        base_ramp = (half[0] + half[1]) / 2.0 - comp_delay - latch_delay;
         if (base_ramp <= 0.0 || slope <= 0.0)
-            $fatal(1, "tdc_stage_model: period, delays and slope leave no ramp");
+            $fatal(1, "tdc_stage_model: half periods, delays and slope leave no ramp");
         start_level = threshold - slope * base_ramp;
-        ramp = base_ramp;
+        scale = 1.0;
         if (STAGE == 2) begin
-            ramp = period * (1.0 + mismatch) / 2.0 - comp_delay - latch_delay;
+            scale = 1.0 + mismatch;
+            ramp = (half[0] + half[1]) * scale / 2.0 - comp_delay - latch_delay;
             if (ramp <= 0.0)
                 $fatal(1, "tdc_stage_model: period mismatch leaves no ramp");
             slope = slope * base_ramp / ramp;
+        end
+        for (int i = 0; i < 2; i++) begin
+            ramp = half[i] * scale - comp_delay - latch_delay;
+            if (ramp <= 0.0)
+                $fatal(1, "tdc_stage_model: half period %0d leaves no ramp", i);
+            crossing_level[i] = start_level + slope * ramp + offset[i];
         end
     endtask
 
     // Time the selected ramp's crossing and its comparator
     function automatic void time_crossing();
-        cross_time = anchor[select] + (threshold + offset[select] - level[select]) / slope;
+        cross_time = anchor[select] + (crossing_level[select] - level[select]) / slope;
         fire_time = cross_time + comp_delay + jitter;
         crossing_valid = 1'b1;
     endfunction
@@ -193,7 +202,6 @@ module tdc_stage_model #(
         stop_end = $realtime;
         jitter = gaussian(comp_noise / slope);
         seen = 1'b0;
-        armed = 1'b0;
         tnext = 1'b0;
     endfunction
 
@@ -210,12 +218,10 @@ module tdc_stage_model #(
         if (!running && $realtime < stop_end)
             level[select] = level[select] + slope * (stop_end - $realtime);
         jitter = gaussian(comp_noise / slope);
-        if (running)
+        if (running) begin
             time_crossing();
-        if (ck && running && armed && !seen)
             seen = 1'b1;
-        if (!ck)
-            armed = 1'b1;
+        end
     endfunction
 
     // Hold the residue, or defer a crossing whose comparator fires in the hold. The
@@ -238,7 +244,6 @@ module tdc_stage_model #(
     // error is measured from tin, so the held ramp resumes a stop delay late.
     function automatic void start();
         running = 1'b1;
-        armed = ~ck;
         if (deferred) begin
             deferred = 1'b0;
             flip_pending = 1'b1;

@@ -17,12 +17,13 @@ RESET_TO_PULSE = 5e-9
 FREE_RUN = 190e-9
 FREE_START = 30e-9
 FREE_RISES = 4
+FREE_HALVES = 3
 HOLD = 50e-9
 DROOP_SETTLE = 10e-9
 READ_LEAD = 0.5e-9
 TAIL = 4e-9
 GAP = 5e-9
-LAST_STOP_MARGIN = 0.3e-9
+LAST_STOP_MARGIN = 0.6e-9
 STOP_WINDOW = (0.2, 0.8)
 EARLY_STOPS = (0.25e-9, 0.5e-9, 0.8e-9)
 RESTART_FRACTIONS = (0.15, 0.45, 0.75)
@@ -110,8 +111,23 @@ def fitted_slope(time, ramp, start, stop, low, high):
     return float(slope)
 
 
+def half_periods(ck_rises, ck_falls, after):
+    """A's half periods (ck rise to fall) and B's (ck fall to rise) from the first flip at or after `after`."""
+    flips = sorted([(float(moment), 1) for moment in ck_rises if moment >= after] +
+                   [(float(moment), 0) for moment in ck_falls if moment >= after])
+    halves = {1: [], 0: []}
+    for (start, level), (stop, next_level) in zip(flips, flips[1:]):
+        if next_level == level:
+            raise measure.MeasureError(f"ck flips the same way twice, at {start * 1e9:.3f} and {stop * 1e9:.3f} ns")
+        halves[level].append(stop - start)
+    if min(len(halves[1]), len(halves[0])) < FREE_HALVES:
+        raise measure.MeasureError(f"{len(halves[1])} half periods of A and {len(halves[0])} of B in the free run, "
+                                   f"need {FREE_HALVES} of each")
+    return np.array(halves[1]), np.array(halves[0])
+
+
 def free_run_timing(time, waves, vdd):
-    """Period, slope, threshold, delays and the timing of the free run after a reset."""
+    """Period, half periods, slope, threshold, delays and the timing of the free run after a reset."""
     tin, ck, capa, capb, vthf, outa, outb = (waves[name] for name in SIGNALS)
     tin_rise = measure.edges(time, tin, vdd)
     if len(tin_rise) != 1:
@@ -142,6 +158,9 @@ def free_run_timing(time, waves, vdd):
     if len(comp_delays) < 4:
         raise measure.MeasureError(f"{len(comp_delays)} timed crossings in the free run, need 4")
 
+    # Leave out A's first ramp, which starts from a capacitor emptied by the reset
+    half_a, half_b = half_periods(ck_rises, ck_falls, first_fall)
+
     # Slope of each capacitor's first ramp after a swap, over 20 to 80% of the threshold
     threshold = float(np.mean(vthf[(time > first_fall) & (time < last_edge)]))
     cross_b = first_after(rising_crossings(time, capb, vthf), first_fall)
@@ -152,6 +171,9 @@ def free_run_timing(time, waves, vdd):
     return {
         "start": start,
         "period": period,
+        "half_a": float(np.mean(half_a)),
+        "half_b": float(np.mean(half_b)),
+        "first_half_b": float(half_b[0]),
         "slope": float(np.mean(slopes)),
         "threshold": threshold,
         "comp_delay": float(np.mean(comp_delays)),
@@ -172,7 +194,9 @@ def plan(timing):
     stops = list(EARLY_STOPS) + [fraction * ramp for fraction in RESTART_FRACTIONS]
 
     # The current stops up to about half a nanosecond after tin falls at the slow corners, so the
-    # last stop leads the crossing by a comparator delay and a margin to stay a plain hold.
+    # last stop leads the crossing by a comparator delay and a margin to stay a plain hold. The
+    # margin also keeps the held level about 35 mV under the threshold, because a comparator held
+    # within about 20 mV of it creeps towards firing and fires early at the restart.
     stops.append(ramp - timing["comp_delay"] - LAST_STOP_MARGIN)
     kinds = [("restart", stop) for stop in stops] + [("deferred", ramp + 0.5 * timing["comp_delay"])]
     segments = []
@@ -204,9 +228,11 @@ def plan_sources(segments, vdd_token="{vdd}"):
 def segment_figures(time, waves, vdd, segments, timing):
     """Restart error against residue, the restart gate, the stop delay and the droop rate.
 
-    The residue and the error are taken on the model's own ramp, which starts at each
-    ck edge and reaches the threshold after P/2 - tc - latch, so that the model
-    restarts exactly where the transistors did.
+    Each restart error is the time that the stop and hold add to capacitor B's half period,
+    against B's first half period of the free run, which follows the same reset. The residue
+    is read on the model's own ramp, which starts at each ck edge from one level for both
+    capacitors, so that the model restarts where the transistors did. The stop delay is
+    read on the transistors' own ramp, so that the model defers the same crossings.
     """
     tin, ck, capb, outb = (waves[name] for name in ("tin", "ck", "capb", "outb"))
     tin_rises = measure.edges(time, tin, vdd)
@@ -219,8 +245,8 @@ def segment_figures(time, waves, vdd, segments, timing):
         raise measure.MeasureError(f"{len(tin_rises)} tin rises and {len(tin_falls)} falls for "
                                    f"{2 * len(segments)} pulses")
     slope, threshold = timing["slope"], timing["threshold"]
-    ramp = timing["period"] / 2 - timing["comp_delay"] - timing["latch_delay"]
-    start = threshold - slope * ramp
+    half = (timing["half_a"] + timing["half_b"]) / 2
+    start = threshold - slope * (half - timing["comp_delay"] - timing["latch_delay"])
 
     holds = []
     gate = None
@@ -236,18 +262,19 @@ def segment_figures(time, waves, vdd, segments, timing):
                 raise measure.MeasureError(f"segment {index}: the comparator did not fire in the hold")
             gate = first_after(ck_rises, restart, before=end) - restart - timing["latch_delay"]
             continue
-        cross = first_after(crossings, restart, before=end)
         if np.any((crossings > swap) & (crossings < restart)):
             raise measure.MeasureError(f"segment {index} crossed before its restart")
+        first_after(crossings, restart, before=end)
+        flip = first_after(ck_rises, restart, before=end)
         settled = float(np.interp(stop + DROOP_SETTLE, time, capb))
         held = float(np.interp(restart - READ_LEAD, time, capb))
         droop = (settled - held) / (restart - READ_LEAD - stop - DROOP_SETTLE)
-        holds.append((swap, stop, restart, cross, settled, droop))
+        holds.append((swap, stop, restart, flip, settled, droop))
     if gate is None or len(holds) < 5:
         raise measure.MeasureError("the second run lacks a deferred stop or five restarts")
 
-    # Time the end of the current from where the model's ramp reaches the held level
-    delays = [swap + (settled - start) / slope - stop for swap, stop, _, _, settled, _ in holds
+    # Time the end of the current from where B's free ramp reaches the held level
+    delays = [swap + timing["ramp"] - (threshold - settled) / slope - stop for swap, stop, _, _, settled, _ in holds
               if STOP_WINDOW[0] < settled / threshold < STOP_WINDOW[1]]
     if not delays:
         raise measure.MeasureError("the second run has no stop in the middle of a ramp")
@@ -255,10 +282,10 @@ def segment_figures(time, waves, vdd, segments, timing):
 
     # Leave out the droop over the hold, because the model adds it by itself
     residues, errors = [], []
-    for swap, stop, restart, cross, _, droop in holds:
+    for swap, stop, restart, flip, _, droop in holds:
         hold = restart - stop
         residues.append(start + slope * (stop + stop_delay - swap) - droop * hold)
-        errors.append((cross - swap) - hold - ramp - droop * hold / slope)
+        errors.append((flip - swap) - hold - timing["first_half_b"] - droop * hold / slope)
     order = np.argsort(residues)
     return {
         "residues": [residues[i] for i in order],
@@ -361,7 +388,8 @@ def measure_noise(env, run_dir, report=print):
 def parameters(stage, noise=None):
     """Model parameters (the file's units) from the stage figures and, if given, the noise figures."""
     values = {
-        "period_ns": stage["period"] * 1e9,
+        "half_a_ns": stage["half_a"] * 1e9,
+        "half_b_ns": stage["half_b"] * 1e9,
         "slope_mv_ns": stage["slope"] * 1e3 * 1e-9,
         "threshold_mv": stage["threshold"] * 1e3,
         "comp_delay_ns": stage["comp_delay"] * 1e9,

@@ -24,7 +24,7 @@ EDGE = 0.2e-9
 MAX_STEP = 0.5e-9
 LOGIC_STEP = 0.1e-9
 D_BITS = 6
-Y_BITS = 4
+Y_BITS = 5
 
 DECK = """\
 * conversion run
@@ -251,6 +251,7 @@ def evaluate(run_dir, vdd, width):
     tin_rises, tin_falls = measure.edges(time, tin, vdd), measure.edges(time, tin, vdd, rising=False)
     next_rises, next_falls = measure.edges(time, tnext, vdd), measure.edges(time, tnext, vdd, rising=False)
     ck_rises = measure.edges(time, ck1, vdd)
+    ck_flips = measure.flips(time, ck1, vdd)
 
     windows = [(clock_edge(index), clock_edge(index + 1)) for index in range(PULSES + 1)]
     tin_pulses = [measure.pulse_in(tin_rises, tin_falls, start, stop) for start, stop in windows]
@@ -258,8 +259,9 @@ def evaluate(run_dir, vdd, width):
     if tin_pulses[0] is None:
         raise measure.MeasureError("no calibration pulse on tin")
     period = measure.calibration_period(ck_rises, *tin_pulses[0])
+    step = measure.code_step(period)
     t2 = measure.widths(next_pulses)
-    first_edge = measure.first_edge_times(tin_pulses, ck_rises)
+    first_flip = measure.first_flip_times(tin_pulses, ck_flips)
 
     # Read the logic in mid-period, after edge n+1 has registered Y[n] and edge n+2 D[n].
     changes = measure.read_vcd(run_dir / "logic.vcd")
@@ -280,17 +282,18 @@ def evaluate(run_dir, vdd, width):
     d_window = measure.conversion_window(d_by_pulse[:PULSES + 1])
     y2_window = measure.conversion_window(y2_by_pulse[:PULSES + 1])
     t2_window = measure.conversion_window(t2)
-    terms = measure.error_terms(width, period, d_window, y2_window, t2_window, t2[1:], first_edge[1:])
+    terms = measure.error_terms(width, step, d_window, y2_window, t2_window, t2[1:], first_flip[1:])
     power = measure.mean_power(time, current, vdd, clock_edge(1), clock_edge(PULSES + 1))
     figures = {
         "code_err_pct": max(terms),
         "err_mean_pct": terms[0],
         "err_stage2_pct": terms[1],
-        "err_first_edge_pct": terms[2],
+        "err_first_flip_pct": terms[2],
         "power_mw": power * 1e3,
         "p1_ns": period * 1e9,
         "mean_d": measure.triangle_mean(d_window),
-        "code_ns": measure.triangle_mean(d_window) * period * 1e9,
+        "code_ns": measure.triangle_mean(d_window) * step * 1e9,
+        "h_ns": step * 1e9,
         "t2_mean_ns": float(np.mean(t2_window)) * 1e9,
         "mean_y1": float(np.mean(y1_by_pulse[2:PULSES + 1])),
         "mean_y2": float(np.mean(y2_window)),
@@ -299,7 +302,7 @@ def evaluate(run_dir, vdd, width):
     return figures, record
 
 
-def agreement(env, run_dir, width, period, record):
+def agreement(env, run_dir, width, step, record):
     """Run the model from the transistors' reset state and stimulus; compare the plain means of D."""
     stage, cpu = blocks.measure_stage(env, run_dir, report=lambda text: print(f"conversion: {text}", flush=True))
     values = blocks.parameters(stage)
@@ -309,16 +312,18 @@ def agreement(env, run_dir, width, period, record):
     model.write_params(params, values, [
         "Model parameters for agreement, written by the conversion bench from its own stage runs.",
         "Noise and mismatch are zero, because the transistors are silent and matched in this run."])
+    model.check_halves(run_dir, values)
 
     # The model's tin crosses where the transistors' tin crosses vdd/2, half an edge after each corner
     widths = [CALIBRATION_WIDTH * 1e9] + [width * 1e9] * PULSES
     y1, y2, d, cpu_model = model.run_model(run_dir, params, widths, "agreement", rise=(DELAY + EDGE / 2) * 1e9)
     model_window = measure.conversion_window(d[:PULSES + 1])
-    difference = abs(np.mean(record["d"]) - np.mean(model_window)) * period
+    difference = abs(np.mean(record["d"]) - np.mean(model_window)) * step
     print(f"conversion: block runs took {cpu:.1f} s of CPU, the model run {cpu_model:.1f} s", flush=True)
     return {
         "code_diff_pct": measure.percent_of_scale(difference),
-        "model_p_ns": values["period_ns"],
+        "model_half_a_ns": values["half_a_ns"],
+        "model_half_b_ns": values["half_b_ns"],
         "model_mean_d": float(np.mean(model_window)),
         "plain_mean_d": float(np.mean(record["d"])),
         "first_y1": int(record["y1"][0]),
@@ -345,7 +350,7 @@ def main():
         wall, cpu = simulate(write_logic_deck(run_dir, vdd), run_dir)
         print(f"conversion: logic run took {cpu:.1f} s of CPU, {wall:.1f} s of wall time", flush=True)
         figures, record = evaluate(run_dir, vdd, width)
-        figures.update(agreement(env, run_dir, width, figures["p1_ns"] * 1e-9, record))
+        figures.update(agreement(env, run_dir, width, figures["h_ns"] * 1e-9, record))
     except (BenchError, measure.MeasureError, blocks.BlockError, model.ModelError) as error:
         print(f"conversion: {error}", file=sys.stderr)
         return 1

@@ -193,17 +193,29 @@ def pulse_in(rises, falls, start, stop):
     return float(rise[0]), float(fall[0])
 
 
-def first_edge_times(tin_pulses, ck_rises):
-    """Time from each tin rise to the first ck rise inside that pulse (the width if none)."""
+def flips(time, value, vdd):
+    """Times of every edge of a latch output, rising and falling, in order."""
+    return np.sort(np.concatenate((edges(time, value, vdd), edges(time, value, vdd, rising=False))))
+
+
+def first_flip_times(tin_pulses, ck_flips):
+    """Time from each tin rise to the first ck flip inside that pulse (the width if none)."""
     result = []
     for pulse in tin_pulses:
         if pulse is None:
             result.append(0.0)
             continue
         rise, fall = pulse
-        inside = ck_rises[(ck_rises >= rise) & (ck_rises < fall)]
+        inside = ck_flips[(ck_flips >= rise) & (ck_flips < fall)]
         result.append(float((inside[0] if len(inside) else fall) - rise))
     return np.array(result)
+
+
+def code_step(period):
+    """Time of one code, half the oscillator period, since every flip is counted."""
+    if not period > 0:
+        raise MeasureError(f"the oscillator period {period!r} is not positive")
+    return period / 2
 
 
 def widths(pulses):
@@ -214,16 +226,18 @@ def percent_of_scale(seconds):
     return 100.0 * seconds * 1e9 / FULL_SCALE_NS
 
 
-def error_terms(width, period, d_window, y2_window, t2_window, t2_all, first_edge_all):
-    """The three conversion error terms in percent of full scale."""
-    if len(t2_all) != len(first_edge_all) or len(t2_all) == 0:
-        raise MeasureError("t2 and first-edge times differ in number or are empty")
+def error_terms(width, step, d_window, y2_window, t2_window, t2_all, first_flip_all):
+    """The three conversion error terms in percent of full scale, with `step` the time of one code."""
+    if len(t2_all) != len(first_flip_all) or len(t2_all) == 0:
+        raise MeasureError("t2 and first-flip times differ in number or are empty")
     if len(y2_window) != len(t2_window) or len(y2_window) == 0:
         raise MeasureError("Y2 and t2 windows differ in number or are empty")
-    mean_term = percent_of_scale(abs(triangle_mean(d_window) * period - width))
-    stage2_term = percent_of_scale(abs(np.mean(y2_window) * period - np.mean(t2_window)))
-    edge_term = percent_of_scale(float(np.max(np.abs(np.asarray(t2_all) - np.asarray(first_edge_all)))))
-    return mean_term, stage2_term, edge_term
+    if not step > 0:
+        raise MeasureError(f"the code step {step!r} is not positive")
+    mean_term = percent_of_scale(abs(triangle_mean(d_window) * step - width))
+    stage2_term = percent_of_scale(abs(np.mean(y2_window) * step - np.mean(t2_window)))
+    flip_term = percent_of_scale(float(np.max(np.abs(np.asarray(t2_all) - np.asarray(first_flip_all)))))
+    return mean_term, stage2_term, flip_term
 
 
 def mean_power(time, current, vdd, start, stop):

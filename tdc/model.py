@@ -10,10 +10,15 @@ from pathlib import Path
 
 import numpy as np
 
+from tdc import blocks, measure
+
 ROOT = Path(__file__).resolve().parent.parent
 SOURCES = ["model/tdc_model_bench.sv", "model/tdc_model.sv", "model/tdc_stage_model.sv",
            "rtl/tdc_counter.sv", "rtl/tdc_dcf.sv", "rtl/tdc_sinc3.sv", "rtl/tdc_logic.sv"]
 MISMATCH = ROOT / "model" / "mismatch.params"
+FREE_BENCH = ["model/tdc_stage_free.sv", "model/tdc_stage_model.sv"]
+HALF_TOLERANCE = 0.003
+QUIET = ("ktc_noise_uv", "comp_noise_uv")
 
 CARRIER_NS = 200.0
 FULL_SCALE_NS = 150.0
@@ -29,7 +34,7 @@ DYNAMIC_RANGE_DBFS = (-20.0, -40.0, -60.0, -80.0)
 # Bins of a Blackman-Harris main lobe on each side of a tone, and at DC
 LOBE = 4
 
-NAMES = ["period_ns", "slope_mv_ns", "threshold_mv", "comp_delay_ns", "latch_delay_ns", "restart_gate_ns",
+NAMES = ["half_a_ns", "half_b_ns", "slope_mv_ns", "threshold_mv", "comp_delay_ns", "latch_delay_ns", "restart_gate_ns",
          "stop_delay_ns", "restart_points", "droop_uv_ns", "ktc_noise_uv", "comp_noise_uv", "period_mismatch_pct",
          "offset_a1_mv", "offset_b1_mv", "offset_a2_mv", "offset_b2_mv", "seed"]
 
@@ -163,6 +168,54 @@ def read_output(path, count):
     if not np.all(table[2:, 4] == 1):
         raise ModelError(f"{path} has D not valid after the second pulse")
     return table[:, 1], table[:, 2], table[:, 3]
+
+
+# Half periods of the stage model
+
+def free_halves(run_dir, params):
+    """Mean half periods (ns) of capacitors A and B of the stage model running free after a reset."""
+    run_dir = Path(run_dir)
+    program = run_dir / "tdc_stage_free.vvp"
+    result = subprocess.run(["iverilog", "-g2012", "-o", str(program)] + [str(ROOT / name) for name in FREE_BENCH],
+                            capture_output=True, text=True)
+    if result.returncode != 0:
+        raise ModelError("iverilog failed:\n" + result.stderr)
+    result = subprocess.run(["vvp", "-n", str(program), f"+params={params}"], capture_output=True, text=True)
+    (run_dir / "tdc_stage_free.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0 or re.search(r"^(FATAL|ERROR)|\bfatal\b", result.stdout + result.stderr, re.MULTILINE):
+        raise ModelError("the free stage model run failed: " + (result.stdout + result.stderr).strip()[-500:])
+    return flip_halves(result.stdout)
+
+
+def flip_halves(text):
+    """Mean half periods (ns) of A (ck high) and B (ck low) from `ck LEVEL TIME` lines, after the first flip."""
+    rises, falls = [], []
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) == 3 and words[0] == "ck" and words[1] in ("0", "1"):
+            (rises if words[1] == "1" else falls).append(float(words[2]))
+    if not rises or not falls:
+        raise ModelError(f"the stage model flipped {len(rises)} times up and {len(falls)} times down")
+    first = min(rises + falls)
+    try:
+        half_a, half_b = blocks.half_periods(np.array(rises), np.array(falls), first)
+    except measure.MeasureError as error:
+        raise ModelError(f"stage model: {error}") from None
+    return float(np.mean(half_a)), float(np.mean(half_b))
+
+
+def check_halves(run_dir, values):
+    """Run the stage model free with no mismatch or noise, and hold its half periods to the measured ones."""
+    quiet = dict(values)
+    quiet.update(fixed_mismatch(zero=True))
+    quiet.update({name: 0.0 for name in QUIET})
+    params = Path(run_dir) / "model_quiet.params"
+    write_params(params, quiet, ["Model parameters with no mismatch or noise, for the half-period check."])
+    half_a, half_b = free_halves(run_dir, params)
+    for name, found in (("half_a_ns", half_a), ("half_b_ns", half_b)):
+        if abs(found - values[name]) > HALF_TOLERANCE * values[name]:
+            raise ModelError(f"the stage model's {name} is {found:.4f} ns against {values[name]:.4f} ns measured")
+    return half_a, half_b
 
 
 # Spectra

@@ -31,11 +31,14 @@ def main():
         params = run_dir / "model.params"
         model.write_params(params, values, [
             f"Model parameters at corner {corner}, written by the model bench.",
-            "Period, slope, threshold, delays, restart curve and droop come from transient runs of one",
+            "Half periods, slope, threshold, delays, restart curve and droop come from transient runs of one",
             "tdc_stage with tdc_bias, as the configuration gives the slice (schematic or extracted).",
             "ktc_noise_uv and comp_noise_uv are estimates from .noise, because ngspice's devices are",
             "silent in a transient. The mismatch values are the fixed table of model/mismatch.params."])
         report(f"model: parameters in {params}")
+        model_halves = model.check_halves(run_dir, values)
+        report(f"model: the stage model's half periods are {model_halves[0]:.4f} and {model_halves[1]:.4f} ns, "
+               f"measured {values['half_a_ns']:.4f} and {values['half_b_ns']:.4f} ns")
 
         program = model.compile_model(run_dir)
         sndr, codes, cpu_sndr = model.sine_run(run_dir, params, model.SNDR_DBFS, "sine", program)
@@ -56,6 +59,9 @@ def main():
 
     for name, value in values.items():
         print(f"{name} = {value:.6g}")
+    print(f"p_ns = {values['half_a_ns'] + values['half_b_ns']:.6g}")
+    print(f"model_half_a_ns = {model_halves[0]:.6g}")
+    print(f"model_half_b_ns = {model_halves[1]:.6g}")
     print(f"comp_gain = {noise['comp_gain']:.4g}")
     print(f"comp_jitter_ps = {values['comp_noise_uv'] / values['slope_mv_ns']:.4g}")
     print(f"block_cpu_s = {cpu_stage + cpu_noise:.1f}")

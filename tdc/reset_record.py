@@ -13,7 +13,7 @@ HEADER = [
 
 
 def record(run_dir, vdd):
-    """ck1 level and edges from the calibration pulse's rise, stage 2's input width and both counts."""
+    """ck1 level and edges from the calibration pulse's rise, stage 2's input width and both stages' flips."""
     time, (tin, tnext, ck1, _) = measure.read_wrdata(run_dir / "wave.txt", 4)
     clock_time, (_, _, ck1_buffered, ck2_buffered) = measure.read_wrdata(run_dir / "clocks.txt", 4)
     start, stop = conversion.clock_edge(0), conversion.clock_edge(1)
@@ -33,8 +33,8 @@ def record(run_dir, vdd):
         "tnext_ns": (next_falls[next_falls > rise][0] - rise) * 1e9,
     }
     for name, wave in (("y1_first", ck1_buffered), ("y2_first", ck2_buffered)):
-        edges = measure.edges(clock_time, wave, vdd)
-        values[name] = int(((edges >= start) & (edges < stop)).sum())
+        flips = measure.flips(clock_time, wave, vdd)
+        values[name] = int(((flips >= start) & (flips < stop)).sum())
     return values
 
 

@@ -32,13 +32,14 @@ class Trace:
         return np.interp(time, moments, levels)
 
 
-def stage_record(pulses, error=lambda residue: 0.0, gate=0.3e-9, droop=0.0, stop_delay=0.0, end=None):
+def stage_record(pulses, error=lambda residue: 0.0, gate=0.3e-9, droop=0.0, stop_delay=0.0, end=None, skew=0.0):
     """Waveforms of one stage after a reset for each (rise, stop, restart, fall) of tin.
 
     Capacitor A ramps from each rise and swaps to B, whose ramp the pulse may stop.
-    A stop with no restart is a free run of whole periods. The restart error is
-    error(residue), in seconds.
+    A stop with no restart is a free run of whole periods, in which comparator A is
+    slower than B by skew. The restart error is error(residue), in seconds.
     """
+    delay = {"a": COMP_DELAY + skew, "b": COMP_DELAY}
     traces = {name: Trace() for name in blocks.SIGNALS}
     traces["vthf"] = Trace(THRESHOLD)
     traces["ck"] = Trace(VDD)
@@ -54,12 +55,12 @@ def stage_record(pulses, error=lambda residue: 0.0, gate=0.3e-9, droop=0.0, stop
         traces["capb"].to(swap, 0.0)
         if restart is None:
             moment, select = swap, "b"
-            while moment + RAMP + COMP_DELAY + LATCH_DELAY < fall:
+            while moment + RAMP + delay[select] + LATCH_DELAY < fall:
                 cap, out = "cap" + select, "out" + select
                 cross = moment + RAMP
-                traces[cap].to(cross + COMP_DELAY + LATCH_DELAY, SLOPE * (RAMP + COMP_DELAY + LATCH_DELAY))
-                traces[out].step(cross + COMP_DELAY, VDD)
-                moment = cross + COMP_DELAY + LATCH_DELAY
+                traces[cap].to(cross + delay[select] + LATCH_DELAY, SLOPE * (RAMP + delay[select] + LATCH_DELAY))
+                traces[out].step(cross + delay[select], VDD)
+                moment = cross + delay[select] + LATCH_DELAY
                 traces[cap].step(moment + EDGE, 0.0)
                 traces[out].step(moment + 0.2e-9, 0.0)
                 traces["ck"].step(moment, VDD if select == "b" else 0.0)
@@ -101,9 +102,10 @@ def stage_record(pulses, error=lambda residue: 0.0, gate=0.3e-9, droop=0.0, stop
     return time, {name: trace.sample(time) for name, trace in traces.items()}
 
 
-def timing():
-    return {"period": PERIOD, "slope": SLOPE, "threshold": THRESHOLD, "comp_delay": COMP_DELAY,
-            "latch_delay": LATCH_DELAY, "first_fall": RAMP + COMP_DELAY + LATCH_DELAY, "ramp": RAMP}
+def timing(half_a=PERIOD / 2):
+    return {"period": half_a + PERIOD / 2, "half_a": half_a, "half_b": PERIOD / 2, "first_half_b": PERIOD / 2,
+            "slope": SLOPE, "threshold": THRESHOLD, "comp_delay": COMP_DELAY, "latch_delay": LATCH_DELAY,
+            "first_fall": RAMP + COMP_DELAY + LATCH_DELAY, "ramp": RAMP}
 
 
 def test_free_run_timing_of_a_known_stage():
@@ -111,12 +113,45 @@ def test_free_run_timing_of_a_known_stage():
     time, waves = stage_record([(30e-9, None, None, 180e-9)])
     found = blocks.free_run_timing(time, waves, VDD)
     assert found["period"] == pytest.approx(PERIOD, rel=1e-4)
+    assert found["half_a"] == pytest.approx(PERIOD / 2, rel=1e-4)
+    assert found["half_b"] == pytest.approx(PERIOD / 2, rel=1e-4)
     assert found["slope"] == pytest.approx(SLOPE, rel=1e-4)
     assert found["threshold"] == pytest.approx(THRESHOLD)
     assert found["comp_delay"] == pytest.approx(COMP_DELAY, abs=2e-12)
     assert found["latch_delay"] == pytest.approx(LATCH_DELAY, abs=2e-12)
     assert found["first_fall"] == pytest.approx(RAMP + COMP_DELAY + LATCH_DELAY, abs=2e-12)
     assert found["ramp"] == pytest.approx(RAMP, abs=2e-12)
+
+
+def test_free_run_measures_each_half_period():
+    print("comparator A 0.3 ns slower than B makes A's half period 0.3 ns longer, and the other way round")
+    for skew in (0.3e-9, -0.3e-9):
+        time, waves = stage_record([(30e-9, None, None, 180e-9)], skew=skew)
+        found = blocks.free_run_timing(time, waves, VDD)
+        assert found["half_a"] == pytest.approx(PERIOD / 2 + skew, abs=2e-12)
+        assert found["half_b"] == pytest.approx(PERIOD / 2, abs=2e-12)
+        assert found["first_half_b"] == pytest.approx(PERIOD / 2, abs=2e-12)
+        assert found["period"] == pytest.approx(PERIOD + skew, abs=2e-12)
+
+
+def test_half_periods_of_known_edges():
+    rises = np.array([20.0, 45.0, 70.0, 95.0]) * 1e-9
+    falls = np.array([8.0, 33.0, 58.0, 83.0]) * 1e-9
+    half_a, half_b = blocks.half_periods(rises, falls, 8e-9)
+    assert half_a == pytest.approx([13e-9, 13e-9, 13e-9])
+    assert half_b == pytest.approx([12e-9] * 4)
+    half_a, half_b = blocks.half_periods(falls + 13e-9, falls, 8e-9)
+    assert half_a == pytest.approx([12e-9] * 3)
+    assert half_b == pytest.approx([13e-9] * 4)
+
+
+def test_half_periods_reject_missed_and_too_few_flips():
+    rises = np.array([20.0, 45.0, 70.0, 95.0]) * 1e-9
+    falls = np.array([8.0, 33.0, 58.0, 83.0]) * 1e-9
+    with pytest.raises(measure.MeasureError, match="same way twice"):
+        blocks.half_periods(rises, np.delete(falls, 2), 8e-9)
+    with pytest.raises(measure.MeasureError, match="need 3"):
+        blocks.half_periods(rises, falls, 40e-9)
 
 
 def test_free_run_needs_enough_periods():
@@ -152,6 +187,15 @@ def test_segment_figures_recover_a_known_restart_curve():
     assert found["restart_gate"] == pytest.approx(0.35e-9, abs=2e-12)
     assert found["droop"] == pytest.approx(500.0, rel=1e-3)
     assert found["stop_delay"] == pytest.approx(0.3e-9, abs=5e-12)
+
+
+def test_stop_delay_is_read_on_b_whatever_a_takes():
+    print("a longer half period of A leaves B's stop delay and restart errors alone")
+    for half_a in (PERIOD / 2 + 0.3e-9, PERIOD / 2 - 0.3e-9):
+        time, waves, segments = stopped_record(lambda residue: 50e-12, stop_delay=0.3e-9)
+        found = blocks.segment_figures(time, waves, VDD, segments, timing(half_a))
+        assert found["stop_delay"] == pytest.approx(0.3e-9, abs=5e-12)
+        assert np.allclose(found["errors"], 50e-12, atol=1e-12)
 
 
 def test_segment_figures_keep_the_sign_of_the_error():
@@ -227,11 +271,13 @@ def test_read_waves_rejects_garbled(tmp_path):
 
 
 def test_parameters_units():
-    stage = {**timing(), "restart_gate": 0.3e-9, "stop_delay": 0.4e-9, "droop": 500.0,
+    stage = {**timing(13e-9), "restart_gate": 0.3e-9, "stop_delay": 0.4e-9, "droop": 500.0,
              "residues": [0.01, 0.3], "errors": [-50e-12, 20e-12]}
     values = blocks.parameters(stage, {"comp_noise": 400e-6, "ktc_noise": 60e-6})
     assert values["slope_mv_ns"] == pytest.approx(45.0)
-    assert values["period_ns"] == pytest.approx(PERIOD * 1e9)
+    assert values["half_a_ns"] == pytest.approx(13.0)
+    assert values["half_b_ns"] == pytest.approx(PERIOD / 2 * 1e9)
+    assert "period_ns" not in values
     assert values["restart_error_ps_1"] == pytest.approx(-50.0)
     assert values["restart_residue_mv_2"] == pytest.approx(300.0)
     assert values["droop_uv_ns"] == pytest.approx(0.5)

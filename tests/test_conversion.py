@@ -4,7 +4,7 @@ import subprocess
 import numpy as np
 import pytest
 
-from tdc import conversion
+from tdc import conversion, measure
 
 
 def test_seconds():
@@ -28,8 +28,9 @@ def test_pulses_follow_the_carrier():
 
 def test_output_nets_order():
     nets = conversion.output_nets()
+    assert len(nets) == 17
     assert nets[0] == "d5" and nets[5] == "d0" and nets[6] == "dvalid"
-    assert nets[7] == "ya3" and nets[-1] == "yb0"
+    assert nets[7] == "ya4" and nets[11] == "ya0" and nets[12] == "yb4" and nets[-1] == "yb0"
 
 
 def test_missing_environment_fails(monkeypatch, capsys):
@@ -50,10 +51,10 @@ def test_logic_cancels_stage_two(tmp_path):
     bench.write_text("""`timescale 1ns/1ps
 module bench;
     logic clk = 0, rst_n = 1, ck1 = 1, ck2 = 1;
-    logic [3:0] y1, y2;
+    logic [4:0] y1, y2;
     logic signed [5:0] d;
     logic d_valid;
-    tdc_logic logic_core(.clk(clk), .rst_n(rst_n), .ck1(ck1), .ck2(ck2), .y1(y1), .y2(y2), .d(d), .d_valid(d_valid));
+    tdc_logic #(.Y_WIDTH(5), .D_WIDTH(6)) logic_core(.clk(clk), .rst_n(rst_n), .ck1(ck1), .ck2(ck2), .y1(y1), .y2(y2), .d(d), .d_valid(d_valid));
     always #100 clk = ~clk;
     initial begin
         #1 rst_n = 0;
@@ -79,9 +80,9 @@ endmodule
     rows = [list(map(int, line.split())) for line in lines if line.strip() and line[0].isdigit() or line.startswith("-")]
     y1 = [row[0] for row in rows]
     y2 = [row[1] for row in rows]
-    # edge 1 registers pulse 0
-    assert y1[1:9] == [n % 4 + 2 for n in range(8)]
-    assert y2[1:9] == [n % 2 for n in range(8)]
+    # edge 1 registers pulse 0, whose every flip counts
+    assert y1[1:9] == [2 * (n % 4 + 2) for n in range(8)]
+    assert y2[1:9] == [2 * (n % 2) for n in range(8)]
     for index in range(3, 9):
         assert rows[index][3] == 1
         assert rows[index][2] == y1[index - 2] - y2[index - 1] + y2[index - 2]
@@ -138,3 +139,109 @@ def test_tolerance_override(monkeypatch):
         monkeypatch.setenv("TDC_RELTOL", bad)
         with pytest.raises(conversion.BenchError, match="TDC_RELTOL"):
             conversion.tolerance_line()
+
+
+# A converter run made up from an ideal MASH whose stages flip every STEP of running time
+
+STEP = 10e-9
+GRID = 0.05e-9
+RAMP_EDGE = 0.1e-9
+SUPPLY_CURRENT = 1e-3
+
+
+def ideal_flips(pulses, step, phase):
+    """Flip times of an ideal stage, and its phase after the pulses; each pulse is a (rise, fall)."""
+    flips = []
+    for rise, fall in pulses:
+        moment = rise + step - phase
+        while moment < fall:
+            flips.append(moment)
+            moment += step
+        phase = step - (moment - fall)
+    return flips, phase
+
+
+def pulse_wave(time, pulses):
+    value = np.zeros_like(time)
+    for rise, fall in pulses:
+        value += np.clip((time - rise) / RAMP_EDGE + 0.5, 0, 1) - np.clip((time - fall) / RAMP_EDGE + 0.5, 0, 1)
+    return 1.8 * value
+
+
+def latch_wave(time, flips):
+    """A latch output that starts high and flips at each time."""
+    edges = [-1.0] + list(flips) + [time[-1] + 1.0] * (1 - len(flips) % 2)
+    return pulse_wave(time, list(zip(edges[0::2], edges[1::2])))
+
+
+def made_up_run(run_dir, width, rising_only=False):
+    """wave.txt and logic.vcd of an ideal converter at `width`; tnext may end at the first rise instead."""
+    tin = [(conversion.clock_edge(index) + conversion.DELAY,
+            conversion.clock_edge(index) + conversion.DELAY + (conversion.CALIBRATION_WIDTH if index == 0 else width))
+           for index in range(conversion.PULSES + 1)]
+    flips1, phase1 = [], 0.3 * STEP
+    tnext, count1 = [], []
+    for pulse in tin:
+        flips, next_phase = ideal_flips([pulse], STEP, phase1)
+        rises = flips[1::2] if (len(flips1) % 2 == 0) else flips[0::2]
+        ends = rises if rising_only else flips
+        tnext.append((pulse[0], ends[0] if ends else pulse[1]))
+        flips1 += flips
+        count1.append(len(flips))
+        phase1 = next_phase
+    flips2, phase2, count2 = [], 0.0, []
+    for pulse in tnext:
+        flips, phase2 = ideal_flips([pulse], STEP, phase2)
+        flips2 += flips
+        count2.append(len(flips))
+
+    time = np.arange(0, conversion.stop_time(), GRID)
+    columns = [pulse_wave(time, tin), pulse_wave(time, tnext), latch_wave(time, flips1), np.full_like(time, -SUPPLY_CURRENT)]
+    np.savetxt(run_dir / "wave.txt", np.column_stack([array for column in columns for array in (time, column)]),
+               fmt="%.6g")
+
+    # Registers: clk edge n + 1 takes Y of pulse n and edge n + 2 its D
+    y1 = [0] + count1 + [0, 0]
+    y2 = [0] + count2 + [0, 0]
+    nets = conversion.output_nets()
+    lines = ["$timescale 1 ps $end"] + [f"$var wire 1 n{index} {name} $end" for index, name in enumerate(nets)]
+    lines.append("$enddefinitions $end")
+    for edge in range(len(y1)):
+        d = y1[edge - 2] - y2[edge - 1] + y2[edge - 2] if edge >= 2 else 0
+        bits = [(d >> bit) & 1 for bit in reversed(range(conversion.D_BITS))] + [int(edge >= 2)]
+        bits += [(y1[edge] >> bit) & 1 for bit in reversed(range(conversion.Y_BITS))]
+        bits += [(y2[edge] >> bit) & 1 for bit in reversed(range(conversion.Y_BITS))]
+        lines.append(f"#{round((conversion.clock_edge(edge) + 1e-9) * 1e12)}")
+        lines += [f"{bit}n{index}" for index, bit in enumerate(bits)]
+    (run_dir / "logic.vcd").write_text("\n".join(lines) + "\n")
+
+
+@pytest.mark.parametrize("width", [20e-9, 75e-9, 130e-9])
+def test_evaluate_counts_in_half_periods(tmp_path, width):
+    print(f"an ideal converter flipping every 10 ns reads {width * 1e9:g} ns with h = P1 / 2 = 10 ns")
+    made_up_run(tmp_path, width)
+    figures, record = conversion.evaluate(tmp_path, 1.8, width)
+    assert figures["p1_ns"] == pytest.approx(20.0, abs=1e-3)
+    assert figures["h_ns"] == pytest.approx(10.0, abs=1e-3)
+    assert figures["code_ns"] == pytest.approx(width * 1e9, abs=0.3)
+    assert figures["mean_d"] == pytest.approx(width / STEP, abs=0.03)
+    assert figures["code_err_pct"] < 0.2
+    assert figures["err_first_flip_pct"] < 0.01
+    assert figures["power_mw"] == pytest.approx(1.8, rel=1e-6)
+    assert len(record["d"]) == 32
+
+
+def test_evaluate_fails_a_first_rise_in_place_of_the_first_flip(tmp_path):
+    print("stage 2's input ending at stage 1's first rise shows in the first-flip term")
+    made_up_run(tmp_path, 75e-9, rising_only=True)
+    figures, _ = conversion.evaluate(tmp_path, 1.8, 75e-9)
+    assert figures["err_first_flip_pct"] > 3.0
+    assert figures["code_err_pct"] == figures["err_first_flip_pct"]
+
+
+def test_evaluate_fails_four_bit_counts(tmp_path):
+    made_up_run(tmp_path, 75e-9)
+    vcd = tmp_path / "logic.vcd"
+    vcd.write_text("\n".join(line for line in vcd.read_text().splitlines() if " ya4 " not in line) + "\n")
+    with pytest.raises(measure.MeasureError, match="ya4 is missing"):
+        conversion.evaluate(tmp_path, 1.8, 75e-9)

@@ -133,11 +133,40 @@ def test_calibration_period():
         measure.calibration_period(rises, 61e-9, 80e-9)
 
 
-def test_first_edges_and_widths():
-    ck = np.array([15, 40, 230, 290]) * 1e-9
+def test_flips_take_both_edges_in_order():
+    time = np.linspace(0, 100e-9, 20001)
+    value = square(time, [10e-9, 50e-9], [30e-9, 80e-9])
+    assert measure.flips(time, value, 1.8) == pytest.approx([10e-9, 30e-9, 50e-9, 80e-9], abs=1e-12)
+
+
+def test_first_flips_and_widths():
+    print("stage 2's input ends at stage 1's first flip of either direction")
+    flips = np.array([15, 40, 212, 230, 290]) * 1e-9
     pulses = [(10e-9, 60e-9), (210e-9, 225e-9), None, (280e-9, 300e-9)]
-    assert measure.first_edge_times(pulses, ck) == pytest.approx([5e-9, 15e-9, 0, 10e-9])
+    assert measure.first_flip_times(pulses, flips) == pytest.approx([5e-9, 2e-9, 0, 10e-9])
     assert measure.widths(pulses) == pytest.approx([50e-9, 15e-9, 0, 20e-9])
+
+
+def test_first_flip_is_a_fall_when_it_comes_first():
+    print("a fall ahead of the first rise ends stage 2's input, and rises alone would miss it")
+    time = np.linspace(0, 100e-9, 20001)
+    ck = square(time, [0, 40e-9], [25e-9, 70e-9])
+    pulse = [(20e-9, 90e-9)]
+    assert measure.first_flip_times(pulse, measure.flips(time, ck, 1.8)) == pytest.approx([5e-9], abs=1e-12)
+    assert measure.first_flip_times(pulse, measure.edges(time, ck, 1.8)) == pytest.approx([20e-9], abs=1e-12)
+
+
+def test_first_flip_without_a_flip_is_the_width():
+    assert measure.first_flip_times([(10e-9, 14e-9)], np.array([20e-9, 30e-9])) == pytest.approx([4e-9])
+    assert measure.first_flip_times([(10e-9, 14e-9)], np.array([])) == pytest.approx([4e-9])
+
+
+def test_code_step_is_half_the_period():
+    print("every flip is counted, so a code is half of P1")
+    assert measure.code_step(26.68e-9) == pytest.approx(13.34e-9)
+    for bad in (0.0, -20e-9, float("nan")):
+        with pytest.raises(measure.MeasureError, match="not positive"):
+            measure.code_step(bad)
 
 
 def test_pulse_in():
@@ -149,37 +178,48 @@ def test_pulse_in():
         measure.pulse_in(rises, falls[:1], 200e-9, 400e-9)
 
 
-def error_case(d_value=3.0, y2_value=0.5, t2=10e-9, first=None):
+def error_case(d_value=6.0, y2_value=0.5, t2=5e-9, first=None, step=10e-9):
     t2_all = np.full(33, t2)
-    first_edge = t2_all.copy() if first is None else first
+    first_flip = t2_all.copy() if first is None else first
     return measure.error_terms(
-        width=60e-9, period=20e-9, d_window=np.full(32, d_value), y2_window=np.full(32, y2_value),
-        t2_window=np.full(32, t2), t2_all=t2_all, first_edge_all=first_edge)
+        width=60e-9, step=step, d_window=np.full(32, d_value), y2_window=np.full(32, y2_value),
+        t2_window=np.full(32, t2), t2_all=t2_all, first_flip_all=first_flip)
 
 
 def test_error_terms_exact():
     assert error_case() == pytest.approx((0, 0, 0))
 
 
+def test_error_terms_count_in_steps():
+    print("a code is the step given, so a step of P1 in place of P1/2 doubles the error")
+    assert error_case(d_value=3.0, y2_value=0.25, step=20e-9) == pytest.approx((0, 0, 0))
+    assert error_case(step=20e-9)[0] == pytest.approx(40.0)
+    assert error_case(step=20e-9)[1] == pytest.approx(5 / 1.5)
+
+
 def test_error_terms_sizes_and_signs():
-    # 0.1 codes of 20 ns is 2 ns, 1.333% of 150 ns, either sign
-    assert error_case(d_value=3.1)[0] == pytest.approx(4 / 3)
-    assert error_case(d_value=2.9)[0] == pytest.approx(4 / 3)
-    assert error_case(y2_value=0.6)[1] == pytest.approx(4 / 3)
-    assert error_case(y2_value=0.4)[1] == pytest.approx(4 / 3)
+    # 0.2 codes of 10 ns is 2 ns, 1.333% of 150 ns, either sign
+    assert error_case(d_value=6.2)[0] == pytest.approx(4 / 3)
+    assert error_case(d_value=5.8)[0] == pytest.approx(4 / 3)
+    assert error_case(y2_value=0.7)[1] == pytest.approx(4 / 3)
+    assert error_case(y2_value=0.3)[1] == pytest.approx(4 / 3)
 
 
 def test_error_terms_worst_period_either_order():
-    first = np.full(33, 10e-9)
-    first[4] = 13e-9
-    first[20] = 8.5e-9
+    first = np.full(33, 5e-9)
+    first[4] = 8e-9
+    first[20] = 3.5e-9
     assert error_case(first=first)[2] == pytest.approx(2.0)
     assert error_case(first=first[::-1])[2] == pytest.approx(2.0)
 
 
-def test_error_terms_reject_empty():
+def test_error_terms_reject_empty_and_bad_step():
     with pytest.raises(measure.MeasureError):
-        measure.error_terms(60e-9, 20e-9, np.ones(32), [], [], [1e-9], [1e-9])
+        measure.error_terms(60e-9, 10e-9, np.ones(32), [], [], [1e-9], [1e-9])
+    with pytest.raises(measure.MeasureError, match="first-flip"):
+        measure.error_terms(60e-9, 10e-9, np.ones(32), np.ones(32), np.ones(32), [1e-9], [])
+    with pytest.raises(measure.MeasureError, match="step"):
+        error_case(step=0.0)
 
 
 def test_mean_power():

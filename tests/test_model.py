@@ -106,7 +106,8 @@ def test_read_codes(tmp_path):
 
 def test_read_params_typical():
     values = model.read_params(TYPICAL)
-    assert values["period_ns"] == pytest.approx(26.0)
+    assert values["half_a_ns"] + values["half_b_ns"] == pytest.approx(26.0)
+    assert values["half_a_ns"] != values["half_b_ns"]
     assert values["restart_error_ps_5"] == pytest.approx(50)
 
 
@@ -171,11 +172,11 @@ def params_file(tmp_path, **changes):
 
 
 def clean_params(tmp_path, **changes):
-    """A quiet stage: period 20 ns, tc 1 ns, latch 0.5 ns, g 0.3 ns, 50 mV/ns, no restart error.
+    """A quiet stage: half periods 10 ns, tc 1 ns, latch 0.5 ns, g 0.3 ns, 50 mV/ns, no restart error.
 
     The threshold puts a swap's start level at vss, where rst leaves the capacitors.
     """
-    quiet = {"period_ns": 20.0, "slope_mv_ns": 50.0, "threshold_mv": 425.0, "comp_delay_ns": 1.0,
+    quiet = {"half_a_ns": 10.0, "half_b_ns": 10.0, "slope_mv_ns": 50.0, "threshold_mv": 425.0, "comp_delay_ns": 1.0,
              "latch_delay_ns": 0.5, "restart_gate_ns": 0.3, "stop_delay_ns": 0.0, "droop_uv_ns": 0.0, "ktc_noise_uv": 0.0,
              "comp_noise_uv": 0.0}
     quiet.update({f"restart_error_ps_{index}": 0.0 for index in range(1, 6)})
@@ -226,8 +227,10 @@ def test_stage_ramps_and_holds(tmp_path):
     assert edges["ck"][0][:2] == pytest.approx([110.0, 205.0], abs=1e-5)
     assert edges["ck"][1][0] == pytest.approx(120.0, abs=1e-5)
     assert edges["ck"][1][1] == pytest.approx(215.0, abs=1e-5)
+
+    # tnext ends at the first flip after tin rises, here a fall of ck each time
     assert edges["tnext"][1] == pytest.approx([100.0, 200.0], abs=1e-5)
-    assert edges["tnext"][0] == pytest.approx([120.0, 215.0], abs=1e-5)
+    assert edges["tnext"][0] == pytest.approx([110.0, 205.0], abs=1e-5)
 
 
 def test_stage_starts_from_vss_after_reset(tmp_path):
@@ -244,6 +247,9 @@ def test_stage_defers_a_flip_to_the_restart_gate(tmp_path):
     edges = run_stage(tmp_path, clean_params(tmp_path), 128.9)
     assert edges["ck"][0][1] == pytest.approx(200.8, abs=1e-5)
     assert edges["ck"][1][1] == pytest.approx(210.8, abs=1e-5)
+
+    # The deferred flip is the first after the restart, so it ends tnext
+    assert edges["tnext"][0] == pytest.approx([110.0, 200.8], abs=1e-5)
 
 
 def test_stage_defers_a_crossing_before_the_current_stops(tmp_path):
@@ -264,7 +270,9 @@ def test_stage_completes_a_started_flip(tmp_path):
     edges = run_stage(tmp_path, clean_params(tmp_path), 129.7)
     assert edges["ck"][0][1] == pytest.approx(130.0, abs=1e-5)
     assert edges["ck"][1][1] == pytest.approx(210.0, abs=1e-5)
-    assert edges["tnext"][0][1] == pytest.approx(210.0, abs=1e-5)
+
+    # A flip in the hold leaves the next pulse's tnext to its first flip, here a rise of ck
+    assert edges["tnext"][0] == pytest.approx([110.0, 210.0], abs=1e-5)
 
 
 def test_stage_restart_error_and_droop(tmp_path):
@@ -287,6 +295,45 @@ def test_stage_offsets_move_each_half_period(tmp_path):
     assert edges["ck"][1][0] == pytest.approx(120.5, abs=1e-5)
 
 
+def test_stage_takes_each_half_period(tmp_path):
+    print("each capacitor crosses its own level, so A and B keep their own half periods, either way round")
+    longer_a = run_stage(tmp_path, clean_params(tmp_path, half_a_ns=11.0, half_b_ns=9.0), 145.0)
+    assert longer_a["ck"][0][:2] == pytest.approx([111.0, 131.0], abs=1e-5)
+    assert longer_a["ck"][1][:2] == pytest.approx([120.0, 140.0], abs=1e-5)
+    longer_b = run_stage(tmp_path, clean_params(tmp_path, half_a_ns=9.0, half_b_ns=11.0), 145.0)
+    assert longer_b["ck"][0][:2] == pytest.approx([109.0, 129.0], abs=1e-5)
+    assert longer_b["ck"][1][:2] == pytest.approx([120.0, 140.0], abs=1e-5)
+
+
+def test_free_halves_of_the_stage_model(tmp_path):
+    print("the free-running stage model gives back both half periods, either way round")
+    for half_a, half_b in ((13.4, 13.2), (13.2, 13.4)):
+        values = model.read_params(clean_params(tmp_path, half_a_ns=half_a, half_b_ns=half_b))
+        found = model.check_halves(tmp_path, values)
+        assert found == pytest.approx((half_a, half_b), rel=1e-6)
+
+
+def test_check_halves_fails_off_the_measured_ones(tmp_path, monkeypatch):
+    values = model.read_params(clean_params(tmp_path))
+    monkeypatch.setattr(model, "free_halves", lambda run_dir, params: (10.0, 10.04))
+    with pytest.raises(model.ModelError, match="half_b_ns is 10.0400"):
+        model.check_halves(tmp_path, values)
+    monkeypatch.setattr(model, "free_halves", lambda run_dir, params: (9.96, 10.0))
+    with pytest.raises(model.ModelError, match="half_a_ns is 9.9600"):
+        model.check_halves(tmp_path, values)
+    monkeypatch.setattr(model, "free_halves", lambda run_dir, params: (10.02, 9.98))
+    assert model.check_halves(tmp_path, values) == (10.02, 9.98)
+
+
+def test_flip_halves_read_the_model_output():
+    text = "ck 0 110.0\nck 1 121.0\nck 0 130.0\nck 1 141.0\nck 0 150.0\nck 1 161.0\nck 0 170.0\nck 1 181.0\n"
+    assert model.flip_halves(text) == pytest.approx((9.0, 11.0))
+    with pytest.raises(model.ModelError, match="same way twice"):
+        model.flip_halves(text.replace("ck 0 150.0\n", ""))
+    with pytest.raises(model.ModelError, match="flipped 0 times up"):
+        model.flip_halves("ck 0 110.0\nnoise\n")
+
+
 def test_stage_two_takes_the_period_mismatch(tmp_path):
     print("stage 2 ramps slower for a positive period mismatch and faster for a negative one")
     slow = run_stage(tmp_path, clean_params(tmp_path, period_mismatch_pct=10.0), 130.0, number=2)
@@ -296,19 +343,25 @@ def test_stage_two_takes_the_period_mismatch(tmp_path):
     assert fast["ck"][0][0] == pytest.approx(109.0, abs=1e-5)
     assert fast["ck"][1][0] == pytest.approx(118.0, abs=1e-5)
 
+    # Each half period takes the mismatch
+    uneven = clean_params(tmp_path, period_mismatch_pct=10.0, half_a_ns=11.0, half_b_ns=9.0)
+    edges = run_stage(tmp_path, uneven, 130.0, number=2)
+    assert edges["ck"][0][0] == pytest.approx(112.1, abs=1e-5)
+    assert edges["ck"][1][0] == pytest.approx(122.0, abs=1e-5)
+
     # Stage 1 ignores the mismatch and reads its own offsets only
     plain = run_stage(tmp_path, clean_params(tmp_path, period_mismatch_pct=10.0, offset_a2_mv=50.0), 130.0)
     assert plain["ck"][0][0] == pytest.approx(110.0, abs=1e-5)
 
 
 def test_model_mean_code_follows_the_width(tmp_path):
-    print("a 75 ns width reads as 75 / P over 32 periods")
+    print("a 75 ns width reads as 75 / h over 32 periods, with h = P / 2 because every flip counts")
     widths = [150.0] + [75.0] * 33
     y1, y2, d, _ = model.run_model(tmp_path, params_file(tmp_path), widths, "typical")
-    assert y1[0] == 5
-    assert np.mean(d[2:34]) == pytest.approx(75.0 / 26.0, abs=0.05)
+    assert y1[0] == 11
+    assert np.mean(d[2:34]) == pytest.approx(75.0 / 13.0, abs=0.05)
     _, _, d_short, _ = model.run_model(tmp_path, params_file(tmp_path), [150.0] + [20.0] * 33, "short")
-    assert np.mean(d_short[2:34]) == pytest.approx(20.0 / 26.0, abs=0.05)
+    assert np.mean(d_short[2:34]) == pytest.approx(20.0 / 13.0, abs=0.05)
 
 
 def test_model_stops_on_a_missing_parameter(tmp_path):
@@ -325,16 +378,17 @@ def test_model_stops_on_a_missing_parameter(tmp_path):
 
 def test_agreement_compares_plain_means(tmp_path, monkeypatch):
     print("agreement runs the model on the conversion stimulus and compares plain means of D")
-    stage = {"period": 26e-9, "slope": 45e6, "threshold": 0.5, "comp_delay": 0.8e-9, "latch_delay": 0.4e-9,
+    stage = {"half_a": 13.1e-9, "half_b": 12.9e-9, "slope": 45e6, "threshold": 0.5, "comp_delay": 0.8e-9, "latch_delay": 0.4e-9,
              "restart_gate": 0.4e-9, "stop_delay": 0.4e-9, "residues": [0.02, 0.13, 0.25, 0.37, 0.48], "errors": [0.0] * 5,
              "droop": 0.0}
     monkeypatch.setattr(blocks, "measure_stage", lambda env, run_dir, report: (stage, 1.0))
-    record = {"d": np.full(32, 3.0), "y1": np.array([5, 3]), "y2": np.array([1, 0])}
-    figures = conversion.agreement({}, tmp_path, 75e-9, 26e-9, record)
-    difference = abs(3.0 - figures["model_mean_d"]) * 26.0 / 150.0 * 100
+    record = {"d": np.full(32, 6.0), "y1": np.array([11, 6]), "y2": np.array([1, 0])}
+    figures = conversion.agreement({}, tmp_path, 75e-9, 13e-9, record)
+    difference = abs(6.0 - figures["model_mean_d"]) * 13.0 / 150.0 * 100
     assert figures["code_diff_pct"] == pytest.approx(difference)
-    assert figures["model_mean_d"] == pytest.approx(75.0 / 26.0, abs=0.05)
-    assert figures["model_first_y1"] == 5 and figures["first_y1"] == 5
+    assert figures["model_mean_d"] == pytest.approx(75.0 / 13.0, abs=0.05)
+    assert figures["model_first_y1"] == 11 and figures["first_y1"] == 11
+    assert figures["model_half_a_ns"] == pytest.approx(13.1)
     assert "ktc_noise_uv 0" in (tmp_path / "model.params").read_text()
 
 
@@ -386,8 +440,9 @@ def test_model_starts_in_the_transistors_state(tmp_path):
     assert rises[0] == pytest.approx(record["ck1_rise_1_ns"], abs=0.5)
     assert falls[1] == pytest.approx(record["ck1_fall_2_ns"], abs=0.5)
 
-    # Stage 2's input ends at the first counting edge
+    # Stage 2's input ends at the first flip, and both counts take every flip
     tnext_falls = [moment - rise for moment in edges[("tnext", 0)] if moment > rise]
     assert tnext_falls[0] == pytest.approx(record["tnext_ns"], abs=0.5)
-    assert len(rises) == record["y1_first"]
-    assert len([moment for moment in edges.get(("ck2", 1), []) if moment > rise]) == record["y2_first"]
+    assert len(rises) + len(falls) == record["y1_first"]
+    flips2 = [moment for level in (0, 1) for moment in edges.get(("ck2", level), []) if moment > rise]
+    assert len(flips2) == record["y2_first"]
