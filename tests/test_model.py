@@ -5,7 +5,7 @@ import subprocess
 import numpy as np
 import pytest
 
-from tdc import blocks, conversion, model
+from tdc import blocks, conversion, model, reset_record
 
 TYPICAL = model.ROOT / "tests" / "cases" / "model_typical.params"
 POINTS = 1 << 16
@@ -446,3 +446,49 @@ def test_model_starts_in_the_transistors_state(tmp_path):
     assert len(rises) + len(falls) == record["y1_first"]
     flips2 = [moment for level in (0, 1) for moment in edges.get(("ck2", level), []) if moment > rise]
     assert len(flips2) == record["y2_first"]
+
+
+def edge_wave(time, highs):
+    """1.8 V during each (start, stop), with 0.1 ns edges centred on the times."""
+    value = np.zeros_like(time)
+    for start, stop in highs:
+        value += np.clip((time - start) / 0.1e-9 + 0.5, 0, 1) - np.clip((time - stop) / 0.1e-9 + 0.5, 0, 1)
+    return 1.8 * value
+
+
+def record_run(run_dir, first_flip=13.0):
+    """A first carrier period with ck1 flipping every 13 ns of a 150 ns pulse and ck2 twice."""
+    time = np.arange(0, 450e-9, 0.05e-9)
+    rise = conversion.clock_edge(0) + conversion.DELAY
+    flips = [rise + (first_flip + 13.0 * index) * 1e-9 for index in range(11)]
+    ck1 = edge_wave(time, [(-1.0, flips[0])] + list(zip(flips[1::2], flips[2::2])))
+    tin = edge_wave(time, [(rise, rise + 150e-9)])
+    tnext = edge_wave(time, [(rise, flips[0])])
+    ck2 = edge_wave(time, [(-1.0, rise + 5e-9), (rise + 12e-9, 1.0)])
+    clk = edge_wave(time, [(conversion.clock_edge(0), conversion.clock_edge(0) + 100e-9)])
+    current = np.full_like(time, -1e-3)
+    columns = [(tin, tnext, ck1, current), (clk, np.full_like(time, 1.8), ck1, ck2)]
+    for name, waves in zip(("wave.txt", "clocks.txt"), columns):
+        np.savetxt(run_dir / name, np.column_stack([array for wave in waves for array in (time, wave)]), fmt="%.6g")
+    (run_dir / "model.params").write_text(TYPICAL.read_text())
+
+
+def test_reset_record_counts_every_flip(tmp_path):
+    print("the start-state record counts every flip and ends stage 2's input at the first one")
+    record_run(tmp_path)
+    values = reset_record.record(tmp_path, 1.8)
+    assert values["ck1_at_rise"] == 1
+    assert values["ck1_fall_1_ns"] == pytest.approx(13.0, abs=1e-3)
+    assert values["ck1_rise_1_ns"] == pytest.approx(26.0, abs=1e-3)
+    assert values["ck1_fall_2_ns"] == pytest.approx(39.0, abs=1e-3)
+    assert values["tnext_ns"] == pytest.approx(13.0, abs=1e-3)
+    assert values["y1_first"] == 11 and values["y2_first"] == 2
+
+
+def test_reset_record_fails_without_its_files(tmp_path, capsys):
+    assert reset_record.main([str(tmp_path)]) == 1
+    assert "cannot read" in capsys.readouterr().err
+    record_run(tmp_path)
+    (tmp_path / "model.params").write_text("half_a_ns 13\n")
+    assert reset_record.main([str(tmp_path)]) == 1
+    assert "lacks" in capsys.readouterr().err
