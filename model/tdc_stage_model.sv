@@ -12,8 +12,9 @@ module tdc_stage_model #(
 
     localparam real TOLERANCE = 1.0e-6;
 
-    // measured and fixed parameters, each capacitor's own at index 0 for A and 1 for B
-    real half [2];
+    // measured and fixed parameters
+    real period;
+    real half_difference;
     real slope;
     real threshold;
     real comp_delay;
@@ -28,7 +29,8 @@ module tdc_stage_model #(
     real restart_error [];
     integer seed;
 
-    // derived
+    // derived, each capacitor's own at index 0 for A and 1 for B
+    real half [2];
     real start_level;
     real crossing_level [2];
 
@@ -119,8 +121,8 @@ module tdc_stage_model #(
         real mismatch, base_ramp, ramp, scale;
 
         read_parameters();
-        half[0] = parameter_value("half_a_ns");
-        half[1] = parameter_value("half_b_ns");
+        period = parameter_value("period_ns");
+        half_difference = parameter_value("half_difference_ns");
         slope = parameter_value("slope_mv_ns");
         threshold = parameter_value("threshold_mv");
         comp_delay = parameter_value("comp_delay_ns");
@@ -152,14 +154,16 @@ module tdc_stage_model #(
         // threshold. Each crosses at its own level, which gives it its measured half period,
         // and its comparator's offset is added there. Stage 2 ramps at a slope that gives it
         // the period mismatch.
-        base_ramp = (half[0] + half[1]) / 2.0 - comp_delay - latch_delay;
+        half[0] = (period + half_difference) / 2.0;
+        half[1] = (period - half_difference) / 2.0;
+        base_ramp = period / 2.0 - comp_delay - latch_delay;
         if (base_ramp <= 0.0 || slope <= 0.0)
-            $fatal(1, "tdc_stage_model: half periods, delays and slope leave no ramp");
+            $fatal(1, "tdc_stage_model: period, delays and slope leave no ramp");
         start_level = threshold - slope * base_ramp;
         scale = 1.0;
         if (STAGE == 2) begin
             scale = 1.0 + mismatch;
-            ramp = (half[0] + half[1]) * scale / 2.0 - comp_delay - latch_delay;
+            ramp = period * scale / 2.0 - comp_delay - latch_delay;
             if (ramp <= 0.0)
                 $fatal(1, "tdc_stage_model: period mismatch leaves no ramp");
             slope = slope * base_ramp / ramp;
@@ -167,7 +171,7 @@ module tdc_stage_model #(
         for (int i = 0; i < 2; i++) begin
             ramp = half[i] * scale - comp_delay - latch_delay;
             if (ramp <= 0.0)
-                $fatal(1, "tdc_stage_model: half period %0d leaves no ramp", i);
+                $fatal(1, "tdc_stage_model: the half period of %s leaves no ramp", i == 0 ? "A" : "B");
             crossing_level[i] = start_level + slope * ramp + offset[i];
         end
     endtask

@@ -388,8 +388,8 @@ def measure_noise(env, run_dir, report=print):
 def parameters(stage, noise=None):
     """Model parameters (the file's units) from the stage figures and, if given, the noise figures."""
     values = {
-        "half_a_ns": stage["half_a"] * 1e9,
-        "half_b_ns": stage["half_b"] * 1e9,
+        "period_ns": (stage["half_a"] + stage["half_b"]) * 1e9,
+        "half_difference_ns": (stage["half_a"] - stage["half_b"]) * 1e9,
         "slope_mv_ns": stage["slope"] * 1e3 * 1e-9,
         "threshold_mv": stage["threshold"] * 1e3,
         "comp_delay_ns": stage["comp_delay"] * 1e9,

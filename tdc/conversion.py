@@ -322,8 +322,8 @@ def agreement(env, run_dir, width, step, record):
     print(f"conversion: block runs took {cpu:.1f} s of CPU, the model run {cpu_model:.1f} s", flush=True)
     return {
         "code_diff_pct": measure.percent_of_scale(difference),
-        "model_half_a_ns": values["half_a_ns"],
-        "model_half_b_ns": values["half_b_ns"],
+        "model_p_ns": values["period_ns"],
+        "model_half_difference_ns": values["half_difference_ns"],
         "model_mean_d": float(np.mean(model_window)),
         "plain_mean_d": float(np.mean(record["d"])),
         "first_y1": int(record["y1"][0]),

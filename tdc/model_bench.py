@@ -38,7 +38,7 @@ def main():
         report(f"model: parameters in {params}")
         model_halves = model.check_halves(run_dir, values)
         report(f"model: the stage model's half periods are {model_halves[0]:.4f} and {model_halves[1]:.4f} ns, "
-               f"measured {values['half_a_ns']:.4f} and {values['half_b_ns']:.4f} ns")
+               "measured {:.4f} and {:.4f} ns".format(*model.measured_halves(values)))
 
         program = model.compile_model(run_dir)
         sndr, codes, cpu_sndr = model.sine_run(run_dir, params, model.SNDR_DBFS, "sine", program)
@@ -59,7 +59,8 @@ def main():
 
     for name, value in values.items():
         print(f"{name} = {value:.6g}")
-    print(f"p_ns = {values['half_a_ns'] + values['half_b_ns']:.6g}")
+    print(f"half_a_ns = {stage['half_a'] * 1e9:.6g}")
+    print(f"half_b_ns = {stage['half_b'] * 1e9:.6g}")
     print(f"model_half_a_ns = {model_halves[0]:.6g}")
     print(f"model_half_b_ns = {model_halves[1]:.6g}")
     print(f"comp_gain = {noise['comp_gain']:.4g}")

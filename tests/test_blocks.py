@@ -275,9 +275,8 @@ def test_parameters_units():
              "residues": [0.01, 0.3], "errors": [-50e-12, 20e-12]}
     values = blocks.parameters(stage, {"comp_noise": 400e-6, "ktc_noise": 60e-6})
     assert values["slope_mv_ns"] == pytest.approx(45.0)
-    assert values["half_a_ns"] == pytest.approx(13.0)
-    assert values["half_b_ns"] == pytest.approx(PERIOD / 2 * 1e9)
-    assert "period_ns" not in values
+    assert values["period_ns"] == pytest.approx(13.0 + PERIOD / 2 * 1e9)
+    assert values["half_difference_ns"] == pytest.approx(13.0 - PERIOD / 2 * 1e9)
     assert values["restart_error_ps_1"] == pytest.approx(-50.0)
     assert values["restart_residue_mv_2"] == pytest.approx(300.0)
     assert values["droop_uv_ns"] == pytest.approx(0.5)

@@ -106,8 +106,8 @@ def test_read_codes(tmp_path):
 
 def test_read_params_typical():
     values = model.read_params(TYPICAL)
-    assert values["half_a_ns"] + values["half_b_ns"] == pytest.approx(26.0)
-    assert values["half_a_ns"] != values["half_b_ns"]
+    assert values["period_ns"] == pytest.approx(26.0)
+    assert model.measured_halves(values) == pytest.approx((13.1, 12.9))
     assert values["restart_error_ps_5"] == pytest.approx(50)
 
 
@@ -172,11 +172,11 @@ def params_file(tmp_path, **changes):
 
 
 def clean_params(tmp_path, **changes):
-    """A quiet stage: half periods 10 ns, tc 1 ns, latch 0.5 ns, g 0.3 ns, 50 mV/ns, no restart error.
+    """A quiet stage: period 20 ns, tc 1 ns, latch 0.5 ns, g 0.3 ns, 50 mV/ns, no restart error.
 
     The threshold puts a swap's start level at vss, where rst leaves the capacitors.
     """
-    quiet = {"half_a_ns": 10.0, "half_b_ns": 10.0, "slope_mv_ns": 50.0, "threshold_mv": 425.0, "comp_delay_ns": 1.0,
+    quiet = {"period_ns": 20.0, "half_difference_ns": 0.0, "slope_mv_ns": 50.0, "threshold_mv": 425.0, "comp_delay_ns": 1.0,
              "latch_delay_ns": 0.5, "restart_gate_ns": 0.3, "stop_delay_ns": 0.0, "droop_uv_ns": 0.0, "ktc_noise_uv": 0.0,
              "comp_noise_uv": 0.0}
     quiet.update({f"restart_error_ps_{index}": 0.0 for index in range(1, 6)})
@@ -297,10 +297,10 @@ def test_stage_offsets_move_each_half_period(tmp_path):
 
 def test_stage_takes_each_half_period(tmp_path):
     print("each capacitor crosses its own level, so A and B keep their own half periods, either way round")
-    longer_a = run_stage(tmp_path, clean_params(tmp_path, half_a_ns=11.0, half_b_ns=9.0), 145.0)
+    longer_a = run_stage(tmp_path, clean_params(tmp_path, half_difference_ns=2.0), 145.0)
     assert longer_a["ck"][0][:2] == pytest.approx([111.0, 131.0], abs=1e-5)
     assert longer_a["ck"][1][:2] == pytest.approx([120.0, 140.0], abs=1e-5)
-    longer_b = run_stage(tmp_path, clean_params(tmp_path, half_a_ns=9.0, half_b_ns=11.0), 145.0)
+    longer_b = run_stage(tmp_path, clean_params(tmp_path, half_difference_ns=-2.0), 145.0)
     assert longer_b["ck"][0][:2] == pytest.approx([109.0, 129.0], abs=1e-5)
     assert longer_b["ck"][1][:2] == pytest.approx([120.0, 140.0], abs=1e-5)
 
@@ -308,7 +308,7 @@ def test_stage_takes_each_half_period(tmp_path):
 def test_free_halves_of_the_stage_model(tmp_path):
     print("the free-running stage model gives back both half periods, either way round")
     for half_a, half_b in ((13.4, 13.2), (13.2, 13.4)):
-        values = model.read_params(clean_params(tmp_path, half_a_ns=half_a, half_b_ns=half_b))
+        values = model.read_params(clean_params(tmp_path, period_ns=half_a + half_b, half_difference_ns=half_a - half_b))
         found = model.check_halves(tmp_path, values)
         assert found == pytest.approx((half_a, half_b), rel=1e-6)
 
@@ -316,10 +316,10 @@ def test_free_halves_of_the_stage_model(tmp_path):
 def test_check_halves_fails_off_the_measured_ones(tmp_path, monkeypatch):
     values = model.read_params(clean_params(tmp_path))
     monkeypatch.setattr(model, "free_halves", lambda run_dir, params: (10.0, 10.04))
-    with pytest.raises(model.ModelError, match="half_b_ns is 10.0400"):
+    with pytest.raises(model.ModelError, match="of B is 10.0400"):
         model.check_halves(tmp_path, values)
     monkeypatch.setattr(model, "free_halves", lambda run_dir, params: (9.96, 10.0))
-    with pytest.raises(model.ModelError, match="half_a_ns is 9.9600"):
+    with pytest.raises(model.ModelError, match="of A is 9.9600"):
         model.check_halves(tmp_path, values)
     monkeypatch.setattr(model, "free_halves", lambda run_dir, params: (10.02, 9.98))
     assert model.check_halves(tmp_path, values) == (10.02, 9.98)
@@ -344,7 +344,7 @@ def test_stage_two_takes_the_period_mismatch(tmp_path):
     assert fast["ck"][1][0] == pytest.approx(118.0, abs=1e-5)
 
     # Each half period takes the mismatch
-    uneven = clean_params(tmp_path, period_mismatch_pct=10.0, half_a_ns=11.0, half_b_ns=9.0)
+    uneven = clean_params(tmp_path, period_mismatch_pct=10.0, half_difference_ns=2.0)
     edges = run_stage(tmp_path, uneven, 130.0, number=2)
     assert edges["ck"][0][0] == pytest.approx(112.1, abs=1e-5)
     assert edges["ck"][1][0] == pytest.approx(122.0, abs=1e-5)
@@ -388,7 +388,8 @@ def test_agreement_compares_plain_means(tmp_path, monkeypatch):
     assert figures["code_diff_pct"] == pytest.approx(difference)
     assert figures["model_mean_d"] == pytest.approx(75.0 / 13.0, abs=0.05)
     assert figures["model_first_y1"] == 11 and figures["first_y1"] == 11
-    assert figures["model_half_a_ns"] == pytest.approx(13.1)
+    assert figures["model_p_ns"] == pytest.approx(26.0)
+    assert figures["model_half_difference_ns"] == pytest.approx(0.2)
     assert "ktc_noise_uv 0" in (tmp_path / "model.params").read_text()
 
 
@@ -489,6 +490,6 @@ def test_reset_record_fails_without_its_files(tmp_path, capsys):
     assert reset_record.main([str(tmp_path)]) == 1
     assert "cannot read" in capsys.readouterr().err
     record_run(tmp_path)
-    (tmp_path / "model.params").write_text("half_a_ns 13\n")
+    (tmp_path / "model.params").write_text("period_ns 26\n")
     assert reset_record.main([str(tmp_path)]) == 1
     assert "lacks" in capsys.readouterr().err
