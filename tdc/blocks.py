@@ -264,7 +264,6 @@ def segment_figures(time, waves, vdd, segments, timing):
             continue
         if np.any((crossings > swap) & (crossings < restart)):
             raise measure.MeasureError(f"segment {index} crossed before its restart")
-        first_after(crossings, restart, before=end)
         flip = first_after(ck_rises, restart, before=end)
         settled = float(np.interp(stop + DROOP_SETTLE, time, capb))
         held = float(np.interp(restart - READ_LEAD, time, capb))

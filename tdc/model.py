@@ -34,9 +34,9 @@ DYNAMIC_RANGE_DBFS = (-20.0, -40.0, -60.0, -80.0)
 # Bins of a Blackman-Harris main lobe on each side of a tone, and at DC
 LOBE = 4
 
-NAMES = ["period_ns", "half_difference_ns", "slope_mv_ns", "threshold_mv", "comp_delay_ns", "latch_delay_ns", "restart_gate_ns",
-         "stop_delay_ns", "restart_points", "droop_uv_ns", "ktc_noise_uv", "comp_noise_uv", "period_mismatch_pct",
-         "offset_a1_mv", "offset_b1_mv", "offset_a2_mv", "offset_b2_mv", "seed"]
+NAMES = ["period_ns", "half_difference_ns", "slope_mv_ns", "threshold_mv", "comp_delay_ns", "latch_delay_ns",
+         "restart_gate_ns", "stop_delay_ns", "restart_points", "droop_uv_ns", "ktc_noise_uv", "comp_noise_uv",
+         "period_mismatch_pct", "offset_a1_mv", "offset_b1_mv", "offset_a2_mv", "offset_b2_mv", "seed"]
 
 
 class ModelError(Exception):
@@ -211,11 +211,12 @@ def check_halves(run_dir, values):
     quiet.update({name: 0.0 for name in QUIET})
     params = Path(run_dir) / "model_quiet.params"
     write_params(params, quiet, ["Model parameters with no mismatch or noise, for the half-period check."])
-    half_a, half_b = free_halves(run_dir, params)
-    for name, found, wanted in (("A", half_a, measured_halves(values)[0]), ("B", half_b, measured_halves(values)[1])):
-        if abs(found - wanted) > HALF_TOLERANCE * wanted:
-            raise ModelError(f"the stage model's half period of {name} is {found:.4f} ns against {wanted:.4f} ns measured")
-    return half_a, half_b
+    found = free_halves(run_dir, params)
+    for name, model_half, half in zip("AB", found, measured_halves(values)):
+        if abs(model_half - half) > HALF_TOLERANCE * half:
+            raise ModelError(f"the stage model's half period of {name} is {model_half:.4f} ns "
+                             f"against {half:.4f} ns measured")
+    return found
 
 
 def measured_halves(values):

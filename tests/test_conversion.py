@@ -196,7 +196,8 @@ def made_up_run(run_dir, width, rising_only=False):
         count2.append(len(flips))
 
     time = np.arange(0, conversion.stop_time(), GRID)
-    columns = [pulse_wave(time, tin), pulse_wave(time, tnext), latch_wave(time, flips1), np.full_like(time, -SUPPLY_CURRENT)]
+    columns = [pulse_wave(time, tin), pulse_wave(time, tnext), latch_wave(time, flips1),
+               np.full_like(time, -SUPPLY_CURRENT)]
     np.savetxt(run_dir / "wave.txt", np.column_stack([array for column in columns for array in (time, column)]),
                fmt="%.6g")
 
