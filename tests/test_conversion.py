@@ -149,16 +149,15 @@ RAMP_EDGE = 0.1e-9
 SUPPLY_CURRENT = 1e-3
 
 
-def ideal_flips(pulses, step, phase):
-    """Flip times of an ideal stage, and its phase after the pulses; each pulse is a (rise, fall)."""
+def ideal_flips(pulse, phase):
+    """Flip times of an ideal stage in a (rise, fall) pulse, and its phase at the fall."""
+    rise, fall = pulse
     flips = []
-    for rise, fall in pulses:
-        moment = rise + step - phase
-        while moment < fall:
-            flips.append(moment)
-            moment += step
-        phase = step - (moment - fall)
-    return flips, phase
+    moment = rise + STEP - phase
+    while moment < fall:
+        flips.append(moment)
+        moment += STEP
+    return flips, STEP - (moment - fall)
 
 
 def pulse_wave(time, pulses):
@@ -182,17 +181,15 @@ def made_up_run(run_dir, width, rising_only=False):
     flips1, phase1 = [], 0.3 * STEP
     tnext, count1 = [], []
     for pulse in tin:
-        flips, next_phase = ideal_flips([pulse], STEP, phase1)
-        rises = flips[1::2] if (len(flips1) % 2 == 0) else flips[0::2]
+        flips, phase1 = ideal_flips(pulse, phase1)
+        rises = flips[1::2] if len(flips1) % 2 == 0 else flips[0::2]
         ends = rises if rising_only else flips
         tnext.append((pulse[0], ends[0] if ends else pulse[1]))
         flips1 += flips
         count1.append(len(flips))
-        phase1 = next_phase
-    flips2, phase2, count2 = [], 0.0, []
+    phase2, count2 = 0.0, []
     for pulse in tnext:
-        flips, phase2 = ideal_flips([pulse], STEP, phase2)
-        flips2 += flips
+        flips, phase2 = ideal_flips(pulse, phase2)
         count2.append(len(flips))
 
     time = np.arange(0, conversion.stop_time(), GRID)
