@@ -17,7 +17,7 @@ HEADER = [
 def record(run_dir, vdd):
     """ck1 level and edges from the calibration pulse's rise, stage 2's input width and both stages' flips."""
     time, (tin, tnext, ck1, _) = measure.read_wrdata(run_dir / "wave.txt", 4)
-    clock_time, (_, _, ck1_buffered, ck2_buffered) = measure.read_wrdata(run_dir / "clocks.txt", 4)
+    clock_time, (_, ck1_buffered, ck2_buffered) = measure.read_wrdata(run_dir / "clocks.txt", 3)
     start, stop = conversion.clock_edge(0), conversion.clock_edge(1)
     rise = measure.edges(time, tin, vdd)
     rise = rise[(rise >= start) & (rise < stop)]

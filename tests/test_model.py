@@ -466,9 +466,8 @@ def record_run(run_dir, first_flip=13.0):
     tin = edge_wave(time, [(rise, rise + 150e-9)])
     tnext = edge_wave(time, [(rise, flips[0])])
     ck2 = edge_wave(time, [(-1.0, rise + 5e-9), (rise + 12e-9, 1.0)])
-    clk = edge_wave(time, [(conversion.clock_edge(0), conversion.clock_edge(0) + 100e-9)])
     current = np.full_like(time, -1e-3)
-    columns = [(tin, tnext, ck1, current), (clk, np.full_like(time, 1.8), ck1, ck2)]
+    columns = [(tin, tnext, ck1, current), (np.full_like(time, 1.8), ck1, ck2)]
     for name, waves in zip(("wave.txt", "clocks.txt"), columns):
         np.savetxt(run_dir / name, np.column_stack([array for wave in waves for array in (time, wave)]), fmt="%.6g")
     (run_dir / "model.params").write_text(TYPICAL.read_text())
