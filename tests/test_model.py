@@ -441,9 +441,11 @@ def test_model_starts_in_the_transistors_state(tmp_path):
     assert rises[0] == pytest.approx(record["ck1_rise_1_ns"], abs=0.5)
     assert falls[1] == pytest.approx(record["ck1_fall_2_ns"], abs=0.5)
 
-    # Stage 2's input ends at the first flip, and both counts take every flip
+    # Stage 2's input ends at the first flip, which the transistors' tnext follows by the
+    # detector's gates (about 0.4 ns) and the model's at once
     tnext_falls = [moment - rise for moment in edges[("tnext", 0)] if moment > rise]
-    assert tnext_falls[0] == pytest.approx(record["tnext_ns"], abs=0.5)
+    assert tnext_falls[0] == pytest.approx(falls[0], abs=1e-6)
+    assert 0 < record["tnext_ns"] - record["ck1_fall_1_ns"] < 0.5
     assert len(rises) + len(falls) == record["y1_first"]
     flips2 = [moment for level in (0, 1) for moment in edges.get(("ck2", level), []) if moment > rise]
     assert len(flips2) == record["y2_first"]
