@@ -222,6 +222,9 @@ module tdc_stage_model #(
         if (!running && $realtime < stop_end)
             level[select] = level[select] + slope * (stop_end - $realtime);
         jitter = gaussian(comp_noise / slope);
+
+        // End stage 2's input at the first flip of either direction after tin rises, a deferred
+        // flip included. A flip that completes in the hold leaves it to the next pulse.
         if (running) begin
             time_crossing();
             seen = 1'b1;
