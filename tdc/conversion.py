@@ -22,7 +22,6 @@ PULSES = 33
 RESET_RELEASE = 100e-9
 EDGE = 0.2e-9
 MAX_STEP = 2e-9
-RELTOL = 2e-4
 LOGIC_STEP = 0.1e-9
 D_BITS = 6
 Y_BITS = 5
@@ -148,14 +147,10 @@ def output_nets():
 
 
 def tolerance_line():
-    """The converter run's reltol line, from TDC_RELTOL where it is set.
-
-    The converter runs at RELTOL, looser than the configuration's 1e-4, because `make tolerance`
-    holds it against 1e-4 and 1e-5 and it takes about a fifth fewer iterations.
-    """
+    """An options line that overrides the configured reltol, from TDC_RELTOL, or nothing."""
     text = os.environ.get("TDC_RELTOL", "").strip()
     if not text:
-        return f".options reltol={RELTOL:g}\n"
+        return ""
     try:
         value = float(text)
     except ValueError:

@@ -140,7 +140,7 @@ def test_profile_missing_or_garbled_fails():
 
 def test_tolerance_override(monkeypatch):
     monkeypatch.delenv("TDC_RELTOL", raising=False)
-    assert conversion.tolerance_line() == ".options reltol=0.0002\n"
+    assert conversion.tolerance_line() == ""
     monkeypatch.setenv("TDC_RELTOL", "1e-5")
     assert conversion.tolerance_line() == ".options reltol=1e-05\n"
     for bad in ("tight", "1", "1e-9"):
