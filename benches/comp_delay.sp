@@ -49,6 +49,7 @@ Cwakea wakea 0 2f
 Cwakeb wakeb 0 2f
 
 .control
+set num_threads=1
 save capa outa xdut.vthf vdd#branch
 
 * measure the slope at the bench current

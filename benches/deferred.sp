@@ -37,6 +37,7 @@ Cck ck 0 5f
 Ctnext tnext 0 5f
 
 .control
+set num_threads=1
 save vdd tin ck xs.run xs.capb xs.outb xs.xslice.vthf xs.xctrl.tin_gate
 
 * run free and find capacitor B's first crossing, firing and counting edge in each segment

@@ -51,6 +51,7 @@ Cwakea wakea 0 2f
 Cwakeb wakeb 0 2f
 
 .control
+set num_threads=1
 save capa run
 tran 20p 645n
 wrdata droop.txt v(capa) v(run)

@@ -33,6 +33,7 @@ Ctnext1 tnext1 0 5f
 Ctnext2 tnext2 0 5f
 
 .control
+set num_threads=1
 save ck1 ck2 vdd xs1.capa xs1.capb xs2.capa xs2.capb
 
 * Run each stage alone for two periods after its first rising ck edge. The maximum step

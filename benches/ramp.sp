@@ -44,6 +44,7 @@ Cwakea wakea 0 2f
 Cwakeb wakeb 0 2f
 
 .control
+set num_threads=1
 save vdd capa outa xdut.vthf
 tran 2p 24n
 

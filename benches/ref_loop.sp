@@ -32,6 +32,7 @@ XPT1 awake1 vbc vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.5
 Vawake1 awake1 0 0.9
 
 .control
+set num_threads=1
 save v(vrefin) v(xbias.master) v(xbias.thsrc) v(vbp) v(vbpc) v(vbc) v(vth) i(vbias) i(vdump1) i(vawake1)
 op
 let master_drain_mv = 1000*v(xbias.master)

@@ -79,6 +79,7 @@ Cwakea wakea 0 2f
 Cwakeb wakeb 0 2f
 
 .control
+set num_threads=1
 save vdd capa run xdut.vthf xdut.dump
 
 * Time the second free ramp. The maximum step is left to the error control, because the

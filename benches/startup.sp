@@ -31,6 +31,7 @@ XPT1 awake1 vbc vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.5
 Vawake1 awake1 0 0.9
 
 .control
+set num_threads=1
 save v(vbp) v(vth) v(vbc) i(vdump1)
 tran 2n 12u
 let charge = i(vdump1)

@@ -59,6 +59,7 @@ Cck1 ck1_buffered 0 20f
 Cck2 ck2_buffered 0 20f
 
 .control
+set num_threads=1
 save v(tin) v(xtop.tnext1) v(ck1) i(vdd) v(rstn) v(ck1_buffered) v(ck2_buffered)
 tran {max_step} {stop} 0 {max_step}
 rusage all
@@ -93,6 +94,7 @@ Abridge [clk rstn ck1_buffered ck2_buffered] [dclk drstn dck1 dck2] bridge
 Alogic [dclk drstn dck1 dck2] [{outputs}] logic
 
 .control
+set num_threads=1
 tran {step} {stop} 0 {step}
 eprvcd dclk {outputs} > logic.vcd
 quit
