@@ -143,7 +143,9 @@ def read_values(path):
     for line, row in enumerate(rows, start=2):
         if None in row or any(row.get(key) is None for key in ("row", "where", "value", "unit")):
             raise PlotError(f"{path}:{line}: expected the columns row, where, value, unit")
-        words = row["where"].split()
+        # A mismatch row's place reads "tt, sigma of 30 samples"
+        place, _, statistic = row["where"].partition(",")
+        words = place.split()
         if not words:
             raise PlotError(f"{path}:{line}: no corner")
         try:
@@ -154,7 +156,7 @@ def read_values(path):
         if not np.isfinite(value):
             raise PlotError(f"{path}:{line}: value is not finite")
         records.append({"row": row["row"], "corner": words[0], "at": at, "value": value,
-                        "unit": row["unit"], "where": row["where"]})
+                        "unit": row["unit"], "where": row["where"], "statistic": statistic.strip()})
     if not records:
         raise PlotError(f"{path} holds no rows")
     return records

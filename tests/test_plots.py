@@ -161,12 +161,25 @@ def test_conversion_errors_by_corner_and_width():
     assert np.array(errors["ss_hot"]) == pytest.approx(np.array([(20, 0.11), (130, 0.13)]))
 
 
+def test_values_reader_takes_a_mismatch_row_of_a_whole_sign_off():
+    mismatch = [record for record in plots.read_values(VALUES) if record["row"] == "period_mismatch"]
+    assert len(mismatch) == 1
+    assert mismatch[0]["corner"] == "tt" and mismatch[0]["at"] == {}
+    assert mismatch[0]["statistic"] == "sigma of 30 samples" and mismatch[0]["value"] == pytest.approx(1.37)
+
+
 def test_values_reader_fails_on_missing_or_garbled_file(tmp_path):
     with pytest.raises(plots.PlotError, match="cannot read"):
         plots.read_values(tmp_path / "none.csv")
     path = tmp_path / "values.csv"
     path.write_text("row,where,value,unit,netlist\nfunction,tt width=20n,oops,% FS,schematic\n")
     with pytest.raises(plots.PlotError, match="cannot read"):
+        plots.read_values(path)
+    path.write_text('row,where,value,unit,netlist\nperiod_mismatch,"tt samples30, sigma",1.4,%,schematic\n')
+    with pytest.raises(plots.PlotError, match="cannot read"):
+        plots.read_values(path)
+    path.write_text('row,where,value,unit,netlist\nperiod_mismatch,", sigma of 30 samples",1.4,%,schematic\n')
+    with pytest.raises(plots.PlotError, match="no corner"):
         plots.read_values(path)
     path.write_text("row,value\nfunction,0.1\n")
     with pytest.raises(plots.PlotError, match="columns"):
