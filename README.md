@@ -9,13 +9,14 @@ for 60 dB SNDR in a 100 kHz band, from a 1.62 to 1.98 V supply over -40 to
 Each stage is an error-feedback relaxation oscillator. A cascoded 50 uA PMOS
 source charges one of two 1 pF MIM capacitors from vss to `vth` = 0.5 V; the
 capacitor's comparator flips an SR latch, which swaps the capacitors and resets
-the full one. A counter counts the stage's rising `ck` edges while the pulse
-`tin` is high. When `tin` falls the current is steered into a dump node that a
+the full one. A counter counts every flip of the latch (both edges of the
+counting clock `ck`) while the pulse `tin` is high, so the code's step is the
+half period h = P/2. When `tin` falls the current is steered into a dump node that a
 follower holds at the selected capacitor's voltage, so the capacitor holds the
 quantization error as a residue voltage, the steering node does not move, and
 the next pulse starts from the residue. The stage therefore shapes its own error to first order with no
 time integrator and no analog subtractor. Stage 2 converts the time stage 1
-needs to finish the period its residue had begun, and the logic forms
+needs to finish the half period its residue had begun, and the logic forms
 D = z^-1 Y1 - (1 - z^-1) Y2, which leaves only stage 2's error, shaped to
 second order.
 
@@ -26,8 +27,8 @@ second order.
                   (tdc_opamp, R1 24k, R3 10k)                                           v           v
  tin -----------------------------------------------------------------------> tdc_stage 1   tdc_stage 2
  rst -----------------------------------------------------------------------> (slice+ctrl)  (slice+ctrl)
-                                stage 1 tnext = tin until the first ck1 rise ------------> tin of stage 2
- clk 5 MHz, rst_n --> tdc_logic (SystemVerilog, cosimulated): counters on ck1, ck2 --> Y1, Y2 --> DCF --> D
+                                stage 1 tnext = tin until the first ck1 flip ------------> tin of stage 2
+ clk 5 MHz, rst_n --> tdc_logic (SystemVerilog, cosimulated): both edges of ck1, ck2 --> Y1, Y2 --> DCF --> D
 ```
 
 | Block | File | Contents |
@@ -37,10 +38,10 @@ second order.
 | `tdc_preamp` | `spice/tdc_preamp.spice` | resistively loaded PMOS-input preamp with power-down |
 | `tdc_comparator` | `spice/tdc_comparator.spice` | four preamps, inverter, output held low until armed |
 | `tdc_slice` | `spice/tdc_slice.spice`, `layout/tdc_slice.tcl` | charge source, break-before-make steering, dump follower, two 1 pF capacitors, delayed reset switches, `vth` filter, two comparators; drawn |
-| `tdc_ctrl` | `spice/tdc_ctrl.spice` | SR latch, stop gating with a restart gate, wake, counting clock, interstage pulse generator |
+| `tdc_ctrl` | `spice/tdc_ctrl.spice` | SR latch, stop gating with a restart gate, wake, counting clock, first-flip detector and interstage pulse |
 | `tdc_stage` | `spice/tdc_stage.spice` | slice and control with the wire loads between them |
 | `tdc_top` | `spice/tdc_top.spice` | bias and two stages |
-| `tdc_logic` | `rtl/tdc_logic.sv` | counters (`tdc_counter`), cancellation filter (`tdc_dcf`) and sinc3 decimator by 25 (`tdc_sinc3`) |
+| `tdc_logic` | `rtl/tdc_logic.sv` | counters of both edges (`tdc_counter`), cancellation filter (`tdc_dcf`) and sinc3 decimator by 25 (`tdc_sinc3`) |
 | `tdc_model` | `model/tdc_model.sv` | real-number model of the two stages (`tdc_stage_model`), run with the same `tdc_logic` |
 
 ## Interface
@@ -53,7 +54,7 @@ second order.
 | `rst` | input | active high; selects capacitor A, empties both capacitors and clears the pulse generators |
 | `clk` | input (logic) | 5 MHz sampling clock, synchronous with the carrier |
 | `rst_n` | input (logic) | active-low reset of the counters and filter |
-| `y1`, `y2` | output (logic) | 4-bit counts of the two stages' counting edges in the last carrier period |
+| `y1`, `y2` | output (logic) | 5-bit counts of the two stages' flips (both edges of `ck1` and `ck2`) in the last carrier period |
 | `d`, `d_valid` | output (logic) | 6-bit signed cancelled code, one a carrier period, one period late |
 | `dec`, `dec_valid` | output (logic) | 20-bit signed sinc3 decimation of `d` by 25, at 200 kS/s (DC gain 15,625) |
 
@@ -66,7 +67,8 @@ carry can be off by several codes.
 ## Results
 
 Every figure below names its view. The extracted figures come from the whole
-`signoff run signoff/tdc.toml` of `.ci/run` on a clean clone of this version,
+`signoff run signoff/tdc.toml` of `.ci/run` on a clean clone of commit
+eef5f92, whose circuits, benches, logic and model are those of this version,
 which simulates the drawn slice extracted with capacitance only, with the
 bias and the control as schematics. The schematic figures come from
 `signoff sim signoff/tdc.toml BENCH --corner ...` runs of the same circuits
@@ -81,22 +83,22 @@ is not met.
 | | | schematic | 0.92 | 0.79 | 0.72 | 0.99 | `ramp` |
 | Residue droop, 200 ns hold | <= 1 mV | extracted | | | | 0.59 | `droop` |
 | | | schematic | | | | 0.45 | `droop` |
-| Period mismatch, sigma of 30 samples | <= 2% | extracted slice | 1.40 | | | | `mismatch` |
+| Period mismatch, sigma of 30 samples | <= 2% | extracted slice | 1.37 | | | | `mismatch` |
 | | | schematic | 1.80 | | | | `mismatch` |
-| Conversion error at 20 / 75 / 130 ns | <= 2% FS | extracted slice | 0.11 / 0.17 / 0.09 | 0.19 / 0.14 / 0.36 | 0.11 / 0.22 / 0.13 | 0.07 / 0.09 / 0.32 | `conversion` |
-| Supply power, 150 ns | <= 2.5 mW | extracted slice | 1.99 | | | | `conversion` |
+| Conversion error at 20 / 75 / 130 ns | <= 2% FS | extracted slice | 0.12 / 0.15 / 0.07 | 0.34 / 0.08 / 0.09 | 0.20 / 0.30 / 0.30 | 0.09 / 0.06 / 0.16 | `conversion` |
+| Supply power, 150 ns | <= 2.5 mW | extracted slice | 1.98 | | | | `conversion` |
 | Reference loop phase margin | >= 50 deg | schematic | 69.0 | 70.1 | 61.6 | 71.2 | `ref_loop` |
 | Reference loop gain margin | >= 10 dB | schematic | 20.6 | 20.1 | 21.3 | 21.2 | `ref_loop` |
 | Reference start-up after a 1 us supply ramp | <= 5 us | schematic | 1.23 | 1.56 | 1.68 | 1.09 | `startup` |
 | Restart error, peak to peak (project row) | <= 50 ps | extracted | 103 | 353 | 303 | 52.9 | `restart` |
 | | | schematic | 35.9 | 131 | 66 | 33.9 | `restart` |
-| Deferred flip error, centre (project row) | within +-150 ps | extracted slice | -32.3 | -41.8 | 22.9 | -84.6 | `deferred` |
+| Deferred flip error, centre (project row) | within +-150 ps | extracted slice | -23.7 | -42.5 | 33.3 | -87.3 | `deferred` |
 | Comparator delay ceiling (project row) | <= 0.8 ns | extracted | 0.88 | 1.10 | 1.25 | 0.82 | `comp_delay` |
-| SNDR, 18 kHz at -3 dBFS, OSR 25 | >= 60 dB | model | 61.18 | 53.10 | 54.06 | 63.88 | `model` |
-| Dynamic range (stretch) | >= 68 dB | model | 64.25 | 54.04 | 60.72 | 75.15 | `model` |
-| Model against transistors at 20 / 75 / 130 ns | <= 1% FS | model and extracted slice | 0 / 0 / 0 | 0 / 0 / 0 | 0.74 / 0 / 0 | 0 / 0.44 / 0.44 | `conversion` |
+| SNDR, 18 kHz at -3 dBFS, OSR 25 | >= 60 dB | model | 62.33 | 54.68 | 57.82 | 64.62 | `model` |
+| Dynamic range (stretch) | >= 68 dB | model | 77.09 | 67.68 | 61.87 | 66.65 | `model` |
+| Model against transistors at 20 / 75 / 130 ns | <= 1% FS | model and extracted slice | 0 / 0 / 0 | 0 / 0.36 / 0 | 0 / 0.37 / 0.37 | 0 / 0 / 0 | `conversion` |
 | Logic bench and reset test | 0 failures | RTL with the model | 0 | | | | `logic` |
-| Setup and hold slack, slow and fast corners, 5% derate | >= 0 ns | routed logic | 1.17 and 0.18 | | | | `flow` |
+| Setup and hold slack, slow and fast corners, 5% derate | >= 0 ns | routed logic | 3.02 and 0.16 | | | | `flow` |
 | Routing and DRC violations | 0 | routed logic | 0 | | | | `flow` |
 
 "Extracted slice" means a whole-stage or whole-converter bench with the
@@ -110,25 +112,32 @@ view of every block. Other figures from the same sign-off run:
 
 | Figure | Value | Bench |
 |---|---|---|
-| Oscillator period P1 (extracted slice) | 26.68 ns (tt), 34.63 ns (ss_cold), 35.51 ns (ss_hot), 21.05 ns (ff_hot) | `conversion` |
-| Supply power at 20 ns (extracted slice) | 1.90 mW (tt), 1.40 (ss_cold), 1.44 (ss_hot), 2.60 (ff_hot) | `conversion` |
+| Oscillator period P1 (extracted slice) | 26.68 ns (tt), 34.63 ns (ss_cold), 35.52 ns (ss_hot), 21.05 ns (ff_hot) | `conversion` |
+| Code step h = P1/2 and full scale (extracted slice) | 13.34 ns and 11.2 codes (tt), 17.32 and 8.7 (ss_cold), 17.76 and 8.4 (ss_hot), 10.53 and 14.3 (ff_hot) | `conversion` |
+| Supply power at 20 ns (extracted slice) | 1.90 mW (tt), 1.40 (ss_cold), 1.44 (ss_hot), 2.59 (ff_hot) | `conversion` |
 | Comparator current, awake (extracted) | 382 uA (tt), 447 uA (ff_hot) | `comp_delay` |
 | Comparator delay woken with its selection (extracted) | 0.72 ns (tt), 1.32 ns (ss_hot) | `ramp` |
 | Ramp slope (extracted) | 44.6 mV/ns (tt), 39.9 (ss_cold and ss_hot), 49.9 (ff_hot) | `ramp` |
-| Restart gate g and comparator delay in the stage (extracted slice) | 0.31 and 0.68 ns (tt), 0.40 and 0.87 (ss_cold), 0.48 and 0.96 (ss_hot), 0.25 and 0.67 (ff_hot) | `deferred` |
-| Period mismatch shares, extracted slice (sigma) | slope 0.46%, crossing 1.47% | `mismatch` |
-| Cross-talk, stage 2 pulsed or stopped during a stage 1 ramp | 0.1 to 10.2 ps on the extracted slice, 2.6 to 22.5 ps on the schematic, over 30 samples (tt) | `mismatch` |
+| Restart gate g and comparator delay in the stage (extracted slice) | 0.31 and 0.67 ns (tt), 0.41 and 0.87 (ss_cold), 0.49 and 0.95 (ss_hot), 0.25 and 0.67 (ff_hot) | `deferred` |
+| Period mismatch shares, extracted slice (sigma) | slope 0.58%, crossing 1.26% | `mismatch` |
+| Cross-talk, stage 2 pulsed or stopped during a stage 1 ramp | 0.5 to 18.8 ps on the extracted slice over 30 samples (tt); the second version's bench, with a 0.25 ns maximum step, gave 0.1 to 10.2 ps | `mismatch` |
+| Accepted time points of a mismatch sample (extracted slice) | 3,225 to 3,400 over 30 samples (tt), against 6,919 in the second version's bench | `mismatch` |
 | `tdc_bias` supply current (schematic) | 244 uA (tt) | `ref_loop` |
-| Converter run CPU time (extracted slice, eight runs side by side, whole sign-off of commit 720f7ca) | 347 s (ss_hot, 20 ns) to 1,007 s (tt, 150 ns), and 37 to 53 s of stage runs for the model | `conversion` |
+| Converter run CPU time and transient iterations (extracted slice, eight runs side by side, ngspice on its default thread count) | 302 s and 83,743 (ss_hot, 20 ns) to 1,145 s and 354,207 (tt, 150 ns), 2.71 million iterations over the 13 runs, and 38 to 65 s of stage runs for the model | `conversion` |
 
-The SNDR row is missed at ss_cold and ss_hot in the model, where the drawn
-slice's period of about 35 ns clips stage 2's input. The comparator delay is
-above its 0.8 ns ceiling at every corner on the extracted slice, the restart
-error is above 50 ps at every corner on the extracted slice, and a conversion
-run takes longer than its 4 CPU-minute budget. Each is described with its attempts in `doc/design_notes.md` and
-listed in `signoff/pending`. Note that the drawn slice lengthens P1 from
-23.2 to 26.7 ns at tt (the capacitor nodes carry 59 fF of wiring and the
-comparator is slower), so full scale at ss_hot is about 4.2 codes.
+The SNDR row is missed at ss_cold and ss_hot in the model. Counting every
+flip removed the clipping of stage 2's input and gained 1.2 to 3.8 dB, and
+the errors that stage 2 does not cancel now set the floor: stops inside the
+reset switch's release window, the restart error at the slow corners and a
+window of deferred crossings that is wider than the comparator delay. The
+comparator delay is above its 0.8 ns ceiling at every corner on the extracted
+slice, the restart error is above 50 ps at every corner on the extracted
+slice, and the 13 conversion runs take 2.71 million transient iterations
+against a budget of 1.45 million. Each is described with its attempts in
+`doc/design_notes.md` and listed in `signoff/pending`. Note that the drawn
+slice lengthens P1 from 23.2 to 26.7 ns at tt (the capacitor nodes carry
+59 fF of wiring and the comparator is slower), so full scale at ss_hot is
+about 8.4 codes of h.
 
 The slice layout is drawn by `layout/tdc_slice.tcl` from the kit's device
 generators (`make layout`, a few seconds) and is DRC clean and LVS matched in
@@ -141,25 +150,29 @@ generators (`make layout`, a few seconds) and is DRC clean and LVS matched in
 The `conversion` bench runs the whole converter on transistors from `rst`:
 one calibration period with a 150 ns pulse, then 33 carrier periods at the
 width, each pulse rising 20 ns after a rising `clk` edge. P1 is the mean
-spacing of `ck1` rising edges inside the calibration pulse. Of the values of D,
+spacing of `ck1` rising edges inside the calibration pulse, and the code's
+step is h = P1/2, because the counters count every flip. Of the values of D,
 the 32 that depend only on pulses at the width are used. The conversion error
 is the worst of three terms in percent of 150 ns:
 
 | Term | Compares |
 |---|---|
-| mean | the triangular-weighted mean of D (two 16-sample boxcars convolved, averaged over its two placements in the 32 values) times P1, against the width |
-| stage 2 | mean(Y2) times P1, against the mean width of stage 2's input pulse |
-| first edge | in each of the 33 periods, the width of stage 2's input pulse against the time from `tin`'s rise to stage 1's first `ck1` rise |
+| mean | the triangular-weighted mean of D (two 16-sample boxcars convolved, averaged over its two placements in the 32 values) times h, against the width |
+| stage 2 | mean(Y2) times h, against the mean width of stage 2's input pulse |
+| first flip | in each of the 33 periods, the width of stage 2's input pulse against the time from `tin`'s rise to stage 1's first `ck1` edge of either direction |
 
 `ck1` and `ck2` reach the logic through a kit buffer (`sky130_fd_sc_hd__buf_2`)
 loaded as the counters' clock pins would load it. The logic has no path back
 into the converter, so it runs in a second ngspice deck that replays the
-recorded `clk`, `rst_n`, `ck1` and `ck2` into the bridges and the `d_cosim`
-Icarus model of `rtl/tdc_cosim.sv`. Any XSPICE device in the converter's own
-deck makes ngspice cut its truncation tolerance, which slowed the converter
-run 1.6 times. Supply power is the mean of the `vdd` source's power over the
+recorded `rst_n`, `ck1` and `ck2` into the bridges and the `d_cosim` Icarus
+model of `rtl/tdc_cosim.sv`, and makes the carrier clock `clk` itself. Any
+XSPICE device in the converter's own deck makes ngspice cut its truncation
+tolerance, which slowed the converter run 1.6 times, and a carrier clock in
+that deck cost about 20 time points an edge. The converter run takes a 2 ns
+maximum step, which the holds use, at the configured `reltol` of 1e-4. Supply power is the mean of the `vdd` source's power over the
 33 periods; the kit buffers run from a separate supply and are not counted.
-Each run prints its CPU time and ngspice's count of time points and iterations.
+Each run prints its CPU time and ngspice's count of time points and
+iterations, which do not depend on the machine.
 
 ## Restart benches
 
@@ -179,8 +192,11 @@ stage and not on the slice alone.
 The model is a SystemVerilog real-number model of one stage, in
 `model/tdc_stage_model.sv`, and two of them with the interstage pulse make
 `tdc_model`. Each ramp runs from its start level at the measured slope; a
-crossing of the threshold plus that comparator's offset fires the comparator
-tc later and flips the latch a latch delay after that. A stop holds the
+crossing of its own capacitor's threshold plus that comparator's offset fires
+the comparator tc later and flips the latch a latch delay after that, so the
+two half periods differ as the transistors' do. Each flip toggles `ck`, and
+stage 2's input ends at stage 1's first flip after `tin` rises, a deferred one
+included. A stop holds the
 residue, which droops at the measured rate, and the restart shifts the ramp by
 the restart error interpolated from the measured curve against residue. A
 crossing before the current has stopped is deferred to the restart gate g and
@@ -190,10 +206,13 @@ comparator jitter, from a fixed seed. The counters, filter and decimator are
 the same `tdc_logic` RTL.
 
 The `model` bench first simulates one `tdc_stage` with `tdc_bias` at the
-corner (the slice extracted) and takes from it the period, slope, threshold,
+corner (the slice extracted) and takes from it the period and the difference
+of its two half periods, slope, threshold,
 tc, latch delay, g, the current's stop delay, the restart error at seven
 residues (three of them from stops 0.25, 0.5 and 0.8 ns after a swap, in
-or near the reset switch's release window), and the droop rate. A `.noise` run of the comparator at its balance
+or near the reset switch's release window), and the droop rate. It then runs
+the model's stage free and fails if either half period is more than 0.3% off
+the transistors'. A `.noise` run of the comparator at its balance
 point gives its input-referred noise and kT/C. ngspice has no periodic noise
 analysis and its devices are silent in a transient, so both noise figures
 are estimates from `.noise`. The fixed mismatch of `model/mismatch.params`
@@ -222,16 +241,22 @@ The `logic` bench runs two Icarus testbenches in `tests/logic/` around the
 model and `tdc_logic`. The first drives 800 carrier periods with pulses
 rising 5 and 45 ns after `clk`, pulses falling 5 ns before the next edge,
 empty and 0.3 ns periods and seeded random widths, and checks Y1 and Y2
-against its own count of counting edges, D against the filter and `dec`
-against its own sinc3 of D. It also fails any counting edge that comes
-within 4 ns before or 1 ns after a rising `clk`, which the timing
-constraints assume. The second fails on any unknown output after reset.
+against its own count of flips (both edges of `ck1` and `ck2`), D against the
+filter and `dec` against its own sinc3 of D. It also fails any flip of either
+direction that comes within 4 ns before or 1 ns after a rising `clk`, which
+the timing constraints assume. It runs with the typical model parameters and
+again with oscillator periods of 17 and 36 ns, so that stage 1 reaches 16
+flips a period and the top bit of Y1 is used. The second fails on any unknown
+output after reset.
 
 The `flow` bench runs the kit's stock OpenROAD flow scripts on `tdc_logic`
 for sky130_fd_sc_hd (`flow/run.py`, `flow/config.mk`,
 `flow/tdc_logic.sdc`) with slow (ss, 1.60 V, -40 C) and fast (ff, 1.95 V,
 -40 C) corners and a 5% derate, then KLayout's DRC, and prints the worst
-setup and hold slack and the routing and DRC violations. The flow's own
+setup and hold slack and the routing and DRC violations. Each counter has a
+rising-edge and a falling-edge register set, and the falling edge of `ck1`
+and `ck2` is timed at 8 ns of their 16 ns constraint, because flips of either
+direction come at least 8 ns apart. The flow's own
 `make lvs` fails as installed, because its deck cannot read a resistor of
 the cells' CDL, so it is left out. The constraints hold the crossing from
 the counters into `clk` to 4 ns with no hold check, because the interface
@@ -262,9 +287,10 @@ Four slips are planted as `[[fault]]` entries, each a patch in
 | a missing contact on the cascode gate | layout of the slice | LVS in `signoff/tdc_slice.toml` |
 | the DCF difference sign inverted | `rtl/tdc_dcf.sv` | logic_bench |
 
-The simulations run at `reltol` 1e-4 with KLU. `make tolerance` reruns the
-20 ns conversion at tt at `reltol` 1e-3, 1e-4 and 1e-5 and reports whether P1
-agrees within 0.2% and the code error within 0.1% of full scale. `make
+The simulations run at `reltol` 1e-4 with KLU, one ngspice thread a run. `make tolerance` reruns the
+20 ns conversion at tt at `reltol` 1e-4 and 1e-5 and reports whether P1
+agrees within 0.2% and the code error within 0.1% of full scale. Looser
+settings shorten single flips (see `doc/design_notes.md`). `make
 crossed` runs the short benches once at three crossed corners (fast and hot at
 1.62 V, slow transistors with low resistors and capacitors, fast transistors
 with high ones) from `corners/crossed.toml`, which CI does not run.
@@ -281,12 +307,13 @@ make check    # runs every test of the project's own code
 ```
 
 `make demo` draws the slice, runs the three widths side by side on the
-extracted slice and prints each width's code as its run ends. On a clean
-clone with an empty HOME it printed 19.85, 75.03 and 130.00 ns (P1 = 26.68 ns)
-and took 16 minutes on an 8-core machine that was running a whole sign-off at
-the same time; the 130 ns run sets its length. `make layout` draws the
-slice into `build/layout/tdc_slice.gds`, and `make layout-plot` renews the
-picture above.
+extracted slice and prints each width's code as its run ends, in flips and in
+ns with h = P1/2. On commit eef5f92 with an empty HOME it printed 19.881,
+75.014 and 130.1 ns (h = 13.341 ns) and took 16 minutes on an 8-core machine
+that was running a whole sign-off for part of that time; the 130 ns run sets
+its length. Magic's output goes to `build/layout/magic.log`. `make layout`
+draws the slice into `build/layout/tdc_slice.gds`, and `make layout-plot`
+renews the picture above.
 
 `make signoff` runs the whole sign-off on each configuration, as CI does.
 To run one bench at one corner while you work:

@@ -8,8 +8,8 @@ pulses of 0 to 150 ns on a 5 MHz carrier and gives a cancelled code at
 1.2 V reference.
 
 Each of its two stages is an error-feedback relaxation oscillator. The
-oscillator runs while its input pulse is high, and a counter counts its rising
-edges. When the pulse falls the oscillator stops and its quantization error
+oscillator runs while its input pulse is high, and a counter counts every
+flip of its latch, so the code's step is half the oscillator period. When the pulse falls the oscillator stops and its quantization error
 stays on the timing capacitor as a residue voltage, so the next pulse starts
 from that residue. Each stage therefore shapes its own error to first order
 with no time integrator and no analog subtractor.
@@ -24,7 +24,7 @@ with no time integrator and no analog subtractor.
 | `rst` | input | 1 | active-high reset of the stages, which selects capacitor A, empties both capacitors and clears the interstage pulse generators |
 | `clk` | input, logic | 1 | 5 MHz sampling clock, synchronous with the carrier |
 | `rst_n` | input, logic | 1 | active-low asynchronous reset of the counters, the filter and the decimator |
-| `y1`, `y2` | output, logic | 4 each | count of stage 1's and stage 2's counting edges in the last carrier period, modulo 16 |
+| `y1`, `y2` | output, logic | 5 each | count of stage 1's and stage 2's flips (both edges of `ck1` and `ck2`) in the last carrier period, modulo 32 |
 | `d`, `d_valid` | output, logic | 6, signed | cancelled code D = z^-1 Y1 - (1 - z^-1) Y2 at 5 MS/s |
 | `dec`, `dec_valid` | output, logic | 20, signed | sinc3 decimation of `d` by 25, at 200 kS/s |
 
@@ -79,7 +79,7 @@ In each stage a cascoded PMOS source charges one of two 1 pF MIM capacitors
 from vss at about 50 mV/ns while the other is held at vss. When the ramp
 crosses the stage's own filtered `vth`, that capacitor's comparator flips an
 SR latch. The latch swaps the capacitors, resets the full one and puts its
-comparator to sleep, and the stage's counting clock rises once a period. Each
+comparator to sleep, and the stage's counting clock changes at every flip. Each
 comparator is woken well before its crossing and its output is held low until
 it has read "not crossed", so a waking comparator cannot flip the latch.
 
@@ -91,25 +91,28 @@ comparator fires during the hold is deferred to a restart gate of about half a
 comparator delay after `tin` rises, which centres the time lost by a stop
 inside the comparator delay on zero.
 
-Stage 2 converts the time from the rise of `tin` to stage 1's first counting
-edge in that carrier period, which is the time stage 1 needed to finish the
-period its residue had begun. The filter D = z^-1 Y1 - (1 - z^-1) Y2 then
+Stage 2 converts the time from the rise of `tin` to stage 1's first flip
+in that carrier period, which is the time stage 1 needed to finish the half
+period its residue had begun. It is therefore never longer than a half
+period, and a pulse of the test sine clips it only where the half period is
+longer than the pulse. The filter D = z^-1 Y1 - (1 - z^-1) Y2 then
 removes stage 1's error exactly and leaves stage 2's error shaped to second
-order. The counters count the stages' clocks (`ck1`, `ck2`), and the logic
-samples them, filters and decimates on `clk`.
+order. The counters count both edges of the stages' clocks (`ck1`, `ck2`),
+and the logic samples them, filters and decimates on `clk`.
 
-The code's scale is the oscillator period P1, so a width reads as mean(D)
-times P1. P1 follows R3 C and the comparator and latch delays, and it moves
+The code's scale is the half period h = P1/2, so a width reads as mean(D)
+times h. P1 follows R3 C and the comparator and latch delays, and it moves
 with process and temperature (see the other figures below). You must
 calibrate the gain if you need absolute time. The testbenches convert one
-150 ns pulse after reset and take P1 from the spacing of stage 1's counting
-edges.
+150 ns pulse after reset and take P1 from the spacing of stage 1's rising
+`ck1` edges.
 
 ## Performance
 
 The figures below come from one whole sign-off run, `signoff run
-signoff/tdc.toml` in `.ci/run` on a clean clone of this version, unless a
-row names another run. That run simulates the drawn slice as extracted (with
+signoff/tdc.toml` in `.ci/run` on a clean clone of commit eef5f92, whose
+circuits, benches, logic and model are those of this version, unless a row
+names another run. That run simulates the drawn slice as extracted (with
 capacitance only), and the bias and control as schematics. "Extracted slice"
 marks a bench of a whole stage or the whole converter with the extracted
 slice in it. The model takes its parameters from a whole stage with the
@@ -121,24 +124,24 @@ of this project with no limit in the specification.
 | Comparator delay, 50 mV/ns ramp, woken 3 ns before the crossing (ns) | <= 1.5 | extracted | 0.88 | 1.10 | 1.25 | 0.82 | `comp_delay` | met |
 | Ramp linearity over 10 to 90% of swing (mV) | <= 2 | extracted | 1.07 | 0.86 | 0.80 | 1.11 | `ramp` | met |
 | Residue droop over a 200 ns hold (mV) | <= 1, ff_hot | extracted | | | | 0.59 | `droop` | met |
-| Stage-to-stage period mismatch, sigma of 30 samples (%) | <= 2, tt | extracted slice | 1.40 | | | | `mismatch` | met |
+| Stage-to-stage period mismatch, sigma of 30 samples (%) | <= 2, tt | extracted slice | 1.37 | | | | `mismatch` | met |
 | | | schematic (1) | 1.80 | | | | `mismatch` | met |
-| SNDR, 18 kHz at -3 dBFS, OSR 25 (dB) | >= 60 | model | 61.18 | 53.10 | 54.06 | 63.88 | `model` | missed at ss_cold and ss_hot |
-| Dynamic range, stretch (dB) | >= 68 | model | 64.25 | 54.04 | 60.72 | 75.15 | `model` | stretch, missed at tt, ss_cold and ss_hot |
-| Supply power at 150 ns, transistors (mW) | <= 2.5, tt | extracted slice | 1.99 | | | | `conversion` | met |
+| SNDR, 18 kHz at -3 dBFS, OSR 25 (dB) | >= 60 | model | 62.33 | 54.68 | 57.82 | 64.62 | `model` | missed at ss_cold and ss_hot |
+| Dynamic range, stretch (dB) | >= 68 | model | 77.09 | 67.68 | 61.87 | 66.65 | `model` | stretch, missed at ss_cold, ss_hot and ff_hot |
+| Supply power at 150 ns, transistors (mW) | <= 2.5, tt | extracted slice | 1.98 | | | | `conversion` | met |
 | Supply power of the logic (mW) (2) | | routed logic | 1.27 (slow), 1.87 (fast) | | | | `flow` | no limit |
-| Model against transistors at 20 / 75 / 130 ns (% FS) | <= 1 | model and extracted slice | 0 / 0 / 0 | 0 / 0 / 0 | 0.74 / 0 / 0 | 0 / 0.44 / 0.44 | `conversion` | met |
-| Conversion error at 20 / 75 / 130 ns, typical (% FS) | <= 2, tt | extracted slice | 0.11 / 0.17 / 0.09 | | | | `conversion` | met |
-| Conversion error at 20 / 75 / 130 ns, every corner (% FS) | <= 2 | extracted slice | 0.11 / 0.17 / 0.09 | 0.19 / 0.14 / 0.36 | 0.11 / 0.22 / 0.13 | 0.07 / 0.09 / 0.32 | `conversion` | met |
+| Model against transistors at 20 / 75 / 130 ns (% FS) | <= 1 | model and extracted slice | 0 / 0 / 0 | 0 / 0.36 / 0 | 0 / 0.37 / 0.37 | 0 / 0 / 0 | `conversion` | met |
+| Conversion error at 20 / 75 / 130 ns, typical (% FS) | <= 2, tt | extracted slice | 0.12 / 0.15 / 0.07 | | | | `conversion` | met |
+| Conversion error at 20 / 75 / 130 ns, every corner (% FS) | <= 2 | extracted slice | 0.12 / 0.15 / 0.07 | 0.34 / 0.08 / 0.09 | 0.20 / 0.30 / 0.30 | 0.09 / 0.06 / 0.16 | `conversion` | met |
 | Reference loop phase margin (deg) | >= 50 | schematic | 69.0 | 70.1 | 61.6 | 71.2 | `ref_loop` | met |
 | Reference loop gain margin (dB) | >= 10 | schematic | 20.6 | 20.1 | 21.3 | 21.2 | `ref_loop` | met |
 | Reference start-up after a 1 us supply ramp (us) | <= 5 | schematic | 1.23 | 1.56 | 1.68 | 1.09 | `startup` | met |
 | Logic bench and Icarus reset test, failed checks | 0 | RTL with the model | 0 | | | | `logic` | met |
-| Setup slack, slow and fast, 5% derate (ns) | >= 0 | routed logic | 1.17 | | | | `flow` | met |
-| Hold slack, slow and fast, 5% derate (ns) | >= 0 | routed logic | 0.18 | | | | `flow` | met |
+| Setup slack, slow and fast, 5% derate (ns) | >= 0 | routed logic | 3.02 | | | | `flow` | met |
+| Hold slack, slow and fast, 5% derate (ns) | >= 0 | routed logic | 0.16 | | | | `flow` | met |
 | Routing violations | 0 | routed logic | 0 | | | | `flow` | met |
 | Restart error, peak to peak over residues (ps), project | <= 50 | extracted | 103 | 353 | 303 | 52.9 | `restart` | missed |
-| Deferred flip error, centre (ps), project | -150 to 150 | extracted slice | -32.3 | -41.8 | 22.9 | -84.6 | `deferred` | met |
+| Deferred flip error, centre (ps), project | -150 to 150 | extracted slice | -23.7 | -42.5 | 33.3 | -87.3 | `deferred` | met |
 | Comparator delay ceiling (ns), project | <= 0.8 | extracted | 0.88 | 1.10 | 1.25 | 0.82 | `comp_delay` | missed |
 
 (1) The specification holds period mismatch on the schematic. This figure
@@ -154,39 +157,40 @@ Other figures of the same sign-off run:
 
 | Figure | tt | ss_cold | ss_hot | ff_hot | View | Bench |
 |---|---|---|---|---|---|---|
-| Oscillator period P1 (ns) | 26.68 | 34.63 | 35.51 | 21.05 | extracted slice | `conversion` |
-| Full scale, 150 ns / P1 (codes) | 5.62 | 4.33 | 4.22 | 7.13 | extracted slice | `conversion` |
-| Supply power at 20 ns (mW) | 1.90 | 1.40 | 1.44 | 2.60 | extracted slice | `conversion` |
+| Oscillator period P1 (ns) | 26.68 | 34.63 | 35.52 | 21.05 | extracted slice | `conversion` |
+| Code step h = P1/2 (ns) | 13.34 | 17.32 | 17.76 | 10.53 | extracted slice | `conversion` |
+| Full scale, 150 ns / h (codes) | 11.2 | 8.7 | 8.4 | 14.3 | extracted slice | `conversion` |
+| Supply power at 20 ns (mW) | 1.90 | 1.40 | 1.44 | 2.59 | extracted slice | `conversion` |
 | Ramp slope (mV/ns) | 44.6 | 39.9 | 39.9 | 49.9 | extracted | `ramp` |
 | Comparator current, awake (uA) | 382 | | | 447 | extracted | `comp_delay` |
 | Comparator delay, woken with its selection (ns) | 0.72 | | 1.32 | | extracted | `ramp` |
-| Restart gate g (ns) | 0.31 | 0.40 | 0.48 | 0.25 | extracted slice | `deferred` |
+| Restart gate g (ns) | 0.31 | 0.41 | 0.49 | 0.25 | extracted slice | `deferred` |
 | `tdc_bias` supply current (uA) | 244 | | | | schematic | `ref_loop` |
-| Cross-talk, stage 2 pulsed or stopped during a stage 1 ramp, 30 samples (ps) | 0.1 to 10.2 | | | | extracted slice | `mismatch` |
+| Cross-talk, stage 2 pulsed or stopped during a stage 1 ramp, 30 samples (ps) | 0.5 to 18.8 | | | | extracted slice | `mismatch` |
 
 The model's parameters, as its bench measured them on one whole stage with
-the extracted slice and the schematic bias and control (`signoff sim
-signoff/tdc.toml model` at commit c448b8e). The noise figures are estimates
-from `.noise`, because ngspice has no periodic noise analysis and its devices
-are silent in a transient.
+the extracted slice and the schematic bias and control, in the sign-off run
+above. The noise figures are estimates from `.noise`, because ngspice has no
+periodic noise analysis and its devices are silent in a transient.
 
 | Parameter | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
-| Free-running period of a stage (ns) | 26.67 | 34.65 | 35.55 | 21.06 |
+| Free-running period of a stage (ns) | 26.68 | 34.66 | 35.55 | 21.06 |
+| Half period of A less that of B (ns) | 0.216 | 0.326 | 0.399 | 0.164 |
 | Ramp slope in the stage (mV/ns) | 44.9 | 36.9 | 34.8 | 56.1 |
-| Comparator delay tc (ns) | 0.667 | 0.863 | 0.953 | 0.663 |
-| Latch delay (ns) | 0.450 | 0.654 | 0.658 | 0.357 |
-| Restart gate g, from `tin`'s rise (ns) | 0.621 | 0.862 | 0.928 | 0.489 |
-| Current's stop delay after `tin` falls (ns) | 0.462 | 0.791 | 0.739 | 0.295 |
-| Restart error of a stop 0.25 ns after a swap (ps) | -331 | -1,010 | -747 | -130 |
-| Restart error at residues of 10 to 490 mV (ps) | +41 to +115 | +144 to +514 | +53 to +243 | +40 to +106 |
-| Droop (uV/ns) | 1.67 | 1.33 | 1.64 | 1.71 |
+| Comparator delay tc (ns) | 0.667 | 0.862 | 0.954 | 0.663 |
+| Latch delay (ns) | 0.461 | 0.669 | 0.671 | 0.366 |
+| Restart gate g, from `tin`'s rise (ns) | 0.622 | 0.866 | 0.930 | 0.489 |
+| Current's stop delay after `tin` falls (ns) | 0.395 | 0.677 | 0.609 | 0.249 |
+| Restart error of a stop 0.25 ns after a swap (ps) | -254 | -894 | -615 | -79 |
+| Restart error at residues of 30 to 470 mV (ps) | +164 to +202 | +268 to +574 | +186 to +270 | +125 to +152 |
+| Droop (uV/ns) | 1.66 | 1.33 | 1.63 | 1.71 |
 | kT/C noise at reset (uV rms) | 55.8 | 46.2 | 59.5 | 64.9 |
 | Comparator noise, input-referred (uV rms), and its jitter (ps) | 387, 8.6 | 298, 8.1 | 449, 12.9 | 548, 9.8 |
 
-Note that full scale is under five codes at the slow corners, because the
-drawn slice's wiring loads each capacitor node and the extracted comparator
-is slower than the schematic one.
+Note that full scale is under nine codes of h at the slow corners, because
+the drawn slice's wiring loads each capacitor node and the extracted
+comparator is slower than the schematic one.
 
 ## Curves
 
@@ -218,15 +222,14 @@ drawn by `make layout-plot` from the layout that `make layout` builds.
 ![Code error against width](code.png)
 
 The conversion error of each width at each corner, on transistors with the
-extracted slice, drawn from `signoff sim signoff/tdc.toml conversion` at the
-four corners and three widths at commit 11d8c7b, whose circuits and
-conversion bench are those of this version.
+extracted slice, drawn from the whole sign-off run of commit eef5f92 named
+above.
 
 ![Spectrum of D at the worst corner](spectrum.png)
 
 The spectrum of the cancelled code D in the model at ss_cold, the corner with
-the lowest SNDR, for the 17.93 kHz sine at -3 dBFS over 2^16 carrier periods, drawn from
-`signoff sim signoff/tdc.toml model` at the four corners at commit c448b8e.
+the lowest SNDR, for the 17.93 kHz sine at -3 dBFS over 2^16 carrier periods,
+drawn from the same sign-off run.
 The in-band floor is flat, not shaped: it is set by the errors that stage 2
 does not cancel (the restart error and the lost time of stops inside the
 comparator delay), and the shaped quantization noise rises above it past about
@@ -235,24 +238,26 @@ comparator delay), and the shaped quantization noise rises above it past about
 ![SNDR against amplitude at the worst corner](sndr.png)
 
 The model's SNDR against the sine's amplitude at ss_cold, rerun with
-`python3 -m tdc.model` from that corner's `model.params` of the same run. A sine under about -50 dBFS is barely read (-6.8 dB SNDR at
--60 dBFS), because the errors that stage 2 does not cancel swamp it.
+`python3 -m tdc.model` from that corner's `model.params` of the same run. A
+sine under about -50 dBFS is barely read (7.7 dB SNDR at -60 dBFS), because
+the errors that stage 2 does not cancel swamp it.
 
 ## Limitations
 
-The SNDR row is missed at the slow corners in the model (53.10 dB at ss_cold
-and 54.06 dB at ss_hot). There the drawn slice's period is about 35 ns, and
-stage 2's input, which can be as long as a whole period, is clipped by every
-pulse shorter than that; an ideal 1-1 MASH with this interstage pulse gives
-only 59.0 dB at 35.5 ns. The restart error of stops inside the reset switch's
-release window and the lost time of stops inside the comparator delay take
-several dB more. The comparator delay is above the 0.8 ns ceiling of the SNDR
+The SNDR row is missed at the slow corners in the model (54.68 dB at
+ss_cold and 57.82 dB at ss_hot). With every flip counted, stage 2's input is
+never longer than a half period and the test sine no longer clips it there,
+so the errors that stage 2 does not cancel set the floor: the restart error
+of stops inside the reset switch's release window and at the slow corners'
+residues, and the lost time of crossings deferred over a window that is
+wider than the comparator delay, because the latch inputs close before the
+current stops. The comparator delay is above the 0.8 ns ceiling of the SNDR
 budget at every corner on the extracted slice, and the restart error is above
-50 ps at every corner. Three attempts to raise the slow corners' SNDR, and
-the attempts on the other rows, are recorded in `doc/design_notes.md`.
+50 ps at every corner. The four attempts on the slow corners' SNDR, and the
+attempts on the other rows, are recorded in `doc/design_notes.md`.
 
-Pulses shorter than about 2.5 ns give the interstage pulse generator's clear
-pulse no time to form. They have not been simulated.
+Pulses shorter than about 2.5 ns give the first-flip detector's clear pulse
+no time to form. They have not been simulated.
 
 ## Porting from the original design
 
@@ -267,7 +272,7 @@ table.
 | Item | Original (Cao et al.) | This design | Reason | Justified by |
 |---|---|---|---|---|
 | Process and supply | 0.13 um CMOS, 1.2 V (closing paragraph) | SKY130 1.8 V devices, 1.62 to 1.98 V | The microcontroller's supply | Every bench at ss_cold (1.62 V, -40 C) and ff_hot (1.98 V, 85 C) |
-| Order | 1-1-1 MASH, three stages (Figure 27.6.1) | 1-1 MASH, two stages | The specification asks for second order, which leaves quantization noise well under the 60 dB row at OSR 25 | `model` (SNDR row: 61.18 dB at tt, missed at the slow corners) |
+| Order | 1-1-1 MASH, three stages (Figure 27.6.1) | 1-1 MASH, two stages | The specification asks for second order, which leaves quantization noise well under the 60 dB row at OSR 25 | `model` (SNDR row: 62.33 dB at tt, missed at the slow corners) |
 | Reset level | Capacitors reset to vlow (Figure 27.6.2) | Capacitors reset to vss | A resistor-made vlow sinks each running stage's 50 uA, so the level and the period would follow the pulse width | `ramp` (linearity from vss), `conversion` (conversion error) |
 | Threshold | VREF = 650 mV, tied to the charge current as I R (comparator paragraph) | `vth` = I R3 = 0.5 V, filtered in each slice | A PMOS-input preamp at 0.5 V common mode and the cascoded source above the capacitor both fit in 1.62 V | `comp_delay` and `ramp` at ss_cold, `mismatch` (cross-talk through `vth`) |
 | Reference | VREF and the current tied through one resistor (frequency paragraph, Figure 27.6.3b) | An op-amp forces the 1.2 V `vrefin` across R1 = 24 kOhm, and cascoded PMOS copies into R3 = 10 kOhm give `vth` | The microcontroller supplies 1.2 V, and the ramp time R3 C does not depend on it | `ref_loop` (margins), `startup` |
@@ -276,7 +281,8 @@ table.
 | Comparator | Four-stage threshold detector, three stages of 10 dB at 40 uA and one of 20 dB at 80 uA, 0.8 ns, switched off while its capacitor idles (comparator paragraph, Figure 27.6.3a) | Four resistively loaded low-threshold PMOS-input preamps (80 uA, then three at 100 uA) into a CMOS inverter, output held low asleep and armed after reading "not crossed", own bias `vbc` | PMOS inputs suit the 0.5 V common mode. A woken comparator reads "crossed" while its preamps come up and would flip the latch back | `comp_delay` (delay and output peak before the crossing), `mismatch` (period mismatch) |
 | Hold | `tin` gates the charge current (stage paragraph) | The current runs through the hold into a dump node held at the selected capacitor's voltage | A steering node parked at a fixed level trades charge with the held capacitor at each restart, and stopping the shared source would couple the stages | `restart` (restart error, 277 ps at tt on the first version's schematic with a fixed dump level), `droop`, `mismatch` (cross-talk) |
 | Stop inside the comparator delay | No restart gate, the comparator's state at a stop counted as noise (comparator paragraph) | Restart gate of about half a comparator delay after `tin` rises | Centres the lost time of such a stop on zero, which cuts its power by a factor of four | `deferred` (deferred flip centre) |
-| Interstage pulse | From the first rising edge of the counting clock to the falling edge of `tin` (stage paragraph) | From the rise of `tin` to stage 1's first `ck1` rise | With D = z^-1 Y1 - (1 - z^-1) Y2 the original's pulse leaves stage 1's error in D (about 46 dB in a behavioural run of the design review), and the new pulse cancels it exactly | `conversion` (first-edge term of the conversion error, in every period) |
+| Counting | The counter is driven by the rising edge of the clock only (stage paragraph) | Every flip is counted, both edges of `ck1` and `ck2`, with 5-bit counts | Halves the code's step and bounds stage 2's input by a half period, so the -3 dBFS test sine no longer clips it at the slow corners' 35 ns period | `model` (sndr at every corner), `logic` (both edges, three oscillator periods) |
+| Interstage pulse | From the first rising edge of the counting clock to the falling edge of `tin` (stage paragraph) | From the rise of `tin` to stage 1's first flip of either direction | With D = z^-1 Y1 - (1 - z^-1) Y2 the original's pulse leaves stage 1's error in D (about 46 dB in a behavioural run of the design review), and the new pulse cancels it exactly | `conversion` (first-flip term of the conversion error, in every period) |
 | Full scale | 100 ns at 5 MHz, OSR 25 (measurement paragraph) | 150 ns at 5 MHz, OSR 25 | The specification's range | `conversion` (130 ns widths and the 150 ns calibration pulse), power at 150 ns |
 
 For comparison, the original reports 60.3 dB SNDR with an 18 kHz sine at

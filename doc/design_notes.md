@@ -370,6 +370,32 @@ feeds the crossing into `clk`, and the setup slack fell to 0.066 ns. With the
 hold uncertainty at 0.05 ns no hold buffer is needed and the setup slack is
 1.17 ns (`signoff sim signoff/tdc.toml flow`).
 
+**A rising-edge detector cannot end stage 2 at the first flip.** With every
+flip counted, stage 2's input must end at stage 1's first flip of either
+direction, and the old detector armed on a low `ck` and fired on its next rise,
+so half of the pulses ran a whole half period too long (first-flip term
+8.74% FS in a 20 ns conversion at tt with the new counters and the old
+control). The detector now keeps the level of `ck` at the end of the clear
+pulse in a reference latch that is transparent while `clr` is high, and sets
+`seen` when `ck` leaves that level. `tnext` falls 0.38 ns after the first
+flip of either direction at tt.
+
+**The first-flip detector settled in its other state in one step.** With a
+2 ns maximum step at reltol 1e-4, `seen_n` fell from 1.8 V to 0.28 V within
+one 0.3 ns step in one pulse of ten, with `ck`, `ref` and `clr` steady, no
+conducting pull-down and its pull-up on (a 2.2 us converter run at tt). Once
+the step is long against a storage node's capacitance, both states of the
+latch solve the circuit. Each storage node of the detector now carries the
+gate of a w=2 l=2 NMOS (about 34 fF when high). That held every pulse at
+reltol 1e-4 with a 2 ns step and at 1e-3 with a 0.5 ns step, and delays
+`tnext`'s fall by about 0.16 ns (0.38 against 0.22 ns after the first flip).
+
+**The top bit of Y1 was never exercised.** With every flip counted, stage 1
+makes at most 12 flips a period with the typical model parameters, so a copy
+of the counter with its top bit stuck at 0 passed the logic bench. The bench
+now also runs the model with a 17 ns period (at least 16 flips a period),
+which caught that copy with 302 failures, and with a 36 ns period.
+
 ## Model and SNDR
 
 **A stop just after a swap gained up to 0.75 ns.** Each ramp starts when its
@@ -428,18 +454,32 @@ now has a second entry against comp_delay, which the clean design meets at
 every corner (1.97 ns at ss_hot with the slip), and the sndr catch is listed
 in `signoff/pending`.
 
-**SNDR misses 60 dB at the slow corners.** The model gives 61.2 dB at tt and
-54.1 dB at ss_hot (`signoff sim signoff/tdc.toml model`, extracted slice).
-Stage 2's input is the time to stage 1's first counting edge, up to a whole
-period, and a pulse shorter than that clips it. An ideal 1-1 MASH with this
-interstage pulse and the -3 dBFS sine (22 to 128 ns) gives 72.2, 69.7, 66.5,
-62.5 and 59.0 dB at periods of 21.5, 26.7, 29, 32 and 35.5 ns, and 68.3 dB at
-35.5 ns without the clipping. The drawn slice's period at ss_hot is 35.5 ns,
-so the row cannot be met there whatever the stage's other errors. At tt,
-rerun with one term at zero at a time, the model gives 63.5 dB without the
-restart error, 61.3 without mismatch, 61.8 without droop and 61.3 without
-noise, and 67.4 dB with every error term at zero. These attempts were run,
-each a `signoff sim signoff/tdc.toml model` on the extracted slice:
+**The restart curve hid a comparator that fires early after a hold near its
+threshold.** With every flip counted, the stage run's last stop at tt came out
+296 ps early. Held 20 mV under `vthf` for 50 ns, `outb` crept up to 0.25 to
+0.47 V and fired 0.16 ns after the crossing instead of 0.67 ns, while a stop
+held 25 mV under fired normally. That one steep point cost the model 2.3 dB at
+tt. The last stop now leads the crossing by tc + 0.6 ns, 35 to 40 mV under
+the threshold, and the creep within about 20 mV of the threshold is not in the
+model.
+
+**The stop delay came out 63 ps long at tt.** It was read on the model's
+common-start ramp, which the 0.22 ns difference between the two half periods
+moves. It is now read on capacitor B's own free ramp, and the restart errors
+are timed against B's first free half period.
+
+**SNDR misses 60 dB at the slow corners.** Before every flip was counted,
+the model gave 61.2 dB at tt and 54.1 dB at ss_hot (`signoff sim
+signoff/tdc.toml model`, extracted slice). Stage 2's input was the time to
+stage 1's first rising `ck1` edge, up to a whole period, and a pulse shorter
+than that clipped it. An ideal 1-1 MASH with that interstage pulse and the
+-3 dBFS sine (22 to 128 ns) gives 72.2, 69.7, 66.5, 62.5 and 59.0 dB at
+periods of 21.5, 26.7, 29, 32 and 35.5 ns, and 68.3 dB at 35.5 ns without the
+clipping. At tt, rerun with one term at zero at a time, that model gave
+63.5 dB without the restart error, 61.3 without mismatch, 61.8 without droop
+and 61.3 without noise, and 67.4 dB with every error term at zero. These
+attempts were run, each a `signoff sim signoff/tdc.toml model` on the
+extracted slice:
 
 | Attempt | Change | SNDR tt, ss_cold, ss_hot (dB) | P at ss_hot |
 |---|---|---|---|
@@ -447,57 +487,153 @@ each a `signoff sim signoff/tdc.toml model` on the extracted slice:
 | 1 | charge current 16/14 of the master (master and `vth` copy at m=14) | 60.40, not run, 53.04 | 32.08 ns |
 | 2 | charge current 16/12 of the master | 59.65, 52.97, 55.40 | 28.63 ns |
 | 3 | latch inputs closed by a copy of `tin_b` delayed by four gates to match the current's stop (0.33 ns at tt, 0.47 ns at ss_hot) | 61.37, 52.70, 54.41 | 35.55 ns |
+| 4 | every flip counted, stage 2's input ended at stage 1's first flip (kept) | 62.33, 54.68, 57.82 (64.62 at ff_hot) | 35.55 ns |
 
 More current shortened the period as planned but lengthened tc in the stage
 (0.667, 0.729 and 0.781 ns at tt) and left the restart error near -0.7 ns
 inside the reset window and +0.2 ns elsewhere at ss_hot, so the SNDR did not
 follow. Attempt 2 met every short bench at the four corners and gave
 2.095 mW at tt and 150 ns, but lost 1.5 dB at tt. Attempt 3 is only partly
-scored, because the model still defers every crossing up to the current's stop,
-and a six-gate chain made the model bench's deferred stop flip inside the hold.
-None raised the worst corner, ss_cold, so the design is unchanged and the row
-stays open with 53.10 dB at ss_cold. The stops inside the reset window are the
-next thing to remove.
+scored, because the model still defers every crossing up to the current's
+stop, and a six-gate chain made the model bench's deferred stop flip inside
+the hold. Attempt 4 removes the clipping (stage 2's input is at most h,
+17.8 ns at ss_hot) and halves the code's step, and it is kept. It gained
+1.2 dB at tt, 1.6 dB at ss_cold and 3.8 dB at ss_hot, far less than the
+quantization alone would give, because the errors that stage 2 does not
+cancel now set the floor. At ss_cold the model gives
+62.5 dB with the restart error at zero (54.7 dB with it), and with every error
+term at zero but the lost time of stops inside the comparator delay it gives
+66.2 dB at tt and 62.6 dB at ss_cold. The stops inside the reset window, the
+restart error at the slow corners and the deferral window that is wider than
+tc are the next things to remove, and the row stays open with 54.68 dB at
+ss_cold.
+
+**The datasheet plots could not read a whole sign-off.** `make
+datasheet-plots` read each row's place in `values.csv` as a corner and
+`name=value` words, and the period mismatch row of a whole sign-off reads
+"tt, sigma of 30 samples", so every plot failed. The earlier plots were drawn
+from `signoff sim` runs, which hold no such row. The reader now takes the
+words after the comma as the row's statistic.
+
+## Simulation work
+
+**Where a conversion run spends its time points.** The 20 ns conversion at tt
+of the second version (reltol 1e-4, 0.5 ns maximum step, `signoff sim` with
+the extracted slice) took 129,833 iterations over 29,343 accepted and 6,821
+rejected time points. Its accepted points fall as follows:
+
+| Part of the run | Accepted points | Mean step |
+|---|---|---|
+| holds, both oscillators stopped | 14,175 | 449 ps |
+| ramps while `tin` is high | 6,458 | 104 ps |
+| within 1.5 ns of a `ck1` flip (60 flips) | 5,654 | 30 ps |
+| within 1 ns of a `tin` edge (68 edges) | 3,055 | 33 ps |
+
+Of the hold points, 1,792 lie within 3 ns after an edge of the carrier clock,
+which only the logic deck needs. In a free-running stage at tt each half
+period costs about 117 accepted points: 25 while the comparator fires, 24 for
+the latch and the swap, 49 in the 0.5 to 3 ns after the swap (the delayed
+reset release and the new comparator's wake) and 15 on the rest of the ramp.
+An `itl4` of 5, 20 or 50 gave the same points and iterations, so the rejected
+points are truncation-error rejections, not failed Newton iterations. A run
+at 150 ns is made almost only of flips, so neither a longer step in the holds
+nor a carrier clock moved out of the deck changes its work.
+
+**A loose tolerance steps over a flip.** At reltol 1e-3 the simulator took
+one 0.43 ns step across the comparator's firing, the latch's flip and the
+swap, and a free-running stage's period fell from 26.667 ns (reltol 1e-5) to
+26.111 ns with a 0.5 ns maximum step and 24.68 ns with a 2 ns step. trtol 2
+at reltol 1e-3 with a 2 ns step held P1 within 0.01% over a 2.2 us run but
+gave 25.997 ns in the whole 20 ns conversion (2.5% short), with 46% fewer
+iterations. At reltol 2e-4 with a 2 ns step, 27 of 348 half periods of the
+150 ns run came out 0.2 to 0.7 ns short, and P1 of the 20 ns run was 26.669 ns
+in one netlist and 26.491 ns with the same devices in another order, while
+no half period of the 1e-4 runs fell short. These shortenings come and go
+with the step history, so `make tolerance` cannot hold them, and the
+converter runs at the configured reltol 1e-4.
+
+**Attempts on the conversion work.** Each was a `signoff sim` of
+`conversion` with the extracted slice, the first on the second version and
+the others on scratch copies with the new control:
+
+| Attempt | tt, 20 ns: iterations, P1 | tt, 150 ns: iterations | Kept |
+|---|---|---|---|
+| second version (reltol 1e-4, 0.5 ns step, old control) | 129,833, 26.677 ns | 354,440 (its sign-off) | |
+| 2 ns maximum step, detector with its storage loads | 101,364, 26.681 ns | not run | yes |
+| and no carrier clock in the converter deck | 100,263, 26.684 ns | 353,481 | yes |
+| and reltol 2e-4 | 80,885, 26.669 ns (26.491 ns in another run) | 286,355, 27 short half periods | no |
+| reltol 1e-3 and trtol 2, 2 ns step, carrier clock in the deck | 69,692, 25.997 ns | not run | no |
+
+`make tolerance` on this version (20 ns at tt, 2 ns maximum step) gave P1 of
+26.681 and 26.687 ns and code errors of 0.124 and 0.123% FS at reltol 1e-4
+and 1e-5, so it holds (99,827 and 188,953 iterations). The iteration budget of
+the 13 conversion runs is not met with the kept changes (listed
+as conversion-work in `signoff/pending`). The rest must come from a stage
+that makes fewer sequential events per flip, because the error control cannot
+be loosened without losing the flips' timing.
+
+**The mismatch samples.** Each sample ran each stage alone for 160 ns and
+measured four periods, with a 0.25 ns maximum step, in 6,919 accepted time
+points at tt. It now measures two periods after the first rising `ck` edge in
+a 95 ns run a stage, with a 2 ns maximum step, in 3,334 and 3,382 points
+(two samples). On those two samples the period mismatch moved from 2.048 to
+2.099% and from 0.434 to 0.453%, because the second two periods differ a
+little from the first two. The 2 ns step alone moved the periods by under
+0.02%. reltol 2e-4 was tried as well and moved single stage periods by up to
+0.15 ns, so it is not used. The cross-talk that the same bench prints, the
+shift of a stage 1 flip between two separate runs, rose from 0.1 to 10.2 ps
+to 0.5 to 18.8 ps over the 30 samples in the sign-off run below, still under
+the 20 ps budget. How much of the rise comes from the two runs' different
+step histories with the longer step was not measured.
 
 ## Sign-off run time
 
-The whole `.ci/run` on a clean clone of commit 720f7ca, with an empty HOME and
-`CI=true`, took 2,352 s (39 minutes) of wall time on eight cores and 223 CPU
-minutes (221.7 user, 1.7 system), against the aim of 30 minutes and the
-budget of about 180 CPU minutes. Its figures are those of this version, which
-adds a second entry for the planted comparator fault and changes only
-documents and `signoff/pending` besides; that run ended in SIGNOFF FAIL,
-because the fault entry on the sndr row could count no catch while the row
-fails without it. The table gives each bench's runs in that sign-off. The
-command benches print their own CPU time, and the deck benches are timed from
-each run's files. Every run is one ngspice thread and eight ran side by side,
-so a run's wall time is close to its CPU time.
+**Most decks ran ngspice with its default thread count.** The bench decks and
+the conversion decks set no `num_threads`, so each ngspice run spread its
+device evaluation over several threads while eight runs already shared eight
+cores. A mismatch sample took 127 s of CPU in 76 s of wall time that way and
+98 s in 100 s with one thread, and the first 400 ns of a 20 ns conversion
+59.1 s in 35.6 s against 31.6 s in 32.3 s, both with three other runs on the
+machine. The CPU times that earlier sign-offs recorded, 213 to 223 minutes,
+therefore hold this overhead. Every deck now sets `num_threads=1`.
+
+The whole `.ci/run` on a clean clone of commit eef5f92, with an empty HOME and
+`CI=true`, still with the default thread count, took 2,662 s (44 minutes) of
+wall time on eight cores and 235 CPU minutes (233.5 user, 1.9 system), with
+`make tolerance` and `make demo` running beside it for about 20 of those
+minutes. It exited 0, with SIGNOFF OPEN for `signoff/tdc.toml` (every failure
+on `signoff/pending`) and SIGNOFF PASS for `signoff/tdc_slice.toml`. The table gives each bench's runs in that
+sign-off. The conversion runs print their own CPU time and transient
+iterations, and the deck benches are timed from each run's files, which
+gives wall time with eight runs side by side.
 
 | Bench | Runs | Time in all | Longest run |
 |---|---|---|---|
-| `conversion` | 13 | 148 min | 1,007 s of converter CPU (tt, 150 ns) and 37 to 53 s of stage runs for the model |
-| `mismatch` | 30 samples | 42 min | 109 s |
-| `model` | 4 | 7.0 min | 122 s (ff_hot: 47 s of stage and noise runs, 75 s of model runs) |
-| `flow` | 1 | 6.3 min (252 s of wall time) | |
-| `deferred` | 4 | 2.0 min | 32 s |
-| `startup` | 4 | 1.8 min | 31 s |
-| `comp_delay` | 4 | 1.2 min | 20 s |
-| `ramp` | 4 | 1.1 min | 17 s |
-| `restart` | 4 | 1.1 min | 18 s |
-| `droop` | 1 | 0.8 min | 45 s (ff_hot) |
-| `ref_loop` | 4 | 0.2 min | 4 s |
-| `logic` | 1 | 0.3 s | |
-| faults | 3 in `tdc.toml`, 1 in `tdc_slice.toml` | 251 s and 6 s of wall time | |
+| `conversion` | 13 | 145 min of converter CPU and 11 min of stage runs for the model | 1,145 s of converter CPU (tt, 150 ns) |
+| `mismatch` | 30 samples | 52 min of wall time | 126 s |
+| `model` | 4 | 10.0 min | 166 s (tt) |
+| `flow` | 1 | 4.2 min of wall time | |
+| `startup` | 4 | 2.2 min | 42 s |
+| `comp_delay` | 4 | 1.6 min | 26 s |
+| `deferred` | 4 | 1.6 min | 26 s |
+| `ramp` | 4 | 1.5 min | 26 s |
+| `droop` | 1 | 1.1 min | 65 s (ff_hot) |
+| `restart` | 4 | 1.0 min | 16 s |
+| `ref_loop` | 4 | 0.3 min | 6 s |
+| `logic` | 1 | 1.1 s | |
+| faults | 3 in `tdc.toml`, 1 in `tdc_slice.toml` | 282 s and 9 s of wall time | |
 
-The conversion run at tt and 150 ns takes 1,007 s of CPU beside seven others
-against its 240 s budget, and a mismatch sample up to 109 s against 60 s, so
-the sign-off is over its CPU budget by about 43 minutes. A conversion flip
-costs about 120 time points at `reltol` 1e-4 through some fifteen sequential
-gate events, and the 490 MOSFETs cost about 2 ms of model evaluation an
-iteration. `reltol` 1e-3 needs a 0.1 ns maximum step to hold, which is slower
-over the holds, and device bypass gave wrong currents, so neither is used.
-The drawn slice made each run about a third slower than the schematic
-(270 s against 394 s at tt and 20 ns). `make tolerance` on this version gave
-P1 of 26.677 and 26.683 ns at `reltol` 1e-4 and 1e-5 (0.02% apart, code
-errors 0.112 and 0.092 % FS) and 26.043 ns with a code error of 8.8 % FS at
-1e-3, so 1e-3 does not hold with the 0.5 ns maximum step.
+The 13 conversion runs took these transient iterations and converter CPU
+times (seconds, with the default thread count):
+
+| Corner | 20 ns | 75 ns | 130 ns | 150 ns |
+|---|---|---|---|---|
+| tt | 99,827 (358) | 204,023 (657) | 313,236 (1,075) | 354,207 (1,145) |
+| ss_cold | 92,447 (320) | 187,182 (561) | 278,246 (939) | |
+| ss_hot | 83,743 (302) | 161,100 (506) | 239,115 (759) | |
+| ff_hot | 104,758 (348) | 234,506 (669) | 362,381 (1,030) | |
+
+Together they took 2,714,771 iterations, against 2.91 million in the second
+version and the budget of 1.45 million. A mismatch sample took 3,225 to 3,400
+accepted time points (6,919 in the second version). The second version's
+whole `.ci/run` (commit 720f7ca) took 2,352 s and 223 CPU minutes.
