@@ -155,7 +155,7 @@ XMP49 seen seen_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2
 
 * Load the detector's storage nodes with gate capacitance. With a 2 ns maximum step and
 * no load, the simulator settled seen_n in its other state within one step in one pulse of
-* ten, with no conducting path to flip it; a load of this size held every pulse.
+* ten, with no conducting path to flip it. A load of this size held every pulse.
 XCS1 vss seen_n vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ about 34 fF while seen_n holds high, delays tnext by about 0.16 ns
 XCS2 vss seen vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matched load on the other side
 XCS3 vss ref_n vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same load on the reference latch

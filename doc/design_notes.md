@@ -594,46 +594,54 @@ device evaluation over several threads while eight runs already shared eight
 cores. A mismatch sample took 127 s of CPU in 76 s of wall time that way and
 98 s in 100 s with one thread, and the first 400 ns of a 20 ns conversion
 59.1 s in 35.6 s against 31.6 s in 32.3 s, both with three other runs on the
-machine. The CPU times that earlier sign-offs recorded, 213 to 223 minutes,
-therefore hold this overhead. Every deck now sets `num_threads=1`.
+machine. Every deck now sets `num_threads=1`. In a whole sign-off, where
+eight runs already keep the eight cores busy, the gain is smaller: the
+mismatch samples took 34 instead of 52 minutes of wall time, the conversion
+runs about the same CPU, and the whole run 228 instead of 235 CPU minutes
+(the two runs below).
 
-The whole `.ci/run` on a clean clone of commit eef5f92, with an empty HOME and
-`CI=true`, still with the default thread count, took 2,662 s (44 minutes) of
-wall time on eight cores and 235 CPU minutes (233.5 user, 1.9 system), with
-`make tolerance` and `make demo` running beside it for about 20 of those
+The whole `.ci/run` on a clean clone of commit c967013, with one ngspice
+thread a run, an empty HOME and `CI=true` on a quiet eight-core machine, took
+2,517 s (42 minutes) of wall time and 228 CPU minutes (226.2 user, 1.8
+system), against the aim of 30 minutes and the budget of about 180 CPU
 minutes. It exited 0, with SIGNOFF OPEN for `signoff/tdc.toml` (every failure
-on `signoff/pending`) and SIGNOFF PASS for `signoff/tdc_slice.toml`. The table gives each bench's runs in that
-sign-off. The conversion runs print their own CPU time and transient
-iterations, and the deck benches are timed from each run's files, which
-gives wall time with eight runs side by side.
+on `signoff/pending`) and SIGNOFF PASS for `signoff/tdc_slice.toml`, and its
+figures and iteration counts are exactly those of the run of commit eef5f92
+that the README and the datasheet quote. That earlier run, still on ngspice's
+default thread count and with `make tolerance` and `make demo` beside it for
+about 20 minutes, took 2,662 s and 235 CPU minutes. The table gives each
+bench's runs in the c967013 sign-off. The conversion runs print their own CPU
+time and transient iterations, and the deck benches are timed from each run's
+files, which gives wall time with eight runs side by side.
 
 | Bench | Runs | Time in all | Longest run |
 |---|---|---|---|
-| `conversion` | 13 | 145 min of converter CPU and 11 min of stage runs for the model | 1,145 s of converter CPU (tt, 150 ns) |
-| `mismatch` | 30 samples | 52 min of wall time | 126 s |
-| `model` | 4 | 10.0 min | 166 s (tt) |
-| `flow` | 1 | 4.2 min of wall time | |
-| `startup` | 4 | 2.2 min | 42 s |
-| `comp_delay` | 4 | 1.6 min | 26 s |
+| `conversion` | 13 | 143 min of converter CPU and 11 min of stage runs for the model | 1,150 s of converter CPU (tt, 150 ns) |
+| `mismatch` | 30 samples | 34 min | 82 s |
+| `model` | 4 | 9.2 min | 148 s (tt) |
+| `flow` | 1 | 4.4 min of wall time | |
+| `startup` | 4 | 1.9 min | 33 s |
 | `deferred` | 4 | 1.6 min | 26 s |
-| `ramp` | 4 | 1.5 min | 26 s |
-| `droop` | 1 | 1.1 min | 65 s (ff_hot) |
-| `restart` | 4 | 1.0 min | 16 s |
-| `ref_loop` | 4 | 0.3 min | 6 s |
-| `logic` | 1 | 1.1 s | |
-| faults | 3 in `tdc.toml`, 1 in `tdc_slice.toml` | 282 s and 9 s of wall time | |
+| `comp_delay` | 4 | 1.4 min | 25 s |
+| `ramp` | 4 | 1.4 min | 22 s |
+| `restart` | 4 | 1.0 min | 17 s |
+| `droop` | 1 | 0.9 min | 53 s (ff_hot) |
+| `ref_loop` | 4 | 0.3 min | 5 s |
+| `logic` | 1 | 0.9 s | |
+| faults | 3 in `tdc.toml`, 1 in `tdc_slice.toml` | 284 s and 6 s of wall time | |
 
 The 13 conversion runs took these transient iterations and converter CPU
-times (seconds, with the default thread count):
+times (seconds):
 
 | Corner | 20 ns | 75 ns | 130 ns | 150 ns |
 |---|---|---|---|---|
-| tt | 99,827 (358) | 204,023 (657) | 313,236 (1,075) | 354,207 (1,145) |
-| ss_cold | 92,447 (320) | 187,182 (561) | 278,246 (939) | |
-| ss_hot | 83,743 (302) | 161,100 (506) | 239,115 (759) | |
-| ff_hot | 104,758 (348) | 234,506 (669) | 362,381 (1,030) | |
+| tt | 99,827 (322) | 204,023 (650) | 313,236 (997) | 354,207 (1,150) |
+| ss_cold | 92,447 (309) | 187,182 (575) | 278,246 (931) | |
+| ss_hot | 83,743 (267) | 161,100 (506) | 239,115 (731) | |
+| ff_hot | 104,758 (350) | 234,506 (716) | 362,381 (1,079) | |
 
 Together they took 2,714,771 iterations, against 2.91 million in the second
-version and the budget of 1.45 million. A mismatch sample took 3,225 to 3,400
-accepted time points (6,919 in the second version). The second version's
-whole `.ci/run` (commit 720f7ca) took 2,352 s and 223 CPU minutes.
+version and the budget of 1.45 million, and they are two thirds of the
+sign-off's CPU. A mismatch sample took 3,225 to 3,400 accepted time points
+(6,919 in the second version). The second version's whole `.ci/run` (commit
+720f7ca) took 2,352 s and 223 CPU minutes with the default thread count.
