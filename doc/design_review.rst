@@ -286,14 +286,16 @@ that covers it now. A run named here is a ``signoff`` bench of
        488 on a slower one of the same kind, so CI with 2 cores there would
        not end inside 120 minutes.
      - Serious
-     - The converter deck makes no carrier clock, runs with a 2 ns maximum
-       step in the holds, which the first-flip detector now survives, and at
-       reltol 2e-4; the mismatch bench measures two periods a stage with a
-       2 ns maximum step. The iteration budget is not met yet (listed as
-       conversion-work in ``signoff/pending``).
+     - The converter deck makes no carrier clock and runs with a 2 ns
+       maximum step, which the first-flip detector now survives, at the
+       configured reltol 1e-4, because looser tolerances shortened single
+       flips. The mismatch bench measures two periods a stage with a 2 ns
+       maximum step, and every deck runs on one ngspice thread. The
+       iteration budget is not met (2.71 million against 1.45 million,
+       listed as conversion-work in ``signoff/pending``).
      - The iteration count that every ``conversion`` run prints, the time
        points that every ``mismatch`` sample prints, ``make tolerance`` at
-       reltol 2e-4, 1e-4 and 1e-5, and the whole CI's wall and CPU time in
+       reltol 1e-4 and 1e-5, and the whole CI's wall and CPU time in
        ``doc/design_notes.md``
    * - T1
      - With the reset switch opened first, a stop between the old steering

@@ -149,8 +149,10 @@ inverter of `ck`, and each stack has its clear device at the bottom. In a
 one-stage test with twelve pulses at 1e-3 and a 0.5 ns step, one pulse in
 twelve still fails, with `seen` flipping inside one 0.23 to 0.45 ns step and
 no conducting pull-down at either end of it. With a 0.1 ns maximum step every
-pulse is right at 1e-3. The sign-off runs at `reltol` 1e-4 with a 0.5 ns maximum step, the loosest
-setting that holds, with KLU.
+pulse is right at 1e-3. The second version's sign-off therefore ran at
+`reltol` 1e-4 with a 0.5 ns maximum step, with KLU. That detector was later
+replaced by the first-flip detector (see "The first-flip detector settled in
+its other state in one step").
 
 **Device bypass gave wrong currents.** With `bypass=1` the load time of the
 first 1.6 us of the 150 ns conversion at tt fell from 136 to 99 s, but the
@@ -159,9 +161,9 @@ first 1.6 us of the 150 ns conversion at tt fell from 136 to 99 s, but the
 `settle_us` read 12 us. Without bypass the current is flat at 56.317 uA. The
 option was dropped.
 
-`make tolerance` reruns the conversion at 1e-3,
-1e-4 and 1e-5 and reports whether P1 agrees within 0.2% and the code error
-within 0.1% of full scale.
+`make tolerance` reruns the conversion at several values of `reltol` (now 1e-4
+and 1e-5) and reports whether P1 agrees within 0.2% and the code error within
+0.1% of full scale.
 
 **The restart error followed the fixed dump level.** The steering node
 (about 30 fF) sat at 0.25 V through the hold and traded charge with the
