@@ -614,7 +614,10 @@ default thread count and with `make tolerance` and `make demo` beside it for
 about 20 minutes, took 2,662 s and 235 CPU minutes. The table gives each
 bench's runs in the c967013 sign-off. The conversion runs print their own CPU
 time and transient iterations, and the deck benches are timed from each run's
-files, which gives wall time with eight runs side by side.
+files, which gives wall time with eight runs side by side. A second clean
+run, on commit 73b7f55 (documents and open items changed), gave exactly the
+same figures and iterations in 2,559 s and 233 CPU minutes (230.8 user, 1.9
+system).
 
 | Bench | Runs | Time in all | Longest run |
 |---|---|---|---|
