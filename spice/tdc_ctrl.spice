@@ -9,12 +9,13 @@ XMP2 tin_n tin vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436
 XMN3 tin_b tin_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ unit inverter
 XMP3 tin_b tin_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ unit inverter
 
-* Delay the latch inputs' release after tin rises. A flip deferred through a hold then
-* lands about half a comparator delay after the restart, which centres its time error on zero.
+* Delay the latch inputs' release after gating rises. A flip deferred through a hold then
+* lands about half a comparator delay after the current restarts, which centres its time
+* error on zero.
 * The chain is low-Vt, because its delay then changes about as little between ss_cold and
 * ff_hot as the comparator delay does. A standard-Vt chain is 2.6 times faster at ff_hot.
-XMN53 gate_1 tin_b vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.46 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slow stage for the restart gate
-XMP53 gate_1 tin_b vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.46 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slow stage for the restart gate
+XMN53 gate_1 gating vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.46 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slow stage for the restart gate
+XMP53 gate_1 gating vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.46 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slow stage for the restart gate
 XMN54 gate_2 gate_1 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.46 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slow stage for the restart gate
 XMP54 gate_2 gate_1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.46 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slow stage for the restart gate
 XMN57 gate_3 gate_2 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.46 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slow stage for the restart gate
@@ -22,27 +23,28 @@ XMP57 gate_3 gate_2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.46 ad=0.1218 
 XMN58 tin_gate gate_3 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.46 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slow stage for the restart gate
 XMP58 tin_gate gate_3 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.46 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slow stage for the restart gate
 
-* Latch set inputs, closed by tin_b at a stop and opened by tin_b and tin_gate at a restart.
+* Latch set inputs, closed by gating at a stop, as the current stops, and opened by gating
+* and tin_gate at a restart.
 * While a flip is under way (q and qb both high) they stay open, so a started flip completes.
 * The comparator output drives the bottom device. A comparator that fires in the hold then
 * pulls down only nodes that the open gating devices keep away from sb_n and sa_n.
 XMN4 sbx outa vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ three in series
-XMN55 sbw tin_b sbx vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ three in series
+XMN55 sbw gating sbx vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ three in series
 XMN5 sb_n tin_gate sbw vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ three in series
 XMN7 sby qb sbx vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ three in series
 XMN6 sb_n q sby vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ three in series
 XMP4 sb_n outa vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ unit pull-up
-XMP5 sb_n tin_b sbz vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ two in series
+XMP5 sb_n gating sbz vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ two in series
 XMP55 sb_n tin_gate sbz vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ parallel with XMP5
 XMP6 sbz q vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ two in series
 XMP7 sbz qb vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ two in series
 XMN8 sax outb vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ three in series
-XMN56 saw tin_b sax vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ three in series
+XMN56 saw gating sax vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ three in series
 XMN9 sa_n tin_gate saw vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ three in series
 XMN11 say qb sax vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ three in series
 XMN10 sa_n q say vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ three in series
 XMP8 sa_n outb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ unit pull-up
-XMP9 sa_n tin_b saz vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ two in series
+XMP9 sa_n gating saz vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ two in series
 XMP56 sa_n tin_gate saz vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ parallel with XMP9
 XMP10 saz q vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ two in series
 XMP11 saz qb vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ two in series
@@ -66,24 +68,40 @@ XMP17 sela_n q vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436
 XMP18 sela_n rst_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ unit pull-up
 XMN19 sela sela_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives the slice's switch gates
 XMP19 sela sela_n vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives the slice's switch gates
-XMN20 wakea sela_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ comparator enable
-XMP20 wakea sela_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ comparator enable
 XMN21 selb_n qb selbx vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ series pair, doubled
 XMN22 selbx rst_n vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ series pair, doubled
 XMP21 selb_n qb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ unit pull-up
 XMP22 selb_n rst_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ unit pull-up
 XMN23 selb selb_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives the slice's switch gates
 XMP23 selb selb_n vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives the slice's switch gates
-XMN24 wakeb selb_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ comparator enable
-XMP24 wakeb selb_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ comparator enable
+
+* Wake each comparator and release its capacitor's reset as soon as the latch input that
+* selects it falls, one latch delay before the flip, and keep it awake while selected.
+* wakea = not (sa_n and sela_n)
+XMN20 wakea sela_n wakeax vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ series pair, doubled
+XMN63 wakeax sa_n vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ series pair, doubled
+XMP20 wakea sela_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ unit pull-up
+XMP63 wakea sa_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ unit pull-up, the early wake
+* wakeb = not (sb_n and selb_n)
+XMN24 wakeb selb_n wakebx vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ series pair, doubled
+XMN64 wakebx sb_n vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ series pair, doubled
+XMP24 wakeb selb_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ unit pull-up
+XMP64 wakeb sb_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ unit pull-up, the early wake
 
 * run
 XMN25 run_n tin_b runx vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ series pair, doubled
 XMN26 runx rst_n vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ series pair, doubled
 XMP25 run_n tin_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ unit pull-up
 XMP26 run_n rst_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ unit pull-up
-XMN27 run run_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives the steering pair
-XMP27 run run_n vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives the steering pair
+XMN27 run run_n vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives the steering pair and the gating copy
+XMP27 run run_n vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ drives the steering pair and the gating copy
+
+* Copy run two gates later for the latch inputs, the restart gate and the detector's clear.
+* The slice stops the current two gates after run, so the latch inputs close as it stops.
+XMN65 gating_n run vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ in step with the slice's stop gate
+XMP65 gating_n run vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ in step with the slice's stop gate
+XMN66 gating gating_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slow fall, closes the latch inputs as the steering switch opens
+XMP66 gating gating_n vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ in step with the slice's steering gates
 
 * counting clock through a Schmitt trigger
 XMN28 ck_n q ckx vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ stacked pull-down
@@ -95,19 +113,21 @@ XMP30 cky ck_n vss vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436
 XMN31 ck ck_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives the counter's buffer
 XMP31 ck ck_n vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives the counter's buffer
 
-* clear pulse after tin falls
-XMN32 delay1 tin_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slow stage for the pulse width
-XMP32 delay1 tin_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slow stage for the pulse width
+* Clear the first-flip detector when gating falls, from the signal that closes the latch
+* inputs, and hold it clear for a chain delay, longer than a latch flip and the ck stage at
+* every corner, so that a flip started just before the inputs closed has toggled ck first.
+XMN32 delay1 gating vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slow stage for the pulse width
+XMP32 delay1 gating vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slow stage for the pulse width
 XMN33 delay2 delay1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slow stage for the pulse width
 XMP33 delay2 delay1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slow stage for the pulse width
 XMN34 delay3 delay2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slow stage for the pulse width
 XMP34 delay3 delay2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slow stage for the pulse width
-XMN35 tin_d delay3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slow stage for the pulse width
-XMP35 tin_d delay3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slow stage for the pulse width
-XMN36 pulse_n tin_n pulsex vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ series pair, doubled
-XMN37 pulsex tin_d vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ series pair, doubled
-XMP36 pulse_n tin_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ unit pull-up
-XMP37 pulse_n tin_d vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ unit pull-up
+XMN35 run_late delay3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slow stage for the pulse width
+XMP35 run_late delay3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slow stage for the pulse width
+XMN36 pulse_n gating_n pulsex vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ series pair, doubled
+XMN37 pulsex run_late vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ series pair, doubled
+XMP36 pulse_n gating_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ unit pull-up
+XMP37 pulse_n run_late vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ unit pull-up
 XMN38 clr pulse_n clrx vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ series pair, doubled
 XMN39 clrx rst_n vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ series pair, doubled
 XMP38 clr pulse_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ unit pull-up
