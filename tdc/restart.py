@@ -4,8 +4,9 @@ import os
 import re
 import sys
 
-LINE = re.compile(r"^\s*(restart_err_ps_\d+)\s*=\s*(\S+)\s*$")
+LINE = re.compile(r"^\s*((restart|swap)_err_ps_\d+)\s*=\s*(\S+)\s*$")
 MINIMUM = 6
+KINDS = {"restart": "stops at a residue", "swap": "stops around a swap"}
 
 
 def read_errors(path):
@@ -21,11 +22,13 @@ def read_errors(path):
         if not match:
             continue
         try:
-            errors[match[1]] = float(match[2])
+            errors[match[1]] = float(match[3])
         except ValueError:
             raise SystemExit(f"restart: {path}: '{line.strip()}' is not a number")
-    if len(errors) < MINIMUM:
-        raise SystemExit(f"restart: {path} holds {len(errors)} restart errors, at least {MINIMUM} are needed")
+    for kind, label in KINDS.items():
+        count = sum(name.startswith(kind + "_") for name in errors)
+        if count < MINIMUM:
+            raise SystemExit(f"restart: {path} holds {count} {label}, at least {MINIMUM} are needed")
     return errors
 
 
@@ -41,6 +44,9 @@ def main(argv):
     errors = read_errors(path)
     for name, value in errors.items():
         print(f"restart: {name} {value:.2f} ps", file=sys.stderr)
+    for kind, label in KINDS.items():
+        part = {name: value for name, value in errors.items() if name.startswith(kind + "_")}
+        print(f"restart: {label}, {spread(part):.2f} ps peak to peak", file=sys.stderr)
     print(f"restart_pp_ps = {spread(errors):.2f}")
     return 0
 
