@@ -43,7 +43,7 @@ Ctnext tnext 0 5f
 
 .control
 set num_threads=1
-save vdd tin ck tnext xs.capb xs.outb xs.xslice.vthf xs.xctrl.tin_gate xs.xctrl.gating xs.xslice.steer_a xs.xslice.steer_b
+save vdd tin ck tnext xs.capb xs.outb xs.xslice.vthf xs.xctrl.tin_gate xs.xctrl.gating xs.xctrl.q xs.xslice.steer_a xs.xslice.steer_b
 
 * run free and find capacitor B's first crossing, firing and counting edge in each segment
 tran 20p 610n 0 0.5n
@@ -59,6 +59,7 @@ meas tran fire_1 when v(xs.outb)=$&half rise=1 td=$&cross_1
 meas tran fire_2 when v(xs.outb)=$&half rise=1 td=$&cross_2
 meas tran fire_3 when v(xs.outb)=$&half rise=1 td=$&cross_3
 meas tran edge_1 when v(ck)=$&half rise=1 td=$&cross_1
+meas tran latch_3 when v(xs.xctrl.q)=$&half rise=1 td=$&cross_3
 meas tran edge_2 when v(ck)=$&half rise=1 td=$&cross_2
 let tc_ns = (fire_1 - cross_1) * 1e9
 let tc_2_ns = (fire_2 - cross_2) * 1e9
@@ -80,12 +81,12 @@ let close_before_stop_ns = (free_stop - free_close) * 1e9
 print stop_lag_ns restart_lag_ns gate_ns close_before_stop_ns
 
 * Stop the current just after the crossing in the first segment and just before the
-* comparator fires in the second. In the third, close the latch inputs 0.2 ns after the
-* comparator fires, so that its flip starts just before they close. Each pwl corner sits
-* half an edge ahead of the time at which tin crosses vdd/2.
+* comparator fires in the second. In the third, close the latch inputs 30 ps after the
+* latch has started to flip, the latest flip that they let complete in the hold.
+* Each pwl corner sits half an edge ahead of the time at which tin crosses vdd/2.
 let stop_early = cross_1 + 50e-12 - stop_lag - 100e-12
 let stop_late = fire_2 - 60e-12 - stop_lag - 100e-12
-let stop_fired = fire_3 + 200e-12 - close_lag - 100e-12
+let stop_fired = latch_3 + 30e-12 - close_lag - 100e-12
 alterparam stop1 = $&stop_early
 alterparam stop2 = $&stop_late
 alterparam stop3 = $&stop_fired

@@ -14,8 +14,8 @@ XMP3 tin_b tin_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.24
 * error on zero.
 * The chain is low-Vt, because its delay then changes about as little between ss_cold and
 * ff_hot as the comparator delay does. A standard-Vt chain is 2.6 times faster at ff_hot.
-XMN53 gate_1 gating vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.46 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slow stage for the restart gate
-XMP53 gate_1 gating vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.46 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slow stage for the restart gate
+XMN53 gate_1 run vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.46 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slow stage for the restart gate
+XMP53 gate_1 run vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.46 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slow stage for the restart gate
 XMN54 gate_2 gate_1 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.46 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slow stage for the restart gate
 XMP54 gate_2 gate_1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.46 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slow stage for the restart gate
 XMN57 gate_3 gate_2 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.46 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slow stage for the restart gate
