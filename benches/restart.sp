@@ -3,7 +3,7 @@
 
 .param vdd=1.8 vrefin=1.2
 .param ibias=50u
-.param hold=200n lead=2n span=16n gap=4n
+.param hold=200n lead=2n span=16n gap=10n
 .param run1=0.5n run2=2n run3=4n run4=6n run5=8n run6=9.5n run7=10n
 .param s0=3n segment={span+gap+hold}
 .param sref={s0+span+gap} s1={sref+span+gap} s2={s1+segment} s3={s2+segment} s4={s3+segment}
@@ -36,7 +36,8 @@ Rth vth_src vth 10k
 * Two uninterrupted ramps from s0 and sref, then seven ramps, each stopped after run1..run7
 * for a hold. The first ramp only sets the follower and steering node as every later ramp
 * finds them, and the second is the reference. Capacitor A is emptied between ramps, and its
-* comparator is awake while A is selected.
+* comparator is awake while A is selected. The gap leaves 8 ns of reset, because the reset
+* switch now opens with the wake, and at ss_hot 2 ns left up to 20 mV on A.
 * Then seven real swaps from w0..w6: A ramps through its crossing with run high, and the
 * selections change as the control drives them, B's wake one latch delay ahead of the
 * selection edge and A's release one gate after it. The swap at w0 runs on as the
@@ -155,8 +156,8 @@ alterparam swap = $&swap_new
 reset
 
 * run both free ramps and the seven stopped ramps
-let segment = span_new + 4e-9 + 200e-9
-let tstop = 3e-9 + 2 * (span_new + 4e-9) + 7 * segment + 7 * (swap_new + span_new + 4e-9) + 6 * 200e-9
+let segment = span_new + 10e-9 + 200e-9
+let tstop = 3e-9 + 2 * (span_new + 10e-9) + 7 * segment + 7 * (swap_new + span_new + 10e-9) + 6 * 200e-9
 tran 20p $&tstop 0 0.5n
 meas tran start_0 when v(run)=0.5*vdd rise=2
 meas tran start_1 when v(run)=0.5*vdd rise=3
