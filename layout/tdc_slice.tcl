@@ -792,9 +792,9 @@ proc switches {x y} {
     row [expr {$x - $half_span}] $y
     mos nfet_01v8 $reset_w $switch_l 1 reset_a capa vss vss
     mos nfet_01v8 $steer_w $switch_l 1 steer_a capa steer vss
-    mos nfet_01v8 $hold_w $switch_l 1 sela capa held vss
+    mos nfet_01v8 $hold_w $switch_l 1 last_a capa held vss
     mos nfet_01v8 $dump_w $switch_l 1 dump_gate dump steer vss
-    mos nfet_01v8 $hold_w $switch_l 1 selb capb held vss
+    mos nfet_01v8 $hold_w $switch_l 1 last_b capb held vss
     mos nfet_01v8 $steer_w $switch_l 1 steer_b capb steer vss
     mos nfet_01v8 $reset_w $switch_l 1 reset_b capb vss vss
     if {$cursor > $x + $half_span + 0.6} { error "switches overrun their span" }
@@ -833,10 +833,13 @@ proc gate_logic {x y lower_y} {
     set steer_p 4
     set steer_n 3
     set min_n 0.5
-    set delay_p {0.42 1}
-    set delay_n 0.42
     set reset_p 2
-    set reset_n 2
+    set release_n 1
+    set small_n 0.42
+    set latch_p 0.84
+    set last_p 1.68
+    set last_n 1.26
+    set last_stack_p 2
     set logic_l 0.15
     set filter_res {0.35 18}
 
@@ -845,12 +848,14 @@ proc gate_logic {x y lower_y} {
         [list nfet_01v8 $unit_n $logic_l wakea sleep_a vss] \
         [list pfet_01v8 $invert_p $logic_l sela sela_n vdd] \
         [list nfet_01v8 $invert_n $logic_l sela sela_n vss] \
-        [list pfet_01v8 {*}$delay_p sela_n sela_d vdd] \
-        [list nfet_01v8 $delay_n $logic_l sela_n sela_d vss] \
-        [list pfet_01v8 $reset_p $logic_l sela reset_a vdd] \
-        [list pfet_01v8 $reset_p $logic_l sela_d reset_a vdd] \
-        [list nfet_01v8 $reset_n $logic_l sela reset_a reset_a_n] \
-        [list nfet_01v8 $reset_n $logic_l sela_d reset_a_n vss] \
+        [list pfet_01v8 $reset_p $logic_l wakea vdd reset_a_p] \
+        [list pfet_01v8 $reset_p $logic_l last_a reset_a_p reset_a_q] \
+        [list pfet_01v8 $reset_p $logic_l wakeb reset_a_q reset_a_p] \
+        [list pfet_01v8 $reset_p $logic_l steer_a reset_a_q reset_a] \
+        [list nfet_01v8 $release_n $logic_l wakea reset_a vss] \
+        [list nfet_01v8 $small_n $logic_l steer_a vss reset_a] \
+        [list nfet_01v8 $small_n $logic_l last_a reset_a reset_a_n] \
+        [list nfet_01v8 $small_n $logic_l wakeb reset_a_n vss] \
         [list pfet_01v8 $steer_p $logic_l dump_on vdd steer_a_p] \
         [list pfet_01v8 $steer_p $logic_l sela_n steer_a_p steer_a_q] \
         [list pfet_01v8 $steer_p $logic_l steer_b steer_a_q steer_a] \
@@ -860,7 +865,15 @@ proc gate_logic {x y lower_y} {
         [list pfet_01v8 $invert_p $logic_l run dump_on vdd] \
         [list nfet_01v8 $invert_n $logic_l run dump_on vss] \
         [list pfet_01v8 $run_p $logic_l dump_on run_d vdd] \
-        [list nfet_01v8 $unit_n $logic_l dump_on run_d vss]]
+        [list nfet_01v8 $unit_n $logic_l dump_on run_d vss] \
+        [list pfet_01v8 $latch_p $logic_l wakea vdd both_p] \
+        [list pfet_01v8 $latch_p $logic_l wakeb both_p both_asleep] \
+        [list nfet_01v8 $small_n $logic_l wakea both_asleep vss] \
+        [list nfet_01v8 $small_n $logic_l wakeb vss both_asleep] \
+        [list pfet_01v8 $last_p $logic_l steer_b vdd last_a_p] \
+        [list pfet_01v8 $last_p $logic_l last_b last_a_p last_a] \
+        [list nfet_01v8 $last_n $logic_l steer_b last_a vss] \
+        [list nfet_01v8 $small_n $logic_l last_b vss last_a]]
 
     set lower [list \
         [list pfet_01v8 $stack_p $logic_l run_d vdd dump_gate_p] \
@@ -875,12 +888,20 @@ proc gate_logic {x y lower_y} {
         [list nfet_01v8 $steer_n $logic_l dump_on steer_b vss] \
         [list nfet_01v8 $steer_n $logic_l selb_n steer_b vss] \
         [list nfet_01v8 $min_n $logic_l steer_a steer_b vss] \
-        [list pfet_01v8 $reset_p $logic_l selb reset_b vdd] \
-        [list pfet_01v8 $reset_p $logic_l selb_d reset_b vdd] \
-        [list nfet_01v8 $reset_n $logic_l selb reset_b reset_b_n] \
-        [list nfet_01v8 $reset_n $logic_l selb_d reset_b_n vss] \
-        [list pfet_01v8 {*}$delay_p selb_n selb_d vdd] \
-        [list nfet_01v8 $delay_n $logic_l selb_n selb_d vss] \
+        [list pfet_01v8 $last_stack_p $logic_l steer_a vdd last_b_p] \
+        [list pfet_01v8 $last_stack_p $logic_l both_asleep last_b_p last_b_q] \
+        [list pfet_01v8 $last_stack_p $logic_l last_a last_b_q last_b] \
+        [list nfet_01v8 $last_n $logic_l steer_a last_b vss] \
+        [list nfet_01v8 $small_n $logic_l both_asleep vss last_b] \
+        [list nfet_01v8 $small_n $logic_l last_a last_b vss] \
+        [list pfet_01v8 $reset_p $logic_l wakeb vdd reset_b_p] \
+        [list pfet_01v8 $reset_p $logic_l last_b reset_b_p reset_b_q] \
+        [list pfet_01v8 $reset_p $logic_l wakea reset_b_q reset_b_p] \
+        [list pfet_01v8 $reset_p $logic_l steer_b reset_b_q reset_b] \
+        [list nfet_01v8 $release_n $logic_l wakeb reset_b vss] \
+        [list nfet_01v8 $small_n $logic_l steer_b vss reset_b] \
+        [list nfet_01v8 $small_n $logic_l last_b reset_b reset_b_n] \
+        [list nfet_01v8 $small_n $logic_l wakea reset_b_n vss] \
         [list pfet_01v8 $invert_p $logic_l selb selb_n vdd] \
         [list nfet_01v8 $invert_n $logic_l selb selb_n vss] \
         [list pfet_01v8 $unit_p $logic_l wakeb sleep_b vdd] \
@@ -914,7 +935,7 @@ comparator_cell
 # inputs. The threshold keeps to the far side of the channel, away from the ramps, and is
 # lifted to the comparators' reference level only at their edges.
 channel core 0 {
-    steer {capa capb} {} {} dump vss dump_gate steer_a steer_b reset_a reset_b sela selb
+    steer {capa capb} {} {} dump vss dump_gate steer_a steer_b reset_a reset_b last_a last_b
     held vdd vbc ftail fout fmir fcomp vthf
 }
 set core_right [switches 0.0 0]
@@ -927,26 +948,27 @@ charge_path -26.0 $charge_top
 # Gate logic under the core channel, in two rows
 set logic_top [expr {[channel_bottom core] - 6.5}]
 channel logic $logic_top {
-    vdd vss vbc wakea {sleep_a reset_a_n} sela sela_n sela_d reset_a steer_a_p steer_a_q
-    steer_a steer_b dump_on run run_d
+    vdd vss vbc wakea {sleep_a reset_a_n both_p} sela sela_n {reset_a_p last_a_p} reset_a_q
+    last_a wakeb reset_a steer_a_p steer_a_q steer_a steer_b dump_on run run_d both_asleep last_b
 }
 set lower_top [expr {[channel_bottom logic] - 6.5}]
 channel logic_b $lower_top {
     vdd vss dump_gate_p dump_gate_q dump_gate run_d steer_b_p steer_b_q steer_a steer_b dump_on
-    {reset_b_n sleep_b} reset_b selb selb_d selb_n wakeb vth vthf
+    {reset_b_n sleep_b last_b_p} {reset_b_p last_b_q} reset_b_q reset_b selb selb_n wakeb wakea
+    last_a last_b both_asleep vth vthf
 }
 set logic_right [gate_logic -28.0 $logic_top $lower_top]
 
 # Join the channels
 riser steer 0.0 charge core
 riser vdd -27.0 charge core
-foreach {net x} {vss -20 vdd -18 steer_a -16 steer_b -14 reset_a -12 sela -8 vbc -6} {
+foreach {net x} {vss -20 vdd -18 steer_a -16 steer_b -14 reset_a -12 last_a -8 vbc -6} {
     riser $net $x core logic
 }
-foreach {net x} {vss -21 vdd -19 steer_a -17 steer_b -15 dump_on -13 run_d -11} {
+foreach {net x} {vss -21 vdd -19 steer_a -17 steer_b -15 dump_on -13 run_d -11 last_a -10 last_b -9 both_asleep -7 wakea -5 wakeb -3} {
     riser $net $x logic logic_b
 }
-foreach {net x} {reset_b -4 selb -2 vthf 0 dump_gate 2} {
+foreach {net x} {reset_b -4 last_b -2 vthf 0 dump_gate 2} {
     riser $net $x logic_b core
 }
 
