@@ -54,6 +54,7 @@ XCMPB vdd vss capb vthf wakeb sleep_b vbc outb tdc_comparator
 * source runs onto the steering node for a gate delay, which costs a fixed time. At a restart
 * both switches change one gate after run, together, so the steering node hardly moves.
 
+* invert run and the selections
 XG1P dump_on run vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ drives both NOR gates
 XG1N dump_on run vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives both NOR gates
 XG2P sela_n sela vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ drives the NOR gate
@@ -64,16 +65,19 @@ XG3N selb_n selb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4
 * Follow the capacitor that steered last, not the selection. A stop inside a swap then
 * parks the steering node at the old capacitor's level, and the new steering switch takes
 * the same charge at the restart as in a swap that runs on. Reset selects A.
+
 * both_asleep = not (wakea or wakeb)
 XL1P1 both_p wakea vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ two in series
 XL1P2 both_asleep wakeb both_p vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ two in series
 XL1N1 both_asleep wakea vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum logic
 XL1N2 both_asleep wakeb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum logic
+
 * last_a = not (steer_b or last_b)
 XL2P1 last_a_p steer_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ two in series
 XL2P2 last_a last_b last_a_p vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ two in series
 XL2N1 last_a steer_b vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ flips as the steering switch starts to conduct, so a runt still counts
 XL2N2 last_a last_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum logic
+
 * last_b = not (steer_a or last_a or both_asleep)
 XL3P1 last_b_p steer_a vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ three in series
 XL3P2 last_b_q both_asleep last_b_p vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ three in series
