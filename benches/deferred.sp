@@ -6,9 +6,9 @@
 
 .param vdd=1.8 vrefin=1.2
 .param hold=100n tail=5n long_tail=30n free=45n edge=0.2n
-.param segment={free+hold+tail+30n}
+.param stagger=4n segment={free+2*stagger+hold+tail+30n}
 .param start1=40n start2={start1+segment} start3={start2+segment}
-.param stop1={start1+free} stop2={start2+free} stop3={start3+free}
+.param stop1={start1+free} stop2={start2+free+stagger} stop3={start3+free+2*stagger}
 .param reset2={start2-25n} reset3={start3-25n}
 
 Vdd vdd 0 {vdd}
@@ -20,8 +20,9 @@ Rref refsrc vrefin 1k
 XBIAS vdd 0 vrefin vbp vbpc vbc vth tdc_bias
 
 * Three runs of one reset segment each. In the free run tin stays high past the first
-* counting edge of capacitor B. The stopped run moves each stop against that ramp's
-* crossing and comparator. The third restart pulse is long enough for a flip.
+* counting edge of capacitor B, and its stops are staggered so that at most one of them
+* falls inside a swap. The stopped run moves each stop against that ramp's crossing and
+* comparator. The third restart pulse is long enough for a flip.
 Vrst rst_src 0 pwl(0 {vdd} 25n {vdd} 25.2n 0
 + {reset2} 0 {reset2+edge} {vdd} {reset2+10n} {vdd} {reset2+10n+edge} 0
 + {reset3} 0 {reset3+edge} {vdd} {reset3+10n} {vdd} {reset3+10n+edge} 0)
@@ -46,7 +47,7 @@ set num_threads=1
 save vdd tin ck tnext xs.capb xs.outb xs.xslice.vthf xs.xctrl.tin_gate xs.xctrl.gating xs.xctrl.q xs.xslice.steer_a xs.xslice.steer_b
 
 * run free and find capacitor B's first crossing, firing and counting edge in each segment
-tran 20p 610n 0 0.5n
+tran 20p 620n 0 0.5n
 let half = vdd[0] / 2
 let steering = v(xs.xslice.steer_a) + v(xs.xslice.steer_b)
 meas tran start_1 when v(tin)=$&half rise=1
@@ -65,20 +66,42 @@ let tc_ns = (fire_1 - cross_1) * 1e9
 let tc_2_ns = (fire_2 - cross_2) * 1e9
 print tc_ns tc_2_ns
 
-* Time the current's stop and restart from tin, and the restart gate, at the first hold
-meas tran free_down when v(tin)=$&half fall=1
-meas tran free_up when v(tin)=$&half rise=2
-meas tran free_stop when steering=$&half fall=1 td=$&free_down
-meas tran free_restart when steering=$&half rise=1 td=$&free_up
-meas tran free_open when v(xs.xctrl.tin_gate)=$&half rise=1 td=$&free_up
-meas tran free_close when v(xs.xctrl.gating)=$&half fall=1 td=$&free_down
-let stop_lag = free_stop - free_down
+* Time the current's stop and restart from tin, and the restart gate, at each free hold,
+* and average over the holds whose stop found the current steering
+meas tran down_1 when v(tin)=$&half fall=1
+meas tran down_2 when v(tin)=$&half fall=3
+meas tran down_3 when v(tin)=$&half fall=5
+meas tran up_1 when v(tin)=$&half rise=2
+meas tran up_2 when v(tin)=$&half rise=4
+meas tran up_3 when v(tin)=$&half rise=6
+meas tran steering_1 find steering at=$&down_1
+meas tran steering_2 find steering at=$&down_2
+meas tran steering_3 find steering at=$&down_3
+meas tran stopped_1 when steering=$&half fall=1 td=$&down_1
+meas tran stopped_2 when steering=$&half fall=1 td=$&down_2
+meas tran stopped_3 when steering=$&half fall=1 td=$&down_3
+meas tran restarted_1 when steering=$&half rise=1 td=$&up_1
+meas tran restarted_2 when steering=$&half rise=1 td=$&up_2
+meas tran restarted_3 when steering=$&half rise=1 td=$&up_3
+meas tran closed_1 when v(xs.xctrl.gating)=$&half fall=1 td=$&down_1
+meas tran closed_2 when v(xs.xctrl.gating)=$&half fall=1 td=$&down_2
+meas tran closed_3 when v(xs.xctrl.gating)=$&half fall=1 td=$&down_3
+meas tran opened_1 when v(xs.xctrl.tin_gate)=$&half rise=1 td=$&up_1
+meas tran opened_2 when v(xs.xctrl.tin_gate)=$&half rise=1 td=$&up_2
+meas tran opened_3 when v(xs.xctrl.tin_gate)=$&half rise=1 td=$&up_3
+let use_1 = steering_1 gt half
+let use_2 = steering_2 gt half
+let use_3 = steering_3 gt half
+let used = use_1 + use_2 + use_3
+let stop_lag = (use_1 * (stopped_1 - down_1) + use_2 * (stopped_2 - down_2) + use_3 * (stopped_3 - down_3)) / used
+let restart_lag = (use_1 * (restarted_1 - up_1) + use_2 * (restarted_2 - up_2) + use_3 * (restarted_3 - up_3)) / used
+let close_lag = (use_1 * (closed_1 - down_1) + use_2 * (closed_2 - down_2) + use_3 * (closed_3 - down_3)) / used
+let gate = (use_1 * (opened_1 - up_1) + use_2 * (opened_2 - up_2) + use_3 * (opened_3 - up_3)) / used
 let stop_lag_ns = stop_lag * 1e9
-let restart_lag_ns = (free_restart - free_up) * 1e9
-let close_lag = free_close - free_down
-let gate_ns = (free_open - free_up) * 1e9
-let close_before_stop_ns = (free_stop - free_close) * 1e9
-print stop_lag_ns restart_lag_ns gate_ns close_before_stop_ns
+let restart_lag_ns = restart_lag * 1e9
+let gate_ns = gate * 1e9
+let close_before_stop_ns = (stop_lag - close_lag) * 1e9
+print used stop_lag_ns restart_lag_ns gate_ns close_before_stop_ns
 
 * Stop the current just after the crossing in the first segment and just before the
 * comparator fires in the second. In the third, close the latch inputs 30 ps after the
@@ -91,7 +114,7 @@ alterparam stop1 = $&stop_early
 alterparam stop2 = $&stop_late
 alterparam stop3 = $&stop_fired
 reset
-tran 20p 610n 0 0.5n
+tran 20p 620n 0 0.5n
 let steering = v(xs.xslice.steer_a) + v(xs.xslice.steer_b)
 
 * next counting edge after each deferred stop, against the free run

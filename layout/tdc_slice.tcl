@@ -830,15 +830,17 @@ proc gate_logic {x y lower_y} {
     set run_p 0.84
     set stack_p 3
     set dump_n 2
-    set steer_p 4
+    set steer_half_p 3
     set steer_n 3
     set min_n 0.5
     set reset_p 2
+    set reset_steer_p 1
     set release_n 1
     set small_n 0.42
     set latch_p 0.84
     set last_p 1.68
-    set last_n 1.26
+    set last_n 0.84
+    set last_gate_p 1.26
     set last_stack_p 2
     set logic_l 0.15
     set filter_res {0.35 18}
@@ -851,14 +853,17 @@ proc gate_logic {x y lower_y} {
         [list pfet_01v8 $reset_p $logic_l wakea vdd reset_a_p] \
         [list pfet_01v8 $reset_p $logic_l last_a reset_a_p reset_a_q] \
         [list pfet_01v8 $reset_p $logic_l wakeb reset_a_q reset_a_p] \
-        [list pfet_01v8 $reset_p $logic_l steer_a reset_a_q reset_a] \
+        [list pfet_01v8 $reset_steer_p $logic_l steer_a reset_a_q reset_a] \
         [list nfet_01v8 $release_n $logic_l wakea reset_a vss] \
         [list nfet_01v8 $small_n $logic_l steer_a vss reset_a] \
         [list nfet_01v8 $small_n $logic_l last_a reset_a reset_a_n] \
         [list nfet_01v8 $small_n $logic_l wakeb reset_a_n vss] \
-        [list pfet_01v8 $steer_p $logic_l dump_on vdd steer_a_p] \
-        [list pfet_01v8 $steer_p $logic_l sela_n steer_a_p steer_a_q] \
-        [list pfet_01v8 $steer_p $logic_l steer_b steer_a_q steer_a] \
+        [list pfet_01v8 $steer_half_p $logic_l dump_on steer_a_p vdd] \
+        [list pfet_01v8 $steer_half_p $logic_l dump_on steer_a_p vdd] \
+        [list pfet_01v8 $steer_half_p $logic_l sela_n steer_a_p steer_a_q] \
+        [list pfet_01v8 $steer_half_p $logic_l sela_n steer_a_p steer_a_q] \
+        [list pfet_01v8 $steer_half_p $logic_l steer_b steer_a steer_a_q] \
+        [list pfet_01v8 $steer_half_p $logic_l steer_b steer_a steer_a_q] \
         [list nfet_01v8 $steer_n $logic_l dump_on steer_a vss] \
         [list nfet_01v8 $steer_n $logic_l sela_n steer_a vss] \
         [list nfet_01v8 $min_n $logic_l steer_b steer_a vss] \
@@ -882,13 +887,16 @@ proc gate_logic {x y lower_y} {
         [list nfet_01v8 $dump_n $logic_l run_d dump_gate vss] \
         [list nfet_01v8 $min_n $logic_l steer_a dump_gate vss] \
         [list nfet_01v8 $min_n $logic_l steer_b dump_gate vss] \
-        [list pfet_01v8 $steer_p $logic_l dump_on vdd steer_b_p] \
-        [list pfet_01v8 $steer_p $logic_l selb_n steer_b_p steer_b_q] \
-        [list pfet_01v8 $steer_p $logic_l steer_a steer_b_q steer_b] \
+        [list pfet_01v8 $steer_half_p $logic_l dump_on steer_b_p vdd] \
+        [list pfet_01v8 $steer_half_p $logic_l dump_on steer_b_p vdd] \
+        [list pfet_01v8 $steer_half_p $logic_l selb_n steer_b_p steer_b_q] \
+        [list pfet_01v8 $steer_half_p $logic_l selb_n steer_b_p steer_b_q] \
+        [list pfet_01v8 $steer_half_p $logic_l steer_a steer_b steer_b_q] \
+        [list pfet_01v8 $steer_half_p $logic_l steer_a steer_b steer_b_q] \
         [list nfet_01v8 $steer_n $logic_l dump_on steer_b vss] \
         [list nfet_01v8 $steer_n $logic_l selb_n steer_b vss] \
         [list nfet_01v8 $min_n $logic_l steer_a steer_b vss] \
-        [list pfet_01v8 $last_stack_p $logic_l steer_a vdd last_b_p] \
+        [list pfet_01v8 $last_gate_p $logic_l steer_a vdd last_b_p] \
         [list pfet_01v8 $last_stack_p $logic_l both_asleep last_b_p last_b_q] \
         [list pfet_01v8 $last_stack_p $logic_l last_a last_b_q last_b] \
         [list nfet_01v8 $last_n $logic_l steer_a last_b vss] \
@@ -897,7 +905,7 @@ proc gate_logic {x y lower_y} {
         [list pfet_01v8 $reset_p $logic_l wakeb vdd reset_b_p] \
         [list pfet_01v8 $reset_p $logic_l last_b reset_b_p reset_b_q] \
         [list pfet_01v8 $reset_p $logic_l wakea reset_b_q reset_b_p] \
-        [list pfet_01v8 $reset_p $logic_l steer_b reset_b_q reset_b] \
+        [list pfet_01v8 $reset_steer_p $logic_l steer_b reset_b_q reset_b] \
         [list nfet_01v8 $release_n $logic_l wakeb reset_b vss] \
         [list nfet_01v8 $small_n $logic_l steer_b vss reset_b] \
         [list nfet_01v8 $small_n $logic_l last_b reset_b reset_b_n] \

@@ -9,19 +9,19 @@ XMP2 tin_n tin vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436
 XMN3 tin_b tin_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ unit inverter
 XMP3 tin_b tin_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ unit inverter
 
-* Delay the latch inputs' release after run rises. A flip deferred through a hold then
+* Delay the latch inputs' release after gating rises. A flip deferred through a hold then
 * lands about half a comparator delay after the current restarts, which centres its time
 * error on zero.
 * The chain is low-Vt, because its delay then changes about as little between ss_cold and
 * ff_hot as the comparator delay does. A standard-Vt chain is 2.6 times faster at ff_hot.
-XMN53 gate_1 run vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.46 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slow stage for the restart gate
-XMP53 gate_1 run vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.46 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slow stage for the restart gate
-XMN54 gate_2 gate_1 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.46 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slow stage for the restart gate
-XMP54 gate_2 gate_1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.46 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slow stage for the restart gate
-XMN57 gate_3 gate_2 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.46 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slow stage for the restart gate
-XMP57 gate_3 gate_2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.46 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slow stage for the restart gate
-XMN58 tin_gate gate_3 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.46 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slow stage for the restart gate
-XMP58 tin_gate gate_3 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.46 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slow stage for the restart gate
+XMN53 gate_1 gating vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slow stage for the restart gate
+XMP53 gate_1 gating vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slow stage for the restart gate
+XMN54 gate_2 gate_1 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slow stage for the restart gate
+XMP54 gate_2 gate_1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slow stage for the restart gate
+XMN57 gate_3 gate_2 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slow stage for the restart gate
+XMP57 gate_3 gate_2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slow stage for the restart gate
+XMN58 tin_gate gate_3 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slow stage for the restart gate
+XMP58 tin_gate gate_3 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slow stage for the restart gate
 
 * Latch set inputs, closed by gating at a stop, as the current stops, and opened by gating
 * and tin_gate at a restart.
@@ -100,7 +100,7 @@ XMP27 run run_n vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.
 * The slice stops the current two gates after run, so the latch inputs close as it stops.
 XMN65 gating_n run vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ in step with the slice's stop gate
 XMP65 gating_n run vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ in step with the slice's stop gate
-XMN66 gating gating_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slow fall, closes the latch inputs as the steering switch opens
+XMN66 gating gating_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slow fall, closes the latch inputs as the drawn slice's steering switch opens
 XMP66 gating gating_n vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ in step with the slice's steering gates
 
 * counting clock through a Schmitt trigger
