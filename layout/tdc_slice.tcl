@@ -838,10 +838,9 @@ proc gate_logic {x y lower_y} {
     set release_n 1
     set small_n 0.42
     set latch_p 0.84
-    set last_p 1.68
-    set last_n 0.84
-    set last_gate_p 1.26
-    set last_stack_p 2
+    set last_p 0.42
+    set last_n 2
+    set last_stack_p 0.84
     set logic_l 0.15
     set filter_res {0.35 18}
 
@@ -896,7 +895,7 @@ proc gate_logic {x y lower_y} {
         [list nfet_01v8 $steer_n $logic_l dump_on steer_b vss] \
         [list nfet_01v8 $steer_n $logic_l selb_n steer_b vss] \
         [list nfet_01v8 $min_n $logic_l steer_a steer_b vss] \
-        [list pfet_01v8 $last_gate_p $logic_l steer_a vdd last_b_p] \
+        [list pfet_01v8 $last_stack_p $logic_l steer_a vdd last_b_p] \
         [list pfet_01v8 $last_stack_p $logic_l both_asleep last_b_p last_b_q] \
         [list pfet_01v8 $last_stack_p $logic_l last_a last_b_q last_b] \
         [list nfet_01v8 $last_n $logic_l steer_a last_b vss] \
