@@ -838,9 +838,8 @@ proc gate_logic {x y lower_y} {
     set release_n 1
     set small_n 0.42
     set latch_p 0.84
-    set last_p 0.42
-    set last_n 2
-    set last_stack_p 0.84
+    set last_p 1.26
+    set last_n 1
     set logic_l 0.15
     set filter_res {0.35 18}
 
@@ -849,14 +848,6 @@ proc gate_logic {x y lower_y} {
         [list nfet_01v8 $unit_n $logic_l wakea sleep_a vss] \
         [list pfet_01v8 $invert_p $logic_l sela sela_n vdd] \
         [list nfet_01v8 $invert_n $logic_l sela sela_n vss] \
-        [list pfet_01v8 $reset_p $logic_l wakea vdd reset_a_p] \
-        [list pfet_01v8 $reset_p $logic_l last_a reset_a_p reset_a_q] \
-        [list pfet_01v8 $reset_p $logic_l wakeb reset_a_q reset_a_p] \
-        [list pfet_01v8 $reset_steer_p $logic_l steer_a reset_a_q reset_a] \
-        [list nfet_01v8 $release_n $logic_l wakea reset_a vss] \
-        [list nfet_01v8 $small_n $logic_l steer_a vss reset_a] \
-        [list nfet_01v8 $small_n $logic_l last_a reset_a reset_a_n] \
-        [list nfet_01v8 $small_n $logic_l wakeb reset_a_n vss] \
         [list pfet_01v8 $steer_half_p $logic_l dump_on steer_a_p vdd] \
         [list pfet_01v8 $steer_half_p $logic_l dump_on steer_a_p vdd] \
         [list pfet_01v8 $steer_half_p $logic_l sela_n steer_a_p steer_a_q] \
@@ -874,10 +865,20 @@ proc gate_logic {x y lower_y} {
         [list pfet_01v8 $latch_p $logic_l wakeb both_p both_asleep] \
         [list nfet_01v8 $small_n $logic_l wakea both_asleep vss] \
         [list nfet_01v8 $small_n $logic_l wakeb vss both_asleep] \
-        [list pfet_01v8 $last_p $logic_l steer_b vdd last_a_p] \
-        [list pfet_01v8 $last_p $logic_l last_b last_a_p last_a] \
-        [list nfet_01v8 $last_n $logic_l steer_b last_a vss] \
-        [list nfet_01v8 $small_n $logic_l last_b vss last_a]]
+        [list pfet_01v8 $latch_p $logic_l steer_b vdd hold_a_p] \
+        [list pfet_01v8 $latch_p $logic_l hold_b hold_a_p hold_a] \
+        [list nfet_01v8 $last_n $logic_l steer_b hold_a vss] \
+        [list nfet_01v8 $small_n $logic_l hold_b vss hold_a] \
+        [list pfet_01v8 $last_p $logic_l steer_a vdd hold_b_p] \
+        [list pfet_01v8 $last_p $logic_l both_asleep hold_b_p hold_b_q] \
+        [list pfet_01v8 $last_p $logic_l hold_a hold_b_q hold_b] \
+        [list nfet_01v8 $last_n $logic_l steer_a hold_b vss] \
+        [list nfet_01v8 $small_n $logic_l both_asleep vss hold_b] \
+        [list nfet_01v8 $small_n $logic_l hold_a hold_b vss] \
+        [list pfet_01v8 $latch_p $logic_l hold_b last_a vdd] \
+        [list nfet_01v8 $small_n $logic_l hold_b last_a vss] \
+        [list pfet_01v8 $latch_p $logic_l hold_a last_b vdd] \
+        [list nfet_01v8 $small_n $logic_l hold_a last_b vss]]
 
     set lower [list \
         [list pfet_01v8 $stack_p $logic_l run_d vdd dump_gate_p] \
@@ -895,12 +896,14 @@ proc gate_logic {x y lower_y} {
         [list nfet_01v8 $steer_n $logic_l dump_on steer_b vss] \
         [list nfet_01v8 $steer_n $logic_l selb_n steer_b vss] \
         [list nfet_01v8 $min_n $logic_l steer_a steer_b vss] \
-        [list pfet_01v8 $last_stack_p $logic_l steer_a vdd last_b_p] \
-        [list pfet_01v8 $last_stack_p $logic_l both_asleep last_b_p last_b_q] \
-        [list pfet_01v8 $last_stack_p $logic_l last_a last_b_q last_b] \
-        [list nfet_01v8 $last_n $logic_l steer_a last_b vss] \
-        [list nfet_01v8 $small_n $logic_l both_asleep vss last_b] \
-        [list nfet_01v8 $small_n $logic_l last_a last_b vss] \
+        [list pfet_01v8 $reset_p $logic_l wakea vdd reset_a_p] \
+        [list pfet_01v8 $reset_p $logic_l last_a reset_a_p reset_a_q] \
+        [list pfet_01v8 $reset_p $logic_l wakeb reset_a_q reset_a_p] \
+        [list pfet_01v8 $reset_steer_p $logic_l steer_a reset_a_q reset_a] \
+        [list nfet_01v8 $release_n $logic_l wakea reset_a vss] \
+        [list nfet_01v8 $small_n $logic_l steer_a vss reset_a] \
+        [list nfet_01v8 $small_n $logic_l last_a reset_a reset_a_n] \
+        [list nfet_01v8 $small_n $logic_l wakeb reset_a_n vss] \
         [list pfet_01v8 $reset_p $logic_l wakeb vdd reset_b_p] \
         [list pfet_01v8 $reset_p $logic_l last_b reset_b_p reset_b_q] \
         [list pfet_01v8 $reset_p $logic_l wakea reset_b_q reset_b_p] \
@@ -955,27 +958,27 @@ charge_path -26.0 $charge_top
 # Gate logic under the core channel, in two rows
 set logic_top [expr {[channel_bottom core] - 6.5}]
 channel logic $logic_top {
-    vdd vss vbc wakea {sleep_a reset_a_n both_p} sela sela_n {reset_a_p last_a_p} reset_a_q
-    last_a wakeb reset_a steer_a_p steer_a_q steer_a steer_b dump_on run run_d both_asleep last_b
+    vdd vss vbc wakea {sleep_a both_p} sela sela_n steer_a_p steer_a_q steer_a steer_b dump_on
+    run run_d wakeb both_asleep {hold_a_p hold_b_p} hold_b_q hold_a hold_b last_a last_b
 }
 set lower_top [expr {[channel_bottom logic] - 6.5}]
 channel logic_b $lower_top {
     vdd vss dump_gate_p dump_gate_q dump_gate run_d steer_b_p steer_b_q steer_a steer_b dump_on
-    {reset_b_n sleep_b last_b_p} {reset_b_p last_b_q} reset_b_q reset_b selb selb_n wakeb wakea
-    last_a last_b both_asleep vth vthf
+    {reset_a_n reset_b_n sleep_b} {reset_a_p reset_b_p} {reset_a_q reset_b_q} reset_a reset_b
+    selb selb_n wakeb wakea last_a last_b vth vthf
 }
 set logic_right [gate_logic -28.0 $logic_top $lower_top]
 
 # Join the channels
 riser steer 0.0 charge core
 riser vdd -27.0 charge core
-foreach {net x} {vss -20 vdd -18 steer_a -16 steer_b -14 reset_a -12 last_a -8 vbc -6} {
+foreach {net x} {vss -20 vdd -18 steer_a -16 steer_b -14 last_a -8 last_b -7 vbc -6} {
     riser $net $x core logic
 }
-foreach {net x} {vss -21 vdd -19 steer_a -17 steer_b -15 dump_on -13 run_d -11 last_a -10 last_b -9 both_asleep -7 wakea -5 wakeb -3} {
+foreach {net x} {vss -21 vdd -19 steer_a -17 steer_b -15 dump_on -13 run_d -11 last_a -10 last_b -9 wakea -5 wakeb -3} {
     riser $net $x logic logic_b
 }
-foreach {net x} {reset_b -4 last_b -2 vthf 0 dump_gate 2} {
+foreach {net x} {reset_a -12 reset_b -4 vthf 0 dump_gate 2} {
     riser $net $x logic_b core
 }
 
