@@ -838,8 +838,9 @@ proc gate_logic {x y lower_y} {
     set release_n 1
     set small_n 0.42
     set latch_p 0.84
-    set last_p 1.26
-    set last_n 1
+    set last_p 2
+    set last_n 3
+    set hold_p 1.26
     set logic_l 0.15
     set filter_res {0.35 18}
 
@@ -865,8 +866,8 @@ proc gate_logic {x y lower_y} {
         [list pfet_01v8 $latch_p $logic_l wakeb both_p both_asleep] \
         [list nfet_01v8 $small_n $logic_l wakea both_asleep vss] \
         [list nfet_01v8 $small_n $logic_l wakeb vss both_asleep] \
-        [list pfet_01v8 $latch_p $logic_l steer_b vdd hold_a_p] \
-        [list pfet_01v8 $latch_p $logic_l hold_b hold_a_p hold_a] \
+        [list pfet_01v8 $hold_p $logic_l steer_b vdd hold_a_p] \
+        [list pfet_01v8 $hold_p $logic_l hold_b hold_a_p hold_a] \
         [list nfet_01v8 $last_n $logic_l steer_b hold_a vss] \
         [list nfet_01v8 $small_n $logic_l hold_b vss hold_a] \
         [list pfet_01v8 $last_p $logic_l steer_a vdd hold_b_p] \
