@@ -37,10 +37,10 @@ Rth vth_src vth 10k
 * for a hold. The first ramp only sets the follower and steering node as every later ramp
 * finds them, and the second is the reference. Capacitor A is emptied between ramps, and its
 * comparator is awake while A is selected. The gap leaves 8 ns of reset, because the reset
-* switch now opens with the wake, and at ss_hot 2 ns left up to 20 mV on A.
+* switch opens with the wake and 2 ns leave up to 65 mV on A at ss_hot.
 * Then seven real swaps from w0..w6: A ramps through its crossing with run high, and the
 * selections change as the control drives them, B's wake one latch delay ahead of the
-* selection edge and A's release one gate after it. The swap at w0 runs on as the
+* selection edge and A's selection falling one gate after it. The swap at w0 runs on as the
 * reference, and each later one stops cut1..cut6 after the selection edge for a hold.
 Vsela sela_src 0 pwl(0 0
 + {s0-lead} 0 {s0-lead+100p} {vdd} {s0+span} {vdd} {s0+span+100p} 0
@@ -151,11 +151,12 @@ alterparam run5 = $&stop_5
 alterparam run6 = $&stop_6
 alterparam run7 = $&stop_7
 alterparam span = $&span_new
+* Swap 1 ns after A's crossing, a comparator and latch delay
 let swap_new = free_ramp + 1e-9
 alterparam swap = $&swap_new
 reset
 
-* run both free ramps and the seven stopped ramps
+* run both free ramps, the seven stopped ramps and the swaps
 let segment = span_new + 10e-9 + 200e-9
 let tstop = 3e-9 + 2 * (span_new + 10e-9) + 7 * segment + 7 * (swap_new + span_new + 10e-9) + 6 * 200e-9
 tran 20p $&tstop 0 0.5n
