@@ -17,8 +17,8 @@ XSB capb steer_b steer vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd
 XSD dump dump_gate steer vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matched to XSA, so the steering node sits at the same level in the hold
 
 * dump follower input, the capacitor that steered last
-XMA held last_a capa vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMB held last_b capb vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMA held last_a capa vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, drives only the follower's input gate
+XMB held last_b capb vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ matched to XMA
 
 * dump follower
 * Hold the dump node at the selected capacitor's voltage, in the hold and while the capacitor
