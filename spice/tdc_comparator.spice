@@ -8,15 +8,20 @@
 * a larger tail into a load scaled down by the same ratio, which keeps every output at
 * the same common mode, and the last two pairs are smaller, since their offset is divided
 * by the gain ahead. The first tail stays at 80 uA, because 120 uA raised the droop of
-* a low residue at ff_hot above 1 mV.
+* a low residue at ff_hot above 1 mV. The last load is longer, which lifts n4's common mode
+* to the threshold inverter's switching point, so that the comparator trips at balance and
+* not on the way to it. At ff_hot the chain's gain to n4 is only about 4.5, so each 5 mV
+* between that common mode and the switching point moves the trip point by 1 mV.
 X1 vdd vss in ref p1 n1 en en_n vbc tdc_preamp pair_w=8 pair_l=0.5
 X2 vdd vss p1 n1 p2 n2 en en_n vbc tdc_preamp units=20 load_l=11.2
 X3 vdd vss p2 n2 p3 n3 en en_n vbc tdc_preamp pair_w=3 units=20 load_l=11.2
-X4 vdd vss p3 n3 p4 n4 en en_n vbc tdc_preamp pair_w=3 units=20 load_l=11.2
+X4 vdd vss p3 n3 p4 n4 en en_n vbc tdc_preamp pair_w=3 units=20 load_l=14.9
 
-* threshold inverter, crossed high
-XI1P crossed n4 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ low-Vt to pull up at 1.62 V and -40 C, small to limit crowbar current
-XI1N crossed n4 vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ low-Vt to read a 1 V swing, switches near 0.65 V with XI1P
+* Threshold inverter, crossed high. A standard-Vt PMOS against a low-Vt NMOS moves the
+* switching point with vdd and the process the way the chain's common mode moves, within
+* a few mV at every corner.
+XI1P crossed n4 vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ standard Vt, so that the switching point follows the chain's common mode over the corners
+XI1N crossed n4 vss vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ low-Vt, with XI1P switches at the common mode of n4, near 0.75 V at tt
 
 * Read the threshold late for arming. The set input must not fall in the same instant as the
 * output gate fires, so that the arming latch is still driven while the crossing propagates.

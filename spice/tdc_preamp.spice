@@ -13,6 +13,6 @@ XM1 outn inp tail tail sky130_fd_pr__pfet_01v8_lvt w={pair_w} l={pair_l} ad={0.2
 XM2 outp inn tail tail sky130_fd_pr__pfet_01v8_lvt w={pair_w} l={pair_l} ad={0.29*pair_w} as={0.29*pair_w} pd={2*pair_w+0.58} ps={2*pair_w+0.58} $ matched to XM1
 
 * loads, 15 kOhm at load_l=14
-XR1 outn vss vss sky130_fd_pr__res_high_po w=0.35 l={load_l} $ set load_l to 224/units for a common mode near 0.58 V, just under the threshold inverter's switching point
+XR1 outn vss vss sky130_fd_pr__res_high_po w=0.35 l={load_l} $ set load_l to 224/units for a common mode near 0.58 V, the next pair's input level
 XR2 outp vss vss sky130_fd_pr__res_high_po w=0.35 l={load_l} $ matched to XR1
 .ends tdc_preamp
