@@ -525,15 +525,14 @@ proc comparator_cell {} {
     set later_w {4 3 3}
     set later_l {0.35 0.35 0.35}
     set units {16 20 20 20}
-    set load_l {14 11.2 11.2 11.2}
+    set load_l {14 11.2 11.2 14.9}
     set load_w 0.35
     set tail_w 4
     set tail_l 0.5
-    set tail_fingers 8
     set switch_l 0.15
     set switch_parts 2
-    set inverter_p {0.5 0.35}
-    set inverter_n {3 0.15}
+    set inverter_p {1.5 0.15}
+    set inverter_n {1.5 0.15}
     set logic_p 1
     set logic_n 0.5
     set logic_l 0.15
@@ -593,7 +592,7 @@ proc comparator_cell {} {
     # gate contact is taken on the left, so that the input's track stops short of the
     # outputs. Crossing them would couple each output back onto its own input.
     set columns [list \
-        [list pfet_01v8_lvt {*}$inverter_p n4 vdd crossed nfet_01v8_lvt {*}$inverter_n vss crossed left] \
+        [list pfet_01v8 {*}$inverter_p n4 vdd crossed nfet_01v8_lvt {*}$inverter_n vss crossed left] \
         [list pfet_01v8 {*}$delay_p crossed crossed_n vdd nfet_01v8 {*}$delay_n crossed_n vss] \
         [list pfet_01v8 $logic_p $logic_l crossed vdd out_n nfet_01v8 $output_pull $logic_l out_s out_n left] \
         [list pfet_01v8 $output_p $logic_l out_n vdd out nfet_01v8 $output_n $logic_l vss out left] \
@@ -682,10 +681,10 @@ proc comparator_cell {} {
     stub vss [lindex $ground_x 0] $tap_y m2 bottom
 
     # Tail rows, two preamps a row, each tail beside its power-down switch. A tail is drawn
-    # as eight wide fingers rather than one finger a unit, because the extracted slice then
-    # has fewer devices and its benches stay within their time. The switch is drawn as
-    # single fingers, because the generator staggers the gate contacts of several short
-    # fingers.
+    # as one finger a unit, as wide as a unit of the bias diode that it mirrors. Eight wide
+    # fingers carried about 11% less current, because the kit's models change with width,
+    # and pulled every preamp's common mode down by as much. The switch is drawn as single
+    # fingers, because the generator staggers the gate contacts of several short fingers.
     set top [expr {$tails_y - 0.3}]
     set rows {}
     foreach name {upper_a upper_b} stages {{1 2} {3 4}} {
@@ -698,12 +697,11 @@ proc comparator_cell {} {
         foreach index $stages {
             set count [lindex $units [expr {$index - 1}]]
             set switch_w [expr {$count / double($switch_parts)}]
-            set finger_w [expr {$tail_w * $count / double($tail_fingers)}]
-            mos pfet_01v8 $finger_w $tail_l $tail_fingers vbc vdd x$index.tsw vdd
+            mos pfet_01v8 $tail_w $tail_l $count vbc vdd x$index.tsw vdd
             for {set part 0} {$part < $switch_parts} {incr part} {
                 mos pfet_01v8 $switch_w $switch_l 1 en_n x$index.tsw x$index.tail vdd
             }
-            set height [expr {max($height, $switch_w + 1.84, $finger_w + 1.84)}]
+            set height [expr {max($height, $switch_w + 1.84, $tail_w + 1.84)}]
         }
         set top [expr {$channel_top + $height}]
         lappend rows $name
