@@ -682,7 +682,7 @@ proc comparator_cell {} {
 
     # Tail rows, two preamps a row, each tail beside its power-down switch. A tail is drawn
     # as one finger a unit, as wide as a unit of the bias diode that it mirrors. Eight wide
-    # fingers carried about 11% less current, because the kit's models change with width,
+    # fingers carried 10 to 14% less current, because the kit's models change with width,
     # and pulled every preamp's common mode down by as much. The switch is drawn as single
     # fingers, because the generator staggers the gate contacts of several short fingers.
     set top [expr {$tails_y - 0.3}]
