@@ -17,16 +17,20 @@ module tdc_stage_model #(
     real half_difference;
     real slope;
     real threshold;
+    real reset_level;
     real comp_delay;
     real latch_delay;
     real restart_gate;
     real stop_delay;
+    real close_delay;
     real droop;
     real ktc_noise;
     real comp_noise;
     real offset [2];
     real restart_residue [];
     real restart_error [];
+    real swap_time [];
+    real swap_error [];
     integer seed;
 
     // derived, each capacitor's own at index 0 for A and 1 for B
@@ -47,6 +51,9 @@ module tdc_stage_model #(
     real flip_time;
     real stop_time;
     real stop_end;
+    real close_time;
+    real restart_time;
+    real since_swap;
     real jitter;
     logic seen;
 
@@ -97,21 +104,47 @@ module tdc_stage_model #(
         return sigma * $dist_normal(seed, 0, 1000000) / 1.0e6;
     endfunction
 
-    // Interpolate the restart error (ns) at a residue (mV), held flat outside the curve
-    function automatic real restart_shift(input real residue);
+    // Interpolate the curves (ps), each held flat outside its points
+    function automatic real swap_curve(input real since);
         int last;
-        real fraction;
+        last = swap_time.size() - 1;
+        if (since <= swap_time[0])
+            return swap_error[0];
+        for (int i = 0; i < last; i++)
+            if (since < swap_time[i + 1])
+                return swap_error[i] + (since - swap_time[i]) / (swap_time[i + 1] - swap_time[i])
+                    * (swap_error[i + 1] - swap_error[i]);
+        return swap_error[last];
+    endfunction
+
+    function automatic real residue_curve(input real residue);
+        int last;
         last = restart_residue.size() - 1;
         if (residue <= restart_residue[0])
-            return restart_error[0] * 1.0e-3;
-        if (residue >= restart_residue[last])
-            return restart_error[last] * 1.0e-3;
+            return restart_error[0];
         for (int i = 0; i < last; i++)
-            if (residue < restart_residue[i + 1]) begin
-                fraction = (residue - restart_residue[i]) / (restart_residue[i + 1] - restart_residue[i]);
-                return (restart_error[i] + fraction * (restart_error[i + 1] - restart_error[i])) * 1.0e-3;
-            end
-        return restart_error[last] * 1.0e-3;
+            if (residue < restart_residue[i + 1])
+                return restart_error[i] + (residue - restart_residue[i]) / (restart_residue[i + 1] - restart_residue[i])
+                    * (restart_error[i + 1] - restart_error[i]);
+        return restart_error[last];
+    endfunction
+
+    // Restart error (ns) of a stop a time since a swap, or at a residue (mV) further on. Between
+    // the last point after a swap and the first residue it runs straight from one to the other.
+    function automatic real restart_shift(input real residue, input real since);
+        int last;
+        real joint, fraction;
+        last = swap_time.size() - 1;
+        if (since <= swap_time[last])
+            return swap_curve(since) * 1.0e-3;
+        joint = start_level + slope * swap_time[last];
+        if (residue < restart_residue[0] && joint < restart_residue[0]) begin
+            fraction = (residue - joint) / (restart_residue[0] - joint);
+            if (fraction < 0.0)
+                fraction = 0.0;
+            return (swap_error[last] + fraction * (restart_error[0] - swap_error[last])) * 1.0e-3;
+        end
+        return residue_curve(residue) * 1.0e-3;
     endfunction
 
     // Load the parameters
@@ -125,10 +158,12 @@ module tdc_stage_model #(
         half_difference = parameter_value("half_difference_ns");
         slope = parameter_value("slope_mv_ns");
         threshold = parameter_value("threshold_mv");
+        reset_level = parameter_value("reset_level_mv");
         comp_delay = parameter_value("comp_delay_ns");
         latch_delay = parameter_value("latch_delay_ns");
         restart_gate = parameter_value("restart_gate_ns");
         stop_delay = parameter_value("stop_delay_ns");
+        close_delay = parameter_value("latch_close_at_stop") != 0.0 ? stop_delay : 0.0;
         droop = parameter_value("droop_uv_ns") * 1.0e-3;
         ktc_noise = parameter_value("ktc_noise_uv") * 1.0e-3;
         comp_noise = parameter_value("comp_noise_uv") * 1.0e-3;
@@ -148,6 +183,18 @@ module tdc_stage_model #(
             restart_error[i] = parameter_value({"restart_error_ps", suffix});
             if (i > 0 && restart_residue[i] <= restart_residue[i - 1])
                 $fatal(1, "tdc_stage_model: restart residues must rise");
+        end
+        points = $rtoi(parameter_value("swap_points"));
+        if (points < 1)
+            $fatal(1, "tdc_stage_model: swap_points must be 1 or more");
+        swap_time = new[points];
+        swap_error = new[points];
+        for (int i = 0; i < points; i++) begin
+            suffix = $sformatf("_%0d", i + 1);
+            swap_time[i] = parameter_value({"swap_time_ns", suffix});
+            swap_error[i] = parameter_value({"swap_error_ps", suffix});
+            if (i > 0 && swap_time[i] <= swap_time[i - 1])
+                $fatal(1, "tdc_stage_model: times since a swap must rise");
         end
 
         // Start both capacitors from one level, placed so that the mean ramp meets the measured
@@ -189,12 +236,11 @@ module tdc_stage_model #(
         return level[select] + slope * (moment - anchor[select]);
     endfunction
 
-    // Empty both capacitors to vss. A swap's start level lies below vss, because it holds the
-    // reset switch's release, which rst has long completed when the first pulse comes.
+    // Reset to A selected. A keeps the level that the reset leaves on it, and B waits at vss.
     function automatic void clear_state();
         select = 1'b0;
         ck = 1'b1;
-        level[0] = 0.0;
+        level[0] = reset_level;
         level[1] = 0.0;
         anchor[0] = $realtime;
         anchor[1] = $realtime;
@@ -204,13 +250,17 @@ module tdc_stage_model #(
         crossing_valid = 1'b0;
         stop_time = $realtime;
         stop_end = $realtime;
+        close_time = $realtime;
+        restart_time = $realtime;
+        since_swap = 1.0e9;
         jitter = gaussian(comp_noise / slope);
         seen = 1'b0;
         tnext = 1'b0;
     endfunction
 
-    // Swap the capacitors. The full one is reset and the empty one starts from
-    // vss with its own kT/C sample.
+    // Swap the capacitors. The full one is reset and the empty one starts with its own kT/C
+    // sample. A deferred flip's ramp starts no earlier than the current's restart, and one
+    // that completes in the hold ramps only until the current stops.
     function automatic void flip();
         flip_pending = 1'b0;
         crossing_valid = 1'b0;
@@ -218,10 +268,13 @@ module tdc_stage_model #(
         select = ~select;
         ck = ~select;
         level[select] = start_level + gaussian(ktc_noise);
-        anchor[select] = $realtime;
-        if (!running && $realtime < stop_end)
-            level[select] = level[select] + slope * (stop_end - $realtime);
+        anchor[select] = $realtime > restart_time ? $realtime : restart_time;
         jitter = gaussian(comp_noise / slope);
+        if (!running) begin
+            since_swap = stop_end - $realtime;
+            if (since_swap > 0.0)
+                level[select] = level[select] + slope * since_swap;
+        end
 
         // End stage 2's input at the first flip of either direction after tin rises, a deferred
         // flip included. A flip that completes in the hold leaves it to the next pulse.
@@ -231,19 +284,26 @@ module tdc_stage_model #(
         end
     endfunction
 
-    // Hold the residue, or defer a crossing whose comparator fires in the hold. The
-    // current stops a stop delay after tin falls, and a crossing in that time is deferred.
+    // Hold the residue, or defer a crossing whose comparator fires after the latch inputs
+    // close. The current stops a stop delay after tin falls, and a comparator that fires
+    // before the inputs close still flips the latch, in the hold if need be.
     function automatic void stop();
         running = 1'b0;
         stop_time = $realtime;
         stop_end = $realtime + stop_delay;
+        close_time = $realtime + close_delay;
         seen = 1'b0;
         if (!flip_pending && crossing_valid) begin
+            if (fire_time < close_time)
+                return;
             if (cross_time <= stop_end)
                 deferred = 1'b1;
-            else
+            else begin
                 level[select] = level_at(stop_end);
-        end
+                since_swap = stop_end - anchor[select];
+            end
+        end else if (!flip_pending)
+            since_swap = stop_end - anchor[select];
         crossing_valid = 1'b0;
     endfunction
 
@@ -251,13 +311,14 @@ module tdc_stage_model #(
     // error is measured from tin, so the held ramp resumes a stop delay late.
     function automatic void start();
         running = 1'b1;
+        restart_time = $realtime + stop_delay;
         if (deferred) begin
             deferred = 1'b0;
             flip_pending = 1'b1;
             flip_time = $realtime + restart_gate + latch_delay;
         end else if (!flip_pending) begin
             level[select] = level[select] - droop * ($realtime - stop_time);
-            anchor[select] = $realtime + stop_delay + restart_shift(level[select]);
+            anchor[select] = restart_time + restart_shift(level[select], since_swap);
             time_crossing();
         end
     endfunction
@@ -280,7 +341,7 @@ module tdc_stage_model #(
             // comparator and latch events
             if (flip_pending && $realtime >= flip_time - TOLERANCE)
                 flip();
-            else if (running && crossing_valid && !flip_pending && $realtime >= fire_time - TOLERANCE) begin
+            else if (crossing_valid && !flip_pending && $realtime >= fire_time - TOLERANCE) begin
                 flip_pending = 1'b1;
                 flip_time = fire_time + latch_delay;
             end
@@ -296,7 +357,7 @@ module tdc_stage_model #(
             timed = 1'b1;
             if (flip_pending)
                 next_time = flip_time;
-            else if (running && crossing_valid)
+            else if (crossing_valid)
                 next_time = fire_time;
             else
                 timed = 1'b0;

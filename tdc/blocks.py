@@ -13,21 +13,33 @@ DECKS = ROOT / "benches" / "model"
 
 EDGE = 0.2e-9
 RESET_WIDTH = 5e-9
-RESET_TO_PULSE = 5e-9
-FREE_RUN = 190e-9
-FREE_START = 30e-9
+RESET_TO_PULSE = 10e-9
+FREE_RUN = 160e-9
 FREE_RISES = 4
 FREE_HALVES = 3
-HOLD = 50e-9
+TAIL_START = 5e-9
+TAIL_STOP = 5e-9
+TAIL_HOLD = 6e-9
+TAIL_FIT_LEAD = 1.5e-9
+TAIL_WINDOW = (0.1, 0.8)
+HOLD = 30e-9
 DROOP_SETTLE = 10e-9
 READ_LEAD = 0.5e-9
-TAIL = 4e-9
-GAP = 5e-9
-LAST_STOP_MARGIN = 0.6e-9
+TAIL = 3e-9
+GAP = 3e-9
 STOP_WINDOW = (0.2, 0.8)
-EARLY_STOPS = (0.25e-9, 0.5e-9, 0.8e-9)
-RESTART_FRACTIONS = (0.15, 0.45, 0.75)
+RESIDUE_FRACTIONS = (0.15, 0.45, 0.75)
+SWAP_STOPS = (0.0, 0.2e-9, 0.4e-9, 0.8e-9)
+THRESHOLD_STOPS = (3e-3, 6e-3, 10e-3, 15e-3, 20e-3, 30e-3)
+SWAP_LIMIT = 2.0e-9
+SWAP_MERGE = 10e-12
+STOP_DELAY_TOLERANCE = 50e-12
+GATE_TOLERANCE = 50e-12
+LEVEL_TOLERANCE = 4e-3
 ARM = 0.05
+TRIGGER_BACKSTOP = 0.5e-9
+FIRE_READ_LEAD = 0.3e-9
+IDLE_TRIGGER = -1.0
 SIGNALS = ("tin", "ck", "capa", "capb", "vthf", "outa", "outb")
 
 
@@ -100,15 +112,15 @@ def first_after(times, moment, before=None):
     return float(later[0])
 
 
-def fitted_slope(time, ramp, start, stop, low, high):
-    """Least-squares slope (V/s) of ramp between the levels low and high inside start..stop."""
+def fitted_line(time, ramp, start, stop, low, high):
+    """Least-squares slope (V/s) and intercept (V) of ramp between the levels low and high inside start..stop."""
     inside = (time >= start) & (time <= stop) & (ramp >= low) & (ramp <= high)
     if np.count_nonzero(inside) < 5:
         raise measure.MeasureError(f"too few ramp points between {start * 1e9:.3f} and {stop * 1e9:.3f} ns")
-    slope, _ = np.polyfit(time[inside], ramp[inside], 1)
+    slope, intercept = np.polyfit(time[inside], ramp[inside], 1)
     if slope <= 0:
         raise measure.MeasureError("the ramp does not rise")
-    return float(slope)
+    return float(slope), float(intercept)
 
 
 def half_periods(ck_rises, ck_falls, after):
@@ -126,17 +138,33 @@ def half_periods(ck_rises, ck_falls, after):
     return np.array(halves[1]), np.array(halves[0])
 
 
+def tail_stop_delay(time, capa, rise, fall, threshold):
+    """Time from tin's fall to the current's stop, where A's first ramp meets its held level."""
+    held = float(np.interp(fall + TAIL_HOLD - READ_LEAD, time, capa))
+    if not TAIL_WINDOW[0] < held / threshold < TAIL_WINDOW[1]:
+        raise measure.MeasureError(f"the free run's stop held A at {held * 1e3:.1f} mV, outside "
+                                   f"{TAIL_WINDOW[0]:g} to {TAIL_WINDOW[1]:g} of the threshold")
+    slope, intercept = fitted_line(time, capa, rise + TAIL_FIT_LEAD, fall, 0.0, held)
+    return (held - intercept) / slope - fall
+
+
 def free_run_timing(time, waves, vdd):
-    """Period, half periods, slope, threshold, delays and the timing of the free run after a reset."""
+    """Period, half periods, slope, threshold, delays and the timing of the free run after a reset.
+
+    The deck runs the stage free from one reset, then resets it again and stops A's first
+    ramp after TAIL_STOP, which gives a first reading of the stop delay for the plan.
+    """
     tin, ck, capa, capb, vthf, outa, outb = (waves[name] for name in SIGNALS)
-    tin_rise = measure.edges(time, tin, vdd)
-    if len(tin_rise) != 1:
-        raise measure.MeasureError(f"the free run needs one tin rise, found {len(tin_rise)}")
-    start = float(tin_rise[0])
+    tin_rises = measure.edges(time, tin, vdd)
+    tin_falls = measure.edges(time, tin, vdd, rising=False)
+    if len(tin_rises) != 2 or len(tin_falls) != 2:
+        raise measure.MeasureError(f"the free run needs two tin pulses, found {len(tin_rises)} rises "
+                                   f"and {len(tin_falls)} falls")
+    start, end = float(tin_rises[0]), float(tin_falls[0])
     ck_rises = measure.edges(time, ck, vdd)
-    ck_rises = ck_rises[ck_rises > start]
+    ck_rises = ck_rises[(ck_rises > start) & (ck_rises < end)]
     ck_falls = measure.edges(time, ck, vdd, rising=False)
-    ck_falls = ck_falls[ck_falls > start]
+    ck_falls = ck_falls[(ck_falls > start) & (ck_falls < end)]
     if len(ck_rises) < FREE_RISES:
         raise measure.MeasureError(f"{len(ck_rises)} ck rises in the free run, need {FREE_RISES}")
     period = float((ck_rises[-1] - ck_rises[0]) / (len(ck_rises) - 1))
@@ -158,16 +186,32 @@ def free_run_timing(time, waves, vdd):
     if len(comp_delays) < 4:
         raise measure.MeasureError(f"{len(comp_delays)} timed crossings in the free run, need 4")
 
-    # Leave out A's first ramp, which starts from a capacitor emptied by the reset
+    # Leave out A's first ramp, which starts from the level that the reset leaves
     half_a, half_b = half_periods(ck_rises, ck_falls, first_fall)
 
-    # Slope of each capacitor's first ramp after a swap, over 20 to 80% of the threshold
+    # A's first crossing and firing, which the stops around the first swap are timed from
+    cross_a = first_after(rising_crossings(time, capa, vthf), start, before=first_fall)
+    first_fire = first_after(fire_a, start, before=first_fall)
+
+    # Slope of each capacitor's first ramp after a swap, over 20 to 80% of the threshold, and the
+    # running time from the comparator's output to the new ramp's start on the held level
     threshold = float(np.mean(vthf[(time > first_fall) & (time < last_edge)]))
     cross_b = first_after(rising_crossings(time, capb, vthf), first_fall)
     rise_after = first_after(ck_rises, first_fall)
-    cross_a = first_after(rising_crossings(time, capa, vthf), rise_after)
-    slopes = [fitted_slope(time, capb, first_fall, cross_b, 0.2 * threshold, 0.8 * threshold),
-              fitted_slope(time, capa, rise_after, cross_a, 0.2 * threshold, 0.8 * threshold)]
+    cross_next = first_after(rising_crossings(time, capa, vthf), rise_after)
+    fire_b_first = first_after(fire_b, cross_b)
+    slopes, swap_delays = [], []
+    for ramp, fire, begin, cross in ((capb, first_fire, first_fall, cross_b), (capa, fire_b_first, rise_after, cross_next)):
+        slope, intercept = fitted_line(time, ramp, begin, cross, 0.2 * threshold, 0.8 * threshold)
+        held = float(np.interp(fire, time, ramp))
+        slopes.append(slope)
+        swap_delays.append((held - intercept) / slope - fire)
+
+    # Level that the reset leaves on A, read just before the pulse
+    before = (time > start - 2e-9) & (time < start - READ_LEAD)
+    if np.count_nonzero(before) < 2:
+        raise measure.MeasureError("too few points on A before the free run's pulse")
+    stop_estimate = tail_stop_delay(time, capa, float(tin_rises[1]), float(tin_falls[1]), threshold)
     return {
         "start": start,
         "period": period,
@@ -178,121 +222,304 @@ def free_run_timing(time, waves, vdd):
         "threshold": threshold,
         "comp_delay": float(np.mean(comp_delays)),
         "latch_delay": float(np.mean(latch_delays)),
+        "swap_delay": float(np.mean(swap_delays)),
         "first_fall": first_fall - start,
+        "first_cross": cross_a - start,
+        "first_fire": first_fire - start,
         "ramp": cross_b - first_fall,
+        "reset_level": float(np.mean(capa[before])),
+        "stop_estimate": stop_estimate,
     }
 
 
 def plan(timing):
-    """Segments of the second run, each from a reset: restart stops and a deferred stop.
+    """Segments of the stopped run, each from a reset, with tin's fall timed from the free run.
 
-    Every stop falls in capacitor B's first ramp, at a time measured from the swap
-    that starts it (the first ck fall) in the free run. The early stops fall while
-    the new capacitor's reset switch is still releasing.
+    A reference segment runs through B's first half period unstopped. The stops around
+    the first swap fall so that the current stops a time u after comparator A fires (0,
+    half the swap delay tl and tl, and half the stop delay s, which tells whether the
+    latch inputs close at tin's fall or at the current's stop) or a time x after the
+    swap. The other stops fall in B's first ramp: at fractions of it, and as B reaches a
+    trigger level under vthf, so that it holds set levels under the threshold. The
+    deferred stop ends the current halfway between A's crossing and its firing.
     """
-    ramp = timing["ramp"]
-    stops = list(EARLY_STOPS) + [fraction * ramp for fraction in RESTART_FRACTIONS]
+    ramp, stop_delay, slope = timing["ramp"], timing["stop_estimate"], timing["slope"]
+    flip = timing["comp_delay"] + stop_delay + timing["latch_delay"]
+    fire_stops = sorted({0.0, stop_delay / 2, timing["swap_delay"] / 2, timing["swap_delay"]})
+    kinds = [("reference", timing["first_fall"] + timing["first_half_b"] + flip, 0.0)]
+    kinds += [("fire", timing["first_fire"] + lead - stop_delay, lead) for lead in fire_stops]
+    kinds += [("swap", timing["first_fall"] + lead - stop_delay, lead) for lead in SWAP_STOPS]
+    kinds += [("residue", timing["first_fall"] + fraction * ramp, fraction) for fraction in RESIDUE_FRACTIONS]
+    kinds += [("threshold", timing["first_fall"] + ramp - under / slope - stop_delay, under)
+              for under in THRESHOLD_STOPS]
+    kinds.append(("deferred", timing["first_cross"] + timing["comp_delay"] / 2 - stop_delay, 0.0))
 
-    # The current stops up to about half a nanosecond after tin falls at the slow corners, so the
-    # last stop leads the crossing by a comparator delay and a margin to stay a plain hold. The
-    # margin also keeps the held level about 35 mV under the threshold, because a comparator held
-    # within about 20 mV of it creeps towards firing and fires early at the restart.
-    stops.append(ramp - timing["comp_delay"] - LAST_STOP_MARGIN)
-    kinds = [("restart", stop) for stop in stops] + [("deferred", ramp + 0.5 * timing["comp_delay"])]
+    # Leave room after the restart for a deferred flip and the rest of B's ramp
     segments = []
     base = 0.0
-    for kind, stop in kinds:
+    for kind, into, target in kinds:
+        if into <= EDGE:
+            raise measure.MeasureError(f"a {kind} stop falls {into * 1e9:.3f} ns after tin rises")
         rise = base + RESET_WIDTH + RESET_TO_PULSE
-        fall = rise + timing["first_fall"] + stop
-        restart = fall + HOLD
-        remaining = max(ramp - stop, 0.0)
-        end = restart + remaining + timing["comp_delay"] + timing["latch_delay"] + TAIL
-        segments.append({"kind": kind, "base": base, "rise": rise, "fall": fall, "restart": restart, "end": end})
-        base = end + GAP
+        segment = {"kind": kind, "target": target, "base": base, "rise": rise, "fall": rise + into,
+                   "restart": None, "trigger": None}
+        if kind == "threshold":
+            segment["trigger"] = under_trigger(target, slope, stop_delay)
+            segment["fall"] += TRIGGER_BACKSTOP
+        if kind == "reference":
+            segment["end"] = segment["fall"]
+        else:
+            segment["restart"] = segment["fall"] + HOLD
+            remaining = flip
+            if kind != "deferred":
+                remaining += max(timing["first_fall"] + timing["first_half_b"] - into, 0.0)
+            segment["end"] = segment["restart"] + remaining + TAIL
+        segments.append(segment)
+        base = segment["end"] + GAP
     return segments
 
 
+def under_trigger(under, slope, stop_delay):
+    """How far under vthf B must be when tin falls to hold `under` once the current stops."""
+    return under + slope * stop_delay
+
+
 def plan_sources(segments, vdd_token="{vdd}"):
-    """The rst and tin PWL points of the planned segments."""
+    """The rst, tin and trigger PWL points of the planned segments."""
     rst = [(0, vdd_token)]
     tin = [(0, 0)]
+    trigger = [(0, IDLE_TRIGGER)]
     for segment in segments:
         if segment["base"] > 0:
             rst += [(segment["base"], 0), (segment["base"] + EDGE, vdd_token)]
         rst += [(segment["base"] + RESET_WIDTH, vdd_token), (segment["base"] + RESET_WIDTH + EDGE, 0)]
-        for start, stop in ((segment["rise"], segment["fall"]), (segment["restart"], segment["end"])):
+        pulses = [(segment["rise"], segment["fall"])]
+        if segment["restart"] is not None:
+            pulses.append((segment["restart"], segment["end"]))
+        for start, stop in pulses:
             tin += [(start, 0), (start + EDGE, vdd_token), (stop, vdd_token), (stop + EDGE, 0)]
-    return rst, tin
+        if segment["trigger"] is not None:
+            trigger += [(segment["rise"], IDLE_TRIGGER), (segment["rise"] + EDGE, segment["trigger"]),
+                        (segment["fall"] + EDGE, segment["trigger"]), (segment["fall"] + 2 * EDGE, IDLE_TRIGGER)]
+    return rst, tin, trigger
+
+
+def free_sources(vdd_token="{vdd}"):
+    """rst and tin of the free run: a long pulse from one reset, then a short stop of A's first ramp."""
+    rise = RESET_WIDTH + RESET_TO_PULSE
+    fall = rise + FREE_RUN
+    tail = fall + TAIL_START
+    tail_rise = tail + RESET_WIDTH + RESET_TO_PULSE
+    rst = [(0, vdd_token), (RESET_WIDTH, vdd_token), (RESET_WIDTH + EDGE, 0), (tail, 0), (tail + EDGE, vdd_token),
+           (tail + RESET_WIDTH, vdd_token), (tail + RESET_WIDTH + EDGE, 0)]
+    tin = [(0, 0)]
+    for start, stop in ((rise, fall), (tail_rise, tail_rise + TAIL_STOP)):
+        tin += [(start, 0), (start + EDGE, vdd_token), (stop, vdd_token), (stop + EDGE, 0)]
+    return rst, tin, [(0, IDLE_TRIGGER)], tail_rise + TAIL_STOP + TAIL_HOLD
+
+
+def reference_half(segment, pulse, time, waves, edges):
+    """B's first half period, ramp and crossing level in the unstopped reference segment."""
+    rise, _, _, end = pulse
+    swap = first_after(edges["ck_falls"], rise, before=end)
+    flip = first_after(edges["ck_rises"], swap, before=end)
+    cross = first_after(edges["crossings_b"], swap, before=flip)
+    return {"first_half_b": flip - swap, "ramp": cross - swap,
+            "threshold_b": float(np.interp(cross, time, waves["vthf"]))}
+
+
+def segment_outcome(index, segment, time, waves, vdd, edges, timing):
+    """Edges and levels of one stopped segment, each checked against what its kind allows."""
+    rise, stop, restart, end = edges["pulses"][index]
+    swap = first_after(edges["ck_falls"], rise, before=end)
+    fire = first_after(edges["fires_a"], rise, before=end)
+    name = f"segment {index + 1} ({segment['kind']})"
+    outcome = {"kind": segment["kind"], "target": segment["target"], "rise": rise, "stop": stop, "restart": restart,
+               "swap": swap, "fire": fire}
+    if swap > restart:
+        if not stop < fire < restart:
+            raise measure.MeasureError(f"{name}: A's flip waited for the restart but A fired at "
+                                       f"{(fire - stop) * 1e9:.3f} ns from the stop")
+        outcome["deferred"] = True
+        outcome["gate"] = swap - restart - timing["latch_delay"]
+        return outcome
+    if segment["kind"] == "deferred":
+        raise measure.MeasureError(f"{name}: A's flip came {(swap - stop) * 1e9:.3f} ns after the stop, "
+                                   "not after the restart")
+    if np.any((edges["ck_rises"] > swap) & (edges["ck_rises"] < restart)):
+        raise measure.MeasureError(f"{name}: B flipped before the restart")
+    if np.any((edges["crossings_b"] > swap) & (edges["crossings_b"] < restart)):
+        raise measure.MeasureError(f"{name}: B crossed the threshold before the restart")
+    flip = first_after(edges["ck_rises"], restart, before=end)
+    settled = float(np.interp(max(stop, swap) + DROOP_SETTLE, time, waves["capb"]))
+    held = float(np.interp(restart - READ_LEAD, time, waves["capb"]))
+
+    # Read the level under the threshold before a comparator that fires in the hold kicks it
+    fired = edges["fires_b"][(edges["fires_b"] > stop) & (edges["fires_b"] < restart)]
+    read = restart - READ_LEAD
+    if len(fired):
+        read = max(min(read, float(fired[0]) - FIRE_READ_LEAD), stop + timing["stop_estimate"] + FIRE_READ_LEAD)
+    under = float(np.interp(read, time, waves["vthf"]) - np.interp(read, time, waves["capb"]))
+    outcome.update({
+        "deferred": False,
+        "flip": flip,
+        "settled": settled,
+        "under": under,
+        "droop": (settled - held) / (restart - READ_LEAD - max(stop, swap) - DROOP_SETTLE),
+        "fired_in_hold": bool(len(fired)),
+    })
+    return outcome
+
+
+def latch_close_at_stop(outcomes, stop_delay):
+    """1 if a comparator that fires between tin's fall and the current's stop still flips the latch, 0 if it waits.
+
+    Only stops whose comparator fires in the middle third of that time count, so that
+    neither edge's race decides.
+    """
+    found = set()
+    for outcome in outcomes:
+        lead = outcome["fire"] - outcome["stop"]
+        if outcome["kind"] == "fire" and stop_delay / 3 < lead < 2 * stop_delay / 3:
+            found.add(0 if outcome["deferred"] else 1)
+    if not found:
+        raise measure.MeasureError("no stop fired its comparator between tin's fall and the current's stop")
+    if len(found) > 1:
+        raise measure.MeasureError("comparators that fired between tin's fall and the current's stop "
+                                   "both flipped and waited")
+    return found.pop()
+
+
+def merged_curve(points):
+    """Points sorted by their first value, with points closer than SWAP_MERGE averaged."""
+    merged = []
+    for moment, error in sorted(points):
+        if merged and moment - merged[-1][0][-1] < SWAP_MERGE:
+            merged[-1][0].append(moment)
+            merged[-1][1].append(error)
+        else:
+            merged.append(([moment], [error]))
+    return [float(np.mean(moments)) for moments, _ in merged], [float(np.mean(errors)) for _, errors in merged]
 
 
 def segment_figures(time, waves, vdd, segments, timing):
-    """Restart error against residue, the restart gate, the stop delay and the droop rate.
+    """Restart error against residue and against the time since a swap, the gate, the stop delay and droop.
 
     Each restart error is the time that the stop and hold add to capacitor B's half period,
     against B's first half period of the free run, which follows the same reset. The residue
     is read on the model's own ramp, which starts at each ck edge from one level for both
     capacitors, so that the model restarts where the transistors did. The stop delay is
-    read on the transistors' own ramp, so that the model defers the same crossings.
+    read on the transistors' own ramp, so that the model defers the same crossings. Near a
+    swap the error is kept against x, the time from the swap to the current's stop, less
+    the x that the model gains by itself when the flip completes in the hold (x < 0).
     """
-    tin, ck, capb, outb = (waves[name] for name in ("tin", "ck", "capb", "outb"))
-    tin_rises = measure.edges(time, tin, vdd)
-    tin_falls = measure.edges(time, tin, vdd, rising=False)
-    ck_rises = measure.edges(time, ck, vdd)
-    ck_falls = measure.edges(time, ck, vdd, rising=False)
-    crossings = rising_crossings(time, capb, waves["vthf"])
-    fires = measure.edges(time, outb, vdd)
-    if len(tin_rises) != 2 * len(segments) or len(tin_falls) != 2 * len(segments):
-        raise measure.MeasureError(f"{len(tin_rises)} tin rises and {len(tin_falls)} falls for "
-                                   f"{2 * len(segments)} pulses")
+    tin_rises = measure.edges(time, waves["tin"], vdd)
+    tin_falls = measure.edges(time, waves["tin"], vdd, rising=False)
+    count = sum(1 if segment["restart"] is None else 2 for segment in segments)
+    if len(tin_rises) != count or len(tin_falls) != count:
+        raise measure.MeasureError(f"{len(tin_rises)} tin rises and {len(tin_falls)} falls for {count} pulses")
+    edges = {
+        "pulses": [],
+        "ck_rises": measure.edges(time, waves["ck"], vdd),
+        "ck_falls": measure.edges(time, waves["ck"], vdd, rising=False),
+        "fires_a": measure.edges(time, waves["outa"], vdd),
+        "fires_b": measure.edges(time, waves["outb"], vdd),
+        "crossings_b": rising_crossings(time, waves["capb"], waves["vthf"]),
+    }
+    pulse = 0
+    for segment in segments:
+        if segment["restart"] is None:
+            edges["pulses"].append((tin_rises[pulse], tin_falls[pulse], None, tin_falls[pulse]))
+            pulse += 1
+        else:
+            edges["pulses"].append((tin_rises[pulse], tin_falls[pulse], tin_rises[pulse + 1], tin_falls[pulse + 1]))
+            pulse += 2
+    kinds = [segment["kind"] for segment in segments]
+    if kinds.count("reference") != 1:
+        raise measure.MeasureError(f"{kinds.count('reference')} reference segments, expected 1")
+    reference = reference_half(segments[kinds.index("reference")], edges["pulses"][kinds.index("reference")],
+                               time, waves, edges)
+    timing = {**timing, **reference}
+    outcomes = [segment_outcome(index, segment, time, waves, vdd, edges, timing)
+                for index, segment in enumerate(segments) if segment["kind"] != "reference"]
     slope, threshold = timing["slope"], timing["threshold"]
     half = (timing["half_a"] + timing["half_b"]) / 2
     start = threshold - slope * (half - timing["comp_delay"] - timing["latch_delay"])
 
-    holds = []
-    gate = None
-    for index, segment in enumerate(segments, start=1):
-        rise, stop = tin_rises[2 * index - 2], tin_falls[2 * index - 2]
-        restart, end = tin_rises[2 * index - 1], tin_falls[2 * index - 1]
-        swap = first_after(ck_falls, rise, before=stop)
-        if np.any((ck_rises > swap) & (ck_rises < stop)):
-            raise measure.MeasureError(f"segment {index} flipped before its stop")
-        if segment["kind"] == "deferred":
-            fire = first_after(fires, swap)
-            if not stop < fire < restart:
-                raise measure.MeasureError(f"segment {index}: the comparator did not fire in the hold")
-            gate = first_after(ck_rises, restart, before=end) - restart - timing["latch_delay"]
-            continue
-        if np.any((crossings > swap) & (crossings < restart)):
-            raise measure.MeasureError(f"segment {index} crossed before its restart")
-        flip = first_after(ck_rises, restart, before=end)
-        settled = float(np.interp(stop + DROOP_SETTLE, time, capb))
-        held = float(np.interp(restart - READ_LEAD, time, capb))
-        droop = (settled - held) / (restart - READ_LEAD - stop - DROOP_SETTLE)
-        holds.append((swap, stop, restart, flip, settled, droop))
-    if gate is None or len(holds) < 5:
-        raise measure.MeasureError("the second run lacks a deferred stop or five restarts")
-
     # Time the end of the current from where B's free ramp reaches the held level
-    delays = [swap + timing["ramp"] - (threshold - settled) / slope - stop for swap, stop, _, _, settled, _ in holds
-              if STOP_WINDOW[0] < settled / threshold < STOP_WINDOW[1]]
+    delays = [outcome["swap"] + timing["ramp"] - (timing["threshold_b"] - outcome["settled"]) / slope - outcome["stop"]
+              for outcome in outcomes if outcome["kind"] == "residue"
+              and STOP_WINDOW[0] < outcome["settled"] / threshold < STOP_WINDOW[1]]
     if not delays:
-        raise measure.MeasureError("the second run has no stop in the middle of a ramp")
+        raise measure.MeasureError("the stopped run has no stop in the middle of a ramp")
     stop_delay = float(np.median(delays))
+    if abs(stop_delay - timing["stop_estimate"]) > STOP_DELAY_TOLERANCE:
+        raise measure.MeasureError(f"the stop delay is {stop_delay * 1e9:.3f} ns in the stopped run and "
+                                   f"{timing['stop_estimate'] * 1e9:.3f} ns in the free run")
+
+    # The deferred stop gives the gate, and every other deferred flip must wait as long
+    gates = [outcome["gate"] for outcome in outcomes if outcome["kind"] == "deferred"]
+    if len(gates) != 1:
+        raise measure.MeasureError(f"{len(gates)} deferred stops, expected 1")
+    for outcome in outcomes:
+        if outcome["deferred"] and abs(outcome["gate"] - gates[0]) > GATE_TOLERANCE:
+            raise measure.MeasureError(f"a {outcome['kind']} stop's deferred flip waited "
+                                       f"{outcome['gate'] * 1e9:.3f} ns against {gates[0] * 1e9:.3f} ns")
+    close_at_stop = latch_close_at_stop(outcomes, stop_delay)
 
     # Leave out the droop over the hold, because the model adds it by itself
-    residues, errors = [], []
-    for swap, stop, restart, flip, _, droop in holds:
-        hold = restart - stop
-        residues.append(start + slope * (stop + stop_delay - swap) - droop * hold)
-        errors.append((flip - swap) - hold - timing["first_half_b"] - droop * hold / slope)
+    residues, errors, swap_points = [], [], []
+    for outcome in outcomes:
+        if outcome["deferred"]:
+            continue
+        hold = outcome["restart"] - outcome["stop"]
+        error = (outcome["flip"] - outcome["swap"]) - hold - timing["first_half_b"] - outcome["droop"] * hold / slope
+        since = outcome["stop"] + stop_delay - outcome["swap"]
+        outcome["since_swap"] = since
+        outcome["error"] = error
+        if outcome["kind"] in ("fire", "swap"):
+            if since >= SWAP_LIMIT:
+                raise measure.MeasureError(f"a {outcome['kind']} stop came {since * 1e9:.3f} ns after its swap")
+            swap_points.append((since, error - min(since, 0.0)))
+            continue
+        if outcome["kind"] == "threshold" and abs(outcome["under"] - outcome["target"]) > LEVEL_TOLERANCE:
+            raise measure.MeasureError(f"a stop planned {outcome['target'] * 1e3:.0f} mV under the threshold "
+                                       f"held {outcome['under'] * 1e3:.1f} mV under")
+        residues.append(start + slope * since - outcome["droop"] * hold)
+        errors.append(error)
+    if len(residues) != len(RESIDUE_FRACTIONS) + len(THRESHOLD_STOPS) or not swap_points:
+        raise measure.MeasureError("the stopped run lacks restarts against residue or against a swap")
     order = np.argsort(residues)
+    swap_times, swap_errors = merged_curve(swap_points)
+    droops = [outcome["droop"] for outcome in outcomes if outcome["kind"] == "residue"]
     return {
         "residues": [residues[i] for i in order],
         "errors": [errors[i] for i in order],
-        "restart_gate": float(gate),
+        "swap_times": swap_times,
+        "swap_errors": swap_errors,
+        "restart_gate": float(gates[0]),
         "stop_delay": stop_delay,
-        "droop": float(max((hold[5] for hold in holds), key=abs)),
+        "latch_close_at_stop": close_at_stop,
+        "droop": float(max(droops, key=abs)),
+        "outcomes": outcomes,
     }
+
+
+def outcome_lines(outcomes):
+    """One line a stop for the run's log."""
+    lines = []
+    for outcome in outcomes:
+        target = outcome["target"] * (1e3 if outcome["kind"] == "threshold" else 1e9)
+        unit = "mV under" if outcome["kind"] == "threshold" else ("of the ramp" if outcome["kind"] == "residue" else "ns")
+        text = f"{outcome['kind']} {target:.3g} {unit}: "
+        if outcome["deferred"]:
+            text += f"deferred, gate {outcome['gate'] * 1e9:.3f} ns"
+        else:
+            text += (f"x {outcome['since_swap'] * 1e9:.3f} ns, held {outcome['under'] * 1e3:.1f} mV under, "
+                     f"error {outcome['error'] * 1e12:.0f} ps" +
+                     (", comparator B fired in the hold" if outcome["fired_in_hold"] else ""))
+        lines.append(text)
+    return lines
 
 
 # ngspice output
@@ -334,10 +561,11 @@ def noise_figures(log_text):
 
 # Runs
 
-def stage_deck(env, run_dir, name, rst, tin, stop):
+def stage_deck(env, run_dir, name, rst, tin, trigger, stop):
     template = (DECKS / "stage.sp").read_text()
     deck = fill(template, {"header": env["SIGNOFF_HEADER"], "netlist": env["SIGNOFF_NETLIST"], "root": ROOT,
-                           "rst_pwl": pwl(rst), "tin_pwl": pwl(tin), "stop": f"{stop:.9g}",
+                           "rst_pwl": pwl(rst), "tin_pwl": pwl(tin), "trigger_pwl": pwl(trigger),
+                           "stop": f"{stop:.9g}",
                            "data": f"{name}.txt"})
     path = run_dir / f"{name}.sp"
     path.write_text(deck)
@@ -353,23 +581,26 @@ def comparator_nodes(netlist_text):
 
 def measure_stage(env, run_dir, report=print):
     """Run the free and the stopped stage runs; return the stage's parameters in SI units and the CPU time."""
-    free_rst = [(0, "{vdd}"), (RESET_WIDTH, "{vdd}"), (RESET_WIDTH + EDGE, 0)]
-    free_tin = [(0, 0), (FREE_START, 0), (FREE_START + EDGE, "{vdd}")]
-    deck = stage_deck(env, run_dir, "stage_free", free_rst, free_tin, FREE_RUN)
+    free_rst, free_tin, free_trigger, free_stop = free_sources()
+    deck = stage_deck(env, run_dir, "stage_free", free_rst, free_tin, free_trigger, free_stop)
     cpu_free, _ = simulate(deck, run_dir)
     vdd = float(env["SIGNOFF_VDD"])
     time, waves = read_waves(run_dir / "stage_free.txt")
     timing = free_run_timing(time, waves, vdd)
-    report(f"blocks: free stage run took {cpu_free:.1f} s of CPU, period {timing['period'] * 1e9:.4f} ns")
+    report(f"blocks: free stage run took {cpu_free:.1f} s of CPU, period {timing['period'] * 1e9:.4f} ns, "
+           f"swap delay {timing['swap_delay'] * 1e9:.3f} ns, stop delay {timing['stop_estimate'] * 1e9:.3f} ns, "
+           f"A left at {timing['reset_level'] * 1e3:.1f} mV after the reset")
 
     segments = plan(timing)
-    rst, tin = plan_sources(segments)
-    deck = stage_deck(env, run_dir, "stage_stops", rst, tin, segments[-1]["end"] + GAP)
+    rst, tin, trigger = plan_sources(segments)
+    deck = stage_deck(env, run_dir, "stage_stops", rst, tin, trigger, segments[-1]["end"] + GAP)
     cpu_stops, _ = simulate(deck, run_dir)
     time, waves = read_waves(run_dir / "stage_stops.txt")
     figures = segment_figures(time, waves, vdd, segments, timing)
-    report(f"blocks: stopped stage run took {cpu_stops:.1f} s of CPU")
-    return {**timing, **figures}, cpu_free + cpu_stops
+    report(f"blocks: stopped stage run of {len(segments)} stops took {cpu_stops:.1f} s of CPU")
+    for line in outcome_lines(figures["outcomes"]):
+        report(f"blocks: {line}")
+    return {**timing, **figures, "cpu_free": cpu_free, "cpu_stops": cpu_stops}, cpu_free + cpu_stops
 
 
 def measure_noise(env, run_dir, report=print):
@@ -391,15 +622,21 @@ def parameters(stage, noise=None):
         "half_difference_ns": (stage["half_a"] - stage["half_b"]) * 1e9,
         "slope_mv_ns": stage["slope"] * 1e3 * 1e-9,
         "threshold_mv": stage["threshold"] * 1e3,
+        "reset_level_mv": stage["reset_level"] * 1e3,
         "comp_delay_ns": stage["comp_delay"] * 1e9,
         "latch_delay_ns": stage["latch_delay"] * 1e9,
         "restart_gate_ns": stage["restart_gate"] * 1e9,
         "stop_delay_ns": stage["stop_delay"] * 1e9,
+        "latch_close_at_stop": int(stage["latch_close_at_stop"]),
         "restart_points": len(stage["residues"]),
     }
     for index, (residue, error) in enumerate(zip(stage["residues"], stage["errors"]), start=1):
         values[f"restart_residue_mv_{index}"] = residue * 1e3
         values[f"restart_error_ps_{index}"] = error * 1e12
+    values["swap_points"] = len(stage["swap_times"])
+    for index, (moment, error) in enumerate(zip(stage["swap_times"], stage["swap_errors"]), start=1):
+        values[f"swap_time_ns_{index}"] = moment * 1e9
+        values[f"swap_error_ps_{index}"] = error * 1e12
     values["droop_uv_ns"] = stage["droop"] * 1e6 * 1e-9
     values["ktc_noise_uv"] = noise["ktc_noise"] * 1e6 if noise else 0.0
     values["comp_noise_uv"] = noise["comp_noise"] * 1e6 if noise else 0.0

@@ -34,9 +34,12 @@ DYNAMIC_RANGE_DBFS = (-20.0, -40.0, -60.0, -80.0)
 # Bins of a Blackman-Harris main lobe on each side of a tone, and at DC
 LOBE = 4
 
-NAMES = ["period_ns", "half_difference_ns", "slope_mv_ns", "threshold_mv", "comp_delay_ns", "latch_delay_ns",
-         "restart_gate_ns", "stop_delay_ns", "restart_points", "droop_uv_ns", "ktc_noise_uv", "comp_noise_uv",
-         "period_mismatch_pct", "offset_a1_mv", "offset_b1_mv", "offset_a2_mv", "offset_b2_mv", "seed"]
+NAMES = ["period_ns", "half_difference_ns", "slope_mv_ns", "threshold_mv", "reset_level_mv", "comp_delay_ns",
+         "latch_delay_ns", "restart_gate_ns", "stop_delay_ns", "latch_close_at_stop", "restart_points", "swap_points",
+         "droop_uv_ns", "ktc_noise_uv", "comp_noise_uv", "period_mismatch_pct", "offset_a1_mv", "offset_b1_mv",
+         "offset_a2_mv", "offset_b2_mv", "seed"]
+CURVES = {"restart_points": ("restart_residue_mv", "restart_error_ps"), "swap_points": ("swap_time_ns", "swap_error_ps")}
+COUNTS = ("restart_points", "swap_points", "latch_close_at_stop", "seed")
 
 
 class ModelError(Exception):
@@ -65,10 +68,10 @@ def read_params(path, required=NAMES):
         if not math.isfinite(values[words[0]]):
             raise ModelError(f"{path} line {number} holds a value that is not finite")
     missing = [name for name in required if name not in values]
-    if "restart_points" in values:
-        points = int(values["restart_points"])
-        missing += [f"{kind}_{index}" for index in range(1, points + 1)
-                    for kind in ("restart_residue_mv", "restart_error_ps") if f"{kind}_{index}" not in values]
+    for count, kinds in CURVES.items():
+        if count in values:
+            missing += [f"{kind}_{index}" for index in range(1, int(values[count]) + 1)
+                        for kind in kinds if f"{kind}_{index}" not in values]
     if missing:
         raise ModelError(f"{path} lacks " + ", ".join(missing))
     return values
@@ -77,7 +80,7 @@ def read_params(path, required=NAMES):
 def write_params(path, values, header):
     lines = [f"# {line}" for line in header]
     for name, value in values.items():
-        text = f"{int(value)}" if name in ("restart_points", "seed") else f"{value:.6g}"
+        text = f"{int(value)}" if name in COUNTS else f"{value:.6g}"
         lines.append(f"{name} {text}")
     Path(path).write_text("\n".join(lines) + "\n")
 

@@ -59,12 +59,16 @@ def main():
 
     for name, value in values.items():
         print(f"{name} = {value:.6g}")
+    print(f"swap_delay_ns = {stage['swap_delay'] * 1e9:.6g}")
+    print(f"stop_estimate_ns = {stage['stop_estimate'] * 1e9:.6g}")
     print(f"half_a_ns = {stage['half_a'] * 1e9:.6g}")
     print(f"half_b_ns = {stage['half_b'] * 1e9:.6g}")
     print(f"model_half_a_ns = {model_halves[0]:.6g}")
     print(f"model_half_b_ns = {model_halves[1]:.6g}")
     print(f"comp_gain = {noise['comp_gain']:.4g}")
     print(f"comp_jitter_ps = {values['comp_noise_uv'] / values['slope_mv_ns']:.4g}")
+    print(f"free_run_cpu_s = {stage['cpu_free']:.1f}")
+    print(f"stopped_run_cpu_s = {stage['cpu_stops']:.1f}")
     print(f"block_cpu_s = {cpu_stage + cpu_noise:.1f}")
     print(f"model_cpu_s = {cpu_sndr + cpu_small:.1f}")
     for level, value in zip(levels, sndrs):
