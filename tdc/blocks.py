@@ -509,8 +509,8 @@ def outcome_lines(outcomes):
     """One line a stop for the run's log."""
     lines = []
     for outcome in outcomes:
-        target = outcome["target"] * (1e3 if outcome["kind"] == "threshold" else 1e9)
-        unit = "mV under" if outcome["kind"] == "threshold" else ("of the ramp" if outcome["kind"] == "residue" else "ns")
+        scale, unit = {"threshold": (1e3, "mV under"), "residue": (1.0, "of the ramp")}.get(outcome["kind"], (1e9, "ns"))
+        target = outcome["target"] * scale
         text = f"{outcome['kind']} {target:.3g} {unit}: "
         if outcome["deferred"]:
             text += f"deferred, gate {outcome['gate'] * 1e9:.3f} ns"

@@ -332,6 +332,14 @@ def agreement(env, run_dir, width, step, record):
         "first_y2": int(record["y2"][0]),
         "model_first_y1": int(y1[0]),
         "model_first_y2": int(y2[0]),
+        "model_y1_matches": int(np.sum(y1[:len(record["y1"])] == record["y1"])),
+        "model_y2_matches": int(np.sum(y2[:len(record["y2"])] == record["y2"])),
+        "model_y_periods": len(record["y1"]),
+        "model_swap_delay_ns": stage["swap_delay"] * 1e9,
+        "model_reset_level_mv": values["reset_level_mv"],
+        "model_latch_close_at_stop": values["latch_close_at_stop"],
+        "free_run_cpu_s": stage["cpu_free"],
+        "stopped_run_cpu_s": stage["cpu_stops"],
         "block_cpu_s": cpu,
     }
 

@@ -13,6 +13,8 @@ RAMP = THRESHOLD / SLOPE
 PERIOD = 2 * (RAMP + COMP_DELAY + LATCH_DELAY)
 EDGE = 20e-12
 STEP = 5e-12
+OUT_WIDTH = 0.2e-9
+CREEP_FIRE = 1e-9
 
 
 class Trace:
@@ -28,90 +30,150 @@ class Trace:
         self.points += [(moment - EDGE / 2, self.points[-1][1]), (moment + EDGE / 2, level)]
 
     def sample(self, time):
-        moments, levels = zip(*self.points)
+        moments, levels = zip(*sorted(self.points, key=lambda point: point[0]))
         return np.interp(time, moments, levels)
 
 
-def stage_record(pulses, error=lambda residue: 0.0, gate=0.3e-9, droop=0.0, stop_delay=0.0, end=None, skew=0.0):
-    """Waveforms of one stage after a reset for each (rise, stop, restart, fall) of tin.
+class Stage:
+    """An event model of one stage with known delays, restart errors and latch gating.
 
-    Capacitor A ramps from each rise and swaps to B, whose ramp the pulse may stop.
-    A stop with no restart is a free run of whole periods, in which comparator A is
-    slower than B by skew. The restart error is error(residue), in seconds.
+    The selected capacitor ramps from vss at the swap, or from the held level when the
+    current restarts a stop delay after tin rises, shifted by the restart error: swap_error(x)
+    for a stop x after the swap (x < 0 for a flip that completes in the hold) up to 1 ns,
+    residue_error(level) beyond. A comparator that fires after the latch inputs close waits
+    for the restart gate. A capacitor held within creep of the threshold fires its comparator
+    in the hold.
     """
-    delay = {"a": COMP_DELAY + skew, "b": COMP_DELAY}
-    traces = {name: Trace() for name in blocks.SIGNALS}
-    traces["vthf"] = Trace(THRESHOLD)
-    traces["ck"] = Trace(VDD)
-    for rise, stop, restart, fall in pulses:
-        traces["tin"].step(rise, VDD)
-        swap = rise + RAMP + COMP_DELAY + LATCH_DELAY
-        traces["capa"].to(rise, 0.0)
-        traces["capa"].to(rise + RAMP + COMP_DELAY + LATCH_DELAY, SLOPE * (RAMP + COMP_DELAY + LATCH_DELAY))
-        traces["capa"].step(swap + EDGE, 0.0)
-        traces["outa"].step(rise + RAMP + COMP_DELAY, VDD)
-        traces["outa"].step(swap + 0.2e-9, 0.0)
-        traces["ck"].step(swap, 0.0)
-        traces["capb"].to(swap, 0.0)
-        if restart is None:
-            moment, select = swap, "b"
-            while moment + RAMP + delay[select] + LATCH_DELAY < fall:
-                cap, out = "cap" + select, "out" + select
-                cross = moment + RAMP
-                traces[cap].to(cross + delay[select] + LATCH_DELAY, SLOPE * (RAMP + delay[select] + LATCH_DELAY))
-                traces[out].step(cross + delay[select], VDD)
-                moment = cross + delay[select] + LATCH_DELAY
-                traces[cap].step(moment + EDGE, 0.0)
-                traces[out].step(moment + 0.2e-9, 0.0)
-                traces["ck"].step(moment, VDD if select == "b" else 0.0)
-                select = "a" if select == "b" else "b"
-                other = "cap" + select
-                traces[other].to(moment, 0.0)
-            traces["tin"].step(fall, 0.0)
-            continue
-        end_of_current = stop + stop_delay
-        cross = swap + RAMP
-        traces["tin"].step(stop, 0.0)
-        if cross <= end_of_current:
-            held = SLOPE * (end_of_current - swap)
-            traces["capb"].to(end_of_current, held)
-            traces["outb"].step(cross + COMP_DELAY, VDD)
-            flip = restart + gate + LATCH_DELAY
-            traces["capb"].to(flip, held)
-        else:
-            held = SLOPE * (end_of_current - swap)
-            traces["capb"].to(end_of_current, held)
-            residue = held - droop * (restart - end_of_current)
-            traces["capb"].to(restart, residue)
-            resume = restart + stop_delay + error(residue)
-            if resume > restart:
-                traces["capb"].to(resume, residue)
+
+    def __init__(self, stop_delay=0.0, gate=0.3e-9, close_at_stop=True, droop=0.0, skew=0.0, reset_level=0.0,
+                 swap_error=lambda since: 0.0, residue_error=lambda level: 0.0, creep=0.0):
+        self.stop_delay, self.gate, self.droop, self.reset_level, self.creep = stop_delay, gate, droop, reset_level, creep
+        self.close_delay = stop_delay if close_at_stop else 0.0
+        self.delay = (COMP_DELAY + skew, COMP_DELAY)
+        self.swap_error, self.residue_error = swap_error, residue_error
+        self.traces = {name: Trace() for name in blocks.SIGNALS}
+        self.traces["vthf"] = Trace(THRESHOLD)
+        self.traces["ck"] = Trace(VDD)
+
+    def cap(self, select):
+        return self.traces["capa" if select == 0 else "capb"]
+
+    def swap(self, moment, select):
+        """Flip the latch at moment away from select; the new capacitor starts from vss."""
+        self.cap(select).step(moment + EDGE, 0.0)
+        self.traces["outa" if select == 0 else "outb"].step(moment + OUT_WIDTH, 0.0)
+        self.traces["ck"].step(moment, 0.0 if select == 0 else VDD)
+        self.cap(1 - select).to(moment, 0.0)
+        return 1 - select
+
+    def fire(self, moment, select):
+        self.traces["outa" if select == 0 else "outb"].step(moment, VDD)
+
+    def run(self, reset, pulses):
+        """pulses: (rise, fall, trigger or None) after a reset released at reset."""
+        select, level, anchor, last_swap = 0, self.reset_level, None, None
+        self.traces["capa"].to(reset, self.reset_level)
+        self.traces["capb"].to(reset, 0.0)
+        self.traces["ck"].step(reset, VDD)
+        held = None
+        for rise, fall, trigger in pulses:
+            self.traces["tin"].step(rise, VDD)
+            start = rise + self.stop_delay
+            if held is None:
+                anchor = start + self.residue_error(level)
+            elif held[0] == "deferred":
+                flip = rise + self.gate + LATCH_DELAY
+                select = self.swap(flip, select)
+                level, anchor, last_swap = 0.0, max(flip, start), flip
             else:
-                traces["capb"].to(restart + EDGE, residue + SLOPE * (restart + EDGE - resume))
-            cross = resume + (THRESHOLD - residue) / SLOPE
-            flip = cross + COMP_DELAY + LATCH_DELAY
-            traces["capb"].to(flip, residue + SLOPE * (flip - resume))
-            traces["outb"].step(cross + COMP_DELAY, VDD)
-        traces["tin"].step(restart, VDD)
-        traces["capb"].step(flip + EDGE, 0.0)
-        traces["outb"].step(flip + 0.2e-9, 0.0)
-        traces["ck"].step(flip, VDD)
-        traces["tin"].step(fall, 0.0)
-    stop_time = end or pulses[-1][3] + 5e-9
-    time = np.arange(0.0, stop_time, STEP)
-    return time, {name: trace.sample(time) for name, trace in traces.items()}
+                _, since, level = held
+                level -= self.droop * (rise - held_at)
+                shift = self.swap_error(since) if since < 1e-9 else self.residue_error(level)
+                anchor = start + shift
+                if select == 1 and level > THRESHOLD - self.creep:
+                    flip = rise + self.gate + LATCH_DELAY
+                    anchor = None
+            self.cap(select).to(anchor if anchor is not None else rise, level)
+            held = None
+            while True:
+                if anchor is None:
+                    select = self.swap(flip, select)
+                    level, anchor, last_swap = 0.0, flip, flip
+                    self.cap(select).to(anchor, level)
+                cross = anchor + (THRESHOLD - level) / SLOPE
+                fire = cross + self.delay[select]
+                stop = fall
+                if trigger is not None and select == 1:
+                    stop = min(fall, anchor + (THRESHOLD - trigger - level) / SLOPE)
+                close, current = stop + self.close_delay, stop + self.stop_delay
+                if fire < close:
+                    flip = fire + LATCH_DELAY
+                    self.cap(select).to(min(flip, current), level + SLOPE * (min(flip, current) - anchor))
+                    self.fire(fire, select)
+                    if flip <= current:
+                        select = self.swap(flip, select)
+                        level, anchor, last_swap = 0.0, flip, flip
+                        continue
+                    self.cap(select).to(flip, level + SLOPE * (current - anchor))
+                    select = self.swap(flip, select)
+                    held, held_at = ("hold", current - flip, 0.0), current
+                    self.cap(select).to(current, 0.0)
+                    level = 0.0
+                elif cross < current:
+                    self.cap(select).to(current, level + SLOPE * (current - anchor))
+                    self.fire(fire, select)
+                    held = ("deferred",)
+                else:
+                    level += SLOPE * (current - anchor)
+                    self.cap(select).to(current, level)
+                    held, held_at = ("hold", 1.0 if last_swap is None else current - last_swap, level), current
+                    if select == 1 and level > THRESHOLD - self.creep:
+                        self.fire(current + CREEP_FIRE, select)
+                self.traces["tin"].step(stop, 0.0)
+                break
+            if held and held[0] == "hold":
+                self.cap(select).to(held_at + 1e-12, held[2])
+        return self
+
+    def end(self, moment):
+        time = np.arange(0.0, moment, STEP)
+        return time, {name: trace.sample(time) for name, trace in self.traces.items()}
 
 
-def timing(half_a=PERIOD / 2):
-    return {"period": half_a + PERIOD / 2, "half_a": half_a, "half_b": PERIOD / 2, "first_half_b": PERIOD / 2,
-            "slope": SLOPE, "threshold": THRESHOLD, "comp_delay": COMP_DELAY, "latch_delay": LATCH_DELAY,
-            "first_fall": RAMP + COMP_DELAY + LATCH_DELAY, "ramp": RAMP}
+def free_record(stage=None):
+    """The free run's two pulses, each after its own reset."""
+    stage = stage or Stage()
+    rst, tin, _, stop = blocks.free_sources(vdd_token=VDD)
+    releases = [moment for (moment, level), (_, before) in zip(rst[1:], rst) if level == 0 and before != 0]
+    rises = [moment for (moment, level), (_, before) in zip(tin[1:], tin) if level == VDD and before == 0]
+    falls = [moment for (moment, level), (_, before) in zip(tin[1:], tin) if level == 0 and before == VDD]
+    for release, rise, fall in zip(releases, rises, falls):
+        stage.run(release, [(rise, fall, None)])
+    return stage.end(stop)
+
+
+def timing(stage=None):
+    time, waves = free_record(stage)
+    return blocks.free_run_timing(time, waves, VDD)
+
+
+def stopped_record(**settings):
+    """The stopped run of a stage, planned from the free run of the same stage."""
+    found = timing(Stage(**settings))
+    segments = blocks.plan(found)
+    stage = Stage(**settings)
+    for segment in segments:
+        pulses = [(segment["rise"], segment["fall"], segment["trigger"])]
+        if segment["restart"] is not None:
+            pulses.append((segment["restart"], segment["end"], None))
+        stage.run(segment["base"] + blocks.RESET_WIDTH, pulses)
+    time, waves = stage.end(segments[-1]["end"] + blocks.GAP)
+    return time, waves, segments, found
 
 
 def test_free_run_timing_of_a_known_stage():
-    print("a free run with known period, slope and delays")
-    time, waves = stage_record([(30e-9, None, None, 180e-9)])
-    found = blocks.free_run_timing(time, waves, VDD)
+    print("a free run with known period, slope, delays, stop delay and reset level")
+    found = timing(Stage(stop_delay=0.3e-9, reset_level=-2e-3))
     assert found["period"] == pytest.approx(PERIOD, rel=1e-4)
     assert found["half_a"] == pytest.approx(PERIOD / 2, rel=1e-4)
     assert found["half_b"] == pytest.approx(PERIOD / 2, rel=1e-4)
@@ -119,15 +181,20 @@ def test_free_run_timing_of_a_known_stage():
     assert found["threshold"] == pytest.approx(THRESHOLD)
     assert found["comp_delay"] == pytest.approx(COMP_DELAY, abs=2e-12)
     assert found["latch_delay"] == pytest.approx(LATCH_DELAY, abs=2e-12)
-    assert found["first_fall"] == pytest.approx(RAMP + COMP_DELAY + LATCH_DELAY, abs=2e-12)
-    assert found["ramp"] == pytest.approx(RAMP, abs=2e-12)
+    assert found["swap_delay"] == pytest.approx(LATCH_DELAY, abs=3e-12)
+    assert found["stop_estimate"] == pytest.approx(0.3e-9, abs=3e-12)
+    assert found["reset_level"] == pytest.approx(-2e-3, abs=1e-5)
+    first_ramp = (THRESHOLD + 2e-3) / SLOPE
+    assert found["first_cross"] == pytest.approx(0.3e-9 + first_ramp, abs=3e-12)
+    assert found["first_fire"] == pytest.approx(0.3e-9 + first_ramp + COMP_DELAY, abs=3e-12)
+    assert found["first_fall"] == pytest.approx(0.3e-9 + first_ramp + COMP_DELAY + LATCH_DELAY, abs=3e-12)
+    assert found["ramp"] == pytest.approx(RAMP, abs=3e-12)
 
 
 def test_free_run_measures_each_half_period():
     print("comparator A 0.3 ns slower than B makes A's half period 0.3 ns longer, and the other way round")
     for skew in (0.3e-9, -0.3e-9):
-        time, waves = stage_record([(30e-9, None, None, 180e-9)], skew=skew)
-        found = blocks.free_run_timing(time, waves, VDD)
+        found = timing(Stage(skew=skew))
         assert found["half_a"] == pytest.approx(PERIOD / 2 + skew, abs=2e-12)
         assert found["half_b"] == pytest.approx(PERIOD / 2, abs=2e-12)
         assert found["first_half_b"] == pytest.approx(PERIOD / 2, abs=2e-12)
@@ -154,76 +221,172 @@ def test_half_periods_reject_missed_and_too_few_flips():
         blocks.half_periods(rises, falls, 40e-9)
 
 
-def test_free_run_needs_enough_periods():
-    time, waves = stage_record([(30e-9, None, None, 90e-9)])
+def test_free_run_needs_two_pulses_and_enough_periods():
+    time, waves = free_record()
+    tail = time > blocks.RESET_WIDTH + blocks.RESET_TO_PULSE + blocks.FREE_RUN + 1e-9
+    short = dict(waves, tin=np.where(tail, 0.0, waves["tin"]))
+    with pytest.raises(measure.MeasureError, match="two tin pulses"):
+        blocks.free_run_timing(time, short, VDD)
+    cut = dict(waves, ck=np.where(time > 60e-9, waves["ck"][np.searchsorted(time, 60e-9)], waves["ck"]))
     with pytest.raises(measure.MeasureError, match="ck rises"):
-        blocks.free_run_timing(time, waves, VDD)
+        blocks.free_run_timing(time, cut, VDD)
 
 
 def test_free_run_rejects_swapped_comparators():
     print("with A's and B's outputs swapped no flip follows a firing")
-    time, waves = stage_record([(30e-9, None, None, 180e-9)])
+    time, waves = free_record()
     waves["outa"], waves["outb"] = waves["outb"], waves["outa"]
     with pytest.raises(measure.MeasureError, match="no event"):
         blocks.free_run_timing(time, waves, VDD)
 
 
-def stopped_record(error, gate=0.3e-9, droop=0.0, stop_delay=0.0):
-    segments = blocks.plan(timing())
-    pulses = [(segment["rise"], segment["fall"], segment["restart"], segment["end"]) for segment in segments]
-    time, waves = stage_record(pulses, error, gate, droop, stop_delay, segments[-1]["end"] + 5e-9)
-    return time, waves, segments
+def test_tail_stop_delay_needs_a_mid_ramp_stop():
+    time = np.arange(0, 20e-9, STEP)
+    for delay in (0.2e-9, 0.5e-9):
+        ramp = np.clip(SLOPE * (time - 1e-9), 0, SLOPE * (6e-9 + delay - 1e-9))
+        assert blocks.tail_stop_delay(time, ramp, 1e-9, 6e-9, THRESHOLD) == pytest.approx(delay, abs=2e-12)
+    high = np.clip(SLOPE * time, 0, 0.45)
+    with pytest.raises(measure.MeasureError, match="outside"):
+        blocks.tail_stop_delay(time, high, 0.0, 10e-9, THRESHOLD)
 
 
-def test_segment_figures_recover_a_known_restart_curve():
-    print("a restart error that rises with the residue, a gate, a stop delay and droop")
-    curve = lambda residue: -100e-12 + 400e-12 * residue
-    time, waves, segments = stopped_record(curve, gate=0.35e-9, droop=500.0, stop_delay=0.3e-9)
-    found = blocks.segment_figures(time, waves, VDD, segments, timing())
-    assert len(found["residues"]) == 7
-    assert list(found["residues"]) == sorted(found["residues"])
-    for residue, error in zip(found["residues"], found["errors"]):
-        assert error == pytest.approx(curve(residue), abs=3e-12)
-    assert found["restart_gate"] == pytest.approx(0.35e-9, abs=2e-12)
-    assert found["droop"] == pytest.approx(500.0, rel=1e-3)
-    assert found["stop_delay"] == pytest.approx(0.3e-9, abs=5e-12)
+def swap_curve(since):
+    return -300e-12 + 400e-12 * since / 1e-9
 
 
-def test_stop_delay_is_read_on_b_whatever_a_takes():
-    print("a longer half period of A leaves B's stop delay and restart errors alone")
-    for half_a in (PERIOD / 2 + 0.3e-9, PERIOD / 2 - 0.3e-9):
-        time, waves, segments = stopped_record(lambda residue: 50e-12, stop_delay=0.3e-9)
-        found = blocks.segment_figures(time, waves, VDD, segments, timing(half_a))
-        assert found["stop_delay"] == pytest.approx(0.3e-9, abs=5e-12)
-        assert np.allclose(found["errors"], 50e-12, atol=1e-12)
+def residue_curve(level):
+    return 100e-12 + 200e-12 * level
 
 
-def test_segment_figures_keep_the_sign_of_the_error():
-    for error in (80e-12, -80e-12):
-        time, waves, segments = stopped_record(lambda residue: error)
-        found = blocks.segment_figures(time, waves, VDD, segments, timing())
-        assert np.allclose(found["errors"], error, atol=1e-12)
+def test_segment_figures_recover_known_curves():
+    print("restart errors against residue and against the time since a swap, the gate, stop delay and droop")
+    time, waves, segments, found = stopped_record(stop_delay=0.3e-9, gate=0.35e-9, droop=500.0, swap_error=swap_curve,
+                                                  residue_error=residue_curve)
+    figures = blocks.segment_figures(time, waves, VDD, segments, found)
+    assert figures["stop_delay"] == pytest.approx(0.3e-9, abs=3e-12)
+    assert figures["restart_gate"] == pytest.approx(0.35e-9, abs=3e-12)
+    assert figures["droop"] == pytest.approx(500.0, rel=2e-2)
+    assert figures["latch_close_at_stop"] == 1
+    assert len(figures["residues"]) == 9 and list(figures["residues"]) == sorted(figures["residues"])
+    for residue, error in zip(figures["residues"], figures["errors"]):
+        assert error == pytest.approx(residue_curve(residue), abs=3e-12)
+    assert min(figures["swap_times"]) < 0 < max(figures["swap_times"])
+    for since, error in zip(figures["swap_times"], figures["swap_errors"]):
+        assert error == pytest.approx(swap_curve(since), abs=3e-12)
+
+
+def test_threshold_stops_hold_their_levels():
+    time, waves, segments, found = stopped_record(stop_delay=0.3e-9)
+    figures = blocks.segment_figures(time, waves, VDD, segments, found)
+    unders = [outcome["under"] for outcome in figures["outcomes"] if outcome["kind"] == "threshold"]
+    assert unders == pytest.approx(list(blocks.THRESHOLD_STOPS), abs=0.2e-3)
+
+
+def test_flip_in_the_hold_comes_out_ahead():
+    print("a flip that completes in the hold gains the running time it did not spend, which the model adds itself")
+    time, waves, segments, found = stopped_record(stop_delay=0.3e-9)
+    figures = blocks.segment_figures(time, waves, VDD, segments, found)
+    ahead = [outcome for outcome in figures["outcomes"] if not outcome["deferred"] and outcome["since_swap"] < 0]
+    assert ahead
+    for outcome in ahead:
+        assert outcome["error"] == pytest.approx(outcome["since_swap"], abs=3e-12)
+    assert np.allclose(figures["swap_errors"], 0.0, atol=3e-12)
+
+
+def test_latch_inputs_closing_at_tin_fall_defer_the_probe():
+    print("a comparator that fires between tin's fall and the current's stop waits when the inputs close at tin's fall")
+    for close_at_stop in (False, True):
+        time, waves, segments, found = stopped_record(stop_delay=0.3e-9, close_at_stop=close_at_stop)
+        figures = blocks.segment_figures(time, waves, VDD, segments, found)
+        assert figures["latch_close_at_stop"] == int(close_at_stop)
+        probe = [outcome for outcome in figures["outcomes"]
+                 if outcome["kind"] == "fire" and abs(outcome["target"] - 0.15e-9) < 5e-12]
+        assert len(probe) == 1 and probe[0]["deferred"] != close_at_stop
+
+
+def test_comparator_firing_below_threshold_is_kept():
+    print("a comparator that fires in the hold under the threshold is a restart error, not a dropped stop")
+    time, waves, segments, found = stopped_record(stop_delay=0.3e-9, gate=0.35e-9, creep=12e-3)
+    figures = blocks.segment_figures(time, waves, VDD, segments, found)
+    fired = [outcome for outcome in figures["outcomes"] if outcome["kind"] == "threshold" and outcome["fired_in_hold"]]
+    assert [outcome["target"] for outcome in fired] == pytest.approx([3e-3, 6e-3, 10e-3])
+    for outcome in fired:
+        early = outcome["under"] / SLOPE + COMP_DELAY + 0.3e-9 - 0.35e-9
+        assert outcome["error"] == pytest.approx(-early, abs=5e-12)
+    assert len(figures["residues"]) == 9 and min(figures["errors"]) < -0.4e-9
 
 
 def test_segment_figures_reject_a_missing_pulse():
-    time, waves, segments = stopped_record(lambda residue: 0.0)
+    time, waves, segments, found = stopped_record()
     with pytest.raises(measure.MeasureError, match="tin rises"):
-        blocks.segment_figures(time, waves, VDD, segments + segments[-1:], timing())
+        blocks.segment_figures(time, waves, VDD, segments + segments[-1:], found)
     waves["tin"] = np.zeros_like(time)
     with pytest.raises(measure.MeasureError, match="tin rises"):
-        blocks.segment_figures(time, waves, VDD, segments, timing())
+        blocks.segment_figures(time, waves, VDD, segments, found)
 
 
-def test_plan_places_stops_inside_the_ramp():
-    segments = blocks.plan(timing())
+def test_segment_figures_reject_a_deferred_stop_that_flips():
+    time, waves, segments, found = stopped_record(stop_delay=0.3e-9)
+    moved = [dict(segment) for segment in segments]
+    swaps = [index for index, segment in enumerate(moved) if segment["kind"] == "swap"]
+    moved[swaps[-1]]["kind"] = "deferred"
+    with pytest.raises(measure.MeasureError, match="not after the restart"):
+        blocks.segment_figures(time, waves, VDD, moved, found)
+
+
+def test_segment_figures_reject_a_stop_off_its_level():
+    time, waves, segments, found = stopped_record(stop_delay=0.3e-9)
+    moved = [dict(segment) for segment in segments]
+    for segment in moved:
+        if segment["kind"] == "threshold":
+            segment["target"] += 5e-3
+    with pytest.raises(measure.MeasureError, match="under the threshold"):
+        blocks.segment_figures(time, waves, VDD, moved, found)
+
+
+def test_segment_figures_reject_a_stop_delay_off_the_free_run():
+    time, waves, segments, found = stopped_record(stop_delay=0.3e-9)
+    with pytest.raises(measure.MeasureError, match="stop delay"):
+        blocks.segment_figures(time, waves, VDD, segments, dict(found, stop_estimate=0.4e-9))
+
+
+def test_plan_places_every_kind_of_stop():
+    found = timing(Stage(stop_delay=0.3e-9))
+    segments = blocks.plan(found)
     kinds = [segment["kind"] for segment in segments]
-    assert kinds[-1] == "deferred" and kinds.count("restart") == 7
-    for segment in segments[:-1]:
-        into_ramp = segment["fall"] - segment["rise"] - timing()["first_fall"]
-        assert 0 < into_ramp < RAMP - COMP_DELAY
-    rst, tin = blocks.plan_sources(segments)
-    assert all(later[0] > earlier[0] for earlier, later in zip(tin, tin[1:]))
-    assert all(later[0] > earlier[0] for earlier, later in zip(rst, rst[1:]))
+    assert kinds[0] == "reference" and kinds[-1] == "deferred"
+    assert kinds.count("swap") == len(blocks.SWAP_STOPS)
+    assert kinds.count("threshold") == len(blocks.THRESHOLD_STOPS)
+    assert kinds.count("fire") == 4
+    for segment in segments:
+        if segment["kind"] == "swap":
+            into = segment["fall"] - segment["rise"] - found["first_fall"] + found["stop_estimate"]
+            assert into == pytest.approx(segment["target"], abs=1e-15)
+        if segment["kind"] == "threshold":
+            assert segment["trigger"] == pytest.approx(segment["target"] + found["slope"] * found["stop_estimate"])
+    rst, tin, trigger = blocks.plan_sources(segments)
+    for points in (rst, tin, trigger):
+        assert all(later[0] > earlier[0] for earlier, later in zip(points, points[1:]))
+    assert {level for _, level in trigger} == {blocks.IDLE_TRIGGER} | {segment["trigger"] for segment in segments
+                                                                      if segment["trigger"] is not None}
+
+
+def test_latch_close_needs_a_probe_and_one_answer():
+    outcomes = [{"kind": "fire", "stop": 0.0, "fire": 0.15e-9, "deferred": True},
+                {"kind": "fire", "stop": 0.0, "fire": 0.05e-9, "deferred": False}]
+    assert blocks.latch_close_at_stop(outcomes, 0.3e-9) == 0
+    assert blocks.latch_close_at_stop(outcomes[::-1], 0.3e-9) == 0
+    with pytest.raises(measure.MeasureError, match="no stop"):
+        blocks.latch_close_at_stop(outcomes[1:], 0.3e-9)
+    mixed = outcomes + [{"kind": "fire", "stop": 0.0, "fire": 0.16e-9, "deferred": False}]
+    with pytest.raises(measure.MeasureError, match="both"):
+        blocks.latch_close_at_stop(mixed, 0.3e-9)
+
+
+def test_merged_curve_sorts_and_averages_close_points():
+    times, errors = blocks.merged_curve([(0.4e-9, -1.0), (0.0, -3.0), (0.005e-9, -5.0), (0.2e-9, -2.0)])
+    assert times == pytest.approx([0.0025e-9, 0.2e-9, 0.4e-9])
+    assert errors == pytest.approx([-4.0, -2.0, -1.0])
 
 
 LOG = """Doing analysis at TEMP = 27.000000
@@ -271,14 +434,20 @@ def test_read_waves_rejects_garbled(tmp_path):
 
 
 def test_parameters_units():
-    stage = {**timing(13e-9), "restart_gate": 0.3e-9, "stop_delay": 0.4e-9, "droop": 500.0,
-             "residues": [0.01, 0.3], "errors": [-50e-12, 20e-12]}
+    stage = {**timing(), "restart_gate": 0.3e-9, "stop_delay": 0.4e-9, "droop": 500.0, "reset_level": 12e-3,
+             "latch_close_at_stop": 1, "residues": [0.01, 0.3], "errors": [-50e-12, 20e-12],
+             "swap_times": [-0.2e-9, 0.4e-9], "swap_errors": [-300e-12, -100e-12]}
+    stage["half_a"] = 13e-9
     values = blocks.parameters(stage, {"comp_noise": 400e-6, "ktc_noise": 60e-6})
     assert values["slope_mv_ns"] == pytest.approx(45.0)
     assert values["period_ns"] == pytest.approx(13.0 + PERIOD / 2 * 1e9)
     assert values["half_difference_ns"] == pytest.approx(13.0 - PERIOD / 2 * 1e9)
+    assert values["reset_level_mv"] == pytest.approx(12.0)
     assert values["restart_error_ps_1"] == pytest.approx(-50.0)
     assert values["restart_residue_mv_2"] == pytest.approx(300.0)
+    assert values["swap_points"] == 2 and values["latch_close_at_stop"] == 1
+    assert values["swap_time_ns_1"] == pytest.approx(-0.2)
+    assert values["swap_error_ps_2"] == pytest.approx(-100.0)
     assert values["droop_uv_ns"] == pytest.approx(0.5)
     assert values["comp_noise_uv"] == pytest.approx(400.0)
     assert blocks.parameters(stage)["ktc_noise_uv"] == 0.0

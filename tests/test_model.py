@@ -120,6 +120,12 @@ def test_read_params_rejects_bad_files(tmp_path):
     path.write_text(text.replace("restart_error_ps_3 0\n", ""))
     with pytest.raises(model.ModelError, match="restart_error_ps_3"):
         model.read_params(path)
+    path.write_text(text.replace("swap_time_ns_2 0.2\n", ""))
+    with pytest.raises(model.ModelError, match="swap_time_ns_2"):
+        model.read_params(path)
+    path.write_text(text.replace("reset_level_mv 0\n", ""))
+    with pytest.raises(model.ModelError, match="lacks reset_level_mv"):
+        model.read_params(path)
     path.write_text(text + "droop_uv_ns fast\n")
     with pytest.raises(model.ModelError, match="not a name and a number"):
         model.read_params(path)
@@ -174,12 +180,13 @@ def params_file(tmp_path, **changes):
 def clean_params(tmp_path, **changes):
     """A quiet stage: period 20 ns, tc 1 ns, latch 0.5 ns, g 0.3 ns, 50 mV/ns, no restart error.
 
-    The threshold puts a swap's start level at vss, where rst leaves the capacitors.
+    The threshold puts a swap's start level at vss, where rst leaves capacitor A.
     """
     quiet = {"period_ns": 20.0, "half_difference_ns": 0.0, "slope_mv_ns": 50.0, "threshold_mv": 425.0, "comp_delay_ns": 1.0,
              "latch_delay_ns": 0.5, "restart_gate_ns": 0.3, "stop_delay_ns": 0.0, "droop_uv_ns": 0.0, "ktc_noise_uv": 0.0,
-             "comp_noise_uv": 0.0}
+             "comp_noise_uv": 0.0, "reset_level_mv": 0.0, "latch_close_at_stop": 1}
     quiet.update({f"restart_error_ps_{index}": 0.0 for index in range(1, 6)})
+    quiet.update({f"swap_error_ps_{index}": 0.0 for index in range(1, 4)})
     quiet.update(changes)
     return params_file(tmp_path, **quiet)
 
@@ -233,13 +240,19 @@ def test_stage_ramps_and_holds(tmp_path):
     assert edges["tnext"][0] == pytest.approx([110.0, 205.0], abs=1e-5)
 
 
-def test_stage_starts_from_vss_after_reset(tmp_path):
-    print("rst empties both capacitors to vss, below which a swap's start level may lie")
+def test_stage_starts_from_the_reset_level(tmp_path):
+    print("after rst A starts from the level that the reset leaves on it, above or below a swap's start level")
     edges = run_stage(tmp_path, clean_params(tmp_path, threshold_mv=500.0), 125.0)
 
     # The first ramp after rst takes 10 ns from vss, every later one 8.5 ns from 75 mV
     assert edges["ck"][0][0] == pytest.approx(111.5, abs=1e-5)
     assert edges["ck"][1][0] == pytest.approx(121.5, abs=1e-5)
+
+    # A kick of 25 mV takes 0.5 ns off the first ramp, and a level under vss adds to it
+    assert run_stage(tmp_path, clean_params(tmp_path, reset_level_mv=25.0), 125.0)["ck"][0][0] == \
+        pytest.approx(109.5, abs=1e-5)
+    assert run_stage(tmp_path, clean_params(tmp_path, reset_level_mv=-10.0), 125.0)["ck"][0][0] == \
+        pytest.approx(110.2, abs=1e-5)
 
 
 def test_stage_defers_a_flip_to_the_restart_gate(tmp_path):
@@ -273,6 +286,51 @@ def test_stage_completes_a_started_flip(tmp_path):
 
     # A flip in the hold leaves the next pulse's tnext to its first flip, here a rise of ck
     assert edges["tnext"][0] == pytest.approx([110.0, 210.0], abs=1e-5)
+
+
+def late_params(tmp_path, **changes):
+    """The clean stage with the current stopping 1.5 ns after tin falls: A fires at 131 ns and flips at 131.5 ns."""
+    return clean_params(tmp_path, stop_delay_ns=1.5, **changes)
+
+
+def test_stage_flips_until_the_latch_inputs_close(tmp_path):
+    print("a comparator that fires after tin falls flips the latch if the inputs close at the current's stop")
+    # Inputs closed at the stop (131.7 ns): the flip at 131.5 ns lets B ramp 0.2 ns, 10 mV
+    edges = run_stage(tmp_path, late_params(tmp_path), 130.2)
+    assert edges["ck"][0][1] == pytest.approx(131.5, abs=1e-5)
+    assert edges["ck"][1][1] == pytest.approx(201.5 + 8.3 + 1.5, abs=1e-5)
+
+    # Inputs closed at tin's fall: the flip waits for the gate, and B ramps from the current's restart
+    edges = run_stage(tmp_path, late_params(tmp_path, latch_close_at_stop=0), 130.2)
+    assert edges["ck"][0][1] == pytest.approx(200.8, abs=1e-5)
+    assert edges["ck"][1][1] == pytest.approx(201.5 + 8.5 + 1.5, abs=1e-5)
+
+
+def test_stage_flip_in_the_hold_takes_the_swap_curve(tmp_path):
+    print("a flip that completes in the hold ramps from the current's restart, shifted by the swap curve before 0")
+    # The current stops at 131.3 ns, 0.2 ns before the flip, so x = -0.2 ns
+    shifted = late_params(tmp_path, swap_error_ps_1=-100.0, swap_error_ps_2=400.0)
+    edges = run_stage(tmp_path, shifted, 129.8)
+    assert edges["ck"][0][1] == pytest.approx(131.5, abs=1e-5)
+    assert edges["ck"][1][1] == pytest.approx(201.5 - 0.1 + 10.0, abs=1e-5)
+
+    # x = 0.1 ns lies three quarters of the way from the first point to the second, +275 ps,
+    # and B ramped 0.1 ns before the current stopped
+    edges = run_stage(tmp_path, shifted, 130.1)
+    assert edges["ck"][1][1] == pytest.approx(201.5 + 0.275 + 8.4 + 1.5, abs=1e-5)
+
+
+def test_stage_deferred_ramp_starts_at_the_later_of_flip_and_restart(tmp_path):
+    print("a deferred flip's ramp starts at the flip, or at the current's restart if that comes later")
+    # Stop delay 0.2 ns: the flip at 200.8 ns comes after the restart at 200.2 ns
+    early = run_stage(tmp_path, clean_params(tmp_path, stop_delay_ns=0.2), 128.6)["ck"]
+    assert early[0][1] == pytest.approx(200.8, abs=1e-5)
+    assert early[1][1] == pytest.approx(210.8, abs=1e-5)
+
+    # Stop delay 1.5 ns and inputs closed at tin's fall: the restart at 201.5 ns comes later
+    late = run_stage(tmp_path, late_params(tmp_path, latch_close_at_stop=0), 130.9)["ck"]
+    assert late[0][1] == pytest.approx(200.8, abs=1e-5)
+    assert late[1][1] == pytest.approx(211.5, abs=1e-5)
 
 
 def test_stage_restart_error_and_droop(tmp_path):
@@ -380,7 +438,8 @@ def test_agreement_compares_plain_means(tmp_path, monkeypatch):
     print("agreement runs the model on the conversion stimulus and compares plain means of D")
     stage = {"half_a": 13.1e-9, "half_b": 12.9e-9, "slope": 45e6, "threshold": 0.5, "comp_delay": 0.8e-9, "latch_delay": 0.4e-9,
              "restart_gate": 0.4e-9, "stop_delay": 0.4e-9, "residues": [0.02, 0.13, 0.25, 0.37, 0.48], "errors": [0.0] * 5,
-             "droop": 0.0}
+             "droop": 0.0, "reset_level": 0.0, "latch_close_at_stop": 1, "swap_times": [0.0, 0.8e-9],
+             "swap_errors": [0.0, 0.0], "swap_delay": 0.5e-9, "cpu_free": 1.0, "cpu_stops": 2.0}
     monkeypatch.setattr(blocks, "measure_stage", lambda env, run_dir, report: (stage, 1.0))
     record = {"d": np.full(32, 6.0), "y1": np.array([11, 6]), "y2": np.array([1, 0])}
     figures = conversion.agreement({}, tmp_path, 75e-9, 13e-9, record)
@@ -391,6 +450,7 @@ def test_agreement_compares_plain_means(tmp_path, monkeypatch):
     assert figures["model_p_ns"] == pytest.approx(26.0)
     assert figures["model_half_difference_ns"] == pytest.approx(0.2)
     assert "ktc_noise_uv 0" in (tmp_path / "model.params").read_text()
+    assert figures["model_y1_matches"] == 2 and figures["model_y_periods"] == 2
 
 
 RESET_RECORD = model.ROOT / "tests" / "cases" / "reset_tt.txt"
