@@ -31,7 +31,7 @@ STOP_WINDOW = (0.2, 0.8)
 RESIDUE_FRACTIONS = (0.15, 0.45, 0.75)
 SWAP_STOPS = (0.0, 0.2e-9, 0.4e-9, 0.8e-9)
 THRESHOLD_STOPS = (3e-3, 6e-3, 10e-3, 15e-3, 20e-3, 30e-3)
-SWAP_LIMIT = 2.0e-9
+SWAP_TOLERANCE = 0.2e-9
 SWAP_MERGE = 10e-12
 STOP_DELAY_TOLERANCE = 50e-12
 GATE_TOLERANCE = 50e-12
@@ -478,8 +478,9 @@ def segment_figures(time, waves, vdd, segments, timing):
         outcome["since_swap"] = since
         outcome["error"] = error
         if outcome["kind"] in ("fire", "swap"):
-            if since >= SWAP_LIMIT:
-                raise measure.MeasureError(f"a {outcome['kind']} stop came {since * 1e9:.3f} ns after its swap")
+            if outcome["kind"] == "swap" and abs(since - outcome["target"]) > SWAP_TOLERANCE:
+                raise measure.MeasureError(f"a stop planned {outcome['target'] * 1e9:.2f} ns after its swap came "
+                                           f"{since * 1e9:.3f} ns after it")
             swap_points.append((since, error - min(since, 0.0)))
             continue
         if outcome["kind"] == "threshold" and abs(outcome["under"] - outcome["target"]) > LEVEL_TOLERANCE:

@@ -344,6 +344,16 @@ def test_segment_figures_reject_a_stop_off_its_level():
         blocks.segment_figures(time, waves, VDD, moved, found)
 
 
+def test_segment_figures_reject_a_stop_off_its_swap():
+    time, waves, segments, found = stopped_record(stop_delay=0.3e-9)
+    for shift in (0.3e-9, -0.3e-9):
+        moved = [dict(segment) for segment in segments]
+        swap = next(segment for segment in moved if segment["kind"] == "swap" and segment["target"] > 0.3e-9)
+        swap["target"] += shift
+        with pytest.raises(measure.MeasureError, match="after its swap"):
+            blocks.segment_figures(time, waves, VDD, moved, found)
+
+
 def test_segment_figures_reject_a_stop_delay_off_the_free_run():
     time, waves, segments, found = stopped_record(stop_delay=0.3e-9)
     with pytest.raises(measure.MeasureError, match="stop delay"):
