@@ -129,8 +129,8 @@ module tdc_stage_model #(
         return restart_error[last];
     endfunction
 
-    // Restart error (ns) of a stop a time since a swap, or at a residue (mV) further on. Between
-    // the last point after a swap and the first residue it runs straight from one to the other.
+    // Look up the restart error (ns) of a stop a time since a swap, or at a residue (mV) further
+    // on. Between the last point after a swap and the first residue it runs straight across.
     function automatic real restart_shift(input real residue, input real since);
         int last;
         real joint, fraction;

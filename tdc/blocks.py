@@ -189,12 +189,12 @@ def free_run_timing(time, waves, vdd):
     # Leave out A's first ramp, which starts from the level that the reset leaves
     half_a, half_b = half_periods(ck_rises, ck_falls, first_fall)
 
-    # A's first crossing and firing, which the stops around the first swap are timed from
+    # Time A's first crossing and firing, from which the stops around the first swap are placed
     cross_a = first_after(rising_crossings(time, capa, vthf), start, before=first_fall)
     first_fire = first_after(fire_a, start, before=first_fall)
 
-    # Slope of each capacitor's first ramp after a swap, over 20 to 80% of the threshold, and the
-    # running time from the comparator's output to the new ramp's start on the held level
+    # Fit each capacitor's first ramp after a swap over 20 to 80% of the threshold, and time the
+    # running time from the comparator's output to where the fitted ramp leaves the held level
     threshold = float(np.mean(vthf[(time > first_fall) & (time < last_edge)]))
     cross_b = first_after(rising_crossings(time, capb, vthf), first_fall)
     rise_after = first_after(ck_rises, first_fall)
@@ -207,7 +207,7 @@ def free_run_timing(time, waves, vdd):
         slopes.append(slope)
         swap_delays.append((held - intercept) / slope - fire)
 
-    # Level that the reset leaves on A, read just before the pulse
+    # Read the level that the reset leaves on A just before the pulse
     before = (time > start - 2e-9) & (time < start - READ_LEAD)
     if np.count_nonzero(before) < 2:
         raise measure.MeasureError("too few points on A before the free run's pulse")
@@ -318,7 +318,7 @@ def free_sources(vdd_token="{vdd}"):
     return rst, tin, [(0, IDLE_TRIGGER)], tail_rise + TAIL_STOP + TAIL_HOLD
 
 
-def reference_half(segment, pulse, time, waves, edges):
+def reference_half(pulse, time, waves, edges):
     """B's first half period, ramp and crossing level in the unstopped reference segment."""
     rise, _, _, end = pulse
     swap = first_after(edges["ck_falls"], rise, before=end)
@@ -406,7 +406,8 @@ def segment_figures(time, waves, vdd, segments, timing):
     """Restart error against residue and against the time since a swap, the gate, the stop delay and droop.
 
     Each restart error is the time that the stop and hold add to capacitor B's half period,
-    against B's first half period of the free run, which follows the same reset. The residue
+    against B's first half period in the reference segment, which follows the same reset and
+    sees the threshold settled as far as the other segments do. The residue
     is read on the model's own ramp, which starts at each ck edge from one level for both
     capacitors, so that the model restarts where the transistors did. The stop delay is
     read on the transistors' own ramp, so that the model defers the same crossings. Near a
@@ -437,8 +438,7 @@ def segment_figures(time, waves, vdd, segments, timing):
     kinds = [segment["kind"] for segment in segments]
     if kinds.count("reference") != 1:
         raise measure.MeasureError(f"{kinds.count('reference')} reference segments, expected 1")
-    reference = reference_half(segments[kinds.index("reference")], edges["pulses"][kinds.index("reference")],
-                               time, waves, edges)
+    reference = reference_half(edges["pulses"][kinds.index("reference")], time, waves, edges)
     timing = {**timing, **reference}
     outcomes = [segment_outcome(index, segment, time, waves, vdd, edges, timing)
                 for index, segment in enumerate(segments) if segment["kind"] != "reference"]
@@ -457,7 +457,7 @@ def segment_figures(time, waves, vdd, segments, timing):
         raise measure.MeasureError(f"the stop delay is {stop_delay * 1e9:.3f} ns in the stopped run and "
                                    f"{timing['stop_estimate'] * 1e9:.3f} ns in the free run")
 
-    # The deferred stop gives the gate, and every other deferred flip must wait as long
+    # Take the gate from the deferred stop and hold every other deferred flip to it
     gates = [outcome["gate"] for outcome in outcomes if outcome["kind"] == "deferred"]
     if len(gates) != 1:
         raise measure.MeasureError(f"{len(gates)} deferred stops, expected 1")

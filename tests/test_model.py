@@ -320,6 +320,21 @@ def test_stage_flip_in_the_hold_takes_the_swap_curve(tmp_path):
     assert edges["ck"][1][1] == pytest.approx(201.5 + 0.275 + 8.4 + 1.5, abs=1e-5)
 
 
+def test_stage_restart_error_runs_from_the_swap_curve_to_the_residue_curve(tmp_path):
+    print("past the last point after a swap the restart error runs straight to the first residue point")
+    # A swap starts at vss, so the last swap point (0.8 ns) lies at 40 mV; a stop 1.5 ns after
+    # the swap holds 75 mV, 35/60 of the way to the first residue point at 100 mV and +600 ps
+    joined = clean_params(tmp_path, restart_residue_mv_1=100.0, restart_error_ps_1=600.0)
+    edges = run_stage(tmp_path, joined, 121.5)
+    assert edges["ck"][0][1] == pytest.approx(200.0 + 0.35 + 7.0 + 1.5, abs=1e-5)
+
+    # The same stop with the swap curve's last point at -240 ps, which also shifts the first
+    # start after rst (vss lies under the joint), so the stop holds 87 mV, 47/60 of the way
+    shifted = clean_params(tmp_path, restart_residue_mv_1=100.0, restart_error_ps_1=600.0, swap_error_ps_3=-240.0)
+    shift = -0.24 + 47.0 / 60.0 * (0.6 + 0.24)
+    assert run_stage(tmp_path, shifted, 121.5)["ck"][0][1] == pytest.approx(200.0 + shift + 6.76 + 1.5, abs=1e-5)
+
+
 def test_stage_deferred_ramp_starts_at_the_later_of_flip_and_restart(tmp_path):
     print("a deferred flip's ramp starts at the flip, or at the current's restart if that comes later")
     # Stop delay 0.2 ns: the flip at 200.8 ns comes after the restart at 200.2 ns
