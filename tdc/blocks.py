@@ -17,7 +17,6 @@ RESET_TO_PULSE = 10e-9
 FREE_RUN = 160e-9
 FREE_RISES = 4
 FREE_HALVES = 3
-TAIL_START = 5e-9
 TAIL_STOP = 5e-9
 TAIL_HOLD = 6e-9
 TAIL_FIT_LEAD = 1.5e-9
@@ -32,6 +31,7 @@ RESIDUE_FRACTIONS = (0.15, 0.45, 0.75)
 SWAP_STOPS = (0.0, 0.2e-9, 0.4e-9, 0.8e-9)
 THRESHOLD_STOPS = (3e-3, 6e-3, 10e-3, 15e-3, 20e-3, 30e-3)
 SWAP_TOLERANCE = 0.2e-9
+PROBE_WINDOW = (0.2, 0.8)
 SWAP_MERGE = 10e-12
 STOP_DELAY_TOLERANCE = 50e-12
 GATE_TOLERANCE = 50e-12
@@ -151,8 +151,8 @@ def tail_stop_delay(time, capa, rise, fall, threshold):
 def free_run_timing(time, waves, vdd):
     """Period, half periods, slope, threshold, delays and the timing of the free run after a reset.
 
-    The deck runs the stage free from one reset, then resets it again and stops A's first
-    ramp after TAIL_STOP, which gives a first reading of the stop delay for the plan.
+    The deck stops A's first ramp after TAIL_STOP from one reset, which gives a first
+    reading of the stop delay for the plan, then resets the stage and runs it free.
     """
     tin, ck, capa, capb, vthf, outa, outb = (waves[name] for name in SIGNALS)
     tin_rises = measure.edges(time, tin, vdd)
@@ -160,7 +160,7 @@ def free_run_timing(time, waves, vdd):
     if len(tin_rises) != 2 or len(tin_falls) != 2:
         raise measure.MeasureError(f"the free run needs two tin pulses, found {len(tin_rises)} rises "
                                    f"and {len(tin_falls)} falls")
-    start, end = float(tin_rises[0]), float(tin_falls[0])
+    start, end = float(tin_rises[1]), float(tin_falls[1])
     ck_rises = measure.edges(time, ck, vdd)
     ck_rises = ck_rises[(ck_rises > start) & (ck_rises < end)]
     ck_falls = measure.edges(time, ck, vdd, rising=False)
@@ -211,7 +211,7 @@ def free_run_timing(time, waves, vdd):
     before = (time > start - 2e-9) & (time < start - READ_LEAD)
     if np.count_nonzero(before) < 2:
         raise measure.MeasureError("too few points on A before the free run's pulse")
-    stop_estimate = tail_stop_delay(time, capa, float(tin_rises[1]), float(tin_falls[1]), threshold)
+    stop_estimate = tail_stop_delay(time, capa, float(tin_rises[0]), float(tin_falls[0]), threshold)
     return {
         "start": start,
         "period": period,
@@ -305,17 +305,23 @@ def plan_sources(segments, vdd_token="{vdd}"):
 
 
 def free_sources(vdd_token="{vdd}"):
-    """rst and tin of the free run: a long pulse from one reset, then a short stop of A's first ramp."""
-    rise = RESET_WIDTH + RESET_TO_PULSE
+    """rst and tin of the free run: a short stop of A's first ramp, then a long pulse, each from a reset.
+
+    The stop comes first, so that the long pulse follows a reset after activity, as every
+    segment of the stopped run does. The threshold's filter is still settling from the
+    operating point at the first pulse, which would move the first crossings by tens of
+    picoseconds against the stopped run's.
+    """
+    tail_rise = RESET_WIDTH + RESET_TO_PULSE
+    reset = tail_rise + TAIL_STOP + TAIL_HOLD
+    rise = reset + RESET_WIDTH + RESET_TO_PULSE
     fall = rise + FREE_RUN
-    tail = fall + TAIL_START
-    tail_rise = tail + RESET_WIDTH + RESET_TO_PULSE
-    rst = [(0, vdd_token), (RESET_WIDTH, vdd_token), (RESET_WIDTH + EDGE, 0), (tail, 0), (tail + EDGE, vdd_token),
-           (tail + RESET_WIDTH, vdd_token), (tail + RESET_WIDTH + EDGE, 0)]
+    rst = [(0, vdd_token), (RESET_WIDTH, vdd_token), (RESET_WIDTH + EDGE, 0), (reset, 0), (reset + EDGE, vdd_token),
+           (reset + RESET_WIDTH, vdd_token), (reset + RESET_WIDTH + EDGE, 0)]
     tin = [(0, 0)]
-    for start, stop in ((rise, fall), (tail_rise, tail_rise + TAIL_STOP)):
+    for start, stop in ((tail_rise, tail_rise + TAIL_STOP), (rise, fall)):
         tin += [(start, 0), (start + EDGE, vdd_token), (stop, vdd_token), (stop + EDGE, 0)]
-    return rst, tin, [(0, IDLE_TRIGGER)], tail_rise + TAIL_STOP + TAIL_HOLD
+    return rst, tin, [(0, IDLE_TRIGGER)], fall + EDGE + GAP
 
 
 def reference_half(pulse, time, waves, edges):
@@ -374,13 +380,13 @@ def segment_outcome(index, segment, time, waves, vdd, edges, timing):
 def latch_close_at_stop(outcomes, stop_delay):
     """1 if a comparator that fires between tin's fall and the current's stop still flips the latch, 0 if it waits.
 
-    Only stops whose comparator fires in the middle third of that time count, so that
-    neither edge's race decides.
+    Only stops whose comparator fires between a fifth and four fifths of that time count,
+    so that neither edge's race decides.
     """
     found = set()
     for outcome in outcomes:
         lead = outcome["fire"] - outcome["stop"]
-        if outcome["kind"] == "fire" and stop_delay / 3 < lead < 2 * stop_delay / 3:
+        if outcome["kind"] == "fire" and PROBE_WINDOW[0] * stop_delay < lead < PROBE_WINDOW[1] * stop_delay:
             found.add(0 if outcome["deferred"] else 1)
     if not found:
         raise measure.MeasureError("no stop fired its comparator between tin's fall and the current's stop")

@@ -72,8 +72,8 @@ class Stage:
     def run(self, reset, pulses):
         """pulses: (rise, fall, trigger or None) after a reset released at reset."""
         select, level, anchor, last_swap = 0, self.reset_level, None, None
-        self.traces["capa"].to(reset, self.reset_level)
-        self.traces["capb"].to(reset, 0.0)
+        self.traces["capa"].step(reset, self.reset_level)
+        self.traces["capb"].step(reset, 0.0)
         self.traces["ck"].step(reset, VDD)
         held = None
         for rise, fall, trigger in pulses:
@@ -223,11 +223,11 @@ def test_half_periods_reject_missed_and_too_few_flips():
 
 def test_free_run_needs_two_pulses_and_enough_periods():
     time, waves = free_record()
-    tail = time > blocks.RESET_WIDTH + blocks.RESET_TO_PULSE + blocks.FREE_RUN + 1e-9
+    tail = time < blocks.RESET_WIDTH + blocks.RESET_TO_PULSE + blocks.TAIL_STOP + 1e-9
     short = dict(waves, tin=np.where(tail, 0.0, waves["tin"]))
     with pytest.raises(measure.MeasureError, match="two tin pulses"):
         blocks.free_run_timing(time, short, VDD)
-    cut = dict(waves, ck=np.where(time > 60e-9, waves["ck"][np.searchsorted(time, 60e-9)], waves["ck"]))
+    cut = dict(waves, ck=np.where(time > 90e-9, waves["ck"][np.searchsorted(time, 90e-9)], waves["ck"]))
     with pytest.raises(measure.MeasureError, match="ck rises"):
         blocks.free_run_timing(time, cut, VDD)
 
