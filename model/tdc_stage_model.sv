@@ -286,7 +286,9 @@ module tdc_stage_model #(
 
     // Hold the residue, or defer a crossing whose comparator fires after the latch inputs
     // close. The current stops a stop delay after tin falls, and a comparator that fires
-    // before the inputs close still flips the latch, in the hold if need be.
+    // before the inputs close still flips the latch, in the hold if need be. The time since
+    // the swap is the ramp's running time, read from its level, because a short pulse of
+    // stage 2 can stop the same ramp twice.
     function automatic void stop();
         running = 1'b0;
         stop_time = $realtime;
@@ -300,10 +302,9 @@ module tdc_stage_model #(
                 deferred = 1'b1;
             else begin
                 level[select] = level_at(stop_end);
-                since_swap = stop_end - anchor[select];
+                since_swap = (level[select] - start_level) / slope;
             end
-        end else if (!flip_pending)
-            since_swap = stop_end - anchor[select];
+        end
         crossing_valid = 1'b0;
     endfunction
 

@@ -335,6 +335,40 @@ def test_stage_restart_error_runs_from_the_swap_curve_to_the_residue_curve(tmp_p
     assert run_stage(tmp_path, shifted, 121.5)["ck"][0][1] == pytest.approx(200.0 + shift + 6.76 + 1.5, abs=1e-5)
 
 
+TWICE_BENCH = """`timescale 1ns/1fs
+module twice_bench;
+    logic rst = 1, tin = 0, ck, tnext;
+    tdc_stage_model #(.STAGE(1)) stage (.rst(rst), .tin(tin), .ck(ck), .tnext(tnext));
+    always @(ck) if ($realtime > 0) $display("ck %0d %.6f", ck, $realtime);
+    initial begin
+        #50 rst = 0;
+        #50 tin = 1;
+        #25 tin = 0;
+        #75 tin = 1;
+        #0.3 tin = 0;
+        #99.7 tin = 1;
+        #20 $finish;
+    end
+endmodule
+"""
+
+
+def test_stage_second_stop_of_a_ramp_is_no_swap(tmp_path):
+    print("a ramp stopped twice, as by a short pulse of stage 2, restarts the second time on the residue curve")
+    bench = tmp_path / "twice_bench.sv"
+    bench.write_text(TWICE_BENCH)
+    program = tmp_path / "twice.vvp"
+    subprocess.run(["iverilog", "-g2012", "-o", str(program), str(bench),
+                    str(model.ROOT / "model" / "tdc_stage_model.sv")], check=True)
+    params = clean_params(tmp_path, **{f"swap_error_ps_{index}": -1000.0 for index in range(1, 4)})
+    result = subprocess.run(["vvp", "-n", str(program), f"+params={params}"], capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+    falls = [float(line.split()[2]) for line in result.stdout.splitlines() if line.startswith("ck 0 ")]
+
+    # Held at 250 mV, then 265 mV after 0.3 ns more, so A crosses 3.2 ns after the last restart
+    assert falls[1] == pytest.approx(300.0 + 3.2 + 1.5, abs=1e-5)
+
+
 def test_stage_deferred_ramp_starts_at_the_later_of_flip_and_restart(tmp_path):
     print("a deferred flip's ramp starts at the flip, or at the current's restart if that comes later")
     # Stop delay 0.2 ns: the flip at 200.8 ns comes after the restart at 200.2 ns
