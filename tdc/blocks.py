@@ -498,7 +498,6 @@ def segment_figures(time, waves, vdd, segments, timing):
         raise measure.MeasureError("the stopped run lacks restarts against residue or against a swap")
     order = np.argsort(residues)
     swap_times, swap_errors = merged_curve(swap_points)
-    droops = [outcome["droop"] for outcome in outcomes if outcome["kind"] == "residue"]
     return {
         "residues": [residues[i] for i in order],
         "errors": [errors[i] for i in order],
@@ -507,9 +506,16 @@ def segment_figures(time, waves, vdd, segments, timing):
         "restart_gate": float(gates[0]),
         "stop_delay": stop_delay,
         "latch_close_at_stop": close_at_stop,
-        "droop": float(max(droops, key=abs)),
+        "droop": worst_droop([outcome["droop"] for outcome in outcomes if outcome["kind"] == "residue"]),
         "outcomes": outcomes,
     }
+
+
+def worst_droop(droops):
+    """The droop rate of largest magnitude, with its sign."""
+    if not droops:
+        raise measure.MeasureError("no hold to read the droop from")
+    return float(max(droops, key=abs))
 
 
 def outcome_lines(outcomes):

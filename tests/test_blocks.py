@@ -393,6 +393,15 @@ def test_latch_close_needs_a_probe_and_one_answer():
         blocks.latch_close_at_stop(mixed, 0.3e-9)
 
 
+def test_worst_droop_keeps_the_largest_either_way_round():
+    assert blocks.worst_droop([100.0, -300.0, 200.0]) == -300.0
+    assert blocks.worst_droop([200.0, -300.0, 100.0][::-1]) == -300.0
+    assert blocks.worst_droop([300.0, -100.0]) == 300.0
+    assert blocks.worst_droop([-100.0, 300.0]) == 300.0
+    with pytest.raises(measure.MeasureError, match="no hold"):
+        blocks.worst_droop([])
+
+
 def test_merged_curve_sorts_and_averages_close_points():
     times, errors = blocks.merged_curve([(0.4e-9, -1.0), (0.0, -3.0), (0.005e-9, -5.0), (0.2e-9, -2.0)])
     assert times == pytest.approx([0.0025e-9, 0.2e-9, 0.4e-9])
