@@ -481,6 +481,12 @@ def test_model_stops_on_a_missing_parameter(tmp_path):
     path.write_text(TYPICAL.read_text() + "seed one\n")
     with pytest.raises(model.ModelError, match="not a name and a number"):
         model.run_model(tmp_path, path, [75.0] * 4, "garbled")
+    path.write_text(TYPICAL.read_text().replace("swap_time_ns_2 0.2\n", "swap_time_ns_2 -0.3\n"))
+    with pytest.raises(model.ModelError, match="times since a swap must rise"):
+        model.run_model(tmp_path, path, [75.0] * 4, "unordered")
+    path.write_text(TYPICAL.read_text().replace("swap_points 3\n", "swap_points 0\n"))
+    with pytest.raises(model.ModelError, match="swap_points must be 1 or more"):
+        model.run_model(tmp_path, path, [75.0] * 4, "empty")
 
 
 def test_agreement_compares_plain_means(tmp_path, monkeypatch):
