@@ -193,7 +193,7 @@ def free_run_timing(time, waves, vdd):
     cross_a = first_after(rising_crossings(time, capa, vthf), start, before=first_fall)
     first_fire = first_after(fire_a, start, before=first_fall)
 
-    # Fit each capacitor's first ramp after a swap over 20 to 80% of the threshold, and time the
+    # Fit each capacitor's first ramp after a swap over 20 to 80% of the threshold, and take tl, the
     # running time from the comparator's output to where the fitted ramp leaves the held level
     threshold = float(np.mean(vthf[(time > first_fall) & (time < last_edge)]))
     cross_b = first_after(rising_crossings(time, capb, vthf), first_fall)
