@@ -107,7 +107,11 @@ print used stop_lag_ns restart_lag_ns gate_ns close_before_stop_ns
 * comparator fires in the second. In the third, close the latch inputs 30 ps after the
 * latch has started to flip, the latest flip that they let complete in the hold.
 * Each pwl corner sits half an edge ahead of the time at which tin crosses vdd/2.
-let stop_early = cross_1 + 50e-12 - stop_lag - 100e-12
+* Place the early stop 0.2 ns after the crossing by the steering gates. The capacitor stops
+* charging about 0.15 ns before they reach half swing and the switch's turn-off charge pulls
+* it back a little further, so a stop nearer the crossing by this measure holds it below the
+* threshold, where it either fires late in the hold or never.
+let stop_early = cross_1 + 200e-12 - stop_lag - 100e-12
 let stop_late = fire_2 - 60e-12 - stop_lag - 100e-12
 let stop_fired = latch_3 + 30e-12 - close_lag - 100e-12
 alterparam stop1 = $&stop_early

@@ -12,16 +12,17 @@ XMP3 tin_b tin_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.24
 * Delay the latch inputs' release after gating rises. A flip deferred through a hold then
 * lands about half a comparator delay after the current restarts, which centres its time
 * error on zero.
-* The chain is low-Vt, because its delay then changes about as little between ss_cold and
-* ff_hot as the comparator delay does. A standard-Vt chain is 2.6 times faster at ff_hot.
-XMN53 gate_1 gating vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slow stage for the restart gate
-XMP53 gate_1 gating vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slow stage for the restart gate
-XMN54 gate_2 gate_1 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slow stage for the restart gate
-XMP54 gate_2 gate_1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slow stage for the restart gate
-XMN57 gate_3 gate_2 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slow stage for the restart gate
-XMP57 gate_3 gate_2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slow stage for the restart gate
-XMN58 tin_gate gate_3 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slow stage for the restart gate
-XMP58 tin_gate gate_3 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slow stage for the restart gate
+* The chain is low-Vt, because a standard-Vt chain is 2.6 times faster at ff_hot. It still
+* spreads more over the corners than the comparator delay does, so its length is set to
+* leave the deferred error at ff_hot and at ss_hot about equally far from zero.
+XMN53 gate_1 gating vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.56 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slow stage for the restart gate
+XMP53 gate_1 gating vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.56 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slow stage for the restart gate
+XMN54 gate_2 gate_1 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.56 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slow stage for the restart gate
+XMP54 gate_2 gate_1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.56 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slow stage for the restart gate
+XMN57 gate_3 gate_2 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.56 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slow stage for the restart gate
+XMP57 gate_3 gate_2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.56 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slow stage for the restart gate
+XMN58 tin_gate gate_3 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.56 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slow stage for the restart gate
+XMP58 tin_gate gate_3 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.56 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slow stage for the restart gate
 
 * Latch set inputs, closed by gating at a stop, as the current stops, and opened by gating
 * and tin_gate at a restart.
