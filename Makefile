@@ -9,7 +9,7 @@ PLOT_RUNS ?= build/signoff/tdc
 PLOTS ?= ramp,comparator,code,spectrum,sndr
 PLOT_JOBS ?= 2
 
-CROSSED_BENCHES ?= comp_delay ramp droop restart deferred ref_loop startup
+CROSSED_BENCHES ?= comp_delay comp_trip ramp droop restart deferred ref_loop startup
 CROSSED_CORNERS ?= ff_hot_lowv,ss_cold_lowrc,ff_cold_highrc
 
 .PHONY: setup demo tolerance crossed check test rtl logic flow signoff pending clean layout layout-plot datasheet-plots model-sweep
