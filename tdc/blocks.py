@@ -20,6 +20,7 @@ FREE_HALVES = 3
 TAIL_STOP = 5e-9
 TAIL_HOLD = 6e-9
 TAIL_FIT_LEAD = 1.5e-9
+TAIL_FIT_SPAN = 1.5e-9
 TAIL_WINDOW = (0.1, 0.8)
 HOLD = 30e-9
 DROOP_SETTLE = 10e-9
@@ -31,6 +32,7 @@ RESIDUE_FRACTIONS = (0.15, 0.45, 0.75)
 SWAP_STOPS = (0.0, 0.2e-9, 0.4e-9, 0.8e-9)
 THRESHOLD_STOPS = (3e-3, 6e-3, 10e-3, 15e-3, 20e-3, 30e-3)
 SWAP_TOLERANCE = 0.2e-9
+SWAP_RISE = 2e-3
 PROBE_WINDOW = (0.2, 0.8)
 SWAP_MERGE = 10e-12
 STOP_DELAY_TOLERANCE = 50e-12
@@ -144,8 +146,25 @@ def tail_stop_delay(time, capa, rise, fall, threshold):
     if not TAIL_WINDOW[0] < held / threshold < TAIL_WINDOW[1]:
         raise measure.MeasureError(f"the free run's stop held A at {held * 1e3:.1f} mV, outside "
                                    f"{TAIL_WINDOW[0]:g} to {TAIL_WINDOW[1]:g} of the threshold")
-    slope, intercept = fitted_line(time, capa, rise + TAIL_FIT_LEAD, fall, 0.0, held)
+    return ramp_stop_delay(time, capa, rise + TAIL_FIT_LEAD, fall, held)
+
+
+def ramp_stop_delay(time, ramp, begin, fall, held):
+    """Time from tin's fall to where the ramp's own line over begin..fall meets the held level."""
+    slope, intercept = fitted_line(time, ramp, max(begin, fall - TAIL_FIT_SPAN), fall, 0.0, held)
     return (held - intercept) / slope - fall
+
+
+def ramp_start(time, ramp, after, before, held):
+    """Where the ramp leaves held after `after`, from its first rise SWAP_RISE above it at the local rate."""
+    inside = np.flatnonzero((time > after) & (time < before) & (ramp > held + SWAP_RISE))
+    if len(inside) == 0 or inside[0] == 0:
+        raise measure.MeasureError(f"the ramp does not leave {held * 1e3:.1f} mV between {after * 1e9:.3f} and "
+                                   f"{before * 1e9:.3f} ns")
+    index = inside[0]
+    rate = (ramp[index] - ramp[index - 1]) / (time[index] - time[index - 1])
+    moment = time[index - 1] + (held + SWAP_RISE - ramp[index - 1]) / rate
+    return float(moment - SWAP_RISE / rate)
 
 
 def free_run_timing(time, waves, vdd):
@@ -194,7 +213,10 @@ def free_run_timing(time, waves, vdd):
     first_fire = first_after(fire_a, start, before=first_fall)
 
     # Fit each capacitor's first ramp after a swap over 20 to 80% of the threshold, and take tl, the
-    # running time from the comparator's output to where the fitted ramp leaves the held level
+    # running time from the comparator's output to where the ramp leaves the held level. The fitted
+    # line is not extrapolated back to the held level, because the steering node's parked charge
+    # steps the new capacitor by about 60 mV as its ramp starts, which puts the line's start
+    # before the firing.
     threshold = float(np.mean(vthf[(time > first_fall) & (time < last_edge)]))
     cross_b = first_after(rising_crossings(time, capb, vthf), first_fall)
     rise_after = first_after(ck_rises, first_fall)
@@ -202,10 +224,10 @@ def free_run_timing(time, waves, vdd):
     fire_b_first = first_after(fire_b, cross_b)
     slopes, swap_delays = [], []
     for ramp, fire, begin, cross in ((capb, first_fire, first_fall, cross_b), (capa, fire_b_first, rise_after, cross_next)):
-        slope, intercept = fitted_line(time, ramp, begin, cross, 0.2 * threshold, 0.8 * threshold)
+        slope, _ = fitted_line(time, ramp, begin, cross, 0.2 * threshold, 0.8 * threshold)
         held = float(np.interp(fire, time, ramp))
         slopes.append(slope)
-        swap_delays.append((held - intercept) / slope - fire)
+        swap_delays.append(ramp_start(time, ramp, fire, cross, held) - fire)
 
     # Read the level that the reset leaves on A just before the pulse
     before = (time > start - 2e-9) & (time < start - READ_LEAD)
@@ -452,9 +474,14 @@ def segment_figures(time, waves, vdd, segments, timing):
     half = (timing["half_a"] + timing["half_b"]) / 2
     start = threshold - slope * (half - timing["comp_delay"] - timing["latch_delay"])
 
-    # Time the end of the current from where B's free ramp reaches the held level
-    delays = [outcome["swap"] + timing["ramp"] - (timing["threshold_b"] - outcome["settled"]) / slope - outcome["stop"]
+    # Time the end of the current where B's own line before the stop meets the held level. The
+    # line from the threshold crossing at the mean slope of A and B is not used, because B's slope
+    # differs from the mean by the half-period mismatch, which over a 5 ns ramp moves the reading
+    # by about 0.1 ns. A stop too soon after the swap is left out, because the ramp's start is
+    # still steeper there.
+    delays = [ramp_stop_delay(time, waves["capb"], outcome["swap"] + TAIL_FIT_LEAD, outcome["stop"], outcome["settled"])
               for outcome in outcomes if outcome["kind"] == "residue"
+              and outcome["stop"] - outcome["swap"] >= TAIL_FIT_LEAD + TAIL_FIT_SPAN
               and STOP_WINDOW[0] < outcome["settled"] / threshold < STOP_WINDOW[1]]
     if not delays:
         raise measure.MeasureError("the stopped run has no stop in the middle of a ramp")

@@ -42,11 +42,13 @@ class Stage:
     for a stop x after the swap (x < 0 for a flip that completes in the hold) up to 1 ns,
     residue_error(level) beyond. A comparator that fires after the latch inputs close waits
     for the restart gate. A capacitor held within creep of the threshold fires its comparator
-    in the hold.
+    in the hold. B ramps at b_slope times A's slope, and a free swap steps the new capacitor
+    to kick as its ramp starts.
     """
 
     def __init__(self, stop_delay=0.0, gate=0.3e-9, close_at_stop=True, droop=0.0, skew=0.0, reset_level=0.0,
-                 swap_error=lambda since: 0.0, residue_error=lambda level: 0.0, creep=0.0):
+                 swap_error=lambda since: 0.0, residue_error=lambda level: 0.0, creep=0.0, b_slope=1.0, kick=0.0):
+        self.slopes, self.kick = (SLOPE, SLOPE * b_slope), kick
         self.stop_delay, self.gate, self.droop, self.reset_level, self.creep = stop_delay, gate, droop, reset_level, creep
         self.close_delay = stop_delay if close_at_stop else 0.0
         self.delay = (COMP_DELAY + skew, COMP_DELAY)
@@ -100,31 +102,33 @@ class Stage:
                     select = self.swap(flip, select)
                     level, anchor, last_swap = 0.0, flip, flip
                     self.cap(select).to(anchor, level)
-                cross = anchor + (THRESHOLD - level) / SLOPE
+                slope = self.slopes[select]
+                cross = anchor + (THRESHOLD - level) / slope
                 fire = cross + self.delay[select]
                 stop = fall
                 if trigger is not None and select == 1:
-                    stop = min(fall, anchor + (THRESHOLD - trigger - level) / SLOPE)
+                    stop = min(fall, anchor + (THRESHOLD - trigger - level) / slope)
                 close, current = stop + self.close_delay, stop + self.stop_delay
                 if fire < close:
                     flip = fire + LATCH_DELAY
-                    self.cap(select).to(min(flip, current), level + SLOPE * (min(flip, current) - anchor))
+                    self.cap(select).to(min(flip, current), level + slope * (min(flip, current) - anchor))
                     self.fire(fire, select)
                     if flip <= current:
                         select = self.swap(flip, select)
-                        level, anchor, last_swap = 0.0, flip, flip
+                        level, anchor, last_swap = self.kick, flip + (EDGE if self.kick else 0.0), flip
+                        self.cap(select).to(anchor, level)
                         continue
-                    self.cap(select).to(flip, level + SLOPE * (current - anchor))
+                    self.cap(select).to(flip, level + slope * (current - anchor))
                     select = self.swap(flip, select)
                     held, held_at = ("hold", current - flip, 0.0), current
                     self.cap(select).to(current, 0.0)
                     level = 0.0
                 elif cross < current:
-                    self.cap(select).to(current, level + SLOPE * (current - anchor))
+                    self.cap(select).to(current, level + slope * (current - anchor))
                     self.fire(fire, select)
                     held = ("deferred",)
                 else:
-                    level += SLOPE * (current - anchor)
+                    level += slope * (current - anchor)
                     self.cap(select).to(current, level)
                     held, held_at = ("hold", 1.0 if last_swap is None else current - last_swap, level), current
                     if select == 1 and level > THRESHOLD - self.creep:
@@ -248,6 +252,44 @@ def test_tail_stop_delay_needs_a_mid_ramp_stop():
     high = np.clip(SLOPE * time, 0, 0.45)
     with pytest.raises(measure.MeasureError, match="outside"):
         blocks.tail_stop_delay(time, high, 0.0, 10e-9, THRESHOLD)
+
+
+def test_ramp_start_reads_a_line_and_a_step():
+    print("the ramp's start from its first rise above the held level, for a plain line and a 60 mV step")
+    time = np.arange(0, 10e-9, STEP)
+    for start in (1e-9, 2e-9):
+        line = np.clip(SLOPE * (time - start), 0, None)
+        assert blocks.ramp_start(time, line, 0.5e-9, 8e-9, 0.0) == pytest.approx(start, abs=2e-12)
+        step = np.where(time > start, 60e-3 + SLOPE * (time - start), 0.0)
+        assert blocks.ramp_start(time, step, 0.5e-9, 8e-9, 0.0) == pytest.approx(start, abs=STEP)
+    with pytest.raises(measure.MeasureError, match="does not leave"):
+        blocks.ramp_start(time, np.zeros_like(time), 0.5e-9, 8e-9, 0.0)
+
+
+def test_swap_delay_ignores_the_start_step():
+    print("a 60 mV step as each ramp starts leaves tl at the latch delay")
+    found = timing(Stage(stop_delay=0.3e-9, kick=60e-3))
+    assert found["swap_delay"] == pytest.approx(LATCH_DELAY, abs=STEP)
+    assert found["latch_delay"] == pytest.approx(LATCH_DELAY, abs=2e-12)
+
+
+def test_ramp_stop_delay_follows_its_own_ramp():
+    print("the stop delay from the stopped ramp's own line, whatever its slope")
+    time = np.arange(0, 20e-9, STEP)
+    for slope, delay in ((SLOPE, 0.2e-9), (1.1 * SLOPE, 0.5e-9)):
+        held = slope * (6e-9 + delay - 1e-9)
+        ramp = np.clip(slope * (time - 1e-9), 0, held)
+        assert blocks.ramp_stop_delay(time, ramp, 2e-9, 6e-9, held) == pytest.approx(delay, abs=2e-12)
+    with pytest.raises(measure.MeasureError, match="too few"):
+        blocks.ramp_stop_delay(time, ramp, 6e-9, 6e-9, held)
+
+
+def test_stopped_run_stop_delay_with_unequal_slopes():
+    print("B's ramp 3% steeper than A's leaves the stopped run's stop delay at its true value")
+    for delay in (0.3e-9, 0.15e-9):
+        time, waves, segments, found = stopped_record(stop_delay=delay, b_slope=1.03)
+        figures = blocks.segment_figures(time, waves, VDD, segments, found)
+        assert figures["stop_delay"] == pytest.approx(delay, abs=3e-12)
 
 
 def swap_curve(since):
