@@ -40,6 +40,8 @@ GATE_TOLERANCE = 50e-12
 LEVEL_TOLERANCE = 4e-3
 ARM = 0.05
 TRIGGER_BACKSTOP = 0.5e-9
+TRIGGER_GRID = 25e-12
+TRIGGER_GRID_POINTS = 16
 FIRE_READ_LEAD = 0.3e-9
 IDLE_TRIGGER = -1.0
 SIGNALS = ("tin", "ck", "capa", "capb", "vthf", "outa", "outb")
@@ -321,8 +323,16 @@ def plan_sources(segments, vdd_token="{vdd}"):
         for start, stop in pulses:
             tin += [(start, 0), (start + EDGE, vdd_token), (stop, vdd_token), (stop + EDGE, 0)]
         if segment["trigger"] is not None:
-            trigger += [(segment["rise"], IDLE_TRIGGER), (segment["rise"] + EDGE, segment["trigger"]),
-                        (segment["fall"] + EDGE, segment["trigger"]), (segment["fall"] + 2 * EDGE, IDLE_TRIGGER)]
+            trigger += [(segment["rise"], IDLE_TRIGGER), (segment["rise"] + EDGE, segment["trigger"])]
+
+            # Set breakpoints around the planned crossing, because ngspice otherwise steps up to
+            # 150 ps across the triggered fall, which moved one stop at ff_hot by 4 mV
+            expected = segment["fall"] - TRIGGER_BACKSTOP
+            for index in range(-TRIGGER_GRID_POINTS, TRIGGER_GRID_POINTS + 1):
+                moment = expected + index * TRIGGER_GRID
+                if segment["rise"] + EDGE < moment < segment["fall"] + EDGE:
+                    trigger.append((moment, segment["trigger"]))
+            trigger += [(segment["fall"] + EDGE, segment["trigger"]), (segment["fall"] + 2 * EDGE, IDLE_TRIGGER)]
     return rst, tin, trigger
 
 

@@ -421,6 +421,11 @@ def test_plan_places_every_kind_of_stop():
         assert all(later[0] > earlier[0] for earlier, later in zip(points, points[1:]))
     assert {level for _, level in trigger} == {blocks.IDLE_TRIGGER} | {segment["trigger"] for segment in segments
                                                                       if segment["trigger"] is not None}
+    for segment in segments:
+        if segment["kind"] == "threshold":
+            expected = segment["fall"] - blocks.TRIGGER_BACKSTOP
+            near = sorted(moment for moment, _ in trigger if abs(moment - expected) <= 0.3e-9)
+            assert len(near) >= 20 and max(np.diff(near)) <= blocks.TRIGGER_GRID * 1.001
 
 
 def test_latch_close_needs_a_probe_and_one_answer():
