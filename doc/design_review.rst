@@ -7,7 +7,12 @@ worked by hand calculation and short behavioural scripts of the MASH; no
 circuit was simulated in the review. The table keeps each finding with its
 failing case, its severity, the fix taken into the plan and the test or run
 that covers it now. A run named here is a ``signoff`` bench of
-``signoff/tdc.toml`` unless it says otherwise.
+``signoff/tdc.toml`` unless it says otherwise. The plan was reviewed again
+after each version (rows R, L, M, V and T), and rows F1 to F10 come from the
+fourth round, which reviewed the split of the SNDR miss, the restart error
+near ``vth``, the model's checks and the CI budget by reading, hand
+calculation and reruns of the project's model, and by stage runs with stops
+placed just under ``vthf``.
 
 .. list-table::
    :header-rows: 1
@@ -260,10 +265,12 @@ that covers it now. A run named here is a ``signoff`` bench of
        again at the restart and comes out ahead by up to 331 ps at tt and
        1,010 ps at ss_cold.
      - Serious
-     - Not fixed in this version. The reset switch is to open before the
-       steering switch closes, with any remaining delay passing only while
-       ``run`` is high (listed as reset-window in ``signoff/pending``).
-     - ``model`` (restart curve with stops 0.25, 0.5 and 0.8 ns after a swap,
+     - Each reset switch opens with its comparator's wake, which the
+       control raises from the gated latch input one latch delay before the
+       flip, so it is open before the steering switch closes. No delay runs
+       free after a swap.
+     - ``restart`` (stops 0 to 0.6 ns after a real swap, at every corner,
+       extracted), ``model`` (curve against the time since a swap from 0 ns,
        and sndr)
    * - V3
      - The restart error on the drawn slice is 103, 353, 303 and 52.9 ps at
@@ -277,10 +284,12 @@ that covers it now. A run named here is a ``signoff`` bench of
        before the current stops, which widens the window of deferred
        crossings from tc to tc plus the stop delay.
      - Serious
-     - Not fixed in this version. The latch inputs are to close from the
-       signal that stops the current (listed as deferral-window in
-       ``signoff/pending``).
-     - ``deferred`` (deferred_centre_ps), ``model`` (stop_delay_ns, sndr)
+     - The latch inputs close on ``gating``, a copy of ``run`` timed with
+       the slice's stop gate, within 44 to 133 ps of the current's stop on
+       the extracted slice.
+     - ``deferred`` (deferred_centre_ps with stops placed against the
+       current's stop, at every corner), ``model`` (the stage run's probe
+       of where the inputs close, and sndr)
    * - V5
      - The second version's sign-off took 213 CPU minutes on one machine and
        488 on a slower one of the same kind, so CI with 2 cores there would
@@ -303,18 +312,99 @@ that covers it now. A run named here is a ``signoff`` bench of
        charge to the dump node, and the next ramp crosses 0.33 ns (tt) to
        0.41 ns (ss_cold) late.
      - Serious
-     - Not fixed in this version; it comes with the reset released before
-       steering (V2), as an atomic swap against ``run`` (listed as
-       atomic-swap in ``signoff/pending``).
-     - Not covered yet. The ``restart`` bench with stops around a real swap
-       is to cover it.
+     - Not fixed. Steering kept enabled through a started swap let the
+       current run past the stop (535 ps ahead at tt), so the dump node now
+       follows the capacitor that steered last, and a stop in the swap gap
+       still loses the current parked on the steering node (up to +859 ps at
+       ss_cold). Listed as atomic-swap in ``signoff/pending``.
+     - ``restart`` (stops 0, 0.05, 0.1, 0.2, 0.3 and 0.6 ns after a real
+       swap's selection edge, at every corner), ``model`` (curve against
+       the time since a swap)
    * - T2
      - After ``rst`` the selected capacitor holds the comparator's wake
        kick, while the model starts both capacitors at 0 V, so its first half
        period at tt is about 0.36 ns too long once the reset window is gone.
      - Minor
-     - Not fixed in this version, because the second version's reset window
-       still sends the kick to vss (listed as model-start in
-       ``signoff/pending``).
+     - The model starts capacitor A from the level that its stage run
+       measures after ``rst``.
      - ``tests/test_model.py`` (first calibration period against a recorded
        transistor run) and ``conversion`` (agreement at every corner)
+   * - F1
+     - With the latch inputs open until the current stops, a comparator that
+       fires after ``tin`` falls flips the latch up to 1.5 ns after the fall
+       at ss_cold, and a detector clear timed from ``tin`` could end first and
+       leave the detector set through the hold.
+     - Serious
+     - The first-flip detector is cleared from ``gating``'s fall, the
+       signal that closes the latch inputs, and held clear for 1.8 to 3.7 ns.
+     - ``deferred`` (third stop, a flip started 30 ps before the inputs
+       close: detector_clear at every corner), ``model`` (stops 0, s/2, tl/2
+       and tl after a comparator fires), ``conversion`` (first-flip term)
+   * - F2
+     - The restart gate centres the deferred error only if it is timed from
+       the current's restart (tc - d - (g - r)).
+     - Minor
+     - The gate's chain starts from ``gating``, and the model starts a
+       deferred flip's ramp at the later of the flip and the current's
+       restart.
+     - ``deferred`` (deferred_centre_ps at every corner, with g, r and tc
+       printed), ``model``
+   * - F3
+     - A per-period comparison of D drifts apart within 10 to 40 periods,
+       because stage 2 accumulates stage 1's phase.
+     - Serious
+     - Not built yet: each stop of a conversion run is to be compared with
+       the model's prediction for the same stop.
+     - Not covered yet
+   * - F4
+     - The CI budget was set on the faster machine and the planned cuts do
+       not reach it.
+     - Serious
+     - The budget is 150 CPU minutes on the 8-core machine, 100 the aim.
+       Not met yet (conversion-work in ``signoff/pending``).
+     - The whole CI's CPU time and each conversion run's iterations in
+       ``doc/design_notes.md``
+   * - F5
+     - The planned steps do not reach 66 dB at ss_cold.
+     - Minor
+     - The split is recomputed with F7's term.
+     - ``model`` (sndr), reruns of ``python3 -m tdc.model`` in the design
+       notes
+   * - F6
+     - The restart budget, its bench and the model started at different
+       times after a swap.
+     - Minor
+     - All three start at 0 ns after the selection edge.
+     - ``restart``, ``model``
+   * - F7
+     - A flip that completes in the hold loses up to tl, uncentred, once
+       the latch inputs close at the current's stop.
+     - Serious
+     - The model carries it (its curve against the time since a swap runs
+       below zero for such flips). tl is not cut yet (0.57 to 1.35 ns in the
+       stage run).
+     - ``model`` (stops 0, s/2, tl/2 and tl after a comparator fires, and
+       sndr)
+   * - F8
+     - The comparator's static trip point lay 11 to 30 mV under ``vthf``,
+       so a stop that left the capacitor in that band fired it in the hold.
+     - Serious
+     - The fourth preamp's loads lift its output's common mode to a
+       threshold inverter of a standard-threshold PMOS against a
+       low-threshold NMOS, whose switching point follows it, and the tails
+       are drawn one unit a finger so that they carry their schematic
+       current.
+     - ``comp_trip`` (comp_static_trip within 3 mV at every corner,
+       extracted), ``model`` (stops 3 to 30 mV under ``vthf``)
+   * - F9
+     - A stop held on capacitor A comes out 30 to 70 ps later than one on B,
+       while the model measures B alone.
+     - Minor
+     - Not built yet.
+     - Not covered yet
+   * - F10
+     - The straight line between the model's last two residue points
+       overstated the error near ``vth`` at ss_cold.
+     - Minor
+     - The stage run now stops 3 to 30 mV under ``vthf``.
+     - ``model``

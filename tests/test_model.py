@@ -550,7 +550,7 @@ def test_model_starts_in_the_transistors_state(tmp_path):
     rises = [moment - rise for moment in edges[("ck1", 1)] if moment > rise]
 
     # Allow 0.5 ns, a fiftieth of a period. The transistors' first ramp starts from a capacitor
-    # released long before, which no swap gives, and their two half periods differ by 0.2 ns.
+    # released long before, which no swap gives, and their two half periods differ by about 0.26 ns.
     print(f"model ck1 edges {falls[0]:.3f} {rises[0]:.3f} {falls[1]:.3f} ns after tin rises")
     assert falls[0] == pytest.approx(record["ck1_fall_1_ns"], abs=0.5)
     assert rises[0] == pytest.approx(record["ck1_rise_1_ns"], abs=0.5)

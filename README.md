@@ -9,7 +9,9 @@ for 60 dB SNDR in a 100 kHz band, from a 1.62 to 1.98 V supply over -40 to
 Each stage is an error-feedback relaxation oscillator. A cascoded 50 uA PMOS
 source charges one of two 1 pF MIM capacitors from vss to `vth` = 0.5 V; the
 capacitor's comparator flips an SR latch, which swaps the capacitors and resets
-the full one. A counter counts every flip of the latch (both edges of the
+the full one. The new capacitor's reset switch opens as its comparator wakes,
+one latch delay before the flip, so the new ramp starts as soon as its
+steering switch closes. A counter counts every flip of the latch (both edges of the
 counting clock `ck`) while the pulse `tin` is high, so the code's step is the
 half period h = P/2. When `tin` falls the current is steered into a dump node that a
 follower holds at the selected capacitor's voltage, so the capacitor holds the
@@ -36,9 +38,9 @@ second order.
 | `tdc_opamp` | `spice/tdc_opamp.spice` | two-stage Miller op-amp, NMOS input pair |
 | `tdc_bias` | `spice/tdc_bias.spice` | 50 uA reference loop, cascode bias, `vth`, comparator bias `vbc` |
 | `tdc_preamp` | `spice/tdc_preamp.spice` | resistively loaded PMOS-input preamp with power-down |
-| `tdc_comparator` | `spice/tdc_comparator.spice` | four preamps, inverter, output held low until armed |
-| `tdc_slice` | `spice/tdc_slice.spice`, `layout/tdc_slice.tcl` | charge source, break-before-make steering, dump follower, two 1 pF capacitors, delayed reset switches, `vth` filter, two comparators; drawn |
-| `tdc_ctrl` | `spice/tdc_ctrl.spice` | SR latch, stop gating with a restart gate, wake, counting clock, first-flip detector and interstage pulse |
+| `tdc_comparator` | `spice/tdc_comparator.spice` | four preamps, inverter at the chain's common mode, output held low until armed |
+| `tdc_slice` | `spice/tdc_slice.spice`, `layout/tdc_slice.tcl` | charge source, break-before-make steering, dump follower that follows the capacitor steered last, two 1 pF capacitors, reset switches released at the wake, `vth` filter, two comparators; drawn |
+| `tdc_ctrl` | `spice/tdc_ctrl.spice` | SR latch, stop gating closed as the current stops with a restart gate, early wake, counting clock, first-flip detector and interstage pulse |
 | `tdc_stage` | `spice/tdc_stage.spice` | slice and control with the wire loads between them |
 | `tdc_top` | `spice/tdc_top.spice` | bias and two stages |
 | `tdc_logic` | `rtl/tdc_logic.sv` | counters of both edges (`tdc_counter`), cancellation filter (`tdc_dcf`) and sinc3 decimator by 25 (`tdc_sinc3`) |
@@ -174,18 +176,21 @@ maximum step, which the holds use, at the configured `reltol` of 1e-4. Supply po
 Each run prints its CPU time and ngspice's count of time points and
 iterations, which do not depend on the machine.
 
-## Restart benches
+## Restart and trip benches
 
 Two benches hold the errors that the MASH does not shape, because stage 2
 measures the time that stage 1 really took.
 
 | Bench | Holds | Measures |
 |---|---|---|
-| `restart` | `tdc_slice` with driven selections | a free ramp sets seven stops from near vss to 0.3 ns before the crossing; each stopped ramp is held 200 ns and restarted, and its crossing is compared with a free ramp's; `restart_pp_ps` is the peak to peak of the seven errors |
-| `deferred` | one `tdc_stage` with the real `tdc_bias` | two stops inside the comparator delay, just after a crossing and just before the comparator fires; each flip is deferred to the restart gate, and `deferred_centre_ps` is the mean of the two errors of the next counting edge |
+| `restart` | `tdc_slice` with driven selections | a free ramp sets seven stops from near vss to 0.3 ns before the crossing, and seven more ramps run through a real swap (wake, selection and reset as the control drives them), one as a reference and six with `run` falling 0, 0.05, 0.1, 0.2, 0.3 and 0.6 ns after the selection edge; each stopped ramp is held 200 ns and restarted, and its crossing is compared with a free ramp's; `restart_pp_ps` is the peak to peak of all 13 errors |
+| `deferred` | one `tdc_stage` with the real `tdc_bias` | two stops placed against the current's own stop, 0.2 ns after a crossing and just before the comparator fires; each flip is deferred to the restart gate, and `deferred_centre_ps` is the mean of the two errors of the next counting edge. A third stop closes the latch inputs 30 ps after a flip has started; that flip must complete in the hold and leave the first-flip detector clear (`detector_clear`) |
+| `comp_trip` | `tdc_slice` with driven inputs | both comparators woken with their inputs 100 mV under `vthf`, ramped to a level and held about 200 ns; eight runs bisect each comparator's static trip point over +-24 mV, and `trip_offset_mv` is the worse of the two, against `vthf` |
 
 The deferred case needs the control's restart gate, so it runs on a whole
-stage and not on the slice alone.
+stage and not on the slice alone. `comp_trip` prints no figure unless some
+level fired and some stayed quiet for both comparators, so a trip point
+outside the bracket fails the row.
 
 ## Model
 
@@ -198,9 +203,15 @@ two half periods differ as the transistors' do. Each flip toggles `ck`, and
 stage 2's input ends at stage 1's first flip after `tin` rises, a deferred one
 included. A stop holds the
 residue, which droops at the measured rate, and the restart shifts the ramp by
-the restart error interpolated from the measured curve against residue. A
-crossing before the current has stopped is deferred to the restart gate g and
-a latch delay after `tin` rises again, which gives the lost time tc - d - g.
+the restart error, read from the measured curve against the time since a
+swap for a stop within about 1 ns of one and from the curve against residue
+otherwise. A flip whose comparator fired before the latch inputs closed (at
+the current's stop) completes in the hold, and its new ramp starts at the
+restart, which gives the lost time tl - u. A crossing whose comparator fires
+after the latch inputs have closed is deferred to the restart gate g, and its
+new ramp starts at the later of the flip and the current's restart, which
+gives the lost time tc - d - (g - r). After `rst` capacitor A starts from the
+level that the stage run measured there.
 Every reset adds a Gaussian kT/C sample and every crossing a Gaussian
 comparator jitter, from a fixed seed. The counters, filter and decimator are
 the same `tdc_logic` RTL.
@@ -208,9 +219,15 @@ the same `tdc_logic` RTL.
 The `model` bench first simulates one `tdc_stage` with `tdc_bias` at the
 corner (the slice extracted) and takes from it the period and the difference
 of its two half periods, slope, threshold,
-tc, latch delay, g, the current's stop delay, the restart error at seven
-residues (three of them from stops 0.25, 0.5 and 0.8 ns after a swap, in
-or near the reset switch's release window), and the droop rate. It then runs
+tc, latch delay, tl, g, the current's stop delay, A's level after `rst`, and
+the restart error from 19 segments of a second run with 30 ns holds: an
+unstopped reference, stops 0, s/2, tl/2 and tl after comparator A fires
+(which also tell whether the latch inputs close at the current's stop), stops
+0 to 0.8 ns after a swap, three mid-ramp residues, six stops that hold the
+capacitor 3, 6, 10, 15, 20 and 30 mV under `vthf`, and a deferred stop. Each
+segment is checked against its plan, and a comparator that fires in a hold
+below its threshold is kept as a restart error. The droop rate comes from the
+mid-ramp stops. It then runs
 the model's stage free and fails if either half period is more than 0.3% off
 the transistors'. A `.noise` run of the comparator at its balance
 point gives its input-referred noise and kT/C. ngspice has no periodic noise

@@ -79,17 +79,24 @@ In each stage a cascoded PMOS source charges one of two 1 pF MIM capacitors
 from vss at about 50 mV/ns while the other is held at vss. When the ramp
 crosses the stage's own filtered `vth`, that capacitor's comparator flips an
 SR latch. The latch swaps the capacitors, resets the full one and puts its
-comparator to sleep, and the stage's counting clock changes at every flip. Each
-comparator is woken well before its crossing and its output is held low until
-it has read "not crossed", so a waking comparator cannot flip the latch.
+comparator to sleep, and the stage's counting clock changes at every flip. The
+other comparator is woken, and its capacitor's reset switch opened, from the
+latch input one latch delay before the flip, so the new ramp starts as soon as
+its steering switch closes and no time runs free of the pulse after a swap.
+Each comparator is woken well before its crossing and its output is held low
+until it has read "not crossed", so a waking comparator cannot flip the latch.
+Its static trip point lies within 3 mV of the threshold, so a capacitor held
+just under `vth` never fires it.
 
 When `tin` falls the charge current is steered into a dump node that a
 follower holds at the selected capacitor's voltage. The capacitor then holds
 its residue, and neither the source nor the steering node changes state, so
-the ramp resumes from the same point at the next pulse. A crossing whose
-comparator fires during the hold is deferred to a restart gate of about half a
-comparator delay after `tin` rises, which centres the time lost by a stop
-inside the comparator delay on zero.
+the ramp resumes from the same point at the next pulse. The latch inputs
+close from the same signal that stops the current. A flip whose comparator
+fired before that completes in the hold, and a crossing whose comparator
+fires later is deferred to a restart gate of about half a comparator delay
+after the current restarts, which centres the time lost by a stop inside the
+comparator delay on zero.
 
 Stage 2 converts the time from the rise of `tin` to stage 1's first flip
 in that carrier period, which is the time stage 1 needed to finish the half
@@ -278,9 +285,10 @@ table.
 | Reference | VREF and the current tied through one resistor (frequency paragraph, Figure 27.6.3b) | An op-amp forces the 1.2 V `vrefin` across R1 = 24 kOhm, and cascoded PMOS copies into R3 = 10 kOhm give `vth` | The microcontroller supplies 1.2 V, and the ramp time R3 C does not depend on it | `ref_loop` (margins), `startup` |
 | Capacitance | C = 0.64 pF (comparator paragraph) | 1 pF cap_mim_m3_1 per capacitor | A 10 ns ramp (R3 C) at 50 uA and 0.5 V, and lower kT/C | `ramp` (slope), `mismatch` (period mismatch) |
 | Slope | 80 uV/ps (80 mV/ns) from 50 uA (comparator paragraph) | 50 mV/ns from the same 50 uA (ramp slope in the other figures) | Follows from the threshold and the capacitance. The comparator delay, not voltage noise, sets the time error | `ramp` (slope), `comp_delay` (delay at 50 mV/ns) |
-| Comparator | Four-stage threshold detector, three stages of 10 dB at 40 uA and one of 20 dB at 80 uA, 0.8 ns, switched off while its capacitor idles (comparator paragraph, Figure 27.6.3a) | Four resistively loaded low-threshold PMOS-input preamps (80 uA, then three at 100 uA) into a CMOS inverter, output held low asleep and armed after reading "not crossed", own bias `vbc` | PMOS inputs suit the 0.5 V common mode. A woken comparator reads "crossed" while its preamps come up and would flip the latch back | `comp_delay` (delay and output peak before the crossing), `mismatch` (period mismatch) |
+| Comparator | Four-stage threshold detector, three stages of 10 dB at 40 uA and one of 20 dB at 80 uA, 0.8 ns, switched off while its capacitor idles (comparator paragraph, Figure 27.6.3a) | Four resistively loaded low-threshold PMOS-input preamps (80 uA, then three at 100 uA, the last with longer loads) into a CMOS inverter whose switching point sits at the chain's common mode, output held low asleep and armed after reading "not crossed", own bias `vbc` | PMOS inputs suit the 0.5 V common mode. A woken comparator reads "crossed" while its preamps come up and would flip the latch back. An inverter that switches before the chain balances fires a comparator held just under its threshold | `comp_delay` (delay and output peak before the crossing), `comp_trip` (static trip point), `mismatch` (period mismatch) |
 | Hold | `tin` gates the charge current (stage paragraph) | The current runs through the hold into a dump node held at the selected capacitor's voltage | A steering node parked at a fixed level trades charge with the held capacitor at each restart, and stopping the shared source would couple the stages | `restart` (restart error, 277 ps at tt on the first version's schematic with a fixed dump level), `droop`, `mismatch` (cross-talk) |
-| Stop inside the comparator delay | No restart gate, the comparator's state at a stop counted as noise (comparator paragraph) | Restart gate of about half a comparator delay after `tin` rises | Centres the lost time of such a stop on zero, which cuts its power by a factor of four | `deferred` (deferred flip centre) |
+| Stop inside the comparator delay | No restart gate, the comparator's state at a stop counted as noise (comparator paragraph) | Latch inputs closed as the current stops, and a restart gate of about half a comparator delay after the current restarts | Keeps the window of deferred crossings at the comparator delay and centres their lost time on zero, which cuts its power by a factor of four | `deferred` (deferred flip centre) |
+| Reset release | One capacitor charges while the other stays at vlow; the release is not described (stage paragraph, Figure 27.6.2) | The new capacitor's reset switch opens with its comparator's wake, one latch delay before the flip | A reset released after the swap is a delay that runs free of the pulse, so a stop inside it is not spent again | `restart` (stops around a real swap), `model` (curve against the time since a swap) |
 | Counting | The counter is driven by the rising edge of the clock only (stage paragraph) | Every flip is counted, both edges of `ck1` and `ck2`, with 5-bit counts | Halves the code's step and bounds stage 2's input by a half period, so the -3 dBFS test sine no longer clips it at the slow corners' 35 ns period | `model` (sndr at every corner), `logic` (both edges, three oscillator periods) |
 | Interstage pulse | From the first rising edge of the counting clock to the falling edge of `tin` (stage paragraph) | From the rise of `tin` to stage 1's first flip of either direction | With D = z^-1 Y1 - (1 - z^-1) Y2 the original's pulse leaves stage 1's error in D (about 46 dB in a behavioural run of the design review), and the new pulse cancels it exactly | `conversion` (first-flip term of the conversion error, in every period) |
 | Full scale | 100 ns at 5 MHz, OSR 25 (measurement paragraph) | 150 ns at 5 MHz, OSR 25 | The specification's range | `conversion` (130 ns widths and the 150 ns calibration pulse), power at 150 ns |

@@ -276,8 +276,10 @@ with each comparator as a compact cell beside its capacitor (pairs on a shared
 diffusion, loads below, tails above, logic right after the fourth preamp) and
 short tracks for each row. The preamp outputs now carry 2.3 to 5.8 fF and
 `crossed` 3.4 fF, and the extracted delay is 0.88 (tt), 1.10 (ss_cold), 1.25
-(ss_hot) and 0.82 ns (ff_hot). The preamp tails are drawn as eight wide
-fingers each, which keeps a `comp_delay` run under 30 s.
+(ss_hot) and 0.82 ns (ff_hot). The preamp tails were then drawn as eight
+wide fingers each, which kept a `comp_delay` run under 30 s (see "The drawn
+tails mirrored less current than the schematic" below for why they are now
+one finger a unit).
 
 **The capacitor nodes sit at their 60 fF budget.** capa carries 58.7 fF and
 capb 59.8 fF in the extraction, of which about 51 fF is the top plate's edge
@@ -301,26 +303,42 @@ of the first.
 
 ## Crossed corners
 
-`make crossed` ran the short benches once at three crossings that the locked
-corners leave out, on the extracted slice (schematic bias and control): fast
-transistors at 1.62 V and 85 C with low R and C (ff_hot_lowv), slow
-transistors at 1.62 V and -40 C with low R and C (ss_cold_lowrc), and fast
-transistors at 1.98 V and -40 C with high R and C (ff_cold_highrc). Every
-locked row held. The project rows missed as they do at the locked corners,
-and the deferred flip centre missed by 2.6 ps at ff_cold_highrc, where the
-restart gate is shortest against the slowest ramp.
+`make crossed` runs the short benches once at three crossings that the
+locked corners leave out, on the extracted slice (schematic bias and
+control): fast transistors at 1.62 V and 85 C with low R and C
+(ff_hot_lowv), slow transistors at 1.62 V and -40 C with low R and C
+(ss_cold_lowrc), and fast transistors at 1.98 V and -40 C with high R and C
+(ff_cold_highrc). The figures below are from its run on commit 325b139, whose
+circuits are those of this version. Every locked row held, the comparator
+delay at ff_hot_lowv by only 25 ps.
 
 | Figure | ff_hot_lowv | ss_cold_lowrc | ff_cold_highrc |
 |---|---|---|---|
-| comp_delay (ns) | 0.97 | 0.97 | 0.84 |
-| ramp linearity (mV) | 1.00 | 0.40 | 0.97 |
-| droop (mV) | 0.51 | 0.50 | 0.57 |
-| reference phase margin (deg), gain margin (dB) | 57.1, 19.2 | 64.2, 20.0 | 79.5, 15.1 |
-| reference start-up (us) | 1.30 | 1.32 | 1.12 |
-| restart error peak to peak (ps) | 98 | 331 | 52.1 |
-| deferred flip centre (ps) | -95.0 | 12.9 | -152.6 |
+| comp_delay (ns) | 1.48 | 1.11 | 1.03 |
+| comparator static trip point (mV) | +17.3 | -1.01 | -0.03 |
+| ramp linearity (mV) | 0.99 | 0.51 | 0.83 |
+| droop (mV) | 0.52 | 0.41 | 0.50 |
+| reference phase margin (deg), gain margin (dB) | 57.2, 19.2 | 64.2, 20.0 | 79.5, 15.1 |
+| reference start-up (us) | 1.30 | 1.36 | 1.12 |
+| restart error peak to peak (ps) | 374 | 600 | 297 |
+| deferred flip centre (ps) | +279.6 | +92.3 | -217.3 |
 
-The deferred case at ff_cold_highrc is listed in `signoff/pending`. The
+**The comparator trips 17 mV late at ff_hot_lowv.** The threshold inverter's
+standard-threshold PMOS sets its switching point with the supply, and at
+1.62 V with fast transistors it sits above the chain's common mode, so the
+comparator fires 17.3 mV over `vthf` in a hold and 1.48 ns after a 50 mV/ns
+crossing. It never fires below the threshold there, which is the fault that
+the trip row guards, but the delay is within 25 ps of its row. The old
+comparator, with a low-threshold PMOS, read 0.97 ns at that corner.
+
+**The deferred flip centre misses at two crossed corners.** The restart
+gate's chain of low-threshold inverters spreads over the corners more than
+the comparator delay does, and the crossed corners pull the two apart: the
+centre reads +279.6 ps at ff_hot_lowv, where the comparator is slowest
+against the gate, and -217.3 ps at ff_cold_highrc, where the gate is shortest
+against the slowest ramp.
+
+Both are listed in `signoff/pending` (crossed-trip and crossed-deferred). The
 crossed corners stay out of `signoff/tdc.toml`, in `corners/crossed.toml`.
 
 ## Control and logic
@@ -516,6 +534,232 @@ datasheet-plots` read each row's place in `values.csv` as a corner and
 "tt, sigma of 30 samples", so every plot failed. The earlier plots were drawn
 from `signoff sim` runs, which hold no such row. The reader now takes the
 words after the comma as the row's statistic.
+
+**The model's stage run never stopped where the stage behaves differently.**
+Its stops were 0.25, 0.5 and 0.8 ns after a swap, three mid-ramp residues and
+one stop 35 to 40 mV under the threshold, so the model left out a stop in the
+first 0.25 ns after a swap, a flip that completes in the hold, and a
+comparator held just under its threshold. The stopped run now holds 19
+segments with 30 ns holds: one unstopped reference, four stops 0, s/2, tl/2
+and tl after comparator A fires, four stops 0 to 0.8 ns after a swap, three
+mid-ramp stops, six that hold B 3, 6, 10, 15, 20 and 30 mV under `vthf`, and
+the deferred stop. The model keeps a curve against the time since a swap
+(negative for a flip that completes in the hold) and one against the residue,
+defers only a crossing whose comparator fires after the latch inputs close,
+starts a deferred flip's ramp at the later of the flip and the current's
+restart, and starts capacitor A after `rst` from the level that the stage run
+measures. Every segment is checked: a deferred stop that does not defer, a
+hold that flips or crosses, a stop after a swap more than 0.2 ns off its
+plan and a stop near the threshold more than 4 mV off its level all fail the
+bench. The stopped run takes about 77,000 transient iterations at tt.
+
+**Stops near the threshold landed 4 to 7 mV high.** `vthf` settles for over
+100 ns after the operating point and after each burst of activity, so a stop
+timed from the free run missed its level. These stops now end on a trigger
+against the actual `vthf` (a behavioural source in the stage run's deck, with
+a 4 mV tanh scale, which gives a 0.2 ns edge like the planned pulses), and
+errors are timed against the reference segment. A 0.5 mV scale first left
+the crossing to the time step and scattered the stops by +-50 ps. At ff_hot
+the simulator still took steps of up to 150 ps across the trigger's fall, and
+a stop planned 10 mV under held 14.2 mV under, so the stage run sets
+breakpoints every 25 ps within 0.4 ns of each planned crossing.
+
+**A ramp stopped twice restarted on the wrong curve.** The model first took
+the time since a swap as the running time since the last restart, so a ramp
+that stage 2's short pulses stop twice would restart on the swap curve. It
+now reads the time since a swap from the held level.
+
+**The stop delay disagreed between the two stage runs.** On the new circuit
+the stopped run read 0.216 ns at tt against 0.335 ns in the free run, because
+it extended B's crossing back to the held level at the mean slope of both
+capacitors, while B ramps about 2% faster (45.2 against 44.3 mV/ns near the
+top), which is about 0.1 ns over 5 ns of ramp. Both runs now fit B's own ramp
+just before the stop. tl came out -0.62 ns for a similar reason: the steering
+node's parked charge steps the new capacitor by about 60 mV at the start of
+its ramp, which moved the extended line's start before the firing. tl is now
+read where the ramp first rises 2 mV above its level at the firing.
+
+## Timing windows of the stage
+
+The figures in this section come from `signoff sim signoff/tdc.toml BENCH`
+runs of the circuits while they were built, on the extracted slice unless an
+entry says schematic. The sign-off figures of the finished circuits are in
+the README and the datasheet.
+
+**A stop just after a swap was not spent again.** Each reset switch used to
+open about 0.6 ns (tt) to 2 ns (ss_cold) after its selection, from a slow
+inverter, while the source already ran into it. That delay ran free of `run`,
+so a stop inside it came out ahead by up to 254 ps (tt) and 894 ps (ss_cold)
+in the model's stage run. Each reset switch now opens with its comparator's
+wake, which the control raises from the gated latch input one latch delay
+before the flip (`wakea` = not (`sa_n` and `sela_n`)), and it closes again
+only once its own steering switch has opened. The delay inverters are gone.
+The wake kick and the steering node's charge now land on the new capacitor,
+the same at every ramp, and P1 at tt fell from 26.7 to 22.6 ns.
+
+**Keeping the steering enabled through a started swap let the current run
+past the stop.** The first atomic swap held the steering enabled from the
+early wake until the new steering switch had closed, so that a stop inside a
+swap could not send the steering node's charge to the dump node. The current
+then ran into the new capacitor for the rest of the swap after `tin` fell,
+and stops 0 to 0.3 ns after the selection edge came out 535 to 235 ps ahead
+(tt, schematic). It was replaced by a dump node that follows the capacitor
+that steered last, kept by a small latch in the slice, whose reset stays
+open until the other capacitor steers.
+
+**A stop inside the swap gap still loses the steering node's charge.** With
+the dump node following the capacitor that steered last, a stop between the
+old steering switch opening and the new one closing sends the current parked
+on the steering node into the dump node, so the stop comes out late by about
+the time since the selection edge. The `restart` bench's stops 0 to 0.6 ns
+after the selection edge read +135 to +431 ps at tt and +263 to +859 ps at
+ss_cold, against +170 and +280 ps for mid-ramp stops. The gap is set by the
+steering gate's rise, 0.47 ns after the stop gate on the extracted slice
+against about 0.15 ns on the schematic, because the steering gate nets carry
+53 to 58 fF of wiring. The swap is therefore not atomic yet (atomic-swap in
+`signoff/pending`). A shorter gap needs the new steering switch closed from
+the comparator's output through fewer gates.
+
+**The latch that records the last steering missed a runt.** A stop that cut
+the new steering switch just as it began to conduct gave that capacitor the
+steering node's charge, but the latch did not flip, so the charge was given
+again at the restart and the stop came out 127 to 186 ps ahead. The latch
+had 40 to 50 fF of wiring on its own nodes. It now sits on short local nodes
+with 3 um set devices and drives the long hold-switch wires through
+inverters. One schematic case at ff_hot (a stop 0.2 ns after the edge,
+-269 ps) still shows it.
+
+**The restart bench left charge on capacitor A.** With the reset opening at
+the wake, the bench's 2 ns of reset between ramps left up to 65 mV on A at
+ss_hot, and the level differed between the reference and the stopped ramps,
+so every residue stop read about 300 ps ahead. The bench now resets A for
+10 ns between ramps.
+
+**The deferred bench's third stop deferred instead of flipping.** Closing
+the latch inputs 0.1 ns after the comparator's output, or 30 ps after the
+latch input fell, only pulled that input to about 0.9 V, and the flip was
+deferred. The stop is now placed 30 ps after the latch's output crosses
+vdd/2, which starts a flip that completes in the hold.
+
+**A free stop of the deferred bench landed inside a swap.** At ss_cold the
+free run's stop found the current in a swap, and the stop lag read 105 ns.
+The free stops are now 4 ns apart, and only holds whose stop found the
+current steering are averaged.
+
+**The control timed on the schematic missed on the drawn slice.** The
+extracted steering gate rises 0.47 ns after the stop gate, so the deferred
+centre was -166 to -203 ps at tt with the gate timed on the schematic. Wider
+steering pull-ups (two 3 um fingers), lighter loads on the steering gates, a
+restart gate chain from `gating` at l=0.5 and a slower fall of `gating` put
+it within +-90 ps on the extracted slice. On the schematic slice the same
+control gives +229 and +303 ps at ss_cold and ss_hot, because the restart
+there is faster.
+
+**Two fingers drawn as one device broke DRC and LVS.** The 6 um steering
+pull-ups drawn as one device with two fingers gave metal1 spacing errors and
+an LVS failure in the layout script's `mos` procedure. They are drawn as two
+single fingers.
+
+**The slice grew.** The new gates take two rows of 35 devices, and the slice
+grew from 22,105 to 32,549 um^2. Each capacitor node now carries 61.5 fF of
+wiring, over the plan's 60 fF load limit.
+
+**The comparator fired 12 to 22 mV under its threshold.** The `comp_trip`
+bench, which holds each input for about 200 ns at levels around `vthf`,
+read -17.4, -12.3, -16.9 and -21.9 mV (tt, ss_cold, ss_hot, ff_hot) on the
+old comparator, extracted. Two causes add up. The threshold inverter switched
+70 to 150 mV above the common mode of `n4`, while the chain's gain to `n4` is
+only 4.5 (ff_hot) to 27 (ss_cold), which gave -6 to 0 mV on the schematic.
+The drawn tails carried 10 to 14% less current (next entry), which lowered
+every common mode. The fourth preamp's loads are now 14.9 um long, which lifts
+`n4` to about 0.75 V, and the inverter is a standard-threshold PMOS against a
+low-threshold NMOS (w=1.5 l=0.15 each), whose switching point follows that
+common mode within 3 mV over the corners. The trip point is now +0.01,
++0.27, +0.78 and -0.43 mV extracted. These attempts were run on the
+schematic:
+
+| Attempt | Change | Trip point (tt, ss_cold, ss_hot, ff_hot) | Delay (tt, ss_cold, ss_hot, ff_hot) |
+|---|---|---|---|
+| a | last load 14.6, low-Vt PMOS w=1.5 | +1.8, -1.6, +1.6, +14.4 mV | |
+| b | low-Vt PMOS w=4 | -4.4, -2.8, -4.0, -9.6 mV | |
+| c | standard-Vt PMOS w=3 against low-Vt NMOS w=3 | +0.8, +0.4, +1.4, +1.8 mV | |
+| d | c with last load 14.9 | +1.8, +0.8, +2.4, +4.4 mV | 0.814, 0.858, 0.995, 0.888 ns |
+| e | inverter w=1.5, last load 14.4 | -1.0, -0.2, -0.8, -2.0 mV | 0.742, 0.836, 0.937, 0.720 ns |
+| f | last load 14.6, read from the output in a hold | -1.06, +0.03, -0.98, -3.61 mV | |
+| g (kept) | inverter w=1.5, last load 14.9 | +0.02, +0.28, +0.60, -0.43 mV | 0.777, 0.848, 0.973, 0.821 ns |
+
+Attempts a, b and e were read from a DC sweep, the others from holds.
+
+**The drawn tails mirrored less current than the schematic.** The first
+extracted `comp_trip` of the new comparator read -9.4, -3.6 and -7.5 mV and
+fired at every level down to -24 mV at ff_hot, while the schematic read within
+0.6 mV. Each tail was drawn as eight wide fingers (w=8 or 10) copying a bias
+diode of w=4 units, and the kit's models depend on the width, so the drawn
+tails carried 10 to 14% less current. With the wide fingers put into the
+schematic, `n4`'s common mode fell from 0.753 to 0.656 V at tt. The tails are
+now drawn one w=4 finger a unit, which costs about 4 s more a `comp_delay`
+run (27 to 28.5 s a corner).
+
+**Centring the trip point costs speed.** The ramp had hidden the early trip
+behind the chain's delay, so the extracted comparator delay rose from 0.88,
+1.10, 1.25 and 0.82 ns to 1.08, 1.18, 1.32 and 1.16 ns (tt, ss_cold, ss_hot,
+ff_hot), still under the 1.5 ns row, and the delay in the stage from 0.67 to
+about 1.0 ns at tt. ff_hot rose most, because its old trip point was 22 mV
+early. These speed attempts were run on the schematic, none kept:
+
+| Attempt | Change | Delay (tt, ss_hot, ff_hot) | Other |
+|---|---|---|---|
+| A | fourth preamp at 24 units, load 12.4 | 0.771, 0.942, 0.831 ns | 20 uA more a comparator |
+| C | first load l=11 | 0.766, 0.970, 0.852 ns | |
+| D | second and third preamps at 24 units | 0.763, 0.964, 0.823 ns | 40 uA more a comparator |
+| E | fourth pair w=5 | 0.825, 1.040, 0.886 ns | |
+| F | fourth pair w=2 | 0.735, 0.842, 0.758 ns | trip point -0.9 to -2.7 mV |
+| F2 | fourth pair w=2, load 15.6 | 0.791, 0.896, 0.906 ns | trip point -0.85 to +5.0 mV |
+
+**The cross-talk figure rose with the new comparator.** In `mismatch` (30
+samples at tt) the shift of a stage-1 flip by a stage-2 pulse read 1.9 to
+208 ps, against 0.5 to 18.8 ps for the old comparator rerun the same day. One
+sample reads 208 ps and the other 29 at most 27 ps. Without mismatch the
+figure is 14.2 ps against 1.0 ps, and 4.9 against 1.4 ps with a 0.2 ns
+maximum step, so most of it is the 2 ns step's error, but the new comparator
+responds about three times more. The dip on `vbc` is the same in both (about
+4.7 mV). The 208 ps sample was not rerun with the short step, and the cause
+is not known yet.
+
+**The latch inputs closed before the current stopped.** They closed on
+`tin_b` 0.40 ns (tt) to 0.68 ns (ss_cold) before the steering switch opened,
+so the window of deferred crossings was tc plus that stop delay. The control
+now makes `gating`, a copy of `run` two gates later with a slow fall, which
+closes the latch inputs within 44 to 133 ps of the current's stop on the
+extracted slice. The first-flip detector is cleared from `gating`'s fall and
+held clear for 1.8 to 3.7 ns, longer than a latch flip and the `ck` stage at
+every corner, so a flip that started just before the inputs closed toggles
+`ck` first. The `deferred` bench's third stop starts such a flip 30 ps before
+the inputs close, and at every corner the flip completed in the hold and the
+next pulse's `tnext` ended at its own first flip.
+
+**The restart gate was timed from `tin`.** A deferred flip comes out ahead by
+tc - d - (g - r), where r is the time from `tin`'s rise to the current's
+restart, 0.49 ns (ff_hot) to 1.03 ns (ss_cold) on the extracted slice. The
+restart gate's chain now starts from `gating`, so g is timed from the
+current's restart. After the comparator was changed its delay in the stage
+rose by about 0.35 ns and the centre fell to -185 ps at tt. The four
+low-threshold stages were lengthened from l=0.5 to l=0.56, which gives -32,
++39, +104 and -101 ps at tt, ss_cold, ss_hot and ff_hot. Two RC delays (a
+20 kOhm res_high_po with about 5 fF, after the first stage and at the chain's
+input) gave +263 and +191 ps at ss_hot and were dropped, because the slow edge
+into a low-threshold stage spreads over the corners as much as the chain does.
+No change tried put every corner within +-100 ps, because ff_hot needs the
+most added delay and ss_hot the least.
+
+**The deferred bench's early stop did not defer.** The bench timed its stop
+from the steering gates at half swing, but the capacitor stops charging about
+0.15 ns before that and the opening switch pulls it back another 1.6 to
+2.6 mV, so the stop meant for 50 ps after the crossing left the capacitor 2 to
+5 mV under `vthf`. At ff_hot the comparator never fired in the hold, and the
+early figure was a plain restart error. The early stop is now placed 0.2 ns
+after the crossing by the same measure, and the gates implied by the early and
+the late stop agree within 1 ps at every corner.
 
 ## Simulation work
 
