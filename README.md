@@ -70,38 +70,42 @@ carry can be off by several codes.
 
 Every figure below names its view. The extracted figures come from the whole
 `signoff run signoff/tdc.toml` of `.ci/run` on a clean clone of commit
-eef5f92, whose circuits, benches, logic and model are those of this version,
+65b79d7, whose circuits, benches, logic and model are those of this version,
 which simulates the drawn slice extracted with capacitance only, with the
 bias and the control as schematics. The schematic figures come from
-`signoff sim signoff/tdc.toml BENCH --corner ...` runs of the same circuits
-before the slice's layout key was set. `signoff/pending` lists every row that
-is not met.
+`signoff sim signoff/tdc.toml BENCH --corner ... --schematic` runs of the same
+comparator, switch gates and control while they were built. `signoff/pending`
+lists every row that is not met.
 
 | Row | Limit | View | tt | ss_cold | ss_hot | ff_hot | Bench |
 |---|---|---|---|---|---|---|---|
-| Comparator delay, 50 mV/ns, woken 3 ns ahead | <= 1.5 ns | extracted | 0.88 | 1.10 | 1.25 | 0.82 | `comp_delay` |
-| | | schematic | 0.71 | 0.83 | 0.98 | 0.82 | `comp_delay` |
-| Ramp linearity, 10 to 90% of swing | <= 2 mV | extracted | 1.07 | 0.86 | 0.80 | 1.11 | `ramp` |
-| | | schematic | 0.92 | 0.79 | 0.72 | 0.99 | `ramp` |
-| Residue droop, 200 ns hold | <= 1 mV | extracted | | | | 0.59 | `droop` |
+| Comparator delay, 50 mV/ns, woken 3 ns ahead | <= 1.5 ns | extracted | 1.08 | 1.18 | 1.32 | 1.15 | `comp_delay` |
+| | | schematic | 0.78 | 0.85 | 0.97 | 0.82 | `comp_delay` |
+| Ramp linearity, 10 to 90% of swing | <= 2 mV | extracted | 0.97 | 0.74 | 0.81 | 1.09 | `ramp` |
+| | | schematic | 0.94 | 0.80 | 0.73 | 1.01 | `ramp` |
+| Residue droop, 200 ns hold | <= 1 mV | extracted | | | | 0.61 | `droop` |
 | | | schematic | | | | 0.45 | `droop` |
-| Period mismatch, sigma of 30 samples | <= 2% | extracted slice | 1.37 | | | | `mismatch` |
-| | | schematic | 1.80 | | | | `mismatch` |
-| Conversion error at 20 / 75 / 130 ns | <= 2% FS | extracted slice | 0.12 / 0.15 / 0.07 | 0.34 / 0.08 / 0.09 | 0.20 / 0.30 / 0.30 | 0.09 / 0.06 / 0.16 | `conversion` |
-| Supply power, 150 ns | <= 2.5 mW | extracted slice | 1.98 | | | | `conversion` |
+| Period mismatch, sigma of 30 samples | <= 2% | extracted slice | 1.63 | | | | `mismatch` |
+| Conversion error at 20 / 75 / 130 ns | <= 2% FS | extracted slice | 0.24 / 0.26 / 0.16 | 0.21 / 0.22 / 0.21 | 0.26 / 0.26 / 0.26 | 0.13 / 0.13 / 0.13 | `conversion` |
+| Supply power, 150 ns | <= 2.5 mW | extracted slice | 2.17 | | | | `conversion` |
 | Reference loop phase margin | >= 50 deg | schematic | 69.0 | 70.1 | 61.6 | 71.2 | `ref_loop` |
 | Reference loop gain margin | >= 10 dB | schematic | 20.6 | 20.1 | 21.3 | 21.2 | `ref_loop` |
-| Reference start-up after a 1 us supply ramp | <= 5 us | schematic | 1.23 | 1.56 | 1.68 | 1.09 | `startup` |
-| Restart error, peak to peak (project row) | <= 50 ps | extracted | 103 | 353 | 303 | 52.9 | `restart` |
-| | | schematic | 35.9 | 131 | 66 | 33.9 | `restart` |
-| Deferred flip error, centre (project row) | within +-150 ps | extracted slice | -23.7 | -42.5 | 33.3 | -87.3 | `deferred` |
-| Comparator delay ceiling (project row) | <= 0.8 ns | extracted | 0.88 | 1.10 | 1.25 | 0.82 | `comp_delay` |
-| SNDR, 18 kHz at -3 dBFS, OSR 25 | >= 60 dB | model | 62.33 | 54.68 | 57.82 | 64.62 | `model` |
-| Dynamic range (stretch) | >= 68 dB | model | 77.09 | 67.68 | 61.87 | 66.65 | `model` |
-| Model against transistors at 20 / 75 / 130 ns | <= 1% FS | model and extracted slice | 0 / 0 / 0 | 0 / 0.36 / 0 | 0 / 0.37 / 0.37 | 0 / 0 / 0 | `conversion` |
+| Reference start-up after a 1 us supply ramp | <= 5 us | schematic | 1.23 | 1.57 | 1.67 | 1.09 | `startup` |
+| Restart error, peak to peak (project row) | <= 50 ps | extracted | 297 | 606 | 585 | 295 | `restart` |
+| Deferred flip error, centre (project row) | within +-150 ps | extracted slice | -32.3 | 38.8 | 104.0 | -101.3 | `deferred` |
+| | | schematic | 237 | 352 | 459 | 134 | `deferred` |
+| Comparator static trip point (project row) | within +-3 mV | extracted | -0.07 | 0.17 | 0.68 | -0.48 | `comp_trip` |
+| Comparator delay ceiling (project row) | <= 0.8 ns | extracted | 1.08 | 1.18 | 1.32 | 1.15 | `comp_delay` |
+| SNDR, 18 kHz at -3 dBFS, OSR 25 | >= 60 dB | model | 63.55 | 59.42 | 61.16 | 64.54 | `model` |
+| Dynamic range (stretch) | >= 68 dB | model | 75.33 | 62.42 | 64.21 | 69.01 | `model` |
+| Model against transistors at 20 / 75 / 130 ns | <= 1% FS | model and extracted slice | 0 / 0 / 0 | 0.30 / 0 / 0 | 0 / 0 / 0 | 0 / 0.19 / 0 | `conversion` |
 | Logic bench and reset test | 0 failures | RTL with the model | 0 | | | | `logic` |
 | Setup and hold slack, slow and fast corners, 5% derate | >= 0 ns | routed logic | 3.02 and 0.16 | | | | `flow` |
 | Routing and DRC violations | 0 | routed logic | 0 | | | | `flow` |
+
+The restart error on the schematic slice, with the old comparator, was 191,
+199, 329 and 366 ps (tt, ss_cold, ss_hot, ff_hot), and the period mismatch
+was not rerun on the schematic slice in this version.
 
 "Extracted slice" means a whole-stage or whole-converter bench with the
 extracted slice in it. The model's figures come from its own parameters,
@@ -114,32 +118,34 @@ view of every block. Other figures from the same sign-off run:
 
 | Figure | Value | Bench |
 |---|---|---|
-| Oscillator period P1 (extracted slice) | 26.68 ns (tt), 34.63 ns (ss_cold), 35.52 ns (ss_hot), 21.05 ns (ff_hot) | `conversion` |
-| Code step h = P1/2 and full scale (extracted slice) | 13.34 ns and 11.2 codes (tt), 17.32 and 8.7 (ss_cold), 17.76 and 8.4 (ss_hot), 10.53 and 14.3 (ff_hot) | `conversion` |
-| Supply power at 20 ns (extracted slice) | 1.90 mW (tt), 1.40 (ss_cold), 1.44 (ss_hot), 2.59 (ff_hot) | `conversion` |
-| Comparator current, awake (extracted) | 382 uA (tt), 447 uA (ff_hot) | `comp_delay` |
-| Comparator delay woken with its selection (extracted) | 0.72 ns (tt), 1.32 ns (ss_hot) | `ramp` |
-| Ramp slope (extracted) | 44.6 mV/ns (tt), 39.9 (ss_cold and ss_hot), 49.9 (ff_hot) | `ramp` |
-| Restart gate g and comparator delay in the stage (extracted slice) | 0.31 and 0.67 ns (tt), 0.41 and 0.87 (ss_cold), 0.49 and 0.95 (ss_hot), 0.25 and 0.67 (ff_hot) | `deferred` |
-| Period mismatch shares, extracted slice (sigma) | slope 0.58%, crossing 1.26% | `mismatch` |
-| Cross-talk, stage 2 pulsed or stopped during a stage 1 ramp | 0.5 to 18.8 ps on the extracted slice over 30 samples (tt); the second version's bench, with a 0.25 ns maximum step, gave 0.1 to 10.2 ps | `mismatch` |
-| Accepted time points of a mismatch sample (extracted slice) | 3,225 to 3,400 over 30 samples (tt), against 6,919 in the second version's bench | `mismatch` |
+| Oscillator period P1 (extracted slice) | 23.27 ns (tt), 29.27 ns (ss_cold), 30.68 ns (ss_hot), 18.40 ns (ff_hot) | `conversion` |
+| Code step h = P1/2 and full scale (extracted slice) | 11.63 ns and 12.9 codes (tt), 14.63 and 10.3 (ss_cold), 15.34 and 9.8 (ss_hot), 9.20 and 16.3 (ff_hot) | `conversion` |
+| Supply power at 20 ns (extracted slice) | 2.03 mW (tt), 1.53 (ss_cold), 1.54 (ss_hot), 2.92 (ff_hot) | `conversion` |
+| Comparator current, awake (extracted) | 413 uA (tt), 526 uA (ff_hot) | `comp_delay` |
+| Comparator delay woken with its selection (extracted) | 1.03 ns (tt), 1.40 ns (ss_hot) | `ramp` |
+| Ramp slope (extracted) | 44.3 mV/ns (tt), 39.7 (ss_cold and ss_hot), 49.6 (ff_hot) | `ramp` |
+| Restart gate g past the current's restart, and comparator delay in the stage (extracted slice) | 0.39 and 1.01 ns (tt), 0.52 and 1.21 (ss_cold), 0.67 and 1.29 (ss_hot), 0.32 and 0.98 (ff_hot) | `deferred` |
+| Period mismatch shares, extracted slice (sigma) | slope 0.45%, crossing 1.48% | `mismatch` |
+| Cross-talk, stage 2 pulsed or stopped during a stage 1 ramp | 0.05 to 23.5 ps on the extracted slice over 30 samples (tt), three samples over the 20 ps budget | `mismatch` |
+| Accepted time points of a mismatch sample (extracted slice) | 3,735 to 3,981 over 30 samples (tt) | `mismatch` |
 | `tdc_bias` supply current (schematic) | 244 uA (tt) | `ref_loop` |
-| Converter run CPU time and transient iterations (extracted slice, eight runs side by side, ngspice on its default thread count) | 302 s and 83,743 (ss_hot, 20 ns) to 1,145 s and 354,207 (tt, 150 ns), 2.71 million iterations over the 13 runs, and 38 to 65 s of stage runs for the model | `conversion` |
+| Converter run CPU time and transient iterations (extracted slice, eight runs side by side, one ngspice thread a run) | 336 s and 91,148 (ss_hot, 20 ns) to 1,502 s and 416,793 (ff_hot, 130 ns), 3.09 million iterations over the 13 runs, and 100 to 146 s of stage runs for the model in each | `conversion` |
 
-The SNDR row is missed at ss_cold and ss_hot in the model. Counting every
-flip removed the clipping of stage 2's input and gained 1.2 to 3.8 dB, and
-the errors that stage 2 does not cancel now set the floor: stops inside the
-reset switch's release window, the restart error at the slow corners and a
-window of deferred crossings that is wider than the comparator delay. The
+The SNDR row is missed at ss_cold in the model, by 0.58 dB. Closing the
+stage's timing windows and moving the comparator's static trip point to its
+threshold gained 4.7 dB at ss_cold, 3.3 dB at ss_hot and 1.2 dB at tt, and
+left ff_hot within 0.1 dB. What stage 2 does not cancel
+now comes mostly from stops inside the swap gap, between the old steering
+switch opening and the new one closing, which come out late by up to about
+0.8 ns at ss_cold (the model gives 61.82 dB at ss_cold with that curve set to
+the mid-ramp error), and from the slower comparator's deferral window. The
 comparator delay is above its 0.8 ns ceiling at every corner on the extracted
 slice, the restart error is above 50 ps at every corner on the extracted
-slice, and the 13 conversion runs take 2.71 million transient iterations
+slice, and the 13 conversion runs take 3.09 million transient iterations
 against a budget of 1.45 million. Each is described with its attempts in
-`doc/design_notes.md` and listed in `signoff/pending`. Note that the drawn
-slice lengthens P1 from 23.2 to 26.7 ns at tt (the capacitor nodes carry
-59 fF of wiring and the comparator is slower), so full scale at ss_hot is
-about 8.4 codes of h.
+`doc/design_notes.md` and listed in `signoff/pending`. Note that the reset
+released at the wake shortened P1 at tt from 26.7 to 23.3 ns, so full scale
+is about 10 codes of h at the slow corners.
 
 The slice layout is drawn by `layout/tdc_slice.tcl` from the kit's device
 generators (`make layout`, a few seconds) and is DRC clean and LVS matched in
@@ -325,10 +331,10 @@ make check    # runs every test of the project's own code
 
 `make demo` draws the slice, runs the three widths side by side on the
 extracted slice and prints each width's code as its run ends, in flips and in
-ns with h = P1/2. On commit eef5f92 with an empty HOME it printed 19.881,
-75.014 and 130.1 ns (h = 13.341 ns) and took 16 minutes on an 8-core machine
-that was running a whole sign-off for part of that time; the 130 ns run sets
-its length. Magic's output goes to `build/layout/magic.log`. `make layout`
+ns with h = P1/2. On commit 7a1bf12, whose circuits are those of this
+version, with an empty HOME it printed 19.926, 74.978 and 130.03 ns
+(h = 11.633 ns) and took 23 minutes on an 8-core machine that was running a
+whole sign-off for most of that time; the 130 ns run sets its length. Magic's output goes to `build/layout/magic.log`. `make layout`
 draws the slice into `build/layout/tdc_slice.gds`, and `make layout-plot`
 renews the picture above.
 

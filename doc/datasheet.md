@@ -117,7 +117,7 @@ calibrate the gain if you need absolute time. The testbenches convert one
 ## Performance
 
 The figures below come from one whole sign-off run, `signoff run
-signoff/tdc.toml` in `.ci/run` on a clean clone of commit eef5f92, whose
+signoff/tdc.toml` in `.ci/run` on a clean clone of commit 65b79d7, whose
 circuits, benches, logic and model are those of this version, unless a row
 names another run. That run simulates the drawn slice as extracted (with
 capacitance only), and the bias and control as schematics. "Extracted slice"
@@ -128,32 +128,32 @@ of this project with no limit in the specification.
 
 | Row | Limit | View | tt | ss_cold | ss_hot | ff_hot | Bench | Status |
 |---|---|---|---|---|---|---|---|---|
-| Comparator delay, 50 mV/ns ramp, woken 3 ns before the crossing (ns) | <= 1.5 | extracted | 0.88 | 1.10 | 1.25 | 0.82 | `comp_delay` | met |
-| Ramp linearity over 10 to 90% of swing (mV) | <= 2 | extracted | 1.07 | 0.86 | 0.80 | 1.11 | `ramp` | met |
-| Residue droop over a 200 ns hold (mV) | <= 1, ff_hot | extracted | | | | 0.59 | `droop` | met |
-| Stage-to-stage period mismatch, sigma of 30 samples (%) | <= 2, tt | extracted slice | 1.37 | | | | `mismatch` | met |
-| | | schematic (1) | 1.80 | | | | `mismatch` | met |
-| SNDR, 18 kHz at -3 dBFS, OSR 25 (dB) | >= 60 | model | 62.33 | 54.68 | 57.82 | 64.62 | `model` | missed at ss_cold and ss_hot |
-| Dynamic range, stretch (dB) | >= 68 | model | 77.09 | 67.68 | 61.87 | 66.65 | `model` | stretch, missed at ss_cold, ss_hot and ff_hot |
-| Supply power at 150 ns, transistors (mW) | <= 2.5, tt | extracted slice | 1.98 | | | | `conversion` | met |
+| Comparator delay, 50 mV/ns ramp, woken 3 ns before the crossing (ns) | <= 1.5 | extracted | 1.08 | 1.18 | 1.32 | 1.15 | `comp_delay` | met |
+| Ramp linearity over 10 to 90% of swing (mV) | <= 2 | extracted | 0.97 | 0.74 | 0.81 | 1.09 | `ramp` | met |
+| Residue droop over a 200 ns hold (mV) | <= 1, ff_hot | extracted | | | | 0.61 | `droop` | met |
+| Stage-to-stage period mismatch, sigma of 30 samples (%) | <= 2, tt | extracted slice | 1.63 | | | | `mismatch` | met (1) |
+| SNDR, 18 kHz at -3 dBFS, OSR 25 (dB) | >= 60 | model | 63.55 | 59.42 | 61.16 | 64.54 | `model` | missed at ss_cold |
+| Dynamic range, stretch (dB) | >= 68 | model | 75.33 | 62.42 | 64.21 | 69.01 | `model` | stretch, missed at ss_cold and ss_hot |
+| Supply power at 150 ns, transistors (mW) | <= 2.5, tt | extracted slice | 2.17 | | | | `conversion` | met |
 | Supply power of the logic (mW) (2) | | routed logic | 1.27 (slow), 1.87 (fast) | | | | `flow` | no limit |
-| Model against transistors at 20 / 75 / 130 ns (% FS) | <= 1 | model and extracted slice | 0 / 0 / 0 | 0 / 0.36 / 0 | 0 / 0.37 / 0.37 | 0 / 0 / 0 | `conversion` | met |
-| Conversion error at 20 / 75 / 130 ns, typical (% FS) | <= 2, tt | extracted slice | 0.12 / 0.15 / 0.07 | | | | `conversion` | met |
-| Conversion error at 20 / 75 / 130 ns, every corner (% FS) | <= 2 | extracted slice | 0.12 / 0.15 / 0.07 | 0.34 / 0.08 / 0.09 | 0.20 / 0.30 / 0.30 | 0.09 / 0.06 / 0.16 | `conversion` | met |
+| Model against transistors at 20 / 75 / 130 ns (% FS) | <= 1 | model and extracted slice | 0 / 0 / 0 | 0.30 / 0 / 0 | 0 / 0 / 0 | 0 / 0.19 / 0 | `conversion` | met |
+| Conversion error at 20 / 75 / 130 ns, typical (% FS) | <= 2, tt | extracted slice | 0.24 / 0.26 / 0.16 | | | | `conversion` | met |
+| Conversion error at 20 / 75 / 130 ns, every corner (% FS) | <= 2 | extracted slice | 0.24 / 0.26 / 0.16 | 0.21 / 0.22 / 0.21 | 0.26 / 0.26 / 0.26 | 0.13 / 0.13 / 0.13 | `conversion` | met |
 | Reference loop phase margin (deg) | >= 50 | schematic | 69.0 | 70.1 | 61.6 | 71.2 | `ref_loop` | met |
 | Reference loop gain margin (dB) | >= 10 | schematic | 20.6 | 20.1 | 21.3 | 21.2 | `ref_loop` | met |
-| Reference start-up after a 1 us supply ramp (us) | <= 5 | schematic | 1.23 | 1.56 | 1.68 | 1.09 | `startup` | met |
+| Reference start-up after a 1 us supply ramp (us) | <= 5 | schematic | 1.23 | 1.57 | 1.67 | 1.09 | `startup` | met |
 | Logic bench and Icarus reset test, failed checks | 0 | RTL with the model | 0 | | | | `logic` | met |
 | Setup slack, slow and fast, 5% derate (ns) | >= 0 | routed logic | 3.02 | | | | `flow` | met |
 | Hold slack, slow and fast, 5% derate (ns) | >= 0 | routed logic | 0.16 | | | | `flow` | met |
 | Routing violations | 0 | routed logic | 0 | | | | `flow` | met |
-| Restart error, peak to peak over residues (ps), project | <= 50 | extracted | 103 | 353 | 303 | 52.9 | `restart` | missed |
-| Deferred flip error, centre (ps), project | -150 to 150 | extracted slice | -23.7 | -42.5 | 33.3 | -87.3 | `deferred` | met |
-| Comparator delay ceiling (ns), project | <= 0.8 | extracted | 0.88 | 1.10 | 1.25 | 0.82 | `comp_delay` | missed |
+| Restart error, peak to peak over residues and stops after a swap (ps), project | <= 50 | extracted | 297 | 606 | 585 | 295 | `restart` | missed |
+| Deferred flip error, centre (ps), project | -150 to 150 | extracted slice | -32.3 | 38.8 | 104.0 | -101.3 | `deferred` | met |
+| Comparator static trip point against `vthf` (mV), project | -3 to 3 | extracted | -0.07 | 0.17 | 0.68 | -0.48 | `comp_trip` | met |
+| Comparator delay ceiling (ns), project | <= 0.8 | extracted | 1.08 | 1.18 | 1.32 | 1.15 | `comp_delay` | missed |
 
-(1) The specification holds period mismatch on the schematic. This figure
-comes from `signoff sim signoff/tdc.toml mismatch --corner tt` on the
-schematic slice before the slice's layout was drawn, not from the run above.
+(1) The specification holds period mismatch on the schematic. The sign-off
+runs it on the extracted slice, and it was not rerun on the schematic slice
+in this version.
 
 (2) From the flow's own power report of the routed logic, with OpenSTA's
 default switching activity and `ck1` and `ck2` running at their 16 ns
@@ -164,16 +164,16 @@ Other figures of the same sign-off run:
 
 | Figure | tt | ss_cold | ss_hot | ff_hot | View | Bench |
 |---|---|---|---|---|---|---|
-| Oscillator period P1 (ns) | 26.68 | 34.63 | 35.52 | 21.05 | extracted slice | `conversion` |
-| Code step h = P1/2 (ns) | 13.34 | 17.32 | 17.76 | 10.53 | extracted slice | `conversion` |
-| Full scale, 150 ns / h (codes) | 11.2 | 8.7 | 8.4 | 14.3 | extracted slice | `conversion` |
-| Supply power at 20 ns (mW) | 1.90 | 1.40 | 1.44 | 2.59 | extracted slice | `conversion` |
-| Ramp slope (mV/ns) | 44.6 | 39.9 | 39.9 | 49.9 | extracted | `ramp` |
-| Comparator current, awake (uA) | 382 | | | 447 | extracted | `comp_delay` |
-| Comparator delay, woken with its selection (ns) | 0.72 | | 1.32 | | extracted | `ramp` |
-| Restart gate g (ns) | 0.31 | 0.41 | 0.49 | 0.25 | extracted slice | `deferred` |
+| Oscillator period P1 (ns) | 23.27 | 29.27 | 30.68 | 18.40 | extracted slice | `conversion` |
+| Code step h = P1/2 (ns) | 11.63 | 14.63 | 15.34 | 9.20 | extracted slice | `conversion` |
+| Full scale, 150 ns / h (codes) | 12.9 | 10.3 | 9.8 | 16.3 | extracted slice | `conversion` |
+| Supply power at 20 ns (mW) | 2.03 | 1.53 | 1.54 | 2.92 | extracted slice | `conversion` |
+| Ramp slope (mV/ns) | 44.3 | 39.7 | 39.7 | 49.6 | extracted | `ramp` |
+| Comparator current, awake (uA) | 413 | | | 526 | extracted | `comp_delay` |
+| Comparator delay, woken with its selection (ns) | 1.03 | | 1.40 | | extracted | `ramp` |
+| Restart gate g, past the current's restart (ns) | 0.39 | 0.52 | 0.67 | 0.32 | extracted slice | `deferred` |
 | `tdc_bias` supply current (uA) | 244 | | | | schematic | `ref_loop` |
-| Cross-talk, stage 2 pulsed or stopped during a stage 1 ramp, 30 samples (ps) | 0.5 to 18.8 | | | | extracted slice | `mismatch` |
+| Cross-talk, stage 2 pulsed or stopped during a stage 1 ramp, 30 samples (ps) | 0.05 to 23.5 | | | | extracted slice | `mismatch` |
 
 The model's parameters, as its bench measured them on one whole stage with
 the extracted slice and the schematic bias and control, in the sign-off run
@@ -182,22 +182,25 @@ periodic noise analysis and its devices are silent in a transient.
 
 | Parameter | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
-| Free-running period of a stage (ns) | 26.68 | 34.66 | 35.55 | 21.06 |
-| Half period of A less that of B (ns) | 0.216 | 0.326 | 0.399 | 0.164 |
-| Ramp slope in the stage (mV/ns) | 44.9 | 36.9 | 34.8 | 56.1 |
-| Comparator delay tc (ns) | 0.667 | 0.862 | 0.954 | 0.663 |
-| Latch delay (ns) | 0.461 | 0.669 | 0.671 | 0.366 |
-| Restart gate g, from `tin`'s rise (ns) | 0.622 | 0.866 | 0.930 | 0.489 |
-| Current's stop delay after `tin` falls (ns) | 0.395 | 0.677 | 0.609 | 0.249 |
-| Restart error of a stop 0.25 ns after a swap (ps) | -254 | -894 | -615 | -79 |
-| Restart error at residues of 30 to 470 mV (ps) | +164 to +202 | +268 to +574 | +186 to +270 | +125 to +152 |
-| Droop (uV/ns) | 1.66 | 1.33 | 1.63 | 1.71 |
-| kT/C noise at reset (uV rms) | 55.8 | 46.2 | 59.5 | 64.9 |
-| Comparator noise, input-referred (uV rms), and its jitter (ps) | 387, 8.6 | 298, 8.1 | 449, 12.9 | 548, 9.8 |
+| Free-running period of a stage (ns) | 23.26 | 29.24 | 30.66 | 18.40 |
+| Half period of A less that of B (ns) | 0.259 | 0.375 | 0.385 | 0.187 |
+| Ramp slope in the stage (mV/ns) | 44.3 | 36.6 | 34.4 | 55.8 |
+| Capacitor A's level after `rst` (mV) | 12.9 | 7.8 | 11.5 | 18.0 |
+| Comparator delay tc (ns) | 1.007 | 1.200 | 1.279 | 0.973 |
+| Latch delay (ns) | 0.473 | 0.683 | 0.688 | 0.376 |
+| tl, comparator output to the new ramp's start (ns) | 0.834 | 1.360 | 1.213 | 0.572 |
+| Restart gate g, from `tin`'s rise (ns) | 0.905 | 1.250 | 1.397 | 0.715 |
+| Current's stop delay after `tin` falls (ns) | 0.331 | 0.542 | 0.494 | 0.223 |
+| Worst restart error of a stop in the swap gap, and its time after the swap (ps, ns) | +478, 0.37 | +824, 0.71 | +640, 0.52 | +330, 0.23 |
+| Restart error at mid-ramp residues (ps) | +110 to +140 | +205 to +234 | +182 to +206 | +84 to +105 |
+| Restart error 3 to 30 mV under `vthf` (ps) | +8 to +132 | +280 to +482 | +87 to +289 | +43 to +81 |
+| Droop (uV/ns) | -2.29 | -3.27 | -3.70 | -2.31 |
+| kT/C noise at reset (uV rms) | 55.7 | 46.1 | 59.4 | 64.8 |
+| Comparator noise, input-referred (uV rms) | 350 | 273 | 405 | 533 |
 
-Note that full scale is under nine codes of h at the slow corners, because
-the drawn slice's wiring loads each capacitor node and the extracted
-comparator is slower than the schematic one.
+The droop rate is read over the mid-ramp stops' 30 ns holds, where the
+steering node still settles after the stop, so it comes out slightly
+negative. The `droop` bench carries the row.
 
 ## Curves
 
@@ -211,15 +214,14 @@ fails.
 
 The ramp of capacitor A on the extracted slice at tt, and its deviation from
 the least-squares line over 10 to 90% of the swing to `vth`. It was drawn
-from `signoff sim signoff/tdc.toml ramp --corner tt` at commit 6fb79d8,
-whose circuits are those of this version.
+from the `ramp` bench of the whole sign-off run of commit 65b79d7 named
+above, as were the other plots below.
 
 ![Comparator crossing and output](comparator.png)
 
 The crossing of capacitor A over its filtered `vth` and the comparator's
 output, on the extracted slice at tt, with the ramp set to 50 mV/ns and the
-comparator woken 3 ns ahead. It was drawn from `signoff sim signoff/tdc.toml
-comp_delay --corner tt` at commit 6fb79d8.
+comparator woken 3 ns ahead, from the `comp_delay` bench.
 
 ![Slice layout](tdc_slice_layout.png)
 
@@ -229,39 +231,41 @@ drawn by `make layout-plot` from the layout that `make layout` builds.
 ![Code error against width](code.png)
 
 The conversion error of each width at each corner, on transistors with the
-extracted slice, drawn from the whole sign-off run of commit eef5f92 named
-above.
+extracted slice.
 
 ![Spectrum of D at the worst corner](spectrum.png)
 
 The spectrum of the cancelled code D in the model at ss_cold, the corner with
 the lowest SNDR, for the 17.93 kHz sine at -3 dBFS over 2^16 carrier periods,
-drawn from the same sign-off run.
 The in-band floor is flat, not shaped: it is set by the errors that stage 2
-does not cancel (the restart error and the lost time of stops inside the
-comparator delay), and the shaped quantization noise rises above it past about
-200 kHz.
+does not cancel (mostly stops inside the swap gap, and the lost time of stops
+inside the comparator delay), and the shaped quantization noise rises above it
+past about 100 kHz.
 
 ![SNDR against amplitude at the worst corner](sndr.png)
 
 The model's SNDR against the sine's amplitude at ss_cold, rerun with
 `python3 -m tdc.model` from that corner's `model.params` of the same run. A
-sine under about -50 dBFS is barely read (7.7 dB SNDR at -60 dBFS), because
+sine under about -50 dBFS is barely read (2.4 dB SNDR at -60 dBFS), because
 the errors that stage 2 does not cancel swamp it.
 
 ## Limitations
 
-The SNDR row is missed at the slow corners in the model (54.68 dB at
-ss_cold and 57.82 dB at ss_hot). With every flip counted, stage 2's input is
-never longer than a half period and the test sine no longer clips it there,
-so the errors that stage 2 does not cancel set the floor: the restart error
-of stops inside the reset switch's release window and at the slow corners'
-residues, and the lost time of crossings deferred over a window that is
-wider than the comparator delay, because the latch inputs close before the
-current stops. The comparator delay is above the 0.8 ns ceiling of the SNDR
-budget at every corner on the extracted slice, and the restart error is above
-50 ps at every corner. The four attempts on the slow corners' SNDR, and the
-attempts on the other rows, are recorded in `doc/design_notes.md`.
+The SNDR row is missed at ss_cold in the model (59.42 dB). The errors that
+stage 2 does not cancel set the floor there: a stop in the gap between the old
+steering switch opening and the new one closing at a swap sends the current
+parked on the steering node into the dump node and comes out late by up to
+about 0.8 ns, the comparator delay of about 1.2 ns sets the width of the
+window of deferred crossings, and a flip that completes in the hold loses up
+to tl (1.36 ns at ss_cold). The comparator delay is above the 0.8 ns ceiling
+of the SNDR budget at every corner on the extracted slice, and the restart
+error is above 50 ps at every corner. The five attempts on the slow corners'
+SNDR, and the attempts on the other rows, are recorded in
+`doc/design_notes.md`.
+
+At the crossed corner of fast transistors at 1.62 V and 85 C with low R and
+C, which the sign-off does not run, the comparator trips 17.3 mV over its
+threshold and its delay is 1.48 ns (`make crossed`).
 
 Pulses shorter than about 2.5 ns give the first-flip detector's clear pulse
 no time to form. They have not been simulated.

@@ -508,6 +508,7 @@ extracted slice:
 | 2 | charge current 16/12 of the master | 59.65, 52.97, 55.40 | 28.63 ns |
 | 3 | latch inputs closed by a copy of `tin_b` delayed by four gates to match the current's stop (0.33 ns at tt, 0.47 ns at ss_hot) | 61.37, 52.70, 54.41 | 35.55 ns |
 | 4 | every flip counted, stage 2's input ended at stage 1's first flip (kept) | 62.33, 54.68, 57.82 (64.62 at ff_hot) | 35.55 ns |
+| 5 | reset released at the wake, latch inputs closed at the current's stop, comparator trip point at its threshold, restart gate retimed, model stops around a swap, after a firing and just under the threshold (kept) | 63.55, 59.42, 61.16 (64.54 at ff_hot) | 30.66 ns |
 
 More current shortened the period as planned but lengthened tc in the stage
 (0.667, 0.729 and 0.781 ns at tt) and left the restart error near -0.7 ns
@@ -525,8 +526,24 @@ cancel now set the floor. At ss_cold the model gives
 term at zero but the lost time of stops inside the comparator delay it gives
 66.2 dB at tt and 62.6 dB at ss_cold. The stops inside the reset window, the
 restart error at the slow corners and the deferral window that is wider than
-tc are the next things to remove, and the row stays open with 54.68 dB at
-ss_cold.
+tc were the next things to remove.
+
+Attempt 5 is the whole sign-off run of commit 65b79d7, and its model now
+carries the errors that the earlier stage run never sampled. Rerun at ss_cold
+from that run's `model.params` with one term changed at a time (`python3 -m
+tdc.model --amplitude-dbfs -3`), it gives:
+
+| ss_cold, project model | SNDR (dB) |
+|---|---|
+| as signed off | 59.42 |
+| swap curve set to the first mid-ramp error (+205 ps) | 61.82 |
+| residue points 3 to 30 mV under `vthf` set to that error | 59.37 |
+| both | 62.50 |
+| tc set to 0 | 60.23 |
+
+The stops in the swap gap are now the largest term, and the comparator's
+trip band, which cost about 5 dB in the last plan, is gone. The row stays
+open with 59.42 dB at ss_cold.
 
 **The datasheet plots could not read a whole sign-off.** `make
 datasheet-plots` read each row's place in `values.csv` as a corner and
@@ -724,7 +741,9 @@ figure is 14.2 ps against 1.0 ps, and 4.9 against 1.4 ps with a 0.2 ns
 maximum step, so most of it is the 2 ns step's error, but the new comparator
 responds about three times more. The dip on `vbc` is the same in both (about
 4.7 mV). The 208 ps sample was not rerun with the short step, and the cause
-is not known yet.
+is not known yet. In the sign-off run of commit 65b79d7, with the new switch
+gates as well, the 30 samples read 0.05 to 23.5 ps, three of them over the
+20 ps budget.
 
 **The latch inputs closed before the current stopped.** They closed on
 `tin_b` 0.40 ns (tt) to 0.68 ns (ss_cold) before the steering switch opened,
@@ -894,3 +913,51 @@ version and the budget of 1.45 million, and they are two thirds of the
 sign-off's CPU. A mismatch sample took 3,225 to 3,400 accepted time points
 (6,919 in the second version). The second version's whole `.ci/run` (commit
 720f7ca) took 2,352 s and 223 CPU minutes with the default thread count.
+
+**The sign-off grew with the faster stage and the longer stage run.** The
+whole `.ci/run` on a clean clone of commit 65b79d7, with an empty HOME and
+`CI=true` on the eight-core machine, took 3,676 s (61 minutes) of wall time
+and 325.9 CPU minutes (324.6 user, 1.3 system), against the budget of 150 CPU
+minutes and the 120-minute limit. It exited 0, with SIGNOFF OPEN for
+`signoff/tdc.toml` (every failure on `signoff/pending`) and SIGNOFF PASS for
+`signoff/tdc_slice.toml`. For its last 20 minutes `make demo` ran three
+conversions beside it. The reset released at the wake shortened the period
+by 13% (P1 23.27 against 26.68 ns at tt), so each run makes more flips, the
+model's stage run grew from 8 to 19 segments, which every conversion run
+repeats for its agreement, and the mismatch samples take longer. On a machine
+with two cores this sign-off would not finish inside 120 minutes, which
+conversion-work in `signoff/pending` records.
+
+| Bench | Runs | Time in all | Longest run |
+|---|---|---|---|
+| `conversion` | 13 | 188 min of converter CPU and 27 min of stage runs for the model | 1,502 s of converter CPU (ff_hot, 130 ns) |
+| `mismatch` | 30 samples | 56 min | 126 s |
+| `model` | 4 | 13.7 min | 230 s |
+| `flow` | 1 | 4.3 min of wall time | |
+| `deferred` | 4 | 3.4 min | 60 s |
+| `restart` | 4 | 2.9 min | 47 s |
+| `startup` | 4 | 2.3 min | 38 s |
+| `ramp` | 4 | 2.1 min | 36 s |
+| `comp_delay` | 4 | 2.0 min | 32 s |
+| `droop` | 1 | 1.2 min | 74 s (ff_hot) |
+| `comp_trip` | 4 | 0.8 min | 12 s |
+| `ref_loop` | 4 | 0.3 min | 5 s |
+| `logic` | 1 | about 1 s | |
+| faults | 3 in `tdc.toml`, 1 in `tdc_slice.toml` | 413 s and 7 s of wall time | |
+
+The deck benches are timed from each run's files, which gives wall time with
+eight runs side by side. The 13 conversion runs took these transient
+iterations and converter CPU times (seconds):
+
+| Corner | 20 ns | 75 ns | 130 ns | 150 ns |
+|---|---|---|---|---|
+| tt | 107,546 (407) | 233,873 (861) | 358,433 (1,278) | 403,395 (1,487) |
+| ss_cold | 106,219 (388) | 213,733 (767) | 319,325 (1,173) | |
+| ss_hot | 91,148 (336) | 180,467 (655) | 270,906 (1,026) | |
+| ff_hot | 120,354 (415) | 266,521 (966) | 416,793 (1,502) | |
+
+Together they took 3,088,713 iterations, against 2,714,771 in the last
+version and the budget of 1.45 million. A mismatch sample took 3,735 to 3,981
+accepted time points (3,225 to 3,400 in the last version). The model's stopped
+stage run of 19 segments took 77,026 iterations at tt in a separate run, of
+which the breakpoints near the threshold added 1.6%.
