@@ -677,6 +677,13 @@ pull-ups drawn as one device with two fingers gave metal1 spacing errors and
 an LVS failure in the layout script's `mos` procedure. They are drawn as two
 single fingers.
 
+**The planted reset-gate fault is caught by a small margin.** With capacitor
+A's reset switch gated from `vbc`, the faults check of the sign-off run of
+commit 65b79d7 read a ramp linearity of 2.17 mV at tt against the 2 mV row,
+0.72 mV at ss_cold and 0.36 mV at ss_hot, and at ff_hot the comparator did not
+fire within the run, so that corner gave no figure. The fault is still
+caught, at tt only. Why its margin is this small was not looked into.
+
 **The slice grew.** The new gates take two rows of 35 devices, and the slice
 grew from 22,105 to 32,549 um^2. Each capacitor node now carries 61.5 fF of
 wiring, over the plan's 60 fF load limit.
