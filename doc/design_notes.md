@@ -186,6 +186,7 @@ in the ramp. These attempts were run on the `restart` bench:
 | 5 | a slow dump-gate pull-down so that the two switches overlap | 68 ps at tt, dropped |
 | 6 | attempt 4 with the comparator and bias of this change | 36 ps (tt), 131 (ss_cold), 66 (ss_hot), 34 (ff_hot) |
 | 7 | attempt 6 on the extracted slice of the final layout | 103 ps (tt), 353 (ss_cold), 303 (ss_hot), 52.9 (ff_hot), with constant parts of 110 to 440 ps that only offset the code |
+| 8 | reset released at the wake, dump node following the capacitor steered last, wider steering pull-ups, bench with six stops after a real swap added (extracted) | 297 ps (tt), 606 (ss_cold), 585 (ss_hot), 295 (ff_hot), set by the stops in the swap gap (134 to 431 ps at tt, 262 to 859 ps at ss_cold); the residue stops alone span 145 ps (tt) and 279 ps (ss_cold) peak to peak, in the sign-off run of 65b79d7 |
 
 The remaining trend with residue at tt comes from the steering switch's
 channel charge, which depends on the residue and splits differently at the
