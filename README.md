@@ -306,7 +306,7 @@ Four slips are planted as `[[fault]]` entries, each a patch in
 | Fault | Planted in | Caught by |
 |---|---|---|
 | a reset switch's gate on `vbc`, so it leaks during the ramp | schematic and layout of the slice | ramp_linearity |
-| the second to fourth preamps drawn with the first preamp's input pair | schematic and layout of the comparator | sndr, through the model's tc, and comp_delay; the sndr catch is listed in `signoff/pending`, because the clean design misses sndr at the slow corners |
+| the second to fourth preamps drawn with the first preamp's input pair | schematic and layout of the comparator | sndr, through the model's tc, and comp_delay; the sndr catch is listed in `signoff/pending`, because the clean design misses sndr at ss_cold |
 | a missing contact on the cascode gate | layout of the slice | LVS in `signoff/tdc_slice.toml` |
 | the DCF difference sign inverted | `rtl/tdc_dcf.sv` | logic_bench |
 

@@ -283,7 +283,7 @@ table.
 | Item | Original (Cao et al.) | This design | Reason | Justified by |
 |---|---|---|---|---|
 | Process and supply | 0.13 um CMOS, 1.2 V (closing paragraph) | SKY130 1.8 V devices, 1.62 to 1.98 V | The microcontroller's supply | Every bench at ss_cold (1.62 V, -40 C) and ff_hot (1.98 V, 85 C) |
-| Order | 1-1-1 MASH, three stages (Figure 27.6.1) | 1-1 MASH, two stages | The specification asks for second order, which leaves quantization noise well under the 60 dB row at OSR 25 | `model` (SNDR row: 62.33 dB at tt, missed at the slow corners) |
+| Order | 1-1-1 MASH, three stages (Figure 27.6.1) | 1-1 MASH, two stages | The specification asks for second order, which leaves quantization noise well under the 60 dB row at OSR 25 | `model` (SNDR row: 63.55 dB at tt, missed at ss_cold) |
 | Reset level | Capacitors reset to vlow (Figure 27.6.2) | Capacitors reset to vss | A resistor-made vlow sinks each running stage's 50 uA, so the level and the period would follow the pulse width | `ramp` (linearity from vss), `conversion` (conversion error) |
 | Threshold | VREF = 650 mV, tied to the charge current as I R (comparator paragraph) | `vth` = I R3 = 0.5 V, filtered in each slice | A PMOS-input preamp at 0.5 V common mode and the cascoded source above the capacitor both fit in 1.62 V | `comp_delay` and `ramp` at ss_cold, `mismatch` (cross-talk through `vth`) |
 | Reference | VREF and the current tied through one resistor (frequency paragraph, Figure 27.6.3b) | An op-amp forces the 1.2 V `vrefin` across R1 = 24 kOhm, and cascoded PMOS copies into R3 = 10 kOhm give `vth` | The microcontroller supplies 1.2 V, and the ramp time R3 C does not depend on it | `ref_loop` (margins), `startup` |
