@@ -934,7 +934,11 @@ by 13% (P1 23.27 against 26.68 ns at tt), so each run makes more flips, the
 model's stage run grew from 8 to 19 segments, which every conversion run
 repeats for its agreement, and the mismatch samples take longer. On a machine
 with two cores this sign-off would not finish inside 120 minutes, which
-conversion-work in `signoff/pending` records.
+conversion-work in `signoff/pending` records. A second clean run, on commit
+9714f2b (documents, plots and open items changed), gave exactly the same
+figures in 5,121 s (85 minutes) and 429 CPU minutes on the same machine with
+nothing beside it, so the same work took 1.3 times the CPU from one run to the
+next.
 
 | Bench | Runs | Time in all | Longest run |
 |---|---|---|---|
