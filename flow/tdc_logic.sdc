@@ -27,11 +27,11 @@ set_input_delay 40.0 -clock clk [get_ports rst_n]
 
 # Counter to sample crossing
 # Each pulse falls at least 5 ns before a rising clk and rises at least 5 ns
-# after it, with both oscillators stopped in between. The last ck edge of a
-# period, rising or falling, therefore comes at least 4 ns before clk (a flip
-# that has started completes after the fall), and no ck edge comes near clk's
-# hold window. The crossing from both edges is held to 4 ns and has no hold
-# check.
+# after it, with both oscillators stopped in between, so no ck edge comes near
+# clk's hold window and the crossing has no hold check. A flip that completes
+# in the hold can put the last ck edge less than 4 ns before clk at the slow
+# corners, later the nearer the stop is to the deferral boundary. The routed
+# crossing's setup slack against this 4 ns bound covers such an edge.
 set counting [get_clocks {ck1 ck2}]
 set_max_delay 4.0 -from $counting -to [get_clocks clk]
 set_false_path -hold -from $counting -to [get_clocks clk]

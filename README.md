@@ -282,8 +282,14 @@ and `ck2` is timed at 8 ns of their 16 ns constraint, because flips of either
 direction come at least 8 ns apart. The flow's own
 `make lvs` fails as installed, because its deck cannot read a resistor of
 the cells' CDL, so it is left out. The constraints hold the crossing from
-the counters into `clk` to 4 ns with no hold check, because the interface
-keeps every counting edge at least 4 ns before a rising `clk`.
+the counters into `clk` to 4 ns with no hold check, because no counting edge
+comes near the hold window of a rising `clk`. Note that a counting edge can
+come less than 4 ns before `clk` at the slow corners. A flip that completes
+in the hold resolves later the nearer the stop lies to the boundary between a
+deferred flip and a completed one, so a pulse that falls 5 ns before `clk`
+can put its last counting edge inside the 4 ns, which fails the constraint's
+assumption. The routed crossing's 3.02 ns of setup slack against the 4 ns
+constraint covers such an edge.
 
 ## Sign-off
 
