@@ -10,15 +10,29 @@ from tdc import measure
 LOW = 0.1
 HIGH = 0.9
 POINTS = 2001
+MIN_AFTER_SWAP = 4
+
+
+class Ramp:
+    """One fitted ramp of one capacitor: its time grid, deviation (V) and slope (V/s). start is
+    the time at which the ramp passes the low end of the window."""
+
+    def __init__(self, capacitor, grid, residual, slope):
+        self.capacitor = capacitor
+        self.start = float(grid[0])
+        self.grid = grid
+        self.residual = residual
+        self.error = float(np.max(np.abs(residual)))
+        self.slope = slope
 
 
 def read_wrdata(path):
-    """Return the time, ramp and threshold columns of an ngspice wrdata file."""
+    """Return the time, capacitor A, capacitor B and threshold columns of an ngspice wrdata file."""
     try:
-        time, (ramp, threshold) = measure.read_wrdata(path, 2, rows=3)
+        time, (capa, capb, threshold) = measure.read_wrdata(path, 3, rows=3)
     except measure.MeasureError as error:
         raise SystemExit(f"linearity: {error}")
-    return time, ramp, threshold
+    return time, capa, capb, threshold
 
 
 def ramp_fit(time, ramp, threshold, low=LOW, high=HIGH):
@@ -54,16 +68,80 @@ def linearity_error(time, ramp, threshold, low=LOW, high=HIGH):
     return float(np.max(np.abs(residual))), slope
 
 
+def rises(value, threshold, low=LOW, high=HIGH):
+    """Index slices of every full rise of value from under low to high of vss to the median
+    threshold, each from the last sample under low to the first sample over high."""
+    level = float(np.median(threshold))
+    if not level > 0:
+        raise ValueError("threshold is not positive")
+    start_level, stop_level = low * level, high * level
+    under = value < start_level
+    over = value >= stop_level
+    found = []
+    for first in np.nonzero(under[:-1] & ~under[1:])[0] + 1:
+        if found and first < found[-1].stop:
+            continue
+        later_over = np.nonzero(over[first:])[0]
+        later_under = np.nonzero(under[first:])[0]
+        if later_over.size == 0:
+            break
+        if later_under.size and later_under[0] < later_over[0]:
+            continue
+        found.append(slice(first - 1, first + later_over[0] + 1))
+    return found
+
+
+def ramps(time, capa, capb, threshold, low=LOW, high=HIGH):
+    """Every full ramp of both capacitors, fitted against the median threshold of the whole
+    record, in order of its start."""
+    level = np.full_like(time, float(np.median(threshold)))
+    found = []
+    for name, value in (("a", capa), ("b", capb)):
+        for part in rises(value, threshold, low, high):
+            grid, residual, slope = ramp_fit(time[part], value[part], level[part], low, high)
+            found.append(Ramp(name, grid, residual, slope))
+    found.sort(key=lambda ramp: ramp.start)
+    return found
+
+
+def split(found, minimum=MIN_AFTER_SWAP):
+    """The first ramp after reset, which must be capacitor A's, and the ramps after a swap."""
+    if not found:
+        raise ValueError("no capacitor ramps from vss to the threshold")
+    first, after = found[0], found[1:]
+    if first.capacitor != "a":
+        raise ValueError(f"the first ramp is capacitor {first.capacitor.upper()}'s, not A's")
+    if len(after) < minimum:
+        raise ValueError(f"{len(after)} ramps after a swap, fewer than {minimum}")
+    if {ramp.capacitor for ramp in after} != {"a", "b"}:
+        raise ValueError("the ramps after a swap do not include both capacitors")
+    return first, after
+
+
+def worst(after):
+    """The ramp after a swap with the largest deviation."""
+    if not after:
+        raise ValueError("there are no ramps to compare")
+    return max(after, key=lambda ramp: ramp.error)
+
+
 def main(argv):
     path = argv[1] if len(argv) > 1 else os.path.join(os.environ.get("SIGNOFF_DIR", "."), "ramp.txt")
     print(f"linearity: reading {path}", file=sys.stderr)
-    time, ramp, threshold = read_wrdata(path)
+    time, capa, capb, threshold = read_wrdata(path)
     try:
-        error, slope = linearity_error(time, ramp, threshold)
+        first, after = split(ramps(time, capa, capb, threshold))
     except ValueError as problem:
         raise SystemExit(f"linearity: {path}: {problem}")
-    print(f"lin_err_mv = {error * 1e3:.4f}")
-    print(f"ramp_slope_mv_ns = {slope * 1e-6:.4f}")
+    for ramp in [first] + after:
+        print(f"linearity: capacitor {ramp.capacitor.upper()} past 10% at {ramp.start * 1e9:.2f} ns, "
+              f"{ramp.error * 1e3:.3f} mV, {ramp.slope * 1e-6:.2f} mV/ns", file=sys.stderr)
+    bad = worst(after)
+    print(f"lin_err_mv = {bad.error * 1e3:.4f}")
+    print(f"lin_first_mv = {first.error * 1e3:.4f}")
+    print(f"worst_ramp_ns = {bad.start * 1e9:.3f}")
+    print(f"ramps_after_swap = {len(after)}")
+    print(f"ramp_slope_mv_ns = {float(np.median([ramp.slope for ramp in after])) * 1e-6:.4f}")
     return 0
 
 

@@ -33,15 +33,6 @@ class PlotError(Exception):
 
 # Measure waveforms and codes
 
-def ramp_residual(time, ramp, threshold, low=linearity.LOW, high=linearity.HIGH):
-    """Time grid, deviation (V) from the least-squares line and slope (V/s), as tdc.linearity
-    fits them, so that the largest deviation is its lin_err figure."""
-    try:
-        return linearity.ramp_fit(time, ramp, threshold, low, high)
-    except ValueError as error:
-        raise PlotError(str(error)) from None
-
-
 def first_rise(time, value, level):
     """Time at which value first rises through level."""
     above = value >= level
@@ -265,25 +256,37 @@ def save(pyplot, shape, caption, path):
 def plot_ramp(runs, names, corner, out):
     run, path = find(runs, "ramp", corner, "ramp.txt")
     try:
-        time, (ramp, threshold) = measure.read_wrdata(path, 2, rows=3)
+        time, (capa, capb, threshold) = measure.read_wrdata(path, 3, rows=3)
     except measure.MeasureError as error:
         raise PlotError(str(error)) from None
-    grid, residual, slope = ramp_residual(time, ramp, threshold)
+    try:
+        first, after = linearity.split(linearity.ramps(time, capa, capb, threshold))
+    except ValueError as error:
+        raise PlotError(str(error)) from None
+    bad = linearity.worst(after)
     view = view_of(os.path.dirname(path))
 
-    # Draw the ramp and its deviation from the fitted line
+    # Draw both capacitors around the worst ramp after a swap
     pyplot, shape, (top, bottom) = figure(2)
-    top.plot(time * 1e9, ramp, label="capa")
-    top.plot(time * 1e9, threshold, "--", label="vth (filtered)")
+    shown = (time > bad.start - 3e-9) & (time < bad.grid[-1] + 1e-9)
+    top.plot(time[shown] * 1e9, capa[shown], label="capa")
+    top.plot(time[shown] * 1e9, capb[shown], label="capb")
+    top.plot(time[shown] * 1e9, threshold[shown], "--", label="vth (filtered)")
     top.set_ylabel("V")
     top.legend(loc="upper left", fontsize=7)
-    top.set_title(f"Ramp, {slope * 1e-6:.1f} mV/ns", fontsize=8)
-    bottom.plot(grid * 1e9, residual * 1e3, color="C2")
+    top.set_title(f"Ramp of capacitor {bad.capacitor.upper()} after a swap, {bad.slope * 1e-6:.1f} mV/ns", fontsize=8)
+
+    # Draw its deviation and that of A's first ramp after reset on the same time scale
+    bottom.plot(bad.grid * 1e9, bad.residual * 1e3, color="C2", label="after a swap")
+    offset = bad.grid[0] - first.grid[0]
+    bottom.plot((first.grid + offset) * 1e9, first.residual * 1e3, color="C4", label="first after rst")
     bottom.axhline(2.0, color="C3", lw=0.8, ls=":")
     bottom.axhline(-2.0, color="C3", lw=0.8, ls=":")
     bottom.set_ylabel("deviation, mV")
     bottom.set_xlabel("time, ns")
-    bottom.set_title(f"10 to 90% of swing, worst {np.max(np.abs(residual)) * 1e3:.2f} mV (limit 2 mV)", fontsize=8)
+    bottom.legend(loc="lower right", fontsize=7)
+    bottom.set_title(f"10 to 90% of swing, worst {bad.error * 1e3:.2f} mV after a swap, "
+                     f"{first.error * 1e3:.2f} mV first (limit 2 mV)", fontsize=8)
     save(pyplot, shape, f"{view}, {corner}, bench ramp, run {run_name(run, names)}", os.path.join(out, "ramp.png"))
 
 

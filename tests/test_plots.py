@@ -7,19 +7,14 @@ import sys
 import numpy as np
 import pytest
 
-from tdc import linearity, plots
+from tdc import plots
+from test_linearity import sawtooth
 
 CASES = os.path.join(os.path.dirname(__file__), "cases")
 VALUES = os.path.join(CASES, "plots_values.csv")
 RATE = 5e6
 COUNT = 2 ** 16
 TONE_HZ = RATE * 236 / COUNT
-
-
-def ramp(bow=0.0, slope=0.05e9, points=4001):
-    time = np.linspace(0, 12e-9, points)
-    value = slope * time + bow * ((time - 5e-9) / 1e-9) ** 2
-    return time, value, np.full_like(time, 0.5)
 
 
 def comparator(delay=0.8e-9, vdd=1.8, points=6001):
@@ -45,28 +40,6 @@ def second_order(amplitude, offset=2.8):
         codes[index] = int(np.floor(wanted + 0.5))
         last, before = codes[index] - wanted, last
     return codes
-
-
-# Check the ramp deviation
-
-def test_ramp_residual_matches_linearity_figure():
-    print("plots test: ramp deviation against tdc.linearity")
-    time, value, threshold = ramp(1.5e-3 / 16)
-    grid, residual, slope = plots.ramp_residual(time, value, threshold)
-    figure, _ = linearity.linearity_error(time, value, threshold)
-    assert np.max(np.abs(residual)) == pytest.approx(figure, rel=1e-9)
-    assert np.max(np.abs(residual)) == pytest.approx(1e-3, rel=0.03)
-    assert slope == pytest.approx(0.05e9, rel=0.01)
-    grid, _, _ = plots.ramp_residual(*ramp())
-    assert grid[0] == pytest.approx(1e-9, rel=1e-3) and grid[-1] == pytest.approx(9e-9, rel=1e-3)
-
-
-def test_ramp_residual_rejects_falling_or_short_ramp():
-    time, value, threshold = ramp()
-    with pytest.raises(plots.PlotError):
-        plots.ramp_residual(time, 0.6 - value, threshold)
-    with pytest.raises(plots.PlotError, match="never reaches"):
-        plots.ramp_residual(time, 0.5 * value, threshold * 2)
 
 
 # Check the comparator delay
@@ -249,8 +222,8 @@ def scratch_run(tmp_path):
     run = tmp_path / "run"
     folder = run / "spec" / "ramp" / "tt"
     folder.mkdir(parents=True)
-    time, value, threshold = ramp(1.5e-3 / 16)
-    np.savetxt(folder / "ramp.txt", np.column_stack([time, value, time, threshold]))
+    time, capa, capb, threshold = sawtooth(steps={number: 0.06 for number in range(1, 7)})
+    np.savetxt(folder / "ramp.txt", np.column_stack([time, capa, time, capb, time, threshold]))
     (folder / "cells.spice").write_text("* The cells of bench ramp\n* tdc_slice, extracted by Magic\n")
     shutil.copy(VALUES, run / "spec" / "values.csv")
     for corner, width in [("tt", 20), ("tt", 75), ("tt", 130), ("ss_hot", 20), ("ss_hot", 130)]:
