@@ -12,7 +12,8 @@ after each version (rows R, L, M, V and T), and rows F1 to F10 come from the
 fourth round, which reviewed the split of the SNDR miss, the restart error
 near ``vth``, the model's checks and the CI budget by reading, hand
 calculation and reruns of the project's model, and by stage runs with stops
-placed just under ``vthf``.
+placed just under ``vthf``. Row W1 comes from a whole-stage ramp bench run
+after that round.
 
 .. list-table::
    :header-rows: 1
@@ -100,8 +101,8 @@ placed just under ``vthf``.
        (``vbc``), ``tests/faults/reset_gate_on_vbc.patch``.
      - ``faults`` check of ``signoff run``, with the slip planted in the
        schematic and the layout alike, so that the extracted slice carries
-       it: ramp linearity is 2.13 mV at tt, and at ff_hot the ramp never
-       reaches ``vth``
+       it: the stage stalls after its first swap, so the ``ramp`` bench
+       gives no figure (reset_gate_on_vbc_first)
    * - S8
      - A halved comparator tail moves td only to about 0.7 ns, where SNDR is
        still about 62 dB.
@@ -408,3 +409,9 @@ placed just under ``vthf``.
      - Minor
      - The stage run now stops 3 to 30 mV under ``vthf``.
      - ``model``
+   * - W1
+     - Each ramp after a swap starts with the steering node's charge, a step
+       of about 64 mV at tt across the 10% point.
+     - Serious
+     - None yet. Clamps cost SNDR at ss_hot.
+     - ``ramp`` (every ramp after a swap)

@@ -81,8 +81,9 @@ lists every row that is not met.
 |---|---|---|---|---|---|---|---|
 | Comparator delay, 50 mV/ns, woken 3 ns ahead | <= 1.5 ns | extracted | 1.08 | 1.18 | 1.32 | 1.15 | `comp_delay` |
 | | | schematic | 0.78 | 0.85 | 0.97 | 0.82 | `comp_delay` |
-| Ramp linearity, 10 to 90% of swing | <= 2 mV | extracted | 0.97 | 0.74 | 0.81 | 1.09 | `ramp` |
-| | | schematic | 0.94 | 0.80 | 0.73 | 1.01 | `ramp` |
+| Ramp linearity, 10 to 90% of swing, worst ramp after a swap | <= 2 mV | extracted slice | 25.44 | 24.10 | 21.34 | 32.76 | `ramp` |
+| | | schematic | 2.12 | 1.61 | 1.33 | 7.15 | `ramp` |
+| Ramp linearity, capacitor A's first ramp after `rst` (project row) | <= 2 mV | extracted slice | 0.88 | 0.71 | 0.75 | 0.96 | `ramp` |
 | Residue droop, 200 ns hold | <= 1 mV | extracted | | | | 0.61 | `droop` |
 | | | schematic | | | | 0.45 | `droop` |
 | Period mismatch, sigma of 30 samples | <= 2% | extracted slice | 1.63 | | | | `mismatch` |
@@ -122,14 +123,27 @@ view of every block. Other figures from the same sign-off run:
 | Code step h = P1/2 and full scale (extracted slice) | 11.63 ns and 12.9 codes (tt), 14.63 and 10.3 (ss_cold), 15.34 and 9.8 (ss_hot), 9.20 and 16.3 (ff_hot) | `conversion` |
 | Supply power at 20 ns (extracted slice) | 2.03 mW (tt), 1.53 (ss_cold), 1.54 (ss_hot), 2.92 (ff_hot) | `conversion` |
 | Comparator current, awake (extracted) | 413 uA (tt), 526 uA (ff_hot) | `comp_delay` |
-| Comparator delay woken with its selection (extracted) | 1.03 ns (tt), 1.40 ns (ss_hot) | `ramp` |
-| Ramp slope (extracted) | 44.3 mV/ns (tt), 39.7 (ss_cold and ss_hot), 49.6 (ff_hot) | `ramp` |
+| Comparator delay in a stage, woken at the swap ahead of its ramp (extracted slice) | 1.01 ns (tt), 1.21 (ss_cold), 1.29 (ss_hot), 0.99 (ff_hot) | `ramp` |
+| Ramp slope in a stage, median of the ramps after a swap (extracted slice) | 45.1 mV/ns (tt), 36.9 (ss_cold), 35.0 (ss_hot), 56.7 (ff_hot) | `ramp` |
 | Restart gate g past the current's restart, and comparator delay in the stage (extracted slice) | 0.39 and 1.01 ns (tt), 0.52 and 1.21 (ss_cold), 0.67 and 1.29 (ss_hot), 0.32 and 0.98 (ff_hot) | `deferred` |
 | Period mismatch shares, extracted slice (sigma) | slope 0.45%, crossing 1.48% | `mismatch` |
 | Cross-talk, stage 2 pulsed or stopped during a stage 1 ramp | 0.05 to 23.5 ps on the extracted slice over 30 samples (tt), three samples over the 20 ps budget | `mismatch` |
 | Accepted time points of a mismatch sample (extracted slice) | 3,735 to 3,981 over 30 samples (tt) | `mismatch` |
 | `tdc_bias` supply current (schematic) | 244 uA (tt) | `ref_loop` |
 | Converter run CPU time and transient iterations (extracted slice, eight runs side by side, one ngspice thread a run) | 336 s and 91,148 (ss_hot, 20 ns) to 1,502 s and 416,793 (ff_hot, 130 ns), 3.09 million iterations over the 13 runs, and 100 to 146 s of stage runs for the model in each | `conversion` |
+
+The ramp linearity row is missed at every corner. The `ramp` bench runs one
+`tdc_stage` with the real `tdc_bias` from `rst` with `tin` held high, fits
+every ramp of both capacitors over 10 to 90% of the swing from vss to the
+median `vthf`, and prints the worst ramp after a swap as `lin_err_mv` and
+capacitor A's first ramp after `rst` as `lin_first_mv`. Every ramp after a
+swap starts with a step of about 64 mV at tt, across the fit's 10% point. The
+steering switches break before they make, the steering node parks the
+source's current in the gap, and the new capacitor receives it together with
+the node's own charge. A's first ramp, which no swap precedes, meets the
+limit. Three clamps that removed the step are described in
+`doc/design_notes.md`, and each cost 3 to 4 dB of SNDR at ss_hot or missed the
+row, so none was kept.
 
 The SNDR row is missed at ss_cold in the model, by 0.58 dB. Closing the
 stage's timing windows and moving the comparator's static trip point to its
@@ -311,7 +325,7 @@ Four slips are planted as `[[fault]]` entries, each a patch in
 
 | Fault | Planted in | Caught by |
 |---|---|---|
-| a reset switch's gate on `vbc`, so it leaks during the ramp | schematic and layout of the slice | ramp_linearity |
+| a reset switch's gate on `vbc`, so it leaks during the ramp | schematic and layout of the slice | ramp_first_linearity, because the stage stalls after its first swap and the `ramp` bench gives no figure; the ramp_linearity catch is listed in `signoff/pending`, because the clean design misses that row |
 | the second to fourth preamps drawn with the first preamp's input pair | schematic and layout of the comparator | sndr, through the model's tc, and comp_delay; the sndr catch is listed in `signoff/pending`, because the clean design misses sndr at ss_cold |
 | a missing contact on the cascode gate | layout of the slice | LVS in `signoff/tdc_slice.toml` |
 | the DCF difference sign inverted | `rtl/tdc_dcf.sv` | logic_bench |

@@ -129,7 +129,8 @@ of this project with no limit in the specification.
 | Row | Limit | View | tt | ss_cold | ss_hot | ff_hot | Bench | Status |
 |---|---|---|---|---|---|---|---|---|
 | Comparator delay, 50 mV/ns ramp, woken 3 ns before the crossing (ns) | <= 1.5 | extracted | 1.08 | 1.18 | 1.32 | 1.15 | `comp_delay` | met |
-| Ramp linearity over 10 to 90% of swing (mV) | <= 2 | extracted | 0.97 | 0.74 | 0.81 | 1.09 | `ramp` | met |
+| Ramp linearity over 10 to 90% of swing, worst ramp after a swap (mV) | <= 2 | extracted slice | 25.44 | 24.10 | 21.34 | 32.76 | `ramp` | missed |
+| Ramp linearity of capacitor A's first ramp after `rst` (mV), project | <= 2 | extracted slice | 0.88 | 0.71 | 0.75 | 0.96 | `ramp` | met |
 | Residue droop over a 200 ns hold (mV) | <= 1, ff_hot | extracted | | | | 0.61 | `droop` | met |
 | Stage-to-stage period mismatch, sigma of 30 samples (%) | <= 2, tt | extracted slice | 1.63 | | | | `mismatch` | met (1) |
 | SNDR, 18 kHz at -3 dBFS, OSR 25 (dB) | >= 60 | model | 63.55 | 59.42 | 61.16 | 64.54 | `model` | missed at ss_cold |
@@ -168,9 +169,9 @@ Other figures of the same sign-off run:
 | Code step h = P1/2 (ns) | 11.63 | 14.63 | 15.34 | 9.20 | extracted slice | `conversion` |
 | Full scale, 150 ns / h (codes) | 12.9 | 10.3 | 9.8 | 16.3 | extracted slice | `conversion` |
 | Supply power at 20 ns (mW) | 2.03 | 1.53 | 1.54 | 2.92 | extracted slice | `conversion` |
-| Ramp slope (mV/ns) | 44.3 | 39.7 | 39.7 | 49.6 | extracted | `ramp` |
+| Ramp slope in a stage, median of the ramps after a swap (mV/ns) | 45.1 | 36.9 | 35.0 | 56.7 | extracted slice | `ramp` |
 | Comparator current, awake (uA) | 413 | | | 526 | extracted | `comp_delay` |
-| Comparator delay, woken with its selection (ns) | 1.03 | | 1.40 | | extracted | `ramp` |
+| Comparator delay in a stage, woken at the swap ahead of its ramp (ns) | 1.01 | 1.21 | 1.29 | 0.99 | extracted slice | `ramp` |
 | Restart gate g, past the current's restart (ns) | 0.39 | 0.52 | 0.67 | 0.32 | extracted slice | `deferred` |
 | `tdc_bias` supply current (uA) | 244 | | | | schematic | `ref_loop` |
 | Cross-talk, stage 2 pulsed or stopped during a stage 1 ramp, 30 samples (ps) | 0.05 to 23.5 | | | | extracted slice | `mismatch` |
@@ -212,8 +213,11 @@ fails.
 
 ![Ramp and its deviation from the fitted line](ramp.png)
 
-The ramp of capacitor A on the extracted slice at tt, and its deviation from
-the least-squares line over 10 to 90% of the swing to `vth`. It was drawn
+The worst ramp after a swap in a free-running stage on the extracted slice
+at tt, and its deviation from the least-squares line over 10 to 90% of the
+swing to `vth`, beside that of capacitor A's first ramp after `rst`. The step
+at the start of the ramp after a swap is the charge that the steering node
+parks in the swap gap, and it sets the missed ramp linearity row. It was drawn
 from the `ramp` bench of the whole sign-off run of commit 65b79d7 named
 above, as were the other plots below.
 
@@ -250,6 +254,14 @@ sine under about -50 dBFS is barely read (2.4 dB SNDR at -60 dBFS), because
 the errors that stage 2 does not cancel swamp it.
 
 ## Limitations
+
+The ramp linearity row is missed at every corner on the extracted slice
+(21.34 to 32.76 mV against 2 mV). Every ramp after a swap starts with a step
+of about 64 mV at tt, because the steering switches break before they make
+and the steering node hands the new capacitor the current it parked in the
+gap together with its own charge. Capacitor A's first ramp after `rst`, which
+no swap precedes, meets the limit. The conversion error and the model's
+agreement rows are met with the step in place, in the same sign-off run.
 
 The SNDR row is missed at ss_cold in the model (59.42 dB). The errors that
 stage 2 does not cancel set the floor there: a stop in the gap between the old

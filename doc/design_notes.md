@@ -683,7 +683,13 @@ A's reset switch gated from `vbc`, the faults check of the sign-off run of
 commit 65b79d7 read a ramp linearity of 2.17 mV at tt against the 2 mV row,
 0.72 mV at ss_cold and 0.36 mV at ss_hot, and at ff_hot the comparator did not
 fire within the run, so that corner gave no figure. The fault is still
-caught, at tt only. Why its margin is this small was not looked into.
+caught, at tt only. Why its margin is this small was not looked into. On the
+whole-stage ramp bench that replaced the slice bench, capacitor A's first ramp
+under the fault reads 2.03 mV at tt, and A is never emptied again, so the
+stage stalls after its first swap and no corner gives a figure. The faults
+check counts that as a catch of ramp_first_linearity
+(reset_gate_on_vbc_first), and the entry against ramp_linearity is pending,
+because that row fails without the fault.
 
 **The slice grew.** The new gates take two rows of 35 devices, and the slice
 grew from 22,105 to 32,549 um^2. Each capacitor node now carries 61.5 fF of
@@ -787,6 +793,57 @@ from the steering gates at half swing, but the capacitor stops charging about
 early figure was a plain restart error. The early stop is now placed 0.2 ns
 after the crossing by the same measure, and the gates implied by the early and
 the late stop agree within 1 ps at every corner.
+
+## Ramps after a swap
+
+The figures in this section come from `signoff sim signoff/tdc.toml ramp`
+runs with the extracted slice, except where an entry names the model or the
+schematic.
+
+**Every ramp after a swap started with a step.** The `ramp` bench used to run
+the slice alone with driven selections and fit only capacitor A's first ramp
+after `rst`, so no ramp after a swap was ever fitted. The steering switches
+break before they make, and in the gap the 50 uA source lifts the steering
+node from the full capacitor's level (0.58 V) to about 1.0 V at tt. When the
+new steering switch closes, the node's charge lands on the empty capacitor as
+a step of about 64 mV within 0.2 ns, across the 10% point of the fit (50 mV).
+The bench now runs one stage with `tdc_bias` and `tdc_ctrl` and fits every
+ramp. On commit b29db57 the worst ramp after a swap reads 25.44, 24.10, 21.34
+and 32.76 mV (tt, ss_cold, ss_hot, ff_hot), and capacitor A's first ramp
+0.88, 0.71, 0.75 and 0.96 mV. At the crossings that the sign-off leaves out
+it reads 35.79 mV (ff, 1.62 V, 85 C), 30.02 mV (ff, 1.98 V, -40 C) and
+16.81 mV (ss, 1.98 V, -40 C), with the resistor and capacitor corners of
+ff_hot, ff_hot and ss_cold. On the schematic slice it reads 2.12, 1.61, 1.33
+and 7.15 mV, because the steering gates there carry no wiring and the gap is
+short.
+
+Two smaller faults add a slow tail to the step on the drawn slice. The dump
+follower's input switches, gated by `last_a` and `last_b`, both conduct for up
+to 1 ns after a swap and share the full capacitor's charge with the empty one.
+The follower's input wire also runs beside the `last_b` wire, whose 0.8 ns
+edge couples up to 5 uA into the new ramp through the input switch. Gating
+the input switches with the selections and removing that coupling from the
+extracted netlist left about 15 mV at tt, set by the step alone.
+
+The row stays open (ramp_linearity in `signoff/pending`). These attempts were
+drawn, extracted and run, and none was kept:
+
+| Attempt | Change | Worst ramp after a swap | Why it was dropped |
+|---|---|---|---|
+| 1 | input switches gated by the selections, their wire beside quiet tracks, and the steering and dump nodes clamped to vss from the selection edge until the last-steered latch flips | 1.10 mV (tt), 0.92 mV (ss_hot), and 0.78 mV (ss_cold) and 1.00 mV (ff_hot) on earlier sizings of the same clamp | SNDR 60.79 dB (tt) and 57.35 dB (ss_hot) in the model, against 63.55 and 61.16 dB; restart error 609 ps at tt |
+| 2 | the clamp only while neither steering switch conducts | 7.82 mV (tt), 16.27 mV (ss_hot), 1.12 mV (ff_hot) | the clamp came on late and let go as the new steering gate rose, before its switch conducted |
+| 3 | a pulse of three gate delays that empties the steering node at the start of the gap, and the dump node clamped until the latch flips | 1.00 mV (tt), 0.70 mV (ss_cold), 0.80 mV (ss_hot), 0.94 mV (ff_hot) | SNDR 61.39 dB (tt) and 57.69 dB (ss_hot); at ss_hot the slow steering gates kept the pulse from forming, so the clamp held the whole gap |
+
+The SNDR has one cause in each. A clamp cuts time out of a swap that runs
+on, but not out of a swap whose flip completes in a hold, because the new
+steering switch then closes at the restart with no gap. Stops from the
+comparator's firing to the start of the gap then come out 0.4 ns (tt) to
+0.7 ns (ss_hot) ahead of mid-ramp stops in the model's stage runs of
+attempt 1. Rerunning that model at ss_hot with every point of its swap curve
+set to 240 ps, about the mid-ramp error, gives 62.17 dB. A fix needs a gap
+well under 0.1 ns at ss_hot, so that little is parked on the node
+(atomic-swap in `signoff/pending`), or a clamp that removes only the node's
+own charge and does so in both kinds of swap.
 
 ## Simulation work
 
