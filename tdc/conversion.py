@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from tdc import blocks, measure, model
+from tdc import blocks, measure, model, netlist
 
 ROOT = Path(__file__).resolve().parent.parent
 RTL = ["tdc_counter.sv", "tdc_dcf.sv", "tdc_sinc3.sv", "tdc_logic.sv", "tdc_cosim.sv"]
@@ -19,6 +19,10 @@ FIRST_CLOCK = 200e-9
 DELAY = 20e-9
 CALIBRATION_WIDTH = 150e-9
 PULSES = 33
+# The full-scale run serves only the power row, whose figure is the mean over whole carrier
+# periods of a periodic state, so it runs the calibration pulse and this many pulses.
+FULL_SCALE = 150e-9
+POWER_PULSES = 6
 RESET_RELEASE = 100e-9
 EDGE = 0.2e-9
 MAX_STEP = 2e-9
@@ -132,9 +136,9 @@ def pwl(points):
     return " ".join(f"{moment:.12g} {level}" for moment, level in points)
 
 
-def tin_points(width):
+def tin_points(width, pulses=PULSES):
     points = [(0, 0)]
-    for index in range(PULSES + 1):
+    for index in range(pulses + 1):
         length = CALIBRATION_WIDTH if index == 0 else width
         if length <= 0:
             continue
@@ -189,22 +193,30 @@ def profile(log_text):
     return found
 
 
-def write_deck(env, width, run_dir):
+def power_only(width):
+    """True for the full-scale width, which serves only the power row."""
+    return width >= FULL_SCALE * (1 - 1e-6)
+
+
+def write_deck(env, width, run_dir, pulses=PULSES):
     buffer = run_dir / "buffer.spice"
     buffer.write_text(extract_cell(BUFFER))
     deck = DECK.format(
         header=env["SIGNOFF_HEADER"], tolerance=tolerance_line(), netlist=env["SIGNOFF_NETLIST"], root=ROOT, buffer=buffer,
-        buffer_cell=BUFFER, stop=f"{stop_time():.9g}", max_step=f"{MAX_STEP:.3g}",
+        buffer_cell=BUFFER, stop=f"{stop_time(pulses):.9g}", max_step=f"{MAX_STEP:.3g}",
         rst_pwl=pwl([(0, "{vdd}"), (RESET_RELEASE, "{vdd}"), (RESET_RELEASE + EDGE, 0)]),
         rstn_pwl=pwl([(0, "{vdd}"), (1e-9, "{vdd}"), (1e-9 + EDGE, 0), (RESET_RELEASE, 0),
                       (RESET_RELEASE + EDGE, "{vdd}")]),
-        tin_pwl=pwl(tin_points(width)))
+        tin_pwl=pwl(tin_points(width, pulses)))
     path = run_dir / "conversion.sp"
     path.write_text(deck)
     return path
 
 
-def stop_time():
+def stop_time(pulses=PULSES):
+    """The end of a conversion run: mid-period after D of the last pulse; a power run ends with its last period."""
+    if pulses < PULSES:
+        return clock_edge(pulses + 1) + 0.01 * CARRIER
     return clock_edge(PULSES + 2) + 0.55 * CARRIER
 
 
@@ -304,6 +316,18 @@ def evaluate(run_dir, vdd, width):
     return figures, record
 
 
+def evaluate_power(run_dir, vdd, pulses):
+    """Mean supply power over the pulses' whole carrier periods, and the calibration period."""
+    time, (tin, _, ck1, current) = measure.read_wrdata(run_dir / "wave.txt", 4)
+    tin_rises, tin_falls = measure.edges(time, tin, vdd), measure.edges(time, tin, vdd, rising=False)
+    calibration = measure.pulse_in(tin_rises, tin_falls, clock_edge(0), clock_edge(1))
+    if calibration is None:
+        raise measure.MeasureError("no calibration pulse on tin")
+    period = measure.calibration_period(measure.edges(time, ck1, vdd), *calibration)
+    power = measure.mean_power(time, current, vdd, clock_edge(1), clock_edge(pulses + 1))
+    return {"power_mw": power * 1e3, "p1_ns": period * 1e9, "power_periods": pulses}
+
+
 def agreement(env, run_dir, width, step, record):
     """Run the model from the transistors' reset state and stimulus; compare the plain means of D."""
     stage, cpu = blocks.measure_stage(env, run_dir, report=lambda text: print(f"conversion: {text}", flush=True))
@@ -351,19 +375,34 @@ def main():
         vdd = float(env["SIGNOFF_VDD"])
         width = seconds(env["SIGNOFF_WIDTH"])
         print(f"conversion: {os.environ.get('SIGNOFF_CORNER', '?')} width {width * 1e9:g} ns in {run_dir}", flush=True)
-        compile_logic(run_dir)
-        wall, cpu = simulate(write_deck(env, width, run_dir), run_dir)
+        env["SIGNOFF_NETLIST"] = str(netlist.write_merged(
+            env, run_dir, report=lambda text: print(f"conversion: {text}", flush=True)))
+        pulses = POWER_PULSES if power_only(width) else PULSES
+        if pulses < PULSES:
+            print(f"conversion: the full-scale run serves the power row alone: {pulses} pulses after the calibration",
+                  flush=True)
+        else:
+            compile_logic(run_dir)
+        wall, cpu = simulate(write_deck(env, width, run_dir, pulses), run_dir)
         cpu_converter = cpu
         print(f"conversion: converter run took {cpu:.1f} s of CPU, {wall:.1f} s of wall time", flush=True)
         steps = profile((run_dir / "conversion.log").read_text(errors="replace"))
         print("conversion: " + ", ".join(f"{name} {value:g}" for name, value in steps.items()), flush=True)
+        if pulses < PULSES:
+            figures = evaluate_power(run_dir, vdd, pulses)
+            figures["transient_iterations"] = steps["iterations"]
+            figures["converter_cpu_s"] = cpu_converter
+            for name, value in figures.items():
+                print(f"{name} = {value:.6g}")
+            return 0
         wall, cpu = simulate(write_logic_deck(run_dir, vdd), run_dir)
         print(f"conversion: logic run took {cpu:.1f} s of CPU, {wall:.1f} s of wall time", flush=True)
         figures, record = evaluate(run_dir, vdd, width)
         figures.update(agreement(env, run_dir, width, figures["h_ns"] * 1e-9, record))
-    except (BenchError, measure.MeasureError, blocks.BlockError, model.ModelError) as error:
+    except (BenchError, measure.MeasureError, blocks.BlockError, model.ModelError, netlist.NetlistError) as error:
         print(f"conversion: {error}", file=sys.stderr)
         return 1
+    figures["transient_iterations"] = steps["iterations"]
     figures["converter_cpu_s"] = cpu_converter
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from tdc import blocks, measure, model
+from tdc import blocks, measure, model, netlist
 
 SEED = 1
 
@@ -22,6 +22,7 @@ def main():
         run_dir = Path(env["SIGNOFF_DIR"]).resolve()
         corner = os.environ.get("SIGNOFF_CORNER", "?")
         report(f"model: block runs at {corner} in {run_dir}")
+        env["SIGNOFF_NETLIST"] = str(netlist.write_merged(env, run_dir, report))
         stage, cpu_stage = blocks.measure_stage(env, run_dir, report)
         noise, cpu_noise = blocks.measure_noise(env, run_dir, report)
 
@@ -32,7 +33,8 @@ def main():
         model.write_params(params, values, [
             f"Model parameters at corner {corner}, written by the model bench.",
             "Half periods, slope, threshold, delays, restart curve and droop come from transient runs of one",
-            "tdc_stage with tdc_bias, as the configuration gives the slice (schematic or extracted).",
+            "tdc_stage with tdc_bias, as the configuration gives the slice (schematic or extracted),",
+            "with each group of parallel fingers simulated as one device with a multiplier.",
             "ktc_noise_uv and comp_noise_uv are estimates from .noise, because ngspice's devices are",
             "silent in a transient. The mismatch values are the fixed table of model/mismatch.params."])
         report(f"model: parameters in {params}")
@@ -53,7 +55,7 @@ def main():
             sndrs.append(sndr_small)
             cpu_small += cpu
         dynamic_range = model.dynamic_range_db(levels, sndrs)
-    except (blocks.BlockError, measure.MeasureError, model.ModelError) as error:
+    except (blocks.BlockError, measure.MeasureError, model.ModelError, netlist.NetlistError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
 

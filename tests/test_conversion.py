@@ -251,3 +251,45 @@ def test_evaluate_fails_four_bit_counts(tmp_path):
     vcd.write_text("\n".join(line for line in vcd.read_text().splitlines() if " ya4 " not in line) + "\n")
     with pytest.raises(measure.MeasureError, match="ya4 is missing"):
         conversion.evaluate(tmp_path, 1.8, 75e-9)
+
+
+def test_full_scale_serves_power_alone(tmp_path):
+    assert conversion.power_only(150e-9) and not conversion.power_only(130e-9)
+    assert not conversion.power_only(20e-9)
+    env = {"SIGNOFF_HEADER": "header.spice", "SIGNOFF_NETLIST": "cells.spice"}
+    deck = conversion.write_deck(env, 150e-9, tmp_path, conversion.POWER_PULSES).read_text()
+    stop = conversion.clock_edge(conversion.POWER_PULSES + 1) + 0.01 * conversion.CARRIER
+    assert f"tran {conversion.MAX_STEP:.3g} {stop:.9g} " in deck
+    points = conversion.tin_points(150e-9, conversion.POWER_PULSES)
+    assert sum(1 for (_, level), (_, before) in zip(points[1:], points) if level == "{vdd}" and before == 0) == \
+        conversion.POWER_PULSES + 1
+
+
+def test_power_run_reads_its_whole_periods(tmp_path):
+    print("1 mA outside the power periods and 2 mA inside them read 3.6 mW at 1.8 V")
+    made_up_run(tmp_path, 150e-9)
+    data = np.loadtxt(tmp_path / "wave.txt")
+    time = data[:, 0]
+    inside = (time > conversion.clock_edge(1)) & (time < conversion.clock_edge(conversion.POWER_PULSES + 1))
+    data[inside, 7] = -2 * SUPPLY_CURRENT
+    np.savetxt(tmp_path / "wave.txt", data, fmt="%.6g")
+    figures = conversion.evaluate_power(tmp_path, 1.8, conversion.POWER_PULSES)
+    assert figures["power_mw"] == pytest.approx(3.6, rel=2e-3)
+    assert figures["p1_ns"] == pytest.approx(20.0, abs=1e-3)
+    assert figures["power_periods"] == conversion.POWER_PULSES
+
+
+def test_power_run_without_calibration_or_periods_fails(tmp_path):
+    made_up_run(tmp_path, 150e-9)
+    data = np.loadtxt(tmp_path / "wave.txt")
+    short = data[data[:, 0] < conversion.clock_edge(3)]
+    np.savetxt(tmp_path / "wave.txt", short, fmt="%.6g")
+    with pytest.raises(measure.MeasureError, match="outside"):
+        conversion.evaluate_power(tmp_path, 1.8, conversion.POWER_PULSES)
+    data[:, 1] = 0.0
+    np.savetxt(tmp_path / "wave.txt", data, fmt="%.6g")
+    with pytest.raises(measure.MeasureError, match="calibration"):
+        conversion.evaluate_power(tmp_path, 1.8, conversion.POWER_PULSES)
+    (tmp_path / "wave.txt").write_text("garbled\n")
+    with pytest.raises((measure.MeasureError, ValueError)):
+        conversion.evaluate_power(tmp_path, 1.8, conversion.POWER_PULSES)
