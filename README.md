@@ -70,7 +70,7 @@ carry can be off by several codes.
 
 Every figure below names its view. The extracted figures come from the whole
 `signoff run signoff/tdc.toml` of `.ci/run` on a clean clone of commit
-65b79d7, whose circuits, benches, logic and model are those of this version,
+b2c589a, whose circuits, benches, logic and model are those of this version,
 which simulates the drawn slice extracted with capacitance only, with the
 bias and the control as schematics. The schematic figures come from
 `signoff sim signoff/tdc.toml BENCH --corner ... --schematic` runs of the same
@@ -87,8 +87,8 @@ lists every row that is not met.
 | Residue droop, 200 ns hold | <= 1 mV | extracted | | | | 0.61 | `droop` |
 | | | schematic | | | | 0.45 | `droop` |
 | Period mismatch, sigma of 30 samples | <= 2% | extracted slice | 1.63 | | | | `mismatch` |
-| Conversion error at 20 / 75 / 130 ns | <= 2% FS | extracted slice | 0.24 / 0.26 / 0.16 | 0.21 / 0.22 / 0.21 | 0.26 / 0.26 / 0.26 | 0.13 / 0.13 / 0.13 | `conversion` |
-| Supply power, 150 ns | <= 2.5 mW | extracted slice | 2.17 | | | | `conversion` |
+| Conversion error at 20 / 75 / 130 ns | <= 2% FS | extracted slice | 0.17 / 0.24 / 0.16 | 0.21 / 0.21 / 0.21 | 0.26 / 0.26 / 0.26 | 0.13 / 0.13 / 0.13 | `conversion` |
+| Supply power, 150 ns, mean of six periods | <= 2.5 mW | extracted slice | 2.17 | | | | `conversion` |
 | Reference loop phase margin | >= 50 deg | schematic | 69.0 | 70.1 | 61.6 | 71.2 | `ref_loop` |
 | Reference loop gain margin | >= 10 dB | schematic | 20.6 | 20.1 | 21.3 | 21.2 | `ref_loop` |
 | Reference start-up after a 1 us supply ramp | <= 5 us | schematic | 1.23 | 1.57 | 1.67 | 1.09 | `startup` |
@@ -97,9 +97,9 @@ lists every row that is not met.
 | | | schematic | 237 | 352 | 459 | 134 | `deferred` |
 | Comparator static trip point (project row) | within +-3 mV | extracted | -0.07 | 0.17 | 0.68 | -0.48 | `comp_trip` |
 | Comparator delay ceiling (project row) | <= 0.8 ns | extracted | 1.08 | 1.18 | 1.32 | 1.15 | `comp_delay` |
-| SNDR, 18 kHz at -3 dBFS, OSR 25 | >= 60 dB | model | 63.55 | 59.42 | 61.16 | 64.54 | `model` |
-| Dynamic range (stretch) | >= 68 dB | model | 75.33 | 62.42 | 64.21 | 69.01 | `model` |
-| Model against transistors at 20 / 75 / 130 ns | <= 1% FS | model and extracted slice | 0 / 0 / 0 | 0.30 / 0 / 0 | 0 / 0 / 0 | 0 / 0.19 / 0 | `conversion` |
+| SNDR, 18 kHz at -3 dBFS, OSR 25 | >= 60 dB | model | 63.21 | 58.98 | 60.56 | 64.19 | `model` |
+| Dynamic range (stretch) | >= 68 dB | model | 68.06 | 61.26 | 67.24 | 68.32 | `model` |
+| Model against transistors at 20 / 75 / 130 ns | <= 1% FS | model and extracted slice | 0.24 / 0 / 0 | 0.30 / 0 / 0 | 0 / 0 / 0.32 | 0.19 / 0 / 0.19 | `conversion` |
 | Logic bench and reset test | 0 failures | RTL with the model | 0 | | | | `logic` |
 | Setup and hold slack, slow and fast corners, 5% derate | >= 0 ns | routed logic | 3.02 and 0.16 | | | | `flow` |
 | Routing and DRC violations | 0 | routed logic | 0 | | | | `flow` |
@@ -119,18 +119,18 @@ view of every block. Other figures from the same sign-off run:
 
 | Figure | Value | Bench |
 |---|---|---|
-| Oscillator period P1 (extracted slice) | 23.27 ns (tt), 29.27 ns (ss_cold), 30.68 ns (ss_hot), 18.40 ns (ff_hot) | `conversion` |
-| Code step h = P1/2 and full scale (extracted slice) | 11.63 ns and 12.9 codes (tt), 14.63 and 10.3 (ss_cold), 15.34 and 9.8 (ss_hot), 9.20 and 16.3 (ff_hot) | `conversion` |
-| Supply power at 20 ns (extracted slice) | 2.03 mW (tt), 1.53 (ss_cold), 1.54 (ss_hot), 2.92 (ff_hot) | `conversion` |
+| Oscillator period P1 (extracted slice) | 23.27 ns (tt), 29.27 ns (ss_cold), 30.69 ns (ss_hot), 18.40 ns (ff_hot) | `conversion` |
+| Code step h = P1/2 and full scale (extracted slice) | 11.63 ns and 12.9 codes (tt), 14.63 and 10.3 (ss_cold), 15.35 and 9.8 (ss_hot), 9.20 and 16.3 (ff_hot) | `conversion` |
+| Supply power at 20 ns (extracted slice) | 2.04 mW (tt), 1.53 (ss_cold), 1.54 (ss_hot), 2.93 (ff_hot) | `conversion` |
 | Comparator current, awake (extracted) | 413 uA (tt), 526 uA (ff_hot) | `comp_delay` |
 | Comparator delay in a stage, woken at the swap ahead of its ramp (extracted slice) | 1.01 ns (tt), 1.21 (ss_cold), 1.29 (ss_hot), 0.99 (ff_hot) | `ramp` |
 | Ramp slope in a stage, median of the ramps after a swap (extracted slice) | 45.1 mV/ns (tt), 36.9 (ss_cold), 35.0 (ss_hot), 56.7 (ff_hot) | `ramp` |
 | Restart gate g past the current's restart, and comparator delay in the stage (extracted slice) | 0.39 and 1.01 ns (tt), 0.52 and 1.21 (ss_cold), 0.67 and 1.29 (ss_hot), 0.32 and 0.98 (ff_hot) | `deferred` |
 | Period mismatch shares, extracted slice (sigma) | slope 0.45%, crossing 1.48% | `mismatch` |
-| Cross-talk, stage 2 pulsed or stopped during a stage 1 ramp | 0.05 to 23.5 ps on the extracted slice over 30 samples (tt), three samples over the 20 ps budget | `mismatch` |
+| Cross-talk, stage 2 pulsed or stopped during a stage 1 ramp | 0.05 to 23.5 ps on the extracted slice over 30 samples (tt), two samples over the 20 ps budget | `mismatch` |
 | Accepted time points of a mismatch sample (extracted slice) | 3,735 to 3,981 over 30 samples (tt) | `mismatch` |
 | `tdc_bias` supply current (schematic) | 244 uA (tt) | `ref_loop` |
-| Converter run CPU time and transient iterations (extracted slice, eight runs side by side, one ngspice thread a run) | 336 s and 91,148 (ss_hot, 20 ns) to 1,502 s and 416,793 (ff_hot, 130 ns), 3.09 million iterations over the 13 runs, and 100 to 146 s of stage runs for the model in each | `conversion` |
+| Converter run CPU time and transient iterations (extracted slice with merged fingers, eight runs side by side, one ngspice thread a run) | 384 s and 90,012 (ss_hot, 20 ns) to 1,546 s and 355,692 (tt, 130 ns) and 1,424 s and 414,781 (ff_hot, 130 ns); 366 s and 81,798 for the six-period power run (tt, 150 ns); 2.75 million iterations over the 13 runs, and 103 to 168 s of stage runs for the model in each of the other 12 | `conversion` |
 
 The ramp linearity row is missed at every corner. The `ramp` bench runs one
 `tdc_stage` with the real `tdc_bias` from `rst` with `tin` held high, fits
@@ -145,17 +145,24 @@ limit. Three clamps that removed the step are described in
 `doc/design_notes.md`, and each cost 3 to 4 dB of SNDR at ss_hot or missed the
 row, so none was kept.
 
-The SNDR row is missed at ss_cold in the model, by 0.58 dB. Closing the
+The SNDR row is missed at ss_cold in the model, by 1.02 dB. Closing the
 stage's timing windows and moving the comparator's static trip point to its
 threshold gained 4.7 dB at ss_cold, 3.3 dB at ss_hot and 1.2 dB at tt, and
 left ff_hot within 0.1 dB. What stage 2 does not cancel
 now comes mostly from stops inside the swap gap, between the old steering
 switch opening and the new one closing, which come out late by up to about
-0.8 ns at ss_cold (the model gives 61.82 dB at ss_cold with that curve set to
-the mid-ramp error), and from the slower comparator's deferral window. The
+0.8 ns at ss_cold (on the parameters of the sign-off of commit 65b79d7 the
+model gave 61.82 dB at ss_cold with that curve set to the mid-ramp error),
+and from the slower comparator's deferral window. The model's SNDR fell by
+0.39 to 0.59 dB at the four corners from the sign-off of commit b29db57 to
+that of b2c589a, with no circuit changed, when the stage runs began to
+simulate merged fingers. Their step history changed: against the sign-off
+of commit 65b79d7, whose SNDR was within 0.06 dB of b29db57's, the
+datasheet's restart and swap error figures moved by up to 18 ps and the
+half-period difference by up to 16 ps. The
 comparator delay is above its 0.8 ns ceiling at every corner on the extracted
 slice, the restart error is above 50 ps at every corner on the extracted
-slice, and the 13 conversion runs take 3.09 million transient iterations
+slice, and the 13 conversion runs take 2.75 million transient iterations
 against a budget of 1.45 million. Each is described with its attempts in
 `doc/design_notes.md` and listed in `signoff/pending`. Note that the reset
 released at the wake shortened P1 at tt from 26.7 to 23.3 ns, so full scale
@@ -191,10 +198,27 @@ model of `rtl/tdc_cosim.sv`, and makes the carrier clock `clk` itself. Any
 XSPICE device in the converter's own deck makes ngspice cut its truncation
 tolerance, which slowed the converter run 1.6 times, and a carrier clock in
 that deck cost about 20 time points an edge. The converter run takes a 2 ns
-maximum step, which the holds use, at the configured `reltol` of 1e-4. Supply power is the mean of the `vdd` source's power over the
-33 periods; the kit buffers run from a separate supply and are not counted.
-Each run prints its CPU time and ngspice's count of time points and
-iterations, which do not depend on the machine.
+maximum step, which the holds use, at the configured `reltol` of 1e-4. Supply
+power is the mean of the `vdd` source's power over the 33 periods; the kit
+buffers run from a separate supply and are not counted. The run at the
+full-scale width of 150 ns serves only the power row, so it converts the
+calibration pulse and six pulses and takes the mean over those six whole
+periods: 2.165 mW at tt, against 2.17 mW over 33 periods in the sign-off of
+commit 65b79d7. Each run prints its CPU time and ngspice's count of time
+points and iterations, which do not depend on the machine.
+
+The conversion and model benches simulate the netlist that the
+configuration gives with each group of parallel fingers (one model, size,
+gate, bulk and pair of diffusion nodes) written as one device with a
+multiplier, which carries the fingers' summed junction areas and perimeters
+(`tdc/netlist.py`). The drawn slice's 351 transistors become 165 devices, and
+the converter's 503 become 317. The tt 75 ns conversion deck that an
+interrupted sign-off of commit bf336c4 wrote, stopped at 1.4 us and run both
+ways by hand, took 45,101
+iterations merged against 45,189 in 51% of the CPU time; its 45 `ck1` flips
+moved by at most 50 ps and its supply power by 0.04%. Fingers differ under
+device mismatch, so a header that enables it is refused. The `mismatch`
+bench is a deck that `signoff` fills, and it simulates every finger.
 
 ## Restart and trip benches
 
@@ -352,7 +376,7 @@ make check    # runs every test of the project's own code
 `make demo` draws the slice, runs the three widths side by side on the
 extracted slice and prints each width's code as its run ends, in flips and in
 ns with h = P1/2. On commit 7a1bf12, whose circuits are those of this
-version, with an empty HOME it printed 19.926, 74.978 and 130.03 ns
+version and whose conversion bench still simulated every finger, with an empty HOME it printed 19.926, 74.978 and 130.03 ns
 (h = 11.633 ns) and took 23 minutes on an 8-core machine that was running a
 whole sign-off for most of that time; the 130 ns run sets its length. Magic's output goes to `build/layout/magic.log`. `make layout`
 draws the slice into `build/layout/tdc_slice.gds`, and `make layout-plot`

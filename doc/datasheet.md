@@ -117,13 +117,15 @@ calibrate the gain if you need absolute time. The testbenches convert one
 ## Performance
 
 The figures below come from one whole sign-off run, `signoff run
-signoff/tdc.toml` in `.ci/run` on a clean clone of commit 65b79d7, whose
+signoff/tdc.toml` in `.ci/run` on a clean clone of commit b2c589a, whose
 circuits, benches, logic and model are those of this version, unless a row
 names another run. That run simulates the drawn slice as extracted (with
 capacitance only), and the bias and control as schematics. "Extracted slice"
 marks a bench of a whole stage or the whole converter with the extracted
-slice in it. The model takes its parameters from a whole stage with the
-extracted slice at the same corner. Rows marked "project" are design targets
+slice in it. The conversion runs and the model's stage runs simulate the
+extracted slice with each group of parallel fingers as one device with a
+multiplier and the fingers' summed junction areas. The model takes its
+parameters from a whole stage with the extracted slice at the same corner. Rows marked "project" are design targets
 of this project with no limit in the specification.
 
 | Row | Limit | View | tt | ss_cold | ss_hot | ff_hot | Bench | Status |
@@ -133,13 +135,13 @@ of this project with no limit in the specification.
 | Ramp linearity of capacitor A's first ramp after `rst` (mV), project | <= 2 | extracted slice | 0.88 | 0.71 | 0.75 | 0.96 | `ramp` | met |
 | Residue droop over a 200 ns hold (mV) | <= 1, ff_hot | extracted | | | | 0.61 | `droop` | met |
 | Stage-to-stage period mismatch, sigma of 30 samples (%) | <= 2, tt | extracted slice | 1.63 | | | | `mismatch` | met (1) |
-| SNDR, 18 kHz at -3 dBFS, OSR 25 (dB) | >= 60 | model | 63.55 | 59.42 | 61.16 | 64.54 | `model` | missed at ss_cold |
-| Dynamic range, stretch (dB) | >= 68 | model | 75.33 | 62.42 | 64.21 | 69.01 | `model` | stretch, missed at ss_cold and ss_hot |
-| Supply power at 150 ns, transistors (mW) | <= 2.5, tt | extracted slice | 2.17 | | | | `conversion` | met |
+| SNDR, 18 kHz at -3 dBFS, OSR 25 (dB) | >= 60 | model | 63.21 | 58.98 | 60.56 | 64.19 | `model` | missed at ss_cold |
+| Dynamic range, stretch (dB) | >= 68 | model | 68.06 | 61.26 | 67.24 | 68.32 | `model` | stretch, missed at ss_cold and ss_hot |
+| Supply power at 150 ns, transistors, mean of six periods (mW) | <= 2.5, tt | extracted slice | 2.17 | | | | `conversion` | met |
 | Supply power of the logic (mW) (2) | | routed logic | 1.27 (slow), 1.87 (fast) | | | | `flow` | no limit |
-| Model against transistors at 20 / 75 / 130 ns (% FS) | <= 1 | model and extracted slice | 0 / 0 / 0 | 0.30 / 0 / 0 | 0 / 0 / 0 | 0 / 0.19 / 0 | `conversion` | met |
-| Conversion error at 20 / 75 / 130 ns, typical (% FS) | <= 2, tt | extracted slice | 0.24 / 0.26 / 0.16 | | | | `conversion` | met |
-| Conversion error at 20 / 75 / 130 ns, every corner (% FS) | <= 2 | extracted slice | 0.24 / 0.26 / 0.16 | 0.21 / 0.22 / 0.21 | 0.26 / 0.26 / 0.26 | 0.13 / 0.13 / 0.13 | `conversion` | met |
+| Model against transistors at 20 / 75 / 130 ns (% FS) | <= 1 | model and extracted slice | 0.24 / 0 / 0 | 0.30 / 0 / 0 | 0 / 0 / 0.32 | 0.19 / 0 / 0.19 | `conversion` | met |
+| Conversion error at 20 / 75 / 130 ns, typical (% FS) | <= 2, tt | extracted slice | 0.17 / 0.24 / 0.16 | | | | `conversion` | met |
+| Conversion error at 20 / 75 / 130 ns, every corner (% FS) | <= 2 | extracted slice | 0.17 / 0.24 / 0.16 | 0.21 / 0.21 / 0.21 | 0.26 / 0.26 / 0.26 | 0.13 / 0.13 / 0.13 | `conversion` | met |
 | Reference loop phase margin (deg) | >= 50 | schematic | 69.0 | 70.1 | 61.6 | 71.2 | `ref_loop` | met |
 | Reference loop gain margin (dB) | >= 10 | schematic | 20.6 | 20.1 | 21.3 | 21.2 | `ref_loop` | met |
 | Reference start-up after a 1 us supply ramp (us) | <= 5 | schematic | 1.23 | 1.57 | 1.67 | 1.09 | `startup` | met |
@@ -165,10 +167,10 @@ Other figures of the same sign-off run:
 
 | Figure | tt | ss_cold | ss_hot | ff_hot | View | Bench |
 |---|---|---|---|---|---|---|
-| Oscillator period P1 (ns) | 23.27 | 29.27 | 30.68 | 18.40 | extracted slice | `conversion` |
-| Code step h = P1/2 (ns) | 11.63 | 14.63 | 15.34 | 9.20 | extracted slice | `conversion` |
+| Oscillator period P1 (ns) | 23.27 | 29.27 | 30.69 | 18.40 | extracted slice | `conversion` |
+| Code step h = P1/2 (ns) | 11.63 | 14.63 | 15.35 | 9.20 | extracted slice | `conversion` |
 | Full scale, 150 ns / h (codes) | 12.9 | 10.3 | 9.8 | 16.3 | extracted slice | `conversion` |
-| Supply power at 20 ns (mW) | 2.03 | 1.53 | 1.54 | 2.92 | extracted slice | `conversion` |
+| Supply power at 20 ns (mW) | 2.04 | 1.53 | 1.54 | 2.93 | extracted slice | `conversion` |
 | Ramp slope in a stage, median of the ramps after a swap (mV/ns) | 45.1 | 36.9 | 35.0 | 56.7 | extracted slice | `ramp` |
 | Comparator current, awake (uA) | 413 | | | 526 | extracted | `comp_delay` |
 | Comparator delay in a stage, woken at the swap ahead of its ramp (ns) | 1.01 | 1.21 | 1.29 | 0.99 | extracted slice | `ramp` |
@@ -178,24 +180,25 @@ Other figures of the same sign-off run:
 
 The model's parameters, as its bench measured them on one whole stage with
 the extracted slice and the schematic bias and control, in the sign-off run
-above. The noise figures are estimates from `.noise`, because ngspice has no
+above, with parallel fingers merged. The noise figures are estimates from
+`.noise`, because ngspice has no
 periodic noise analysis and its devices are silent in a transient.
 
 | Parameter | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
 | Free-running period of a stage (ns) | 23.26 | 29.24 | 30.66 | 18.40 |
-| Half period of A less that of B (ns) | 0.259 | 0.375 | 0.385 | 0.187 |
-| Ramp slope in the stage (mV/ns) | 44.3 | 36.6 | 34.4 | 55.8 |
+| Half period of A less that of B (ns) | 0.266 | 0.359 | 0.396 | 0.188 |
+| Ramp slope in the stage (mV/ns) | 44.3 | 36.6 | 34.4 | 55.7 |
 | Capacitor A's level after `rst` (mV) | 12.9 | 7.8 | 11.5 | 18.0 |
-| Comparator delay tc (ns) | 1.007 | 1.200 | 1.279 | 0.973 |
-| Latch delay (ns) | 0.473 | 0.683 | 0.688 | 0.376 |
-| tl, comparator output to the new ramp's start (ns) | 0.834 | 1.360 | 1.213 | 0.572 |
-| Restart gate g, from `tin`'s rise (ns) | 0.905 | 1.250 | 1.397 | 0.715 |
-| Current's stop delay after `tin` falls (ns) | 0.331 | 0.542 | 0.494 | 0.223 |
-| Worst restart error of a stop in the swap gap, and its time after the swap (ps, ns) | +478, 0.37 | +824, 0.71 | +640, 0.52 | +330, 0.23 |
-| Restart error at mid-ramp residues (ps) | +110 to +140 | +205 to +234 | +182 to +206 | +84 to +105 |
-| Restart error 3 to 30 mV under `vthf` (ps) | +8 to +132 | +280 to +482 | +87 to +289 | +43 to +81 |
-| Droop (uV/ns) | -2.29 | -3.27 | -3.70 | -2.31 |
+| Comparator delay tc (ns) | 1.007 | 1.202 | 1.277 | 0.973 |
+| Latch delay (ns) | 0.472 | 0.684 | 0.687 | 0.376 |
+| tl, comparator output to the new ramp's start (ns) | 0.838 | 1.352 | 1.212 | 0.572 |
+| Restart gate g, from `tin`'s rise (ns) | 0.907 | 1.250 | 1.397 | 0.712 |
+| Current's stop delay after `tin` falls (ns) | 0.331 | 0.542 | 0.492 | 0.223 |
+| Worst restart error of a stop in the swap gap, and its time after the swap (ps, ns) | +484, 0.38 | +806, 0.70 | +623, 0.50 | +331, 0.23 |
+| Restart error at mid-ramp residues (ps) | +118 to +143 | +203 to +234 | +187 to +217 | +87 to +106 |
+| Restart error 3 to 30 mV under `vthf` (ps) | +18 to +130 | +281 to +473 | +92 to +295 | +45 to +82 |
+| Droop (uV/ns) | -2.29 | -3.28 | -3.67 | -2.31 |
 | kT/C noise at reset (uV rms) | 55.7 | 46.1 | 59.4 | 64.8 |
 | Comparator noise, input-referred (uV rms) | 350 | 273 | 405 | 533 |
 
@@ -218,7 +221,7 @@ at tt, and its deviation from the least-squares line over 10 to 90% of the
 swing to `vth`, beside that of capacitor A's first ramp after `rst`. The step
 at the start of the ramp after a swap is the charge that the steering node
 parks in the swap gap, and it sets the missed ramp linearity row. It was drawn
-from the `ramp` bench of the whole sign-off run of commit 65b79d7 named
+from the `ramp` bench of the whole sign-off run of commit b2c589a named
 above, as were the other plots below.
 
 ![Comparator crossing and output](comparator.png)
@@ -250,7 +253,7 @@ past about 100 kHz.
 
 The model's SNDR against the sine's amplitude at ss_cold, rerun with
 `python3 -m tdc.model` from that corner's `model.params` of the same run. A
-sine under about -50 dBFS is barely read (2.4 dB SNDR at -60 dBFS), because
+sine under about -50 dBFS is barely read (2.0 dB SNDR at -60 dBFS), because
 the errors that stage 2 does not cancel swamp it.
 
 ## Limitations
@@ -263,13 +266,13 @@ gap together with its own charge. Capacitor A's first ramp after `rst`, which
 no swap precedes, meets the limit. The conversion error and the model's
 agreement rows are met with the step in place, in the same sign-off run.
 
-The SNDR row is missed at ss_cold in the model (59.42 dB). The errors that
+The SNDR row is missed at ss_cold in the model (58.98 dB). The errors that
 stage 2 does not cancel set the floor there: a stop in the gap between the old
 steering switch opening and the new one closing at a swap sends the current
 parked on the steering node into the dump node and comes out late by up to
 about 0.8 ns, the comparator delay of about 1.2 ns sets the width of the
 window of deferred crossings, and a flip that completes in the hold loses up
-to tl (1.36 ns at ss_cold). The comparator delay is above the 0.8 ns ceiling
+to tl (1.35 ns at ss_cold). The comparator delay is above the 0.8 ns ceiling
 of the SNDR budget at every corner on the extracted slice, and the restart
 error is above 50 ps at every corner. The five attempts on the slow corners'
 SNDR, and the attempts on the other rows, are recorded in

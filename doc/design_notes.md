@@ -755,9 +755,9 @@ figure is 14.2 ps against 1.0 ps, and 4.9 against 1.4 ps with a 0.2 ns
 maximum step, so most of it is the 2 ns step's error, but the new comparator
 responds about three times more. The dip on `vbc` is the same in both (about
 4.7 mV). The 208 ps sample was not rerun with the short step, and the cause
-is not known yet. In the sign-off run of commit 65b79d7, with the new switch
-gates as well, the 30 samples read 0.05 to 23.5 ps, three of them over the
-20 ps budget.
+is not known yet. In the sign-off run of commit b2c589a, with the new switch
+gates as well, the 30 samples read 0.05 to 23.5 ps, two of them over the
+20 ps budget (22.6 and 23.5 ps).
 
 **The latch inputs closed before the current stopped.** They closed on
 `tin_b` 0.40 ns (tt) to 0.68 ns (ss_cold) before the steering switch opened,
@@ -1030,3 +1030,87 @@ version and the budget of 1.45 million. A mismatch sample took 3,735 to 3,981
 accepted time points (3,225 to 3,400 in the last version). The model's stopped
 stage run of 19 segments took 77,026 iterations at tt in a separate run, of
 which the breakpoints near the threshold added 1.6%.
+
+**The sign-off outgrew the 120-minute stop on a slower machine.** The whole
+`.ci/run` on a clean clone of commit b29db57, with an empty HOME and
+`CI=true`, ran on an eight-core machine about 2.1 times slower than the one
+above: the tt 20 ns conversion took 862 s of converter CPU against 407 s for
+the same 107,546 iterations. The run took 7,611 s (127 minutes) of wall time
+and 541 CPU minutes and exited 1, because the tt 130 ns and 150 ns
+conversions had not finished inside the bench's 45-minute time-out, so the
+power, agreement and function rows had no value there. Two changes to the
+benches, with no circuit changed, brought the run under the stop:
+
+- Parallel fingers merged. The conversion and model benches write the
+  configured netlist with each group of fingers on one model, size, gate,
+  bulk and pair of diffusion nodes as one device with a multiplier, which
+  carries the fingers' summed junction areas and perimeters
+  (`tdc/netlist.py`). The drawn slice's 351 transistors become 165 devices
+  and the converter's 503 become 317, and the CPU time of an iteration
+  halves. The tt 75 ns conversion deck that an interrupted sign-off of
+  commit bf336c4 wrote, stopped at 1.4 us and run both ways by hand side by
+  side, took 45,101 iterations
+  merged against 45,189 in 143 s against 280 s of CPU; its 45 `ck1` flips
+  moved by up to 50 ps (a drift that builds up within a pulse and falls back
+  at the next, as a changed step history gives) and its supply power by
+  0.04%. The `mismatch` deck keeps every finger, since fingers differ under
+  device mismatch; the merge refuses a header that enables it.
+- The full-scale run serves power alone. The 150 ns conversion runs the
+  calibration pulse and six pulses and takes the mean power over those six
+  periods: 2.165 mW at tt, against 2.17 mW over 33 periods in the sign-off of
+  commit 65b79d7, in 81,798 iterations against 403,395.
+
+The whole `.ci/run` on a clean clone of commit b2c589a, on the slower machine
+with nothing beside it, took 4,572 s (76 minutes) of wall time and 392.7 CPU
+minutes (390.5 user, 2.3 system). It exited 0, with SIGNOFF OPEN for
+`signoff/tdc.toml` (every failure on `signoff/pending`) and SIGNOFF PASS for
+`signoff/tdc_slice.toml`; the spec check took 3,516 s and the faults 917 s.
+That is still over the budget of 150 CPU minutes on the earlier machine
+(about 315 on this one), and on two cores the run would take over three
+hours (conversion-work in `signoff/pending`). The runs start in the order of
+the locked rows, so the 30 mismatch samples and the model runs come before
+the conversions, and the ff_hot 130 ns run started 32 minutes into the spec
+check and ended it alone, 26 minutes later.
+
+| Bench | Runs | Time in all | Longest run |
+|---|---|---|---|
+| `conversion` | 13 | 193.5 min of converter CPU and 27.5 min of stage runs for the model | 1,712 s of wall time (tt, 130 ns) |
+| `mismatch` | 30 samples | 87.5 min | 196 s |
+| `model` | 4 | 18.5 min | 298 s |
+| `flow` | 1 | 7.5 min of wall time | |
+| `deferred` | 4 | 6.9 min | 121 s |
+| `restart` | 4 | 4.8 min | 84 s |
+| `startup` | 4 | 4.6 min | 72 s |
+| `comp_delay` | 4 | 4.0 min | 63 s |
+| `ramp` | 4 | 2.9 min | 53 s |
+| `droop` | 1 | 2.0 min | 119 s (ff_hot) |
+| `comp_trip` | 4 | 1.6 min | 26 s |
+| `ref_loop` | 4 | 0.6 min | 9 s |
+| `logic` | 1 | about 1 s | |
+| faults | 5 in `tdc.toml`, 1 in `tdc_slice.toml` | 917 s and 11 s of wall time | |
+
+The deck benches are timed from each run's files, which gives wall time with
+eight runs side by side. The 13 conversion runs took these transient
+iterations and converter CPU times (seconds):
+
+| Corner | 20 ns | 75 ns | 130 ns | 150 ns (six periods) |
+|---|---|---|---|---|
+| tt | 107,981 (467) | 231,733 (1,014) | 355,692 (1,546) | 81,798 (366) |
+| ss_cold | 104,984 (445) | 213,241 (936) | 317,300 (1,416) | |
+| ss_hot | 90,012 (384) | 178,950 (793) | 266,550 (1,170) | |
+| ff_hot | 119,962 (562) | 265,345 (1,087) | 414,781 (1,424) | |
+
+Together they took 2,748,329 iterations, against 3,088,713 before and the
+budget of 1.45 million; the 12 runs at 20 to 130 ns took 2,666,531, 0.7%
+fewer than their 2,685,318 before the merge, so the merge changes the time of
+an iteration far more than the number. The model's figures moved with the merged
+fingers, although no circuit changed: SNDR 63.21, 58.98, 60.56 and 64.19 dB at
+tt, ss_cold, ss_hot and ff_hot against 63.61, 59.41, 61.15 and 64.58 dB in
+the b29db57 sign-off, and dynamic range 68.06, 61.26, 67.24 and 68.32 dB
+against 74.76, 62.38, 64.19 and 69.01 dB. Against the model parameters of the
+65b79d7 sign-off, whose SNDR was within 0.06 dB of b29db57's, the
+datasheet's restart and swap error figures moved by up to 18 ps and the
+half-period difference by up to 16 ps, as a changed step history moves them;
+how much of the SNDR change each parameter makes was not measured. The deck
+benches, which the merge does not touch, gave the same judged figures as in
+the b29db57 sign-off.
