@@ -301,8 +301,10 @@ after that round.
        configured reltol 1e-4, because looser tolerances shortened single
        flips. The mismatch bench measures two periods a stage with a 2 ns
        maximum step, and every deck runs on one ngspice thread. The
-       iteration budget is not met (2.71 million against 1.45 million,
-       listed as conversion-work in ``signoff/pending``).
+       conversion and model benches simulate parallel fingers as one device,
+       and the 150 ns run serves the power row alone. The iteration budget
+       is not met (2.75 million against 1.45 million, listed as
+       conversion-work in ``signoff/pending``).
      - The iteration count that every ``conversion`` run prints, the time
        points that every ``mismatch`` sample prints, ``make tolerance`` at
        reltol 1e-4 and 1e-5, and the whole CI's wall and CPU time in
@@ -362,7 +364,9 @@ after that round.
        not reach it.
      - Serious
      - The budget is 150 CPU minutes on the 8-core machine, 100 the aim.
-       Not met yet (conversion-work in ``signoff/pending``).
+       Not met yet: the last whole CI took 393 CPU minutes and 76 minutes of
+       wall time on a machine about 2.1 times slower (conversion-work in
+       ``signoff/pending``).
      - The whole CI's CPU time and each conversion run's iterations in
        ``doc/design_notes.md``
    * - F5

@@ -136,10 +136,14 @@ def mismatch_enabled(header_text):
 
 def write_merged(env, run_dir, report=print):
     """Write the configured netlist with merged fingers into run_dir; return its path."""
-    header = Path(env["SIGNOFF_HEADER"]).read_text(errors="replace")
+    try:
+        header = Path(env["SIGNOFF_HEADER"]).read_text(errors="replace")
+        source = Path(env["SIGNOFF_NETLIST"]).read_text(errors="replace")
+    except OSError as error:
+        raise NetlistError(f"cannot read the netlist or its header: {error}") from None
     if mismatch_enabled(header):
         raise NetlistError("the header enables device mismatch, under which fingers differ and cannot be merged")
-    text, before, after = merge_parallel(Path(env["SIGNOFF_NETLIST"]).read_text(errors="replace"))
+    text, before, after = merge_parallel(source)
     path = Path(run_dir) / "merged.spice"
     path.write_text(text)
     report(f"netlist: {before} transistors merged into {after} devices in {path.name}")

@@ -293,3 +293,12 @@ def test_power_run_without_calibration_or_periods_fails(tmp_path):
     (tmp_path / "wave.txt").write_text("garbled\n")
     with pytest.raises((measure.MeasureError, ValueError)):
         conversion.evaluate_power(tmp_path, 1.8, conversion.POWER_PULSES)
+
+
+def test_missing_netlist_fails(monkeypatch, tmp_path, capsys):
+    (tmp_path / "header.spice").write_text(".param MC_MM_SWITCH=0\n")
+    for name, value in (("SIGNOFF_HEADER", tmp_path / "header.spice"), ("SIGNOFF_NETLIST", tmp_path / "none.spice"),
+                        ("SIGNOFF_DIR", tmp_path), ("SIGNOFF_VDD", "1.8"), ("SIGNOFF_WIDTH", "20n")):
+        monkeypatch.setenv(name, str(value))
+    assert conversion.main() == 1
+    assert "cannot read the netlist" in capsys.readouterr().err

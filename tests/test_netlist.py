@@ -121,7 +121,7 @@ def test_mismatch_headers_are_refused(tmp_path):
     (tmp_path / "header.spice").write_text(".param MC_MM_SWITCH=0\n.param MC_PR_SWITCH=0\n")
     path = netlist.write_merged(env, tmp_path, report=lambda text: None)
     assert path == tmp_path / "merged.spice" and "m=3" in path.read_text()
-    with pytest.raises(FileNotFoundError):
+    with pytest.raises(netlist.NetlistError, match="cannot read"):
         netlist.write_merged({**env, "SIGNOFF_NETLIST": str(tmp_path / "none.spice")}, tmp_path)
 
 
