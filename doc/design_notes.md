@@ -1065,6 +1065,10 @@ with nothing beside it, took 4,572 s (76 minutes) of wall time and 392.7 CPU
 minutes (390.5 user, 2.3 system). It exited 0, with SIGNOFF OPEN for
 `signoff/tdc.toml` (every failure on `signoff/pending`) and SIGNOFF PASS for
 `signoff/tdc_slice.toml`; the spec check took 3,516 s and the faults 917 s.
+A second clean run, on commit 6a13364 (the merge's error handling, the
+documents and the open items changed), gave exactly the same judged figures
+and conversion iterations in 4,789 s (80 minutes) and 388.3 CPU minutes
+(386.0 user, 2.3 system).
 That is still over the budget of 150 CPU minutes on the earlier machine
 (about 315 on this one), and on two cores the run would take over three
 hours (conversion-work in `signoff/pending`). The runs start in the order of
