@@ -1,4 +1,5 @@
 # Tests of the merging of parallel fingers
+import os
 import shutil
 import subprocess
 from pathlib import Path
@@ -125,12 +126,8 @@ def test_mismatch_headers_are_refused(tmp_path):
         netlist.write_merged({**env, "SIGNOFF_NETLIST": str(tmp_path / "none.spice")}, tmp_path)
 
 
-MODELS = Path("/opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice")
-
-
 @pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
 def test_merged_fingers_draw_the_same_current(tmp_path):
-    import os
     models = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined/sky130.lib.spice"
     assert models.is_file(), f"the kit's models are missing: {models}"
     currents = []
